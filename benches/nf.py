@@ -1,0 +1,91 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tester import noise  # noqa: E402
+
+DECK = Path(__file__).resolve().parent / "nf.sp"
+RATIOS = (1, 2)
+FREQUENCY = 2.45e9
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise noise.NoiseError("environment lacks " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(os.environ[name]).is_file():
+            raise noise.NoiseError(f"{name} file {os.environ[name]} not found")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise noise.NoiseError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    return temperature, folder
+
+
+def header(folder):
+    # a string .param such as the antenna case can't be evaluated by ngspice
+    lines = [line for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
+             if not re.match(r"\s*\.param\s+antenna\s*=", line, re.IGNORECASE)]
+    path = folder / "header_nf.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def netlist(ratio, temperature, header_path):
+    title, _, body = DECK.read_text().partition("\n")
+    body = noise.resolve_includes(body, DECK.parent)
+    body = noise.set_param(body, "ratio", ratio)
+    body = noise.set_param(body, "antenna_dtemp", noise.REFERENCE_KELVIN - 273.15 - temperature)
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+    return "\n".join([title, f".include {header_path}", f".include {cells}", body])
+
+
+def main():
+    figures = {}
+    try:
+        temperature, folder = environment()
+        header_path = header(folder)
+        for ratio in RATIOS:
+            name = f"nf_k{ratio}"
+            start = time.time()
+            result = noise.estimate(netlist(ratio, temperature, header_path), "rxout", "vant", "rant", temperature,
+                                    FREQUENCY, folder / name)
+            text = noise.report(result, name, count=20)
+            (folder / f"{name}.txt").write_text(text + "\n")
+            log(text.replace(" = ", ": "))
+            log(f"* {name}: {time.time() - start:.1f} s")
+            figures[f"{name}_db"] = result.nf_db
+            # the kit's own figure is undefined when its negative channel terms outweigh the rest
+            kit = result.kit_nf_db
+            if not math.isfinite(kit):
+                raise noise.NoiseError(f"the uncorrected output noise of k = {ratio} is not positive")
+            figures[f"{name}_correction_db"] = result.nf_db - kit
+        figures["nf_k2_gain_db"] = figures["nf_k1_db"] - figures["nf_k2_db"]
+        bad = [name for name, value in figures.items() if not math.isfinite(value)]
+        if bad:
+            raise noise.NoiseError("not a number: " + ", ".join(bad))
+    except (noise.NoiseError, OSError) as error:
+        log(f"nf failed: {error}".replace(" = ", ": "))
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

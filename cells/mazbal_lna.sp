@@ -1,0 +1,41 @@
+* mazbal_lna: inductively degenerated cascode for the balun secondary
+* first cut from sizing/size_lna.py --fingers 88, then lg, ls, ct and the tank shunt trimmed in benches/lna.sp
+.subckt mazbal_lna in out iref vdd vss
+
+* input coupling, 5.1 pf (-j13 ohm, absorbed in lg)
+xcin in g1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* gate inductor, q 10, resonates cin and cgs with the 68+j17 ohm source
+* 6.9 nh keeps the lowest nf; with the damped load s11 is -18 db, and 8 nh would restore the match at 0.1 db more nf
+lg g1 g2 6.9n
+rlg g2 gate 10.62
+
+* input device, 88 fingers of 4.5 um, inside one model bin; 300 to 600 um swept, 400 has the lowest nf
+xm1 d1 gate s vss sky130_fd_pr__nfet_01v8 w=396 l=0.15 nf=88 ad=57.42 as=57.42 pd=421.5 ps=421.5
+
+* source inductor, q 10, sets re(zin) near 68 ohm
+ls s s2 0.94n
+rls s2 vss 1.447
+
+* cascode, gate on vdd
+xm2 out vdd d1 vss sky130_fd_pr__nfet_01v8 w=396 l=0.15 nf=88 ad=57.42 as=57.42 pd=421.5 ps=421.5
+
+* load inductor, q 10, tuned with ct, the cascode drain, the mixer gates, the detector and 10 ff of wire
+lload vdd l2 4n
+rload l2 out 6.16
+xct out ct sky130_fd_pr__cap_mim_m3_1 w=18.85 l=18.85
+
+* above the band the output is mostly ct, so its series resistor sets |s22| and with it mu up to 20 ghz
+* 16 ohm keeps mu above the 0.1 ghz floor of the load inductor at the low resistor corner
+xrct ct vss sky130_fd_pr__res_generic_po w=24 l=8
+
+* 720 ohm across the tank, gain near 23 db so the detector stays out of saturation
+xrq vdd out sky130_fd_pr__res_generic_po w=1 l=15
+
+* bias mirror 1:40, 100 ua in; 4.95 um fingers stay in the same model bin as xm1
+xmb iref iref vss vss sky130_fd_pr__nfet_01v8 w=9.9 l=0.15 nf=2 ad=1.436 as=1.436 pd=10.48 ps=10.48
+xcb iref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* 10 kohm gate feed, high against the source so its noise stays small
+xrb iref gate vss sky130_fd_pr__res_high_po w=0.35 l=11
+.ends mazbal_lna

@@ -1,0 +1,321 @@
+.include mazbal_switch.sp
+
+* one unit leg, 5.8 kohm poly (121 squares, trimmed on the bank bench for the off-leg feed loss) in series with the mim-switch-mim element
+.subckt mazbal_rbank_leg node a b vss
+xr node n sky130_fd_pr__res_generic_po w=0.4 l=48.5
+* 102 fF each keeps the two mims at 0.146 of the 8.7 kohm leg
+xca n a sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+xcb b vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+.ends mazbal_rbank_leg
+
+.subckt mazbal_rbank node g0 g1 g2 g3 g4 g5 g6 g7 b0 b1 b2 b3 b4 b5 b6 b7 vddh vss
+
+* fixed part
+xrf node vss sky130_fd_pr__res_generic_po w=4 l=33
+
+* bit 0, 1 unit leg
+xl0_0 node a0 s0 vss mazbal_rbank_leg
+* 3 um, twice the unit scaling, because a single narrow leg lost 25% of its step at 1.5 um
+xs0 a0 s0 g0 b0 vddh vss mazbal_switch w=3 nf=1 wff=1 wsd=0.35 lsd=54.28 wg=0.35 lg=71.47 wb=0.35 lb=3.33 wdn=0.35 ldn=71.47
+
+* bit 1, 2 unit legs
+xl1_0 node a1 s1 vss mazbal_rbank_leg
+xl1_1 node a1 s1 vss mazbal_rbank_leg
+* 3.5 um for the same reason
+xs1 a1 s1 g1 b1 vddh vss mazbal_switch w=3.5 nf=1 wff=1 wsd=0.35 lsd=27.35 wg=0.35 lg=71.47 wb=0.35 lb=3.33 wdn=0.35 ldn=71.47
+
+* bit 2, 4 unit legs
+xl2_0 node a2 s2 vss mazbal_rbank_leg
+xl2_1 node a2 s2 vss mazbal_rbank_leg
+xl2_2 node a2 s2 vss mazbal_rbank_leg
+xl2_3 node a2 s2 vss mazbal_rbank_leg
+* scaled x4
+xs2 a2 s2 g2 b2 vddh vss mazbal_switch w=6 nf=1 wff=1 wsd=0.35 lsd=13.61 wg=0.35 lg=71.47 wb=0.35 lb=3.33 wdn=0.35 ldn=71.47
+
+* bit 3, 8 unit legs
+xl3_0 node a3 s3 vss mazbal_rbank_leg
+xl3_1 node a3 s3 vss mazbal_rbank_leg
+xl3_2 node a3 s3 vss mazbal_rbank_leg
+xl3_3 node a3 s3 vss mazbal_rbank_leg
+xl3_4 node a3 s3 vss mazbal_rbank_leg
+xl3_5 node a3 s3 vss mazbal_rbank_leg
+xl3_6 node a3 s3 vss mazbal_rbank_leg
+xl3_7 node a3 s3 vss mazbal_rbank_leg
+* scaled x8
+xs3 a3 s3 g3 b3 vddh vss mazbal_switch w=12 nf=2 wff=1 wsd=0.35 lsd=6.66 wg=0.35 lg=71.47 wb=0.35 lb=3.33 wdn=0.35 ldn=71.47
+
+* bit 4, 16 unit legs
+xl4_0 node a4 s4 vss mazbal_rbank_leg
+xl4_1 node a4 s4 vss mazbal_rbank_leg
+xl4_2 node a4 s4 vss mazbal_rbank_leg
+xl4_3 node a4 s4 vss mazbal_rbank_leg
+xl4_4 node a4 s4 vss mazbal_rbank_leg
+xl4_5 node a4 s4 vss mazbal_rbank_leg
+xl4_6 node a4 s4 vss mazbal_rbank_leg
+xl4_7 node a4 s4 vss mazbal_rbank_leg
+xl4_8 node a4 s4 vss mazbal_rbank_leg
+xl4_9 node a4 s4 vss mazbal_rbank_leg
+xl4_10 node a4 s4 vss mazbal_rbank_leg
+xl4_11 node a4 s4 vss mazbal_rbank_leg
+xl4_12 node a4 s4 vss mazbal_rbank_leg
+xl4_13 node a4 s4 vss mazbal_rbank_leg
+xl4_14 node a4 s4 vss mazbal_rbank_leg
+xl4_15 node a4 s4 vss mazbal_rbank_leg
+* scaled x16
+xs4 a4 s4 g4 b4 vddh vss mazbal_switch w=24 nf=6 wff=1 wsd=0.35 lsd=3.17 wg=0.35 lg=71.47 wb=0.35 lb=3.33 wdn=0.35 ldn=71.47
+
+* bit 5, 32 unit legs
+xl5_0 node a5 s5 vss mazbal_rbank_leg
+xl5_1 node a5 s5 vss mazbal_rbank_leg
+xl5_2 node a5 s5 vss mazbal_rbank_leg
+xl5_3 node a5 s5 vss mazbal_rbank_leg
+xl5_4 node a5 s5 vss mazbal_rbank_leg
+xl5_5 node a5 s5 vss mazbal_rbank_leg
+xl5_6 node a5 s5 vss mazbal_rbank_leg
+xl5_7 node a5 s5 vss mazbal_rbank_leg
+xl5_8 node a5 s5 vss mazbal_rbank_leg
+xl5_9 node a5 s5 vss mazbal_rbank_leg
+xl5_10 node a5 s5 vss mazbal_rbank_leg
+xl5_11 node a5 s5 vss mazbal_rbank_leg
+xl5_12 node a5 s5 vss mazbal_rbank_leg
+xl5_13 node a5 s5 vss mazbal_rbank_leg
+xl5_14 node a5 s5 vss mazbal_rbank_leg
+xl5_15 node a5 s5 vss mazbal_rbank_leg
+xl5_16 node a5 s5 vss mazbal_rbank_leg
+xl5_17 node a5 s5 vss mazbal_rbank_leg
+xl5_18 node a5 s5 vss mazbal_rbank_leg
+xl5_19 node a5 s5 vss mazbal_rbank_leg
+xl5_20 node a5 s5 vss mazbal_rbank_leg
+xl5_21 node a5 s5 vss mazbal_rbank_leg
+xl5_22 node a5 s5 vss mazbal_rbank_leg
+xl5_23 node a5 s5 vss mazbal_rbank_leg
+xl5_24 node a5 s5 vss mazbal_rbank_leg
+xl5_25 node a5 s5 vss mazbal_rbank_leg
+xl5_26 node a5 s5 vss mazbal_rbank_leg
+xl5_27 node a5 s5 vss mazbal_rbank_leg
+xl5_28 node a5 s5 vss mazbal_rbank_leg
+xl5_29 node a5 s5 vss mazbal_rbank_leg
+xl5_30 node a5 s5 vss mazbal_rbank_leg
+xl5_31 node a5 s5 vss mazbal_rbank_leg
+* scaled x32
+xs5 a5 s5 g5 b5 vddh vss mazbal_switch w=48 nf=10 wff=1.4 wsd=0.35 lsd=1.42 wg=0.35 lg=71.47 wb=0.35 lb=3.33 wdn=0.35 ldn=45.1
+
+* bit 6, 64 unit legs
+xl6_0 node a6 s6 vss mazbal_rbank_leg
+xl6_1 node a6 s6 vss mazbal_rbank_leg
+xl6_2 node a6 s6 vss mazbal_rbank_leg
+xl6_3 node a6 s6 vss mazbal_rbank_leg
+xl6_4 node a6 s6 vss mazbal_rbank_leg
+xl6_5 node a6 s6 vss mazbal_rbank_leg
+xl6_6 node a6 s6 vss mazbal_rbank_leg
+xl6_7 node a6 s6 vss mazbal_rbank_leg
+xl6_8 node a6 s6 vss mazbal_rbank_leg
+xl6_9 node a6 s6 vss mazbal_rbank_leg
+xl6_10 node a6 s6 vss mazbal_rbank_leg
+xl6_11 node a6 s6 vss mazbal_rbank_leg
+xl6_12 node a6 s6 vss mazbal_rbank_leg
+xl6_13 node a6 s6 vss mazbal_rbank_leg
+xl6_14 node a6 s6 vss mazbal_rbank_leg
+xl6_15 node a6 s6 vss mazbal_rbank_leg
+xl6_16 node a6 s6 vss mazbal_rbank_leg
+xl6_17 node a6 s6 vss mazbal_rbank_leg
+xl6_18 node a6 s6 vss mazbal_rbank_leg
+xl6_19 node a6 s6 vss mazbal_rbank_leg
+xl6_20 node a6 s6 vss mazbal_rbank_leg
+xl6_21 node a6 s6 vss mazbal_rbank_leg
+xl6_22 node a6 s6 vss mazbal_rbank_leg
+xl6_23 node a6 s6 vss mazbal_rbank_leg
+xl6_24 node a6 s6 vss mazbal_rbank_leg
+xl6_25 node a6 s6 vss mazbal_rbank_leg
+xl6_26 node a6 s6 vss mazbal_rbank_leg
+xl6_27 node a6 s6 vss mazbal_rbank_leg
+xl6_28 node a6 s6 vss mazbal_rbank_leg
+xl6_29 node a6 s6 vss mazbal_rbank_leg
+xl6_30 node a6 s6 vss mazbal_rbank_leg
+xl6_31 node a6 s6 vss mazbal_rbank_leg
+xl6_32 node a6 s6 vss mazbal_rbank_leg
+xl6_33 node a6 s6 vss mazbal_rbank_leg
+xl6_34 node a6 s6 vss mazbal_rbank_leg
+xl6_35 node a6 s6 vss mazbal_rbank_leg
+xl6_36 node a6 s6 vss mazbal_rbank_leg
+xl6_37 node a6 s6 vss mazbal_rbank_leg
+xl6_38 node a6 s6 vss mazbal_rbank_leg
+xl6_39 node a6 s6 vss mazbal_rbank_leg
+xl6_40 node a6 s6 vss mazbal_rbank_leg
+xl6_41 node a6 s6 vss mazbal_rbank_leg
+xl6_42 node a6 s6 vss mazbal_rbank_leg
+xl6_43 node a6 s6 vss mazbal_rbank_leg
+xl6_44 node a6 s6 vss mazbal_rbank_leg
+xl6_45 node a6 s6 vss mazbal_rbank_leg
+xl6_46 node a6 s6 vss mazbal_rbank_leg
+xl6_47 node a6 s6 vss mazbal_rbank_leg
+xl6_48 node a6 s6 vss mazbal_rbank_leg
+xl6_49 node a6 s6 vss mazbal_rbank_leg
+xl6_50 node a6 s6 vss mazbal_rbank_leg
+xl6_51 node a6 s6 vss mazbal_rbank_leg
+xl6_52 node a6 s6 vss mazbal_rbank_leg
+xl6_53 node a6 s6 vss mazbal_rbank_leg
+xl6_54 node a6 s6 vss mazbal_rbank_leg
+xl6_55 node a6 s6 vss mazbal_rbank_leg
+xl6_56 node a6 s6 vss mazbal_rbank_leg
+xl6_57 node a6 s6 vss mazbal_rbank_leg
+xl6_58 node a6 s6 vss mazbal_rbank_leg
+xl6_59 node a6 s6 vss mazbal_rbank_leg
+xl6_60 node a6 s6 vss mazbal_rbank_leg
+xl6_61 node a6 s6 vss mazbal_rbank_leg
+xl6_62 node a6 s6 vss mazbal_rbank_leg
+xl6_63 node a6 s6 vss mazbal_rbank_leg
+* scaled x64
+xs6 a6 s6 g6 b6 vddh vss mazbal_switch w=96 nf=20 wff=2.04 wsd=0.52 lsd=1 wg=0.35 lg=44.03 wb=0.35 lb=3.33 wdn=0.35 ldn=24.66
+
+* bit 7, 128 unit legs
+xl7_0 node a7 s7 vss mazbal_rbank_leg
+xl7_1 node a7 s7 vss mazbal_rbank_leg
+xl7_2 node a7 s7 vss mazbal_rbank_leg
+xl7_3 node a7 s7 vss mazbal_rbank_leg
+xl7_4 node a7 s7 vss mazbal_rbank_leg
+xl7_5 node a7 s7 vss mazbal_rbank_leg
+xl7_6 node a7 s7 vss mazbal_rbank_leg
+xl7_7 node a7 s7 vss mazbal_rbank_leg
+xl7_8 node a7 s7 vss mazbal_rbank_leg
+xl7_9 node a7 s7 vss mazbal_rbank_leg
+xl7_10 node a7 s7 vss mazbal_rbank_leg
+xl7_11 node a7 s7 vss mazbal_rbank_leg
+xl7_12 node a7 s7 vss mazbal_rbank_leg
+xl7_13 node a7 s7 vss mazbal_rbank_leg
+xl7_14 node a7 s7 vss mazbal_rbank_leg
+xl7_15 node a7 s7 vss mazbal_rbank_leg
+xl7_16 node a7 s7 vss mazbal_rbank_leg
+xl7_17 node a7 s7 vss mazbal_rbank_leg
+xl7_18 node a7 s7 vss mazbal_rbank_leg
+xl7_19 node a7 s7 vss mazbal_rbank_leg
+xl7_20 node a7 s7 vss mazbal_rbank_leg
+xl7_21 node a7 s7 vss mazbal_rbank_leg
+xl7_22 node a7 s7 vss mazbal_rbank_leg
+xl7_23 node a7 s7 vss mazbal_rbank_leg
+xl7_24 node a7 s7 vss mazbal_rbank_leg
+xl7_25 node a7 s7 vss mazbal_rbank_leg
+xl7_26 node a7 s7 vss mazbal_rbank_leg
+xl7_27 node a7 s7 vss mazbal_rbank_leg
+xl7_28 node a7 s7 vss mazbal_rbank_leg
+xl7_29 node a7 s7 vss mazbal_rbank_leg
+xl7_30 node a7 s7 vss mazbal_rbank_leg
+xl7_31 node a7 s7 vss mazbal_rbank_leg
+xl7_32 node a7 s7 vss mazbal_rbank_leg
+xl7_33 node a7 s7 vss mazbal_rbank_leg
+xl7_34 node a7 s7 vss mazbal_rbank_leg
+xl7_35 node a7 s7 vss mazbal_rbank_leg
+xl7_36 node a7 s7 vss mazbal_rbank_leg
+xl7_37 node a7 s7 vss mazbal_rbank_leg
+xl7_38 node a7 s7 vss mazbal_rbank_leg
+xl7_39 node a7 s7 vss mazbal_rbank_leg
+xl7_40 node a7 s7 vss mazbal_rbank_leg
+xl7_41 node a7 s7 vss mazbal_rbank_leg
+xl7_42 node a7 s7 vss mazbal_rbank_leg
+xl7_43 node a7 s7 vss mazbal_rbank_leg
+xl7_44 node a7 s7 vss mazbal_rbank_leg
+xl7_45 node a7 s7 vss mazbal_rbank_leg
+xl7_46 node a7 s7 vss mazbal_rbank_leg
+xl7_47 node a7 s7 vss mazbal_rbank_leg
+xl7_48 node a7 s7 vss mazbal_rbank_leg
+xl7_49 node a7 s7 vss mazbal_rbank_leg
+xl7_50 node a7 s7 vss mazbal_rbank_leg
+xl7_51 node a7 s7 vss mazbal_rbank_leg
+xl7_52 node a7 s7 vss mazbal_rbank_leg
+xl7_53 node a7 s7 vss mazbal_rbank_leg
+xl7_54 node a7 s7 vss mazbal_rbank_leg
+xl7_55 node a7 s7 vss mazbal_rbank_leg
+xl7_56 node a7 s7 vss mazbal_rbank_leg
+xl7_57 node a7 s7 vss mazbal_rbank_leg
+xl7_58 node a7 s7 vss mazbal_rbank_leg
+xl7_59 node a7 s7 vss mazbal_rbank_leg
+xl7_60 node a7 s7 vss mazbal_rbank_leg
+xl7_61 node a7 s7 vss mazbal_rbank_leg
+xl7_62 node a7 s7 vss mazbal_rbank_leg
+xl7_63 node a7 s7 vss mazbal_rbank_leg
+xl7_64 node a7 s7 vss mazbal_rbank_leg
+xl7_65 node a7 s7 vss mazbal_rbank_leg
+xl7_66 node a7 s7 vss mazbal_rbank_leg
+xl7_67 node a7 s7 vss mazbal_rbank_leg
+xl7_68 node a7 s7 vss mazbal_rbank_leg
+xl7_69 node a7 s7 vss mazbal_rbank_leg
+xl7_70 node a7 s7 vss mazbal_rbank_leg
+xl7_71 node a7 s7 vss mazbal_rbank_leg
+xl7_72 node a7 s7 vss mazbal_rbank_leg
+xl7_73 node a7 s7 vss mazbal_rbank_leg
+xl7_74 node a7 s7 vss mazbal_rbank_leg
+xl7_75 node a7 s7 vss mazbal_rbank_leg
+xl7_76 node a7 s7 vss mazbal_rbank_leg
+xl7_77 node a7 s7 vss mazbal_rbank_leg
+xl7_78 node a7 s7 vss mazbal_rbank_leg
+xl7_79 node a7 s7 vss mazbal_rbank_leg
+xl7_80 node a7 s7 vss mazbal_rbank_leg
+xl7_81 node a7 s7 vss mazbal_rbank_leg
+xl7_82 node a7 s7 vss mazbal_rbank_leg
+xl7_83 node a7 s7 vss mazbal_rbank_leg
+xl7_84 node a7 s7 vss mazbal_rbank_leg
+xl7_85 node a7 s7 vss mazbal_rbank_leg
+xl7_86 node a7 s7 vss mazbal_rbank_leg
+xl7_87 node a7 s7 vss mazbal_rbank_leg
+xl7_88 node a7 s7 vss mazbal_rbank_leg
+xl7_89 node a7 s7 vss mazbal_rbank_leg
+xl7_90 node a7 s7 vss mazbal_rbank_leg
+xl7_91 node a7 s7 vss mazbal_rbank_leg
+xl7_92 node a7 s7 vss mazbal_rbank_leg
+xl7_93 node a7 s7 vss mazbal_rbank_leg
+xl7_94 node a7 s7 vss mazbal_rbank_leg
+xl7_95 node a7 s7 vss mazbal_rbank_leg
+xl7_96 node a7 s7 vss mazbal_rbank_leg
+xl7_97 node a7 s7 vss mazbal_rbank_leg
+xl7_98 node a7 s7 vss mazbal_rbank_leg
+xl7_99 node a7 s7 vss mazbal_rbank_leg
+xl7_100 node a7 s7 vss mazbal_rbank_leg
+xl7_101 node a7 s7 vss mazbal_rbank_leg
+xl7_102 node a7 s7 vss mazbal_rbank_leg
+xl7_103 node a7 s7 vss mazbal_rbank_leg
+xl7_104 node a7 s7 vss mazbal_rbank_leg
+xl7_105 node a7 s7 vss mazbal_rbank_leg
+xl7_106 node a7 s7 vss mazbal_rbank_leg
+xl7_107 node a7 s7 vss mazbal_rbank_leg
+xl7_108 node a7 s7 vss mazbal_rbank_leg
+xl7_109 node a7 s7 vss mazbal_rbank_leg
+xl7_110 node a7 s7 vss mazbal_rbank_leg
+xl7_111 node a7 s7 vss mazbal_rbank_leg
+xl7_112 node a7 s7 vss mazbal_rbank_leg
+xl7_113 node a7 s7 vss mazbal_rbank_leg
+xl7_114 node a7 s7 vss mazbal_rbank_leg
+xl7_115 node a7 s7 vss mazbal_rbank_leg
+xl7_116 node a7 s7 vss mazbal_rbank_leg
+xl7_117 node a7 s7 vss mazbal_rbank_leg
+xl7_118 node a7 s7 vss mazbal_rbank_leg
+xl7_119 node a7 s7 vss mazbal_rbank_leg
+xl7_120 node a7 s7 vss mazbal_rbank_leg
+xl7_121 node a7 s7 vss mazbal_rbank_leg
+xl7_122 node a7 s7 vss mazbal_rbank_leg
+xl7_123 node a7 s7 vss mazbal_rbank_leg
+xl7_124 node a7 s7 vss mazbal_rbank_leg
+xl7_125 node a7 s7 vss mazbal_rbank_leg
+xl7_126 node a7 s7 vss mazbal_rbank_leg
+xl7_127 node a7 s7 vss mazbal_rbank_leg
+* 188 um, trimmed from 192 for the carry into this bit
+xs7 a7 s7 g7 b7 vddh vss mazbal_switch w=188 nf=40 wff=2.95 wsd=1.18 lsd=1.08 wg=0.35 lg=21.85 wb=0.35 lb=3.33 wdn=0.35 ldn=12.82
+
+* estimated wire load until the bank is drawn
+cwnode node vss 10f
+cwa0 a0 vss 0.1f
+cws0 s0 vss 0.1f
+cwa1 a1 vss 0.2f
+cws1 s1 vss 0.2f
+cwa2 a2 vss 0.4f
+cws2 s2 vss 0.4f
+cwa3 a3 vss 0.8f
+cws3 s3 vss 0.8f
+cwa4 a4 vss 1.6f
+cws4 s4 vss 1.6f
+cwa5 a5 vss 3.2f
+cws5 s5 vss 3.2f
+cwa6 a6 vss 6.4f
+cws6 s6 vss 6.4f
+cwa7 a7 vss 12.8f
+cws7 s7 vss 12.8f
+.ends mazbal_rbank

@@ -1,0 +1,85 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had only the requirements and the
+plan. Each finding below was shown by a concrete case and fixed in the plan before the circuits
+were drawn up. The last column names the test or run in this project that covers it. Entries
+DR9 and DR10 come from a second review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ff_cold the poly is 18% low, so the fixed R-bank conductance plus the C-leg loss exceeds
+       the 9.8 mS that vswr_0 needs at k = 1, and part of the VSWR circle cannot be balanced.
+     - serious
+     - R floor set at ff_cold with the C-leg loss counted (at most 5 mS at typical), top at least
+       29 mS for ss_hot, and every needed code keeps 4 LSB to each rail.
+     - iso_trim at ff_cold for vswr_0 and vswr_270; the trim bench prints each code's rail
+       distance; ``make range`` (typical now, every corner with the corners).
+   * - DR2
+     - The matched antenna at k = 2 needs about 1.57 pF at the bank node; with the MIM at its low
+       corner the planned top fell 8 to 15 LSB short.
+     - serious
+     - C top at least 1.60 pF at cap low (1.85 pF at typical), floor at most 0.28 pF at cap high,
+       LSB about 12.6 fF.
+     - ``make range`` at k = 0.5 and 2.
+   * - DR3
+     - The C LSB sets the isolation floor. One C LSB off the best code costs about 9 dB at vswr_0,
+       and the alternating search can stop off the best code on a tilted valley.
+     - serious
+     - A 3x3 neighbourhood read repeats until its centre is the lowest. Bits are groups of unit
+       legs so a major carry stays within half an LSB.
+     - ``tests/test_search.py`` (tilted valley two codes off), trim_r_code and trim_c_code rows.
+   * - DR4
+     - An off leg with source and drain at 0 V forward-biases its junctions under +10 dBm, and the
+       rectified current moves the balance.
+     - serious
+     - Every R leg is a res_generic_po in series with a MIM-switch-MIM element, so an off leg holds
+       its source and drain at VDDH.
+     - The confirming transient (duplex rows). The junction and Vgs printout at ss_hot and ff_cold
+       is not built yet and is listed as pending.
+   * - DR5
+     - The kit gives fully-on nfet_g5v0d10v5 negative thermal noise, so .noise reads 0.7 to 1.6 dB
+       low or nan.
+     - serious
+     - The nf bench prints each contribution, fails on a negative or nan one, and counts each on
+       switch as 4kT times its AC conductance.
+     - ``tests/test_noise.py``: an on switch stack and a res_generic_po of equal AC resistance agree
+       within 0.1 dB at tt and ss_hot.
+   * - DR6
+     - KCODE 0 gives n1 = 16, stored as 0, so C1 + C2 drops and Tx IL rises by 0.4 dB.
+     - minor
+     - KCODE 0 is read as 1.
+     - ctrl_tb, which comes with mazbal_ctrl (not built yet).
+   * - DR7
+     - ngspice runs the antenna source at the corner temperature, so NF reads about 0.9 dB off at
+       the temperature extremes.
+     - minor
+     - Only the antenna resistor is held at 290 K.
+     - ``tests/test_noise.py``: a 3 dB pad reads 3.49 dB at 85 C and 2.56 dB at -40 C.
+   * - DR8
+     - With the off legs inside the fixed part the bridge bank Q at n = 8 is about 28, not 40.
+     - minor
+     - Budget restated.
+     - ``bankq`` bench at tt, ss_hot and ff_cold.
+   * - DR9
+     - Separate feeds on every unit leg put about 12 mS and 0.7 pF on the balance node, beyond its
+       code range.
+     - serious
+     - One switch of scaled width and one set of feeds for each binary group. The kit's
+       res_high_po model carries the feeds' substrate capacitance.
+     - ``benches/banks.sp`` (floor and top of both banks) and ``make range``.
+   * - DR10
+     - The body-to-deep-n-well junction was missing, so an off leg's drain junction load on the
+       balance node went unsimulated.
+     - serious
+     - mazbal_switch carries the p-well-to-deep-n-well and deep-n-well-to-substrate diodes with
+       estimated areas, and its deep n-well is fed through res_high_po.
+     - ``benches/banks.sp`` and ``make range``.

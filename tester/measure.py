@@ -1,0 +1,351 @@
+import math
+
+import numpy as np
+
+REFERENCE_OHMS = 50.0
+
+ANTENNA_CASES = {
+    "match": 0.0,
+    "vswr_0": 0.2,
+    "vswr_90": 0.2j,
+    "vswr_180": -0.2,
+    "vswr_270": -0.2j,
+}
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def _array(values, name, complex_ok=True):
+    if values is None:
+        raise MeasureError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=complex if complex_ok else float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{name} is not numeric: {error}") from None
+    if array.size == 0:
+        raise MeasureError(f"{name} is empty")
+    if not np.all(np.isfinite(array)):
+        raise MeasureError(f"{name} holds nan or inf")
+    return array
+
+
+def _scalar(value, name, complex_ok=False):
+    array = _array(value, name, complex_ok)
+    if array.size != 1:
+        raise MeasureError(f"{name} must be one value, got {array.size}")
+    return array.reshape(()).item()
+
+
+def _positive(value, name):
+    value = _scalar(value, name)
+    if value <= 0:
+        raise MeasureError(f"{name} must be positive, got {value}")
+    return value
+
+
+def db20(ratio):
+    ratio = np.abs(_array(ratio, "ratio"))
+    if np.any(ratio == 0):
+        raise MeasureError("zero magnitude has no dB value")
+    return 20 * np.log10(ratio)
+
+
+# isolation and insertion loss
+
+def isolation_db(antenna_gain, tx_gain):
+    antenna = np.abs(_array(antenna_gain, "antenna-to-RXOUT gain"))
+    tx = np.abs(_array(tx_gain, "TX-to-RXOUT gain"))
+    if antenna.shape != tx.shape:
+        raise MeasureError(f"gain shapes differ: {antenna.shape} and {tx.shape}")
+    if np.any(antenna == 0) or np.any(tx == 0):
+        raise MeasureError("a zero gain gives no isolation")
+    result = 20 * np.log10(antenna / tx)
+    return float(result) if result.ndim == 0 else result
+
+
+def s21(v_port, v_source, z_source=REFERENCE_OHMS, z_load=REFERENCE_OHMS):
+    port = _array(v_port, "port voltage")
+    source = _array(v_source, "source voltage")
+    if np.any(source == 0):
+        raise MeasureError("source voltage is zero")
+    z_source = _positive(z_source, "source resistance")
+    z_load = _positive(z_load, "load resistance")
+    return 2 * port / source * math.sqrt(z_source / z_load)
+
+
+def insertion_loss_db(v_port, v_source, z_source=REFERENCE_OHMS, z_load=REFERENCE_OHMS):
+    result = -db20(s21(v_port, v_source, z_source, z_load))
+    return float(result) if np.ndim(result) == 0 else result
+
+
+# two-port conversion and stability
+
+def _two_port(matrix, name):
+    matrix = _array(matrix, name)
+    if matrix.ndim == 2:
+        matrix = matrix[np.newaxis]
+    if matrix.ndim != 3 or matrix.shape[1:] != (2, 2):
+        raise MeasureError(f"{name} must be 2x2 per frequency, got shape {matrix.shape}")
+    return matrix
+
+
+def z_to_s(z, z0=REFERENCE_OHMS):
+    z = _two_port(z, "Z matrix")
+    z0 = _positive(z0, "reference impedance")
+    identity = np.eye(2)
+    normal = z / z0
+    return np.linalg.solve((normal + identity).transpose(0, 2, 1), (normal - identity).transpose(0, 2, 1)).transpose(0, 2, 1)
+
+
+def y_to_s(y, z0=REFERENCE_OHMS):
+    y = _two_port(y, "Y matrix")
+    z0 = _positive(z0, "reference impedance")
+    identity = np.eye(2)
+    normal = y * z0
+    return np.linalg.solve((identity + normal).transpose(0, 2, 1), (identity - normal).transpose(0, 2, 1)).transpose(0, 2, 1)
+
+
+def mu_factor(s):
+    s = _two_port(s, "S matrix")
+    s11, s12, s21_, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21_
+    denominator = np.abs(s22 - delta * np.conj(s11)) + np.abs(s12 * s21_)
+    if np.any(denominator == 0):
+        raise MeasureError("mu is undefined for a two-port with S22 = delta S11* and no feedback")
+    return (1 - np.abs(s11) ** 2) / denominator
+
+
+def mu_min(s):
+    mu = mu_factor(s)
+    index = int(np.argmin(mu))
+    return float(mu[index]), index
+
+
+# detector
+
+def _curve(vgs, vout):
+    vgs = _array(vgs, "detector sweep input", complex_ok=False)
+    vout = _array(vout, "detector sweep output", complex_ok=False)
+    if vgs.ndim != 1 or vgs.shape != vout.shape:
+        raise MeasureError(f"detector curve shapes differ: {vgs.shape} and {vout.shape}")
+    if vgs.size < 3:
+        raise MeasureError("detector curve needs at least three points")
+    step = np.diff(vgs)
+    if np.all(step < 0):
+        vgs, vout, step = vgs[::-1], vout[::-1], -step[::-1]
+    if not np.all(step > 0):
+        raise MeasureError("detector sweep input is not monotonic")
+    return vgs, vout
+
+
+def detector_reading(vgs, vout, bias, amplitude, saturate=False, points=512):
+    """Mean of the DC transfer over bias + amplitude*sin, for one amplitude or an array."""
+    vgs, vout = _curve(vgs, vout)
+    bias = _scalar(bias, "detector bias")
+    amplitudes = _array(amplitude, "amplitude", complex_ok=False)
+    if np.any(amplitudes < 0):
+        raise MeasureError("amplitude must not be negative")
+    if not vgs[0] <= bias <= vgs[-1]:
+        raise MeasureError(f"bias {bias} V lies outside the swept range {vgs[0]} to {vgs[-1]} V")
+    reach = min(bias - vgs[0], vgs[-1] - bias)
+    if not saturate and np.any(amplitudes > reach * (1 + 1e-9)):
+        raise MeasureError(
+            f"amplitude {amplitudes.max():.4g} V passes the swept range (at most {reach:.4g} V about {bias:.4g} V)"
+        )
+
+    # uniform phase samples are exact for the sine average of a smooth curve
+    phase = 2 * np.pi * (np.arange(points) + 0.5) / points
+    swing = bias + np.multiply.outer(amplitudes, np.sin(phase))
+    values = np.interp(swing, vgs, vout).mean(axis=-1)
+    return float(values) if values.ndim == 0 else values
+
+
+def detector_amplitude(vgs, vout, bias, change, iterations=80):
+    """Inverse of detector_reading: the amplitude whose mean departs from the bias point by change."""
+    vgs, vout = _curve(vgs, vout)
+    bias = _scalar(bias, "detector bias")
+    change = _scalar(change, "detector change")
+    reach = min(bias - vgs[0], vgs[-1] - bias)
+    rest = detector_reading(vgs, vout, bias, 0.0)
+    top = detector_reading(vgs, vout, bias, reach) - rest
+    if top == 0:
+        raise MeasureError("detector curve is flat about the bias point")
+    if change / top > 1:
+        raise MeasureError(f"reading change {change:.4g} V is past the detector's range {top:.4g} V")
+    if change / top <= 0:
+        return 0.0
+
+    low, high = 0.0, reach
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        if (detector_reading(vgs, vout, bias, middle) - rest) / top < change / top:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+# code search
+
+def _descend(read, code, other, axis, bits, start_step):
+    size = 1 << bits
+    step = start_step
+    while step >= 1:
+        candidates = [code]
+        if code - step >= 0:
+            candidates.append(code - step)
+        if code + step < size:
+            candidates.append(code + step)
+        scores = [read(*((value, other) if axis == 0 else (other, value))) for value in candidates]
+        code = candidates[int(np.argmin(scores))]
+        step //= 2
+    return code
+
+
+def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8, max_polish=64):
+    """Alternating coarse-to-fine R and C search, then 3x3 polish; read(r, c) returns a figure to minimise."""
+    r_size, c_size = 1 << r_bits, 1 << c_bits
+    if not (0 <= r_start < r_size and 0 <= c_start < c_size):
+        raise MeasureError(f"start code ({r_start}, {c_start}) is out of range")
+    cache = {}
+
+    def cached(r, c):
+        if (r, c) not in cache:
+            value = read(r, c)
+            if value is None or not np.isfinite(value):
+                raise MeasureError(f"read at R {r}, C {c} gave {value}")
+            cache[(r, c)] = float(value)
+        return cache[(r, c)]
+
+    # a narrow tilted valley can keep the alternating search creeping, so it ends at the
+    # pass bound and the polish below finishes the walk
+    r, c = r_start, c_start
+    settled = False
+    passes = 0
+    for passes in range(1, max_passes + 1):
+        previous = (r, c)
+        r = _descend(cached, r, c, 0, r_bits, r_size // 4)
+        c = _descend(cached, c, r, 1, c_bits, c_size // 4)
+        if (r, c) == previous:
+            settled = True
+            break
+    stop = (r, c)
+
+    polishes = 0
+    for polishes in range(1, max_polish + 1):
+        neighbours = [
+            (r + dr, c + dc)
+            for dr in (-1, 0, 1)
+            for dc in (-1, 0, 1)
+            if 0 <= r + dr < r_size and 0 <= c + dc < c_size
+        ]
+        best = min(neighbours, key=lambda code: cached(*code))
+        if best == (r, c) or cached(*best) >= cached(r, c):
+            break
+        r, c = best
+    else:
+        raise MeasureError(f"3x3 polish still moving after {max_polish} rounds")
+
+    return {
+        "r": r,
+        "c": c,
+        "alternating_stop": stop,
+        "passes": passes,
+        "settled": settled,
+        "polish_rounds": polishes,
+        "reads": len(cache),
+        "cache": cache,
+    }
+
+
+def best_code(grid):
+    """Lowest-leakage (highest isolation) code of a dict {(r, c): isolation_db}."""
+    if not grid:
+        raise MeasureError("code sweep is empty")
+    for code, value in grid.items():
+        if value is None or not np.isfinite(value):
+            raise MeasureError(f"code {code} has isolation {value}")
+    return max(grid, key=grid.get)
+
+
+def rail_distance(code, bits):
+    top = (1 << bits) - 1
+    if not 0 <= code <= top:
+        raise MeasureError(f"code {code} is outside 0 to {top}")
+    return min(code, top - code)
+
+
+# figures
+
+def worst_of(figures, mode):
+    if mode not in ("min", "max"):
+        raise MeasureError(f"mode must be min or max, not {mode!r}")
+    if not figures:
+        raise MeasureError("no figures to choose from")
+    for name, value in figures.items():
+        _scalar(value, f"figure {name}")
+    pick = min if mode == "min" else max
+    name = pick(figures, key=lambda key: figures[key])
+    return name, float(figures[name])
+
+
+def antenna_gamma(case):
+    if case not in ANTENNA_CASES:
+        raise MeasureError(f"unknown antenna case {case!r}, expected one of {', '.join(ANTENNA_CASES)}")
+    return complex(ANTENNA_CASES[case])
+
+
+def antenna_impedance(case, z0=REFERENCE_OHMS):
+    gamma = antenna_gamma(case)
+    return z0 * (1 + gamma) / (1 - gamma)
+
+
+def series_reactance_part(reactance, frequency):
+    """Inductance (positive) or capacitance (negative reactance) realising a reactance at one frequency."""
+    reactance = _scalar(reactance, "reactance")
+    frequency = _positive(frequency, "frequency")
+    omega = 2 * math.pi * frequency
+    if reactance > 0:
+        return "l", reactance / omega
+    if reactance < 0:
+        return "c", -1 / (omega * reactance)
+    return None, 0.0
+
+
+# transient
+
+def fundamental(time, signal, frequency, cycles):
+    """Complex peak amplitude at one frequency over the last whole cycles of a transient."""
+    time = _array(time, "time", complex_ok=False)
+    signal = _array(signal, "signal", complex_ok=False)
+    if time.shape != signal.shape or time.ndim != 1:
+        raise MeasureError("time and signal shapes differ")
+    frequency = _positive(frequency, "frequency")
+    cycles = int(cycles)
+    if cycles < 1:
+        raise MeasureError("at least one cycle is needed")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time is not increasing")
+    period = 1 / frequency
+    stop = time[-1]
+    start = stop - cycles * period
+    if start < time[0]:
+        raise MeasureError(f"transient is shorter than {cycles} cycles")
+
+    # resample on a uniform grid, since ngspice steps are uneven
+    points = cycles * 64
+    grid = start + (np.arange(points) + 0.5) * (stop - start) / points
+    values = np.interp(grid, time, signal)
+    return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
+
+
+def window_mean(time, signal, span):
+    time = _array(time, "time", complex_ok=False)
+    signal = _array(signal, "signal", complex_ok=False)
+    span = _positive(span, "span")
+    if time[-1] - span < time[0]:
+        raise MeasureError("transient is shorter than the averaging span")
+    grid = np.linspace(time[-1] - span, time[-1], 257)
+    return float(np.mean(np.interp(grid, time, signal)))

@@ -1,0 +1,35 @@
+* mazbal trim bench top
+.include ${header}
+.include ${netlist}
+.include ${core}
+.include ${fixtures}
+.include ${mixer}
+
+* supplies and bias
+vvdd vdd 0 dc ${vdd}
+vvddh vddh 0 dc ${vddh}
+iiref vdd iref dc 100u
+
+* core
+xcore tx ant rxout vdet vdetref iref ${code_pins} vdd vddh 0 mazbal_core
+
+* tx source, 50 ohm, ac for the reads and sine for the transient
+vtx txs 0 dc 0 ac 1 sin(0 ${tx_amplitude} ${frequency})
+rtx txs tx 50
+
+* antenna network and termination, with a source behind it for the antenna excitation
+xport ant port antenna_network
+${antenna_lines}
+vant antsrc 0 dc 0 ac 0
+
+* receiver load
+xmix rxout vdd 0 mixer_load
+
+* code pins through 1k
+${code_lines}
+
+* detector calibration copy, gate forced by the sweep source
+xcal calrf calvdet calvdetref vdd 0 mazbal_detector
+rcal calrf 0 50
+${calibration_source} ${calibration_gate} 0 dc ${calibration_bias}
+.end

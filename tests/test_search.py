@@ -1,0 +1,79 @@
+import math
+
+import pytest
+
+from tester import measure
+from tester.measure import MeasureError
+
+R_MIN, C_MIN = 97, 70
+
+
+def tilted_valley(r, c):
+    along = (r - R_MIN) + (c - C_MIN)
+    across = (r - R_MIN) - (c - C_MIN)
+    return 0.1 * along**2 + across**2
+
+
+def counting(function):
+    reads = []
+
+    def read(r, c):
+        assert 0 <= r < 256 and 0 <= c < 128
+        reads.append((r, c))
+        return function(r, c)
+
+    return read, reads
+
+
+def test_valley_premise():
+    result = measure.search_codes(tilted_valley)
+    stop = result["alternating_stop"]
+    assert result["settled"]
+    assert max(abs(stop[0] - R_MIN), abs(stop[1] - C_MIN)) == 2
+    assert tilted_valley(*stop) > tilted_valley(R_MIN, C_MIN)
+
+
+def test_polish_reaches_true_minimum():
+    read, reads = counting(tilted_valley)
+    result = measure.search_codes(read)
+    assert (result["r"], result["c"]) == (R_MIN, C_MIN)
+    assert result["polish_rounds"] >= 3
+    assert len(set(reads)) == len(reads) == result["reads"]
+
+
+def test_leakage_in_db():
+    # balance error as a complex residue in G and C, read in dB like the tester
+    def leakage(r, c):
+        residue = complex(0.094 * (r - 150.3), 0.19 * (c - 22.6)) + 0.03 * (c - 22.6)
+        return 20 * math.log10(abs(residue) + 1e-6)
+
+    result = measure.search_codes(leakage)
+    best = min(((r, c) for r in range(256) for c in range(128)), key=lambda code: leakage(*code))
+    assert (result["r"], result["c"]) == best
+
+
+@pytest.mark.parametrize("corner", [(0, 127), (255, 0), (3, 124)])
+def test_minimum_near_rails(corner):
+    def bowl(r, c):
+        return (r - corner[0]) ** 2 + 2 * (c - corner[1]) ** 2
+
+    result = measure.search_codes(bowl)
+    assert (result["r"], result["c"]) == corner
+
+
+def test_nan_read_raises():
+    with pytest.raises(MeasureError, match="gave nan"):
+        measure.search_codes(lambda r, c: float("nan") if r < 100 else 1.0)
+
+
+def test_bad_start_raises():
+    with pytest.raises(MeasureError):
+        measure.search_codes(tilted_valley, r_start=256)
+
+
+def test_best_code_is_highest_isolation():
+    grid = {(10, 5): 41.0, (11, 5): 49.5, (12, 5): 44.0}
+    assert measure.best_code(grid) == (11, 5)
+    assert measure.best_code(dict(reversed(list(grid.items())))) == (11, 5)
+    with pytest.raises(MeasureError):
+        measure.best_code({(10, 5): float("nan")})

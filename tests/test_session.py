@@ -1,0 +1,95 @@
+import os
+
+import numpy as np
+import pytest
+
+from tester.session import Session, SimulationError, deck_lines
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+@pytest.fixture
+def session():
+    with Session() as opened:
+        yield opened
+
+
+def test_single_thread(session):
+    session.command("echo $num_threads")
+    assert session.lines[-1].split()[-1] == "1"
+
+
+def test_operating_point_and_alter(session):
+    session.load(["* divider", "v1 a 0 dc 1", "r1 a b 1k", "r2 b 0 3k"])
+    session.op()
+    assert session.value("v(b)") == pytest.approx(0.75, rel=1e-9)
+    session.alter_dc("v1", 2.0)
+    session.op()
+    assert session.value("v(b)") == pytest.approx(1.5, rel=1e-9)
+
+
+def test_complex_ac_vector(session):
+    session.load(["* rc low pass", "v1 a 0 dc 0 ac 1", "r1 a b 1k", "c1 b 0 1n"])
+    session.run("ac lin 3 1e5 1e6")
+    frequency = session.vector("frequency").real
+    expected = 1 / (1 + 2j * np.pi * frequency * 1e3 * 1e-9)
+    assert np.allclose(session.vector("v(b)"), expected, rtol=1e-9)
+
+
+def test_alterparam(session):
+    session.load(deck_lines(os.path.join(CASES, "rc_bridge.sp")))
+    session.op()
+    session.alterparam("gain", 8)
+    session.alter_ac("vtx", 1)
+    session.run("ac lin 1 1e9 1e9")
+    first = session.vector("v(rxout)")[0]
+    session.alterparam("gain", 4)
+    session.run("ac lin 1 1e9 1e9")
+    assert first / session.vector("v(rxout)")[0] == pytest.approx(2, rel=1e-9)
+
+
+def test_failed_operating_point_raises(session):
+    session.load(deck_lines(os.path.join(CASES, "failing_op.sp")))
+    with pytest.raises(SimulationError):
+        session.op()
+
+
+def test_error_line_raises(session):
+    session.load(deck_lines(os.path.join(CASES, "garbled.sp")))
+    with pytest.raises(SimulationError, match="sqrt"):
+        session.op()
+
+
+def test_unknown_subcircuit_raises(session):
+    with pytest.raises(SimulationError, match="unknown subckt"):
+        session.load(["* bad", "v1 a 0 dc 1", "x1 a 0 nosuch"])
+
+
+def test_missing_vector_raises(session):
+    session.load(["* one node", "v1 a 0 dc 1", "r1 a 0 1k"])
+    session.op()
+    with pytest.raises(SimulationError, match="not found"):
+        session.vector("v(nowhere)")
+
+
+def test_infinite_vector_raises(session):
+    session.load(["* one node", "v1 a 0 dc 1", "r1 a 0 1k"])
+    session.op()
+    session.command("let broken = log(0)")
+    with pytest.raises(SimulationError, match="nan or inf"):
+        session.vector("broken")
+
+
+def test_unknown_command_raises(session):
+    with pytest.raises(SimulationError):
+        session.command("frobnicate")
+
+
+def test_missing_deck_file():
+    with pytest.raises(FileNotFoundError):
+        deck_lines(os.path.join(CASES, "no_such_deck.sp"))
+
+
+def test_one_session_at_a_time(session):
+    with pytest.raises(SimulationError, match="already open"):
+        Session()

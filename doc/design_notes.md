@@ -1,0 +1,88 @@
+# Design notes
+
+Each entry is a failure met while building the circuit at typical, with its cause and the fix.
+Figures are from the schematic at tt unless a corner is named.
+
+## Switch body latched near 0.5 V
+
+Symptom: transients of the core needed about 20 Newton iterations a step with no signal at all,
+and the supply-power deck (300 ns) had not finished after 30 minutes. The body node of several
+switch groups (24, 48 and 189 um) sat at 0.50 to 0.56 V in the operating point with its drain and
+source junctions forward-biased, and drifted in the transient.
+
+Cause: with a 200 kohm body feed, nfet_g5v0d10v5 under the hsa binning that the sign-off tool uses
+has a second operating point with the body at about 0.5 V. The operating point lands in it for
+some widths and not others (12, 96 and 1512 um settle at 0 V).
+
+Fix: every body feed is a res_high_po of at most 10 um, then cut to a third with the other feeds
+(a few kohm). The body settles at 0 V for every group, and the no-signal transient drops to about
+two iterations a step (8 ns in 6 s instead of 17 s).
+
+## Confirming transient too slow
+
+Symptom: the +10 dBm confirming transient of the trim ran for more than 4 minutes for 35 ns. With
+15 ns switch-bias feeds and the 11 ns detector filter it had to be at least 75 ns long.
+
+Cause: the switch stacks under large swing need 15 to 25 Newton iterations a step, and the feed and
+filter time constants set the length.
+
+Fix: feeds cut to about 5 ns (every lg, lsd, ldn and lb divided by three), detector filter 5 kohm
+and 1 pF, transient 35 ns. Device bypass in the transient halves its cost. The shorter feeds cost
+about 0.5 dB of Tx insertion loss (4.64 to 5.18 dB before the match change below) and raise the R
+bank floor from 4.7 to 7.0 mS.
+
+Trial of integration methods on the same transient at -10 dBm, where the circuit is linear, against
+the AC isolation of 63.6 dB: gear at 20 steps a cycle gave 42.9 dB and gear at 64 steps 57.1 dB,
+so the null is sensitive to the integration error. Trapezoidal at 32 steps a cycle with the drive
+frequency prewarped gave 67.2 dB, and is used.
+
+## Tx match
+
+Symptom: Tx insertion loss 4.6 to 5.2 dB at k = 1 against a budget of 3.8 dB, with the Tx port at
+30 - j21 ohm.
+
+Cause: the switch, deep n-well and wire parasitics of the bridge add capacitance at TX, which the
+2.85 nH shunt inductor of the ideal bridge no longer tunes out.
+
+Fix: L_TX 2.0 nH. Insertion loss 4.90 dB at k = 1 and 3.69 dB at k = 0.5 (a gain of 1.21 dB).
+
+## Antenna noise temperature
+
+Symptom: the noise-figure estimate read 0.1 to 0.2 dB low.
+
+Cause: ngspice-45 makes a resistor given temp=T noisy at T plus 27 C, so temp=16.85 put the antenna
+at 317 K.
+
+Fix: the antenna resistor takes dtemp = 16.85 C less the corner temperature, and the noise script
+checks its noise temperature (290 K within 0.5 K) on every run.
+
+## Model bins
+
+Symptom: the LNA current moved from 4.03 to 3.67 mA, and the 1512 um bridge switch found no model,
+between scratch runs and the sign-off tool's runs.
+
+Cause: the sign-off tool parses with `ngbehavior=hsa`, which bins by finger width. Scratch runs
+without it pick other bins.
+
+Fix: every scratch run and the tester's session set `ngbehavior=hsa` before the netlist is parsed.
+The LNA moved to 4.5 um fingers, away from a bin edge.
+
+## LNA stability margin
+
+Symptom: two-port mu of 1.037 at 20 GHz and 31 dB of gain.
+
+Cause: above the band the output node is the tuning MIM with only 1 ohm in series, so the output
+looked almost lossless from 3 to 20 GHz.
+
+Fix: 16 ohm in series with the tuning MIM and 720 ohm across the tank. mu_min is 1.28 at every
+corner (at 0.1 GHz), gain 23.4 dB, LNA NF 1.57 dB at tt.
+
+## Antenna case in the sign-off header
+
+Symptom: every trim run failed to load its netlist.
+
+Cause: the sign-off header of a command bench carries the antenna case as `.param antenna=match`,
+a string that ngspice cannot evaluate.
+
+Fix: the tester copies the header into its run folder without that line and reads the case from
+SIGNOFF_ANTENNA.
