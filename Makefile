@@ -10,8 +10,8 @@ headers:
 	$(PYTHON) sizing/kit.py
 
 sizing: $(GMID)/g5v0d10v5_tt_on.csv $(GMID)/nfet_01v8_tt_l0.15.csv
-	$(PYTHON) sizing/size_switch.py
-	$(PYTHON) sizing/size_banks.py
+	$(PYTHON) sizing/size_switch.py --check
+	$(PYTHON) sizing/size_banks.py --check
 	$(PYTHON) sizing/size_lna.py
 	$(PYTHON) sizing/size_detector.py
 

@@ -1,8 +1,8 @@
 .subckt mazbal_switch a b gate bias vddh vss w=10 nf=2 wff=1 wsd=0.35 lsd=10 wg=0.35 lg=10 wb=0.35 lb=10 wdn=0.35 ldn=10
 * stacked pair in one isolated p-well, gate and body floating at rf
-* contacted strips 0.58 um, alternate strips drain and source
-xm1 a g1 mid body sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf} ad={floor(nf/2)*w/nf*0.58} as={(nf-floor(nf/2))*w/nf*0.58} pd={floor(nf/2)*2*(w/nf+0.58)} ps={(nf-floor(nf/2))*2*(w/nf+0.58)}
-xm2 mid g2 b body sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf} ad={(nf-floor(nf/2))*w/nf*0.58} as={floor(nf/2)*w/nf*0.58} pd={(nf-floor(nf/2))*2*(w/nf+0.58)} ps={floor(nf/2)*2*(w/nf+0.58)}
+* contacted strips 0.58 um, alternate strips drain and source, nf+1 strips per device with the outer node on the fewer
+xm1 a g1 mid body sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf} ad={floor((nf+1)/2)*w/nf*0.58} as={(floor(nf/2)+1)*w/nf*0.58} pd={floor((nf+1)/2)*2*(w/nf+0.58)} ps={(floor(nf/2)+1)*2*(w/nf+0.58)}
+xm2 mid g2 b body sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf} ad={(floor(nf/2)+1)*w/nf*0.58} as={floor((nf+1)/2)*w/nf*0.58} pd={(floor(nf/2)+1)*2*(w/nf+0.58)} ps={floor((nf+1)/2)*2*(w/nf+0.58)}
 
 * feed-forward caps, gate rides at the channel midpoint
 xff1 a g1 sky130_fd_pr__cap_mim_m3_1 w={wff} l={wff}

@@ -2,20 +2,68 @@
 """Bridge, R bank and C bank legs from the switch model of size_switch.py."""
 
 import argparse
-import math
+import re
+import sys
+from pathlib import Path
 
-from size_switch import OMEGA, device, instance_params, mim, mim_side, report, switch
+from size_switch import (CELLS, FEEDS, OMEGA, CellError, device, feed_taus, finish, instance_values,
+                         mim, mim_side, read_cell, switch)
 
 BRIDGE_STEP = 79.5e-15
 BRIDGE_LEG_Q = 25.0
+BRIDGE_FF = 1.5
+
+# the leg resistance is set on the bank bench for the 94 us step, the off legs' feed loss taking the rest
 R_LSB = 94e-6
-R_RON_SHARE = 0.4
-R_REACTANCE = 0.142
-# off legs lose about this much per unit through their bias feeds (banks.sp at tt), so the on leg carries it too
-R_OFF_LOSS = 10e-6
-C_LSB = 12.6e-15
-C_LEG_Q = 3.0
+R_LEG = 8.5e3
+R_RON_SHARE = 0.48
+R_REACTANCE = 0.15
+R_POLY_WIDTH = 0.4
 POLY_SHEET = 48.2
+
+C_LSB = 12.6e-15
+C_LEG_Q = 2.4
+C_FEED_CAP = 25e3
+
+# carry and bench trims, drawn value and reason
+TRIMS = {
+    ("bridge", "fixed"): (19.61, "set on the bank bench with the wire load for 13 steps"),
+    ("rbank", "poly"): (36.5, "trimmed on the bank bench to the 94 us lsb"),
+    ("rbank", 0): (1.32, "a single narrow leg loses step"),
+    ("rbank", 1): (2.3, "a single narrow leg loses step"),
+    ("rbank", 7): (133.1, "carry into bit 7"),
+    ("cbank", 0): (2.8, "the single finger keeps its step"),
+    ("cbank", 6): (153.0, "carry into bit 6"),
+}
+
+# fixed parts drawn as dc paths or minimum devices, width and length
+FIXED = {
+    "rbank": (1.0, 35.0, "dc path only, the off legs' bias feeds already give about 4 ms"),
+    "cbank": (1.0, 1.0, "minimum mim, the off legs set the floor"),
+}
+
+# Feed lengths were scaled to a third of the 15 ns sizing rather than resized, and the R and C bank switches
+# were narrowed without re-fingering, so these sizes are kept as drawn. Short feeds scaled that way keep
+# their head resistance and settle in up to 8.5 ns; the script prints the 5 ns sizes beside them.
+CARRIED_REASON = "kept from the sizing before the retune"
+CARRIED = {
+    ("bridge", 0): {"lb": 3.33, "ldn": 12.94},
+    ("bridge", 1): {"lsd": 7.77, "lg": 12.37, "lb": 3.33, "ldn": 6.55},
+    ("bridge", 2): {"lsd": 3.72, "lg": 6.02, "lb": 3.0, "ldn": 3.18},
+    ("bridge", 3): {"wsd": 0.35, "lsd": 1.7, "lg": 2.85, "wb": 0.35, "lb": 1.34, "wdn": 0.35, "ldn": 1.43},
+    ("rbank", 0): {"lsd": 54.28},
+    ("rbank", 1): {"lsd": 27.35},
+    ("rbank", 2): {"lsd": 13.61},
+    ("rbank", 3): {"lsd": 6.66},
+    ("rbank", 4): {"nf": 6, "lsd": 3.17},
+    ("rbank", 5): {"nf": 10, "wsd": 0.35, "lsd": 1.42, "ldn": 45.1},
+    ("rbank", 6): {"nf": 20, "wsd": 0.52, "lsd": 1.0, "lg": 44.03, "ldn": 24.66},
+    ("rbank", 7): {"nf": 40, "wsd": 1.18, "lsd": 1.08, "lg": 21.85, "ldn": 12.82},
+    ("cbank", 3): {"nf": 6, "lsd": 17.3},
+    ("cbank", 4): {"nf": 10, "lsd": 8.65, "ldn": 46.94},
+    ("cbank", 5): {"nf": 18, "lsd": 5.32, "lg": 47.17, "ldn": 26.55},
+    ("cbank", 6): {"nf": 38, "wsd": 0.35, "lsd": 2.5, "lg": 23.42, "ldn": 13.62},
+}
 
 
 def group_ff(unit_side, bit, unit_cap=None):
@@ -38,61 +86,182 @@ def shunt(dev, width, cff):
     return dev["cj_off_um"] * width + dev["cgg_off_um"] * width / 4 + cff / 2
 
 
+def group(dev, bank, bit, width, side_cap, ff_side, instances, cap_limit=None):
+    trim = TRIMS.get((bank, bit))
+    drawn = trim[0] if trim else width
+    sized = switch(dev, drawn, side_cap, ff_side, cap_limit=cap_limit)
+    expected = instance_values(sized)
+    source = {"w": f"trimmed ({trim[1]}) to" if trim else "computed"}
+    for key, value in CARRIED.get((bank, bit), {}).items():
+        expected[key] = value
+        source[key] = f"listed ({CARRIED_REASON})"
+    return {
+        "bit": bit,
+        "computed": width,
+        "trim": trim,
+        "sized": sized,
+        "expected": expected,
+        "source": source,
+        "instances": instances,
+        "taus": feed_taus(dev, expected, side_cap),
+    }
+
+
 def bridge(dev):
-    ff_side = 1.5
     side = 190e-15
     for _ in range(40):
         on_q_step = side / 2
         width = 2 * dev["ron_um"] * OMEGA * on_q_step * BRIDGE_LEG_Q
-        sized = switch(dev, width, side, ff_side)
+        sized = switch(dev, width, side, BRIDGE_FF)
         load = shunt(dev, width, sized["cff"])
         step = transfer(side, load, 0, True) - transfer(side, load, sized["coff"] + sized["cff"] / 4, False)
         side *= (BRIDGE_STEP / step) ** 0.5
     off = transfer(side, load, sized["coff"] + sized["cff"] / 4, False)
-    print(f"bridge unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), step {step * 1e15:.1f} fF, "
-          f"off leg {off * 1e15:.2f} fF, fixed {13 * BRIDGE_STEP * 1e15 - 15 * off * 1e15:.0f} fF with wire load")
-    for bit in range(4):
-        ff = group_ff(ff_side, bit)
-        report(f"  bridge group {bit}", switch(dev, round(width) * 2 ** bit, side * 2 ** bit, ff), ff)
+    fixed = 13 * BRIDGE_STEP - 15 * off
+    unit = round(width)
+    groups = [group(dev, "bridge", bit, unit * 2 ** bit, side * 2 ** bit, group_ff(BRIDGE_FF, bit),
+                    [f"xs1{bit}", f"xs2{bit}"]) for bit in range(4)]
+    lines = [f"bridge unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), step {step * 1e15:.1f} fF, "
+             f"off leg {off * 1e15:.2f} fF, switch {width:.1f} um, fixed {fixed * 1e15:.0f} fF "
+             f"(side {mim_side(fixed):.2f} um) before the wire load"]
+    devices = [
+        ("unit mim", None, r"xc\d\d[ab]\d+$", {"w": mim_side(side), "l": mim_side(side)}, {}),
+        ("fixed mim", None, r"xc\df$", {"w": mim_side(fixed), "l": mim_side(fixed)}, {}),
+    ]
+    trim = TRIMS[("bridge", "fixed")]
+    devices[1] = devices[1][:3] + ({"w": trim[0], "l": trim[0]}, {"w": f"trimmed ({trim[1]}) to",
+                                                                    "l": f"trimmed ({trim[1]}) to"})
+    return {"cell": "mazbal_bridge.sp", "lines": lines, "groups": groups, "devices": devices}
 
 
 def rbank(dev):
-    ff_side = 1.0
-    leg = 1 / (R_LSB + R_OFF_LOSS)
-    side = 2 / (OMEGA * R_REACTANCE * leg)
-    # 1.5 um keeps clear of the narrow-width bin, which at 1 um gave twice the expected ron
-    width = 1.5
-    ron = 2 * dev["ron_um"] / width
-    poly = leg * (1 - 0.5 * R_REACTANCE ** 2) - ron
-    print(f"r bank unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), switch ron {ron:.0f} ohm "
-          f"({ron / leg:.2f} of the leg), poly {poly:.0f} ohm = {poly / POLY_SHEET:.1f} squares")
-    for bit in range(8):
-        ff = group_ff(ff_side, bit, 0.1e-15 * width)
-        report(f"  r group {bit}", switch(dev, width * 2 ** bit, side * 2 ** bit, ff), ff)
+    ron = R_RON_SHARE * R_LEG
+    width = round(2 * dev["ron_um"] / ron, 2)
+    poly = R_LEG - ron
+    poly_length = poly / POLY_SHEET * R_POLY_WIDTH
+    side = 2 / (OMEGA * R_REACTANCE * R_LEG)
+    leg = complex(R_LEG, -2 / (OMEGA * side))
+    lines = [f"r bank unit: leg {R_LEG / 1e3:.1f} kohm ({1e6 * R_LEG / abs(leg) ** 2:.0f} us on, "
+             f"lsb {R_LSB * 1e6:.0f} us after the off-leg loss), switch ron {ron:.0f} ohm = w {width:g} um, "
+             f"poly {poly:.0f} ohm = w {R_POLY_WIDTH:g} l {poly_length:.2f} um, "
+             f"mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um)"]
+    groups = [group(dev, "rbank", bit, round(width * 2 ** bit, 2), mim(mim_side(side)) * 2 ** bit,
+                    group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"]) for bit in range(8)]
+    trim = TRIMS[("rbank", "poly")]
+    fixed = FIXED["rbank"]
+    devices = [
+        ("unit mim", "mazbal_rbank_leg", r"xc[ab]$", {"w": mim_side(side), "l": mim_side(side)}, {}),
+        ("unit poly", "mazbal_rbank_leg", r"xr$", {"w": R_POLY_WIDTH, "l": trim[0]},
+         {"l": f"trimmed ({trim[1]}) to"}),
+        ("fixed poly", "mazbal_rbank", r"xrf$", {"w": fixed[0], "l": fixed[1]},
+         {"w": f"listed ({fixed[2]})", "l": f"listed ({fixed[2]})"}),
+    ]
+    return {"cell": "mazbal_rbank.sp", "lines": lines, "groups": groups, "devices": devices}
 
 
 def cbank(dev):
-    ff_side = 1.0
-    on = C_LSB / 0.9
-    side = 2 * on
-    ron = 1 / (C_LEG_Q * OMEGA * on)
-    width = 2 * dev["ron_um"] / ron
-    print(f"c bank unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), w {width:.2f} um, ron {ron:.0f} ohm")
-    for bit in range(7):
-        ff = group_ff(ff_side, bit, 0.1e-15 * width)
-        report(f"  c group {bit}", switch(dev, round(width, 1) * 2 ** bit, side * 2 ** bit, ff, cap_limit=25e3), ff)
+    side = 2 * C_LSB
+    for _ in range(40):
+        ron = 1 / (C_LEG_Q * OMEGA * side / 2)
+        width = 2 * dev["ron_um"] / ron
+        cff = mim(1.0)
+        load = shunt(dev, width, cff)
+        on = transfer(side, load, 0, True)
+        off = transfer(side, load, dev["coff_um"] * width / 2 + cff / 4, False)
+        side *= (C_LSB / (on - off)) ** 0.5
+    width = round(width, 2)
+    lines = [f"c bank unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), on {on * 1e15:.1f} fF, "
+             f"off {off * 1e15:.2f} fF, leg q {C_LEG_Q:g} from ron {ron:.0f} ohm = w {width:g} um"]
+    groups = [group(dev, "cbank", bit, round(width * 2 ** bit, 2), mim(mim_side(side)) * 2 ** bit,
+                    group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"], cap_limit=C_FEED_CAP) for bit in range(7)]
+    fixed = FIXED["cbank"]
+    devices = [
+        ("unit mim", "mazbal_cbank_leg", r"xc[ab]$", {"w": mim_side(side), "l": mim_side(side)}, {}),
+        ("fixed mim", "mazbal_cbank", r"xcf$", {"w": fixed[0], "l": fixed[1]},
+         {"w": f"listed ({fixed[2]})", "l": f"listed ({fixed[2]})"}),
+    ]
+    return {"cell": "mazbal_cbank.sp", "lines": lines, "groups": groups, "devices": devices}
+
+
+def designs(dev):
+    return {"bridge": bridge(dev), "rbank": rbank(dev), "cbank": cbank(dev)}
+
+
+def show(design):
+    for line in design["lines"]:
+        print(line)
+    for item in design["devices"]:
+        label, _, _, expected, source = item
+        notes = "".join(f" ({source[key].split(' (', 1)[1].rsplit(')', 1)[0]})" for key in ("l",) if key in source)
+        print(f"  {label}: w {expected['w']:.2f} l {expected['l']:.2f} um{notes}")
+    for entry in design["groups"]:
+        expected = entry["expected"]
+        sized = entry["sized"]
+        width = f"w {expected['w']:g} um"
+        if entry["trim"]:
+            width += f" (trim from {entry['computed']:g}, {entry['trim'][1]})"
+        print(f"  group {entry['bit']}: {width}, nf {expected['nf']}, wff {expected['wff']:g} um, "
+              f"ron {sized['ron']:.1f} ohm, coff {sized['coff'] * 1e15:.2f} fF")
+        drawn = ", ".join(f"{name} {expected['w' + key]:g}x{expected['l' + key]:g} "
+                          f"{entry['taus'][name] * 1e9:.1f} ns" for name, key in FEEDS.items())
+        print(f"    feeds: {drawn}")
+        carried = [key for key in entry["source"] if key != "w" and entry["source"][key] != "computed"]
+        if carried:
+            fresh = instance_values(sized)
+            listed = ", ".join(f"{key} {fresh[key]:g}" for key in carried)
+            print(f"    {CARRIED_REASON}: {', '.join(carried)} (for {entry['sized']['w']:g} um at 5 ns: {listed})")
+
+
+def check_banks(dev, cells):
+    rows = []
+    switch_count = device_count = 0
+    for design in designs(dev).values():
+        items = read_cell(Path(cells) / design["cell"])
+        found = {item["name"]: item for item in items if item["model"] == "mazbal_switch"}
+        for entry in design["groups"]:
+            for name in entry["instances"]:
+                if name not in found:
+                    raise CellError(f"{design['cell']}: switch instance {name} not found")
+                item = found[name]
+                switch_count += 1
+                rows.append((f"{item['where']} {name}", "w", item["params"]["w"], entry["expected"]["w"],
+                             entry["source"]["w"]))
+        for label, subckt, pattern, expected, source in design["devices"]:
+            matches = [item for item in items if item["subckt"] == subckt or subckt is None]
+            matches = [item for item in matches if re.match(pattern, item["name"]) and item["model"] != "mazbal_switch"]
+            if not matches:
+                raise CellError(f"{design['cell']}: no {label} found")
+            for item in matches:
+                device_count += 1
+                for key in ("w", "l"):
+                    if key not in item["params"]:
+                        raise CellError(f"{item['where']}: {label} {item['name']} has no {key}")
+                    rows.append((f"{item['where']} {item['name']}", f"{label} {key}", item["params"][key],
+                                 expected[key], source.get(key, "computed")))
+    return rows, f"{switch_count} switch widths and {device_count} unit and fixed mims and polys in 3 cells"
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vddh", type=float, default=3.3)
+    parser.add_argument("--check", action="store_true", help="compare the bank cells with the sizing")
+    parser.add_argument("--cells", default=str(CELLS), help="cells folder to read with --check")
     args = parser.parse_args()
     dev = device(args.corner, args.vddh)
-    bridge(dev)
-    rbank(dev)
-    cbank(dev)
+
+    if args.check:
+        try:
+            rows, summary = check_banks(dev, args.cells)
+        except CellError as error:
+            print(f"size_banks check failed: {error}", file=sys.stderr)
+            return 1
+        return finish("size_banks", rows, summary)
+
+    for design in designs(dev).values():
+        show(design)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

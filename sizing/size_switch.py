@@ -3,30 +3,46 @@
 
 import argparse
 import math
+import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
 FREQUENCY = 2.45e9
 OMEGA = 2 * math.pi * FREQUENCY
-SETTLE = 15e-9
+SETTLE = 5e-9
 FINGER = 4.9
-FEED_LIMIT = 200e3
+TOLERANCE = 0.05
+
+# long feeds load their node with substrate capacitance, so faster settling is taken instead
+FEED_LIMIT = 67e3
+# a longer body feed lets the kit's g5v0d10v5 settle in a false operating point with the body near 0.5 V
+BODY_LENGTH = 10.0
 
 # kit constants read off the model files
 MIM_PER_UM2 = 2.0e-15
 MIM_DW = 0.15
 HIGH_PO_SHEET = 325.0
 HIGH_PO_HEAD = 345.8
-POLY_SUBSTRATE_PER_UM2 = 0.106e-15
 # well junctions at 3.3 V reverse, per um2 of drawn area with perimeter, from an ac probe
 PW2DN_PER_UM2 = 0.30e-15
 PS2DN_PER_UM2 = 0.25e-15
 
+FEEDS = {"sd": "sd", "gate": "g", "body": "b", "dnw": "dn"}
+SWITCH_PARAMS = ["w", "nf", "wff"] + [f"{prefix}{key}" for key in FEEDS.values() for prefix in ("w", "l")]
+
+
+class CellError(Exception):
+    pass
+
 
 def table(corner, sweep):
     path = ROOT / "build" / "gmid" / f"g5v0d10v5_{corner}_{sweep}.csv"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run sizing/sweep_g5v0d10v5.py --corner {corner}")
     with open(path) as handle:
         width = float(handle.readline().split(",")[0].split("=")[1])
         names = handle.readline().strip().split(",")
@@ -43,13 +59,13 @@ def device(corner, vddh):
     cj_off_um = np.interp(vddh, off["v"], off["capbd"]) / width
     cj_zero_um = np.interp(0.0, off["v"], off["capbd"]) / width
     return {
-        "ron_um": ron_um,
-        "cgg_on_um": cgg_on_um,
-        "cgg_off_um": cgg_off_um,
-        "cj_off_um": cj_off_um,
-        "cj_zero_um": cj_zero_um,
+        "ron_um": float(ron_um),
+        "cgg_on_um": float(cgg_on_um),
+        "cgg_off_um": float(cgg_off_um),
+        "cj_off_um": float(cj_off_um),
+        "cj_zero_um": float(cj_zero_um),
         # gate and body float at rf, so each device's off capacitance is half its overlap plus half its junction
-        "coff_um": cgg_off_um / 4 + cj_off_um / 2,
+        "coff_um": float(cgg_off_um / 4 + cj_off_um / 2),
     }
 
 
@@ -62,7 +78,7 @@ def mim_side(capacitance):
 
 
 def high_po(resistance, width=0.35):
-    """Length of a res_high_po for a resistance, widening it when the head would dominate."""
+    """Width and length of a res_high_po for a resistance, widening it when the head would dominate."""
     while True:
         head = HIGH_PO_HEAD / (width + 0.1558)
         length = (resistance - head) * width / HIGH_PO_SHEET - 0.247
@@ -71,8 +87,8 @@ def high_po(resistance, width=0.35):
         width *= 1.5
 
 
-def feed_cap_end(width, length):
-    return POLY_SUBSTRATE_PER_UM2 * width * (length + 2.08) / 2
+def high_po_resistance(width, length):
+    return HIGH_PO_HEAD / (width + 0.1558) + HIGH_PO_SHEET * (length + 0.247) / width
 
 
 def well(width, fingers):
@@ -81,68 +97,209 @@ def well(width, fingers):
     return well_x * well_y, (well_x + 3.0) * (well_y + 3.0)
 
 
-def switch(dev, width, side_cap, ff_side, settle=SETTLE, cap_limit=None):
-    """Switch and feed geometry for one binary group; side_cap is the mim load on each channel end."""
+def fingers_for(width):
     fingers = max(1, round(width / FINGER))
     if fingers > 1 and fingers % 2:
         fingers += 1
-    cff = mim(ff_side)
+    return fingers
+
+
+def nodes(dev, width, fingers, side_cap, cff):
     well_area, dnw_area = well(width, fingers)
     junction = dev["cj_zero_um"] * width
-    node = {
+    return {
         "sd": side_cap + junction + dev["cgg_off_um"] * width / 2 + cff,
         "gate": dev["cgg_on_um"] * width + 2 * cff,
         "body": 4 * junction + PW2DN_PER_UM2 * well_area,
         "dnw": PW2DN_PER_UM2 * well_area + PS2DN_PER_UM2 * dnw_area,
     }
+
+
+def switch(dev, width, side_cap, ff_side, settle=SETTLE, cap_limit=None):
+    """Switch and feed geometry for one binary group; side_cap is the mim load on each channel end."""
+    fingers = fingers_for(width)
+    cff = mim(ff_side)
+    node = nodes(dev, width, fingers, side_cap, cff)
     feeds = {}
     for name, cap in node.items():
         resistance = settle / cap
         if cap_limit and name == "sd":
             resistance = min(resistance, cap_limit)
-        # long feeds load their node with substrate capacitance, so faster settling is taken instead
         if name != "sd":
             resistance = min(resistance, FEED_LIMIT)
-        feeds[name] = (resistance,) + high_po(resistance)
+        feed_width, feed_length = high_po(resistance)
+        if name == "body" and feed_length > BODY_LENGTH:
+            feed_length = BODY_LENGTH
+            resistance = high_po_resistance(feed_width, feed_length)
+        feeds[name] = (resistance, feed_width, feed_length)
     return {
         "w": width,
         "nf": fingers,
+        "wff": ff_side,
         "ron": 2 * dev["ron_um"] / width,
         "coff": dev["coff_um"] * width / 2,
         "cff": cff,
+        "side_cap": side_cap,
         "node": node,
         "feeds": feeds,
     }
 
 
-def instance_params(sized, ff_side):
-    feeds = sized["feeds"]
-    return (f"w={sized['w']:g} nf={sized['nf']} wff={ff_side:g} "
-            f"wsd={feeds['sd'][1]:g} lsd={feeds['sd'][2]:g} wg={feeds['gate'][1]:g} lg={feeds['gate'][2]:g} "
-            f"wb={feeds['body'][1]:g} lb={feeds['body'][2]:g} wdn={feeds['dnw'][1]:g} ldn={feeds['dnw'][2]:g}")
+def instance_values(sized):
+    values = {"w": sized["w"], "nf": sized["nf"], "wff": sized["wff"]}
+    for name, key in FEEDS.items():
+        values[f"w{key}"] = sized["feeds"][name][1]
+        values[f"l{key}"] = sized["feeds"][name][2]
+    return values
 
 
-def report(label, sized, ff_side):
+def feed_taus(dev, values, side_cap):
+    """Time constant of every feed as drawn, from the instance's own geometry."""
+    node = nodes(dev, values["w"], int(values["nf"]), side_cap, mim(values["wff"]))
+    return {name: high_po_resistance(values[f"w{key}"], values[f"l{key}"]) * node[name]
+            for name, key in FEEDS.items()}
+
+
+def instance_text(values):
+    return " ".join(f"{name}={values[name]:g}" for name in SWITCH_PARAMS)
+
+
+def report(label, sized):
     feeds = sized["feeds"]
     taus = ", ".join(f"{name} {feeds[name][0] / 1e3:.1f}k {feeds[name][0] * sized['node'][name] * 1e9:.1f} ns"
                      for name in feeds)
     print(f"{label}: ron {sized['ron']:.1f} ohm, coff {sized['coff'] * 1e15:.2f} fF, "
           f"ron*coff {sized['ron'] * sized['coff'] * 1e12:.2f} ps, cff {sized['cff'] * 1e15:.2f} fF")
     print(f"  feeds: {taus}")
-    print(f"  {instance_params(sized, ff_side)}")
+    print(f"  {instance_text(instance_values(sized))}")
+
+
+# cell reading
+
+def _number(text, params, where):
+    text = text.strip()
+    if text.startswith("{") and text.endswith("}"):
+        text = text[1:-1].strip()
+        if text in params:
+            return params[text]
+    try:
+        return float(text)
+    except ValueError:
+        raise CellError(f"{where}: cannot read {text!r} as a size") from None
+
+
+def read_cell(path):
+    """Instances of a cell file as (subckt, name, model, params, line number), .param values resolved."""
+    path = Path(path)
+    if not path.exists():
+        raise CellError(f"{path}: no such cell file")
+    params, instances = {}, []
+    subckt = None
+    for number, raw in enumerate(path.read_text().splitlines(), 1):
+        line = raw.split("$")[0].strip()
+        where = f"{path.name}:{number}"
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            subckt = words[1]
+        elif head == ".ends":
+            subckt = None
+        elif head == ".param":
+            for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[len(".param"):]):
+                params[key] = _number(value, params, where)
+        elif head.startswith("x"):
+            positional = [word for word in words if "=" not in word]
+            assigned = dict(re.findall(r"(\w+)=(\S+)", line))
+            model = positional[-1]
+            values = {key: _number(value, params, where) for key, value in assigned.items()
+                      if model != "mazbal_switch" or key in SWITCH_PARAMS}
+            if model == "mazbal_switch":
+                missing = [key for key in SWITCH_PARAMS if key not in values]
+                if len(positional) != 8 or missing:
+                    raise CellError(f"{where}: garbled mazbal_switch instance "
+                                    f"({'missing ' + ', '.join(missing) if missing else 'wrong port count'})")
+            instances.append({"subckt": subckt, "name": words[0], "model": model, "params": values,
+                              "where": where})
+    return instances
+
+
+def switches(path):
+    return {item["name"]: item for item in read_cell(path) if item["model"] == "mazbal_switch"}
+
+
+def differs(drawn, expected):
+    return abs(drawn - expected) > TOLERANCE * abs(expected)
+
+
+def compare(rows):
+    """Rows of (where, quantity, drawn, expected, source); returns the failing rows as messages."""
+    failures = []
+    for where, quantity, drawn, expected, source in rows:
+        if differs(drawn, expected):
+            failures.append(f"{where}: {quantity} is {drawn:g}, {source} {expected:g} "
+                            f"({100 * (drawn / expected - 1):+.1f} %)")
+    return failures
+
+
+def finish(label, rows, summary):
+    failures = compare(rows)
+    if failures:
+        print(f"{label} check failed, {len(failures)} of {len(rows)} sizes differ by more than "
+              f"{100 * TOLERANCE:.0f} %:", file=sys.stderr)
+        for failure in failures:
+            print(f"  {failure}", file=sys.stderr)
+        return 1
+    print(f"{label} check passed: {summary}, {len(rows)} sizes within {100 * TOLERANCE:.0f} %")
+    return 0
+
+
+def check_switches(dev, cells):
+    from size_banks import designs
+
+    rows = []
+    count = 0
+    for bank, design in designs(dev).items():
+        found = switches(Path(cells) / design["cell"])
+        for group in design["groups"]:
+            for name in group["instances"]:
+                if name not in found:
+                    raise CellError(f"{design['cell']}: switch instance {name} not found")
+                item = found[name]
+                count += 1
+                for key in SWITCH_PARAMS[1:]:
+                    rows.append((f"{item['where']} {name}", key, item["params"][key], group["expected"][key],
+                                 group["source"].get(key, "computed")))
+    return rows, f"{count} mazbal_switch instances (nf, wff and the four feeds)"
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vddh", type=float, default=3.3)
-    parser.add_argument("--width", type=float, default=156.0)
+    parser.add_argument("--width", type=float, default=189.0)
+    parser.add_argument("--side", type=float, default=220e-15, help="mim load on each channel end, F")
+    parser.add_argument("--check", action="store_true", help="compare the bank cells with the sizing")
+    parser.add_argument("--cells", default=str(CELLS), help="cells folder to read with --check")
     args = parser.parse_args()
     dev = device(args.corner, args.vddh)
+
+    if args.check:
+        try:
+            rows, summary = check_switches(dev, args.cells)
+        except CellError as error:
+            print(f"size_switch check failed: {error}", file=sys.stderr)
+            return 1
+        return finish("size_switch", rows, summary)
+
     print(f"ron*w {dev['ron_um']:.0f} ohm um, coff/w {dev['coff_um'] * 1e15:.3f} fF/um, "
           f"ron*coff {dev['ron_um'] * dev['coff_um'] * 1e12:.2f} ps (intrinsic, per device and per stack)")
-    report(f"w {args.width:g}", switch(dev, args.width, 190e-15, 1.5), 1.5)
+    print(f"feeds for {SETTLE * 1e9:g} ns, at most {FEED_LIMIT / 1e3:g} kohm, body feeds at most "
+          f"{BODY_LENGTH:g} um of res_high_po")
+    report(f"w {args.width:g}", switch(dev, args.width, args.side, 1.5))
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

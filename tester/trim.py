@@ -37,12 +37,13 @@ CALIBRATION_GATE = "xcal.gate"
 LEVEL_TARGET = 0.5
 SATURATION_RETRIES = 8
 
-TRAN_NS = float(os.environ.get("TRIM_TRAN_NS", "35"))
+TRAN_NS = float(os.environ.get("TRIM_TRAN_NS", "52"))
 TRAN_STEPS_PER_CYCLE = int(os.environ.get("TRIM_TRAN_STEPS", "32"))
 TRAN_CYCLES = 20
 
-# detector filter and switch bias feeds, both about 5 ns
-SETTLE_TAU = 5e-9
+# slowest settling in the circuit: the r bank's bit-6 source-drain feed (8.5 ns, printed by
+# sizing/size_banks.py); the detector filter is 5 ns
+SETTLE_TAU = 8.5e-9
 PREWARP = os.environ.get("TRIM_PREWARP", "1") == "1"
 TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap bypass=1")
 
@@ -265,7 +266,7 @@ class Bench:
         step = period / TRAN_STEPS_PER_CYCLE
         stop = TRAN_NS * 1e-9
         if stop < TRAN_CYCLES * period + 5 * SETTLE_TAU:
-            raise TrimError(f"transient of {TRAN_NS} ns is shorter than five detector time constants")
+            raise TrimError(f"transient of {TRAN_NS} ns is shorter than five settling time constants and the window")
         drive = FREQUENCY
         if PREWARP:
             drive = math.atan(math.pi * FREQUENCY * step) / (math.pi * step)

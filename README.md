@@ -1,0 +1,101 @@
+# MAZBAL
+
+MAZBAL is a tunable capacitive-bridge electrical-balance duplexer with its low-noise amplifier, a
+SKY130 hard macro for the 2.4 GHz radio of a wireless microcontroller. One antenna transmits and
+receives on the same channel. The transmitter drives the bridge capacitors C1 (to the antenna pad)
+and C2 (to the balance network), and a trimmed balance network copies the antenna impedance scaled
+by 1/k, so the Tx signal reaches both ends of the balun primary with equal amplitude and phase.
+The bridge ratio k = C2/C1 trades Tx insertion loss (low k) against Rx noise figure (high k). A
+square-law detector at the LNA output reads the Tx leakage so that a production tester can trim
+the balance network.
+
+```
+  TX (50 ohm) --+-- L_TX 2.0 nH shunt, Q 10
+                |
+        +-------+-------+                        mazbal_bridge
+        C1 (4 bit)      C2 (4 bit)
+        |               |
+  ANT --+--- balun ----+-- BAL -- L_BAL 1.5 nH -- R bank (8 bit) || C bank (7 bit)
+   |       1:1                                    mazbal_rbank      mazbal_cbank
+  pad 250 fF, bond 0.8 nH, board 450 fF, antenna 50 ohm, VSWR <= 1.5
+                 balun secondary -- mazbal_lna -- RXOUT -- mixer load
+                                                    +----- mazbal_detector -- VDET, VDETREF
+  23 code bits (1.8 V) -- mazbal_driver (x23, to VDDH) -- switch gates and bias
+```
+
+The design follows A. Kumar and S. Aniruddhan, "A 2.5-GHz CMOS Full-Duplex Front-End for
+Asymmetric Data Networks", IEEE Transactions on Circuits and Systems I, 2018.
+
+## Results
+
+Every figure below is from the schematic (transistors and kit passives, with estimated wire
+loads; nothing is drawn or extracted yet), at the typical corner (tt, 1.8 V, VDDH 3.3 V, 27 C)
+unless a corner is named, from the run named beside it. `signoff sim` runs one bench at one
+corner; `make range` runs tester/range.py.
+
+| Figure | Value | Limit | Run |
+|---|---|---|---|
+| Isolation after trim, matched antenna (AC) | RESULT_ISO | at least 45 dB | `make trim` |
+| Isolation in the +10 dBm confirming transient | RESULT_TRAN | at least 45 dB | `make trim` |
+| Trimmed code against the best of a 4-LSB sweep | RESULT_ERR | at most 1 LSB | `make trim` |
+| Isolation over 2.44 to 2.46 GHz | RESULT_BW | at least 40 dB (stretch) | `make trim` |
+| Tx insertion loss, k = 1 | RESULT_IL | at most 6 dB | `signoff sim ... il --corner tt` |
+| Tx insertion loss gain, k = 0.5 | RESULT_ILG | at least 0.8 dB | `signoff sim ... il --corner tt` |
+| Rx noise figure, k = 1 (estimate) | RESULT_NF | at most 10 dB | `signoff sim ... nf --corner tt` |
+| Rx noise figure gain, k = 2 | RESULT_NFG | at least 0.8 dB | `signoff sim ... nf --corner tt` |
+| Supply power, Tx off | RESULT_PWR | at most 16 mW | `signoff sim ... power --corner tt` |
+| LNA stability factor, 0.1 to 20 GHz | RESULT_MU | at least 1 | `signoff sim ... stab --corner tt` |
+
+The figures at the other corners and over mismatch are in the sign-off report that CI writes
+(build/signoff/mazbal/report.json), and the rows still open are listed in `signoff/pending`.
+
+## Sign-off
+
+`signoff` is the project's sign-off command and a tool the project needs. It runs every bench at
+the corners that `signoff/mazbal.limits.toml` sets, with fixed-seed mismatch where a row asks for
+it, and holds each figure to the specification. Only a last line of SIGNOFF PASS means signed off.
+SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## Set-up
+
+On a fresh machine with the kit and the tools, the first command runs the main job, the
+production trim at typical on the matched antenna, and prints the codes and the isolation. The
+second runs the tests.
+
+```
+python3 -m pip install -r requirements.txt && make all trim
+python3 -m pip install -r requirements.txt && make test
+```
+
+`bash .ci/run` runs what CI runs: install, build, tests, and `signoff run` on every configuration
+in `signoff/`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit for each block, and the top `mazbal_core` |
+| `benches/` | ngspice decks and their bench fixtures (antenna network, code pins, mixer load) |
+| `tester/` | The production trim procedure, the noise-figure estimate, `make range`, and the measurement code |
+| `sizing/` | gm/ID sweeps of the kit devices and the sizing scripts |
+| `signoff/` | The sign-off configuration, the locked limits and the pending list |
+| `doc/` | Design review, design notes and the range record |
+| `tests/` | pytest tests of the measurement code, the search and the noise correction |
+
+## Trim
+
+The tester (`tester/trim.py`) loads the whole circuit once into one ngspice session. It takes the
+detector's DC transfer from a DC sweep of a detector copy at the same corner and averages it over
+a sine, so that an RF amplitude maps to VDET - VDETREF, and reports the detector offset. Each read
+sets the code pins, runs one AC point at 2.45 GHz and maps the leakage at the detector's gate
+through that transfer. The R code is searched, then the C code, coarse to fine, until the code
+stops moving, and a 3x3 neighbourhood read repeats until its centre is the lowest. The Tx level
+rises from -10 dBm to +10 dBm at the antenna as the leakage falls, so no read saturates the
+detector. A +/-4-LSB AC sweep then gives the best code, and a transient at +10 dBm
+confirms the trimmed code. It is 52 ns long, five times the slowest settling time constant
+(the 8.5 ns source-drain feed of the R bank's bit 6; the detector filter is 5 ns) plus 20 cycles to
+measure.
+
+In the sign-off run the confirming transient runs on the nominal matched-antenna run of each
+corner, where the duplex rows judge it (`TRIM_CONFIRM=nominal_match`). The mismatch samples and
+the VSWR cases run the search and the AC sweep only, to keep CI within its time.
