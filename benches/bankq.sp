@@ -70,7 +70,8 @@ foreach bank 1 2
       echo c{$bank}_q_n{$code} = $&q
       echo c{$bank}_c_n{$code}_pf = $&cpf
     else
-      echo error: c{$bank} at n = $code has admittance $&g + j $&b S
+      * no figure is printed, so the run fails as not measured
+      echo bank c{$bank} at code $code is not capacitive: g $&g b $&b
     end
     destroy all
   end

@@ -22,7 +22,7 @@ R_POLY_WIDTH = 0.4
 POLY_SHEET = 48.2
 
 C_LSB = 12.6e-15
-C_LEG_Q = 2.4
+C_LEG_Q = 3.6
 C_FEED_CAP = 25e3
 
 # carry and bench trims, drawn value and reason
@@ -32,8 +32,8 @@ TRIMS = {
     ("rbank", 0): (1.32, "a single narrow leg loses step"),
     ("rbank", 1): (2.3, "a single narrow leg loses step"),
     ("rbank", 7): (133.1, "carry into bit 7"),
-    ("cbank", 0): (2.8, "the single finger keeps its step"),
-    ("cbank", 6): (153.0, "carry into bit 6"),
+    ("cbank", 0): (4.2, "the single finger keeps its step"),
+    ("cbank", 6): (229.5, "carry into bit 6"),
 }
 
 # fixed parts drawn as dc paths or minimum devices, width and length

@@ -1,6 +1,7 @@
 import math
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 REFERENCE_OHMS = 50.0
 
@@ -155,10 +156,11 @@ def detector_reading(vgs, vout, bias, amplitude, saturate=False, points=512):
             f"amplitude {amplitudes.max():.4g} V passes the swept range (at most {reach:.4g} V about {bias:.4g} V)"
         )
 
-    # uniform phase samples are exact for the sine average of a smooth curve
+    # uniform phase samples are exact for the sine average of a smooth curve; a cubic spline keeps
+    # the square law below the sweep step, where linear interpolation would flatten it to zero
     phase = 2 * np.pi * (np.arange(points) + 0.5) / points
     swing = bias + np.multiply.outer(amplitudes, np.sin(phase))
-    values = np.interp(swing, vgs, vout).mean(axis=-1)
+    values = CubicSpline(vgs, vout)(np.clip(swing, vgs[0], vgs[-1])).mean(axis=-1)
     return float(values) if values.ndim == 0 else values
 
 
@@ -204,11 +206,15 @@ def _descend(read, code, other, axis, bits, start_step):
     return code
 
 
-def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8, max_polish=64):
-    """Alternating coarse-to-fine R and C search, then 3x3 polish; read(r, c) returns a figure to minimise."""
+def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8, max_polish=64, reach=(1, 1)):
+    """Alternating coarse-to-fine R and C search, then a neighbourhood polish (3x3 by default, reach
+    (r, c) codes each way); read(r, c) returns a figure to minimise."""
     r_size, c_size = 1 << r_bits, 1 << c_bits
     if not (0 <= r_start < r_size and 0 <= c_start < c_size):
         raise MeasureError(f"start code ({r_start}, {c_start}) is out of range")
+    r_reach, c_reach = (int(value) for value in reach)
+    if r_reach < 1 or c_reach < 1:
+        raise MeasureError(f"polish reach {reach} must be at least one code each way")
     cache = {}
 
     def cached(r, c):
@@ -237,8 +243,8 @@ def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8
     for polishes in range(1, max_polish + 1):
         neighbours = [
             (r + dr, c + dc)
-            for dr in (-1, 0, 1)
-            for dc in (-1, 0, 1)
+            for dr in range(-r_reach, r_reach + 1)
+            for dc in range(-c_reach, c_reach + 1)
             if 0 <= r + dr < r_size and 0 <= c + dc < c_size
         ]
         best = min(neighbours, key=lambda code: cached(*code))
@@ -246,7 +252,7 @@ def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8
             break
         r, c = best
     else:
-        raise MeasureError(f"3x3 polish still moving after {max_polish} rounds")
+        raise MeasureError(f"polish still moving after {max_polish} rounds")
 
     return {
         "r": r,

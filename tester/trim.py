@@ -22,6 +22,10 @@ BAND = (2.44e9, 2.46e9, 5)
 LEVEL_LOW_DBM = -10.0
 LEVEL_HIGH_DBM = 10.0
 SWEEP_LSB = 4
+
+# the r lsb is a third of the c lsb's effect at ss_hot, so the valley runs along r and the
+# lattice can hold a local minimum three r codes from the best; the polish looks 4 r codes out
+POLISH_REACH = (4, 1)
 R_BITS, C_BITS = 8, 7
 R_START, C_START = 128, 64
 BRIDGE_CODE = 8
@@ -324,7 +328,7 @@ def trim(settings):
         figure("det_offset_mv", 1e3 * offset)
 
         # search
-        result = measure.search_codes(bench.read, R_START, C_START, R_BITS, C_BITS)
+        result = measure.search_codes(bench.read, R_START, C_START, R_BITS, C_BITS, reach=POLISH_REACH)
         r_trim, c_trim = result["r"], result["c"]
         log(
             f"search stopped at R {result['alternating_stop'][0]} C {result['alternating_stop'][1]} "

@@ -177,6 +177,14 @@ def test_detector_square_law(bias, amplitude):
     assert reading == pytest.approx(square_law_mean(bias, amplitude), rel=2e-3)
 
 
+@pytest.mark.parametrize("amplitude", [2e-4, 5e-4, 1e-3])
+def test_detector_resolves_amplitudes_below_the_sweep_step(amplitude):
+    # the sweep step is 2 mV; the rise above rest must still follow K A^2 / 2
+    bias = 0.8013
+    rise = measure.detector_reading(GATE, square_law(GATE), bias, amplitude) - square_law(np.array(bias))
+    assert rise == pytest.approx(K * amplitude**2 / 2, rel=0.02)
+
+
 def test_detector_closed_form_matches_full_conduction():
     assert square_law_mean(0.8, 0.3 - 1e-12) == pytest.approx(K * (0.09 + 0.045), rel=1e-6)
 

@@ -77,3 +77,24 @@ def test_best_code_is_highest_isolation():
     assert measure.best_code(dict(reversed(list(grid.items())))) == (11, 5)
     with pytest.raises(MeasureError):
         measure.best_code({(10, 5): float("nan")})
+
+
+def steep_r_valley(r, c):
+    # one c code moves the valley floor three r codes, so every point on the floor is a 3x3 minimum
+    return 10 * (r - 3 * c - 0.4) ** 2 + (c - 40.3) ** 2
+
+
+def test_narrow_polish_stops_on_a_valley_floor():
+    result = measure.search_codes(steep_r_valley)
+    assert (result["r"], result["c"]) != (120, 40)
+
+
+def test_wide_polish_walks_the_valley_to_its_minimum():
+    result = measure.search_codes(steep_r_valley, reach=(4, 1))
+    assert (result["r"], result["c"]) == (120, 40)
+
+
+@pytest.mark.parametrize("reach", [(0, 1), (1, 0), (-2, 1)])
+def test_polish_reach_must_cover_a_code(reach):
+    with pytest.raises(MeasureError, match="reach"):
+        measure.search_codes(steep_r_valley, reach=reach)

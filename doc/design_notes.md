@@ -86,3 +86,50 @@ a string that ngspice cannot evaluate.
 
 Fix: the tester copies the header into its run folder without that line and reads the case from
 SIGNOFF_ANTENNA.
+
+## Balance bank floors
+
+Symptom: with every leg off the balance node carried 0.280 pF and 6.96 mS at tt (`banks` bench),
+against at most 0.25 pF and 5 mS.
+
+Cause: the off legs dominate. The C legs gave 125 fF, the R legs 133 fF, the estimated wire loads
+53 fF, the well diodes 25 fF and the feeds' substrate 12 fF. The short feeds added loss through the
+off legs' bias feeds. The switch junction formula also gave a zero drain area at nf = 1.
+
+Attempts, each at tt from the `banks` bench:
+
+| Attempt | Change | C floor | C top | G floor | G top |
+|---|---|---|---|---|---|
+| 1 | junction areas for nf = 1, C feeds of bits 0 to 3 lengthened to their 5 ns, fixed MIM dropped | 0.278 pF | 1.901 pF | 6.62 mS | 37.2 mS |
+| 2 | R switches 0.6 times as wide (Ron 0.55 of the leg), unit poly 32.4 um | 0.250 pF | 1.938 pF | 6.52 mS | 38.6 mS |
+| 3 | C switches 0.8 times as wide, unit MIM 3.74 um, fixed poly 1 x 35 um | 0.233 pF | 1.933 pF | 4.67 mS | 39.3 mS |
+| kept | R switches 0.7 times (Ron 0.48 of the leg), C switches 0.85 times, carries trimmed, fixed MIM back | 0.247 pF | 1.964 pF | 4.70 mS | 39.4 mS |
+
+The C leg Q fell from 3.0 to 2.4, which adds about 5 mS of C-leg loss at mid code, absorbed by the
+R bank. The R LSB is 94.3 uS and the C LSB 12.1 fF, with carries of 0.92 and 1.06 LSB.
+
+## Matched antenna at k = 0.5 out of range
+
+Symptom: `make range` at tt puts the matched antenna at k = 0.5 on the C floor (code 0), with
+28.6 dB of isolation, and the leakage still falls as the C code goes down.
+
+Cause: the ideal network needs about 0.32 pF at the bank node there, but the bridge's own
+shunt parasitics at BAL (the switch junction and deep n-well chain, about 0.38 pF at a Q near 3 at
+each bank end, from the `bankq` bench) and the balun load take up more than the bank's whole
+floor when Z_BAL is twice Z_ANT.
+
+Attempt 1: the C floor was brought from 0.286 to 0.247 pF (above). The case stays on the rail.
+The fix needs less parasitic capacitance at the C2 end of the bridge, which is the bridge's next
+revision; the case is listed in `signoff/pending`.
+
+## Isolation under +10 dBm
+
+Symptom: the confirming transient gives 47.5 dB at tt against 64.3 dB of AC isolation at the same
+code. At -10 dBm the same transient gives 61.5 dB, the numerical floor of the integration.
+
+Cause: the circuit is not linear at +10 dBm. The likely source is the balance network, whose ON
+C legs carry much of their swing across a 1.9 kohm switch (leg Q 2.4). The figure was 53.2 dB
+before the bank floor retune and the LNA change, and 47.5 dB after; which of the two moved it was
+not isolated.
+
+Fix: none yet. The duplex rows hold at tt with 2.5 dB of margin.
