@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -38,6 +39,18 @@ def edit(path, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
+def instance(path, name):
+    # the instance line as the cell has it now, so the tests follow retuned sizes
+    for line in path.read_text().splitlines():
+        if line.startswith(name + " ") and "mazbal_switch" in line:
+            return line
+    raise AssertionError(f"{name} not found in {path.name}")
+
+
+def value(line, key):
+    return re.search(rf"\b{key}=([0-9.]+)", line).group(1)
+
+
 @pytest.mark.parametrize("script", ["size_switch.py", "size_banks.py"])
 def test_cells_pass(script):
     result = check(script)
@@ -46,17 +59,21 @@ def test_cells_pass(script):
 
 
 def test_doubled_width_fails(cells):
-    edit(cells / "mazbal_cbank.sp", "mazbal_switch w=19 ", "mazbal_switch w=38 ")
+    width = value(instance(cells / "mazbal_cbank.sp", "xs3"), "w")
+    doubled = f"{2 * float(width):g}"
+    edit(cells / "mazbal_cbank.sp", f"mazbal_switch w={width} ", f"mazbal_switch w={doubled} ")
     result = check("size_banks.py", cells)
     assert result.returncode != 0
-    assert "xs3: w is 38" in result.stderr
+    assert f"xs3: w is {doubled}" in result.stderr
 
 
 def test_doubled_feed_fails(cells):
-    edit(cells / "mazbal_rbank.sp", "lsd=13.61", "lsd=27.22")
+    length = value(instance(cells / "mazbal_rbank.sp", "xs2"), "lsd")
+    doubled = f"{2 * float(length):g}"
+    edit(cells / "mazbal_rbank.sp", f"lsd={length} ", f"lsd={doubled} ")
     result = check("size_switch.py", cells)
     assert result.returncode != 0
-    assert "xs2: lsd is 27.22" in result.stderr
+    assert f"xs2: lsd is {doubled}" in result.stderr
 
 
 def test_doubled_unit_mim_fails(cells):
@@ -67,13 +84,14 @@ def test_doubled_unit_mim_fails(cells):
 
 
 @pytest.mark.parametrize("script", ["size_switch.py", "size_banks.py"])
-@pytest.mark.parametrize("old, new", [
-    ("xs5 a5 s5 g5 b5 vddh vss mazbal_switch w=76.2", "xs5 a5 s5 g5 b5 vddh vss mazbal_switch w=76,2"),
-    ("wdn=0.35 ldn=26.55", "wdn=0.35"),
-    ("xs5 a5 s5 g5 b5 vddh", "xs5 a5 s5 g5 vddh"),
+@pytest.mark.parametrize("garble", [
+    lambda line: line.replace(" w=" + value(line, "w"), " w=" + value(line, "w").replace(".", ",") + ",5", 1),
+    lambda line: line.replace(" ldn=" + value(line, "ldn"), "", 1),
+    lambda line: line.replace("xs5 a5 s5 g5 b5 vddh", "xs5 a5 s5 g5 vddh", 1),
 ])
-def test_garbled_instance_fails(cells, script, old, new):
-    edit(cells / "mazbal_cbank.sp", old, new)
+def test_garbled_instance_fails(cells, script, garble):
+    line = instance(cells / "mazbal_cbank.sp", "xs5")
+    edit(cells / "mazbal_cbank.sp", line, garble(line))
     result = check(script, cells)
     assert result.returncode != 0
     assert "garbled" in result.stderr or "cannot read" in result.stderr
