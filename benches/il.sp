@@ -5,7 +5,7 @@ MAZBAL Tx insertion loss at k = 1 and k = 0.5
 
 * balance codes for the matched antenna at typical, from the trim search (k = 1) and make range
 * (k = 0.5, where the c code sits on its floor)
-.param n2=8 rcode=76 ccode=41
+.param n2=8 rcode=89 ccode=35
 
 xcore tx ant rxout vdet vdetref iref
 + c1code0 c1code1 c1code2 c1code3 c2code0 c2code1 c2code2 c2code3
@@ -29,8 +29,8 @@ xmixer rxout vdd 0 mixer_load
 .control
 set num_threads=1
 alterparam n2=8
-alterparam rcode=76
-alterparam ccode=41
+alterparam rcode=89
+alterparam ccode=35
 reset
 ac lin 1 2.45g 2.45g
 wrdata il_k1.txt v(port) v(tx_source)

@@ -69,12 +69,12 @@ def main():
             (folder / f"{name}.txt").write_text(text + "\n")
             log(text.replace(" = ", ": "))
             log(f"* {name}: {time.time() - start:.1f} s")
+            if not result.total > 0:
+                raise noise.NoiseError(f"the corrected output noise of k = {ratio} is not positive")
             figures[f"{name}_db"] = result.nf_db
-            # the kit's own figure is undefined when its negative channel terms outweigh the rest
-            kit = result.kit_nf_db
-            if not math.isfinite(kit):
-                raise noise.NoiseError(f"the uncorrected output noise of k = {ratio} is not positive")
-            figures[f"{name}_correction_db"] = result.nf_db - kit
+            # the share of the output noise that the on-switch correction adds; the kit's own figure
+            # is undefined at ff_cold, where its negative channel terms outweigh the rest
+            figures[f"{name}_correction_pct"] = 100 * (result.total - result.kit_total) / result.total
         figures["nf_k2_gain_db"] = figures["nf_k1_db"] - figures["nf_k2_db"]
         bad = [name for name, value in figures.items() if not math.isfinite(value)]
         if bad:

@@ -7,8 +7,8 @@ MAZBAL receive noise figure at k = 1 and k = 2
 .param ratio=1
 
 * balance codes for the matched antenna at typical, kept at every corner
-.param k1_rcode=76 k1_ccode=41
-.param k2_rcode=20 k2_ccode=112
+.param k1_rcode=89 k1_ccode=35
+.param k2_rcode=53 k2_ccode=100
 .param n2={ratio == 2 ? 15 : 8}
 .param rcode={ratio == 2 ? k2_rcode : k1_rcode}
 .param ccode={ratio == 2 ? k2_ccode : k1_ccode}

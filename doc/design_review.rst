@@ -36,7 +36,8 @@ DR9 and DR10 come from a second review of the plan.
      - serious
      - A 3x3 neighbourhood read repeats until its centre is the lowest. Bits are groups of unit
        legs so a major carry stays within half an LSB.
-     - ``tests/test_search.py`` (tilted valley two codes off), trim_r_code and trim_c_code rows.
+     - ``tests/test_search.py`` (tilted valley two codes off, and a valley along R where the
+       3x3 polish stops and the trim's 4-by-1 polish does not), trim_r_code and trim_c_code rows.
    * - DR4
      - An off leg with source and drain at 0 V forward-biases its junctions under +10 dBm, and the
        rectified current moves the balance.

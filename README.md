@@ -29,25 +29,36 @@ Asymmetric Data Networks", IEEE Transactions on Circuits and Systems I, 2018.
 ## Results
 
 Every figure below is from the schematic (transistors and kit passives, with estimated wire
-loads; nothing is drawn or extracted yet), at the typical corner (tt, 1.8 V, VDDH 3.3 V, 27 C)
-unless a corner is named, from the run named beside it. `signoff sim` runs one bench at one
-corner; `make range` runs tester/range.py.
+loads; nothing is drawn or extracted yet), from the `signoff sim` run of one bench at one corner
+named beside it. The corners are tt (1.8 V, VDDH 3.3 V, 27 C), ss_hot, ff_cold and ss_cold, with
+resistors and capacitors at their high corner in ss and low in ff.
 
-| Figure | Value | Limit | Run |
-|---|---|---|---|
-| Isolation after trim, matched antenna (AC) | RESULT_ISO | at least 45 dB | `make trim` |
-| Isolation in the +10 dBm confirming transient | RESULT_TRAN | at least 45 dB | `make trim` |
-| Trimmed code against the best of a 4-LSB sweep | RESULT_ERR | at most 1 LSB | `make trim` |
-| Isolation over 2.44 to 2.46 GHz | RESULT_BW | at least 40 dB (stretch) | `make trim` |
-| Tx insertion loss, k = 1 | RESULT_IL | at most 6 dB | `signoff sim ... il --corner tt` |
-| Tx insertion loss gain, k = 0.5 | RESULT_ILG | at least 0.8 dB | `signoff sim ... il --corner tt` |
-| Rx noise figure, k = 1 (estimate) | RESULT_NF | at most 10 dB | `signoff sim ... nf --corner tt` |
-| Rx noise figure gain, k = 2 | RESULT_NFG | at least 0.8 dB | `signoff sim ... nf --corner tt` |
-| Supply power, Tx off | RESULT_PWR | at most 16 mW | `signoff sim ... power --corner tt` |
-| LNA stability factor, 0.1 to 20 GHz | RESULT_MU | at least 1 | `signoff sim ... stab --corner tt` |
+| Figure | Value at tt | Worst of the four corners | Limit | Run |
+|---|---|---|---|---|
+| Isolation after trim, five antenna cases, four mismatch samples (AC) | 57.2 dB | 49.8 dB (ff_cold, vswr_90) | at least 45 dB | `signoff sim ... trim --corner C` |
+| Isolation in the +10 dBm confirming transient, matched antenna | 49.0 dB | 47.8 dB (ff_cold) | at least 45 dB | `signoff sim ... trim --corner C` |
+| Trimmed code against the best of a 4-LSB sweep, R and C | 0 LSB | 0 LSB | at most 1 LSB | `signoff sim ... trim --corner C` |
+| Isolation over 2.44 to 2.46 GHz, matched antenna | 58.9 dB | 54.5 dB (ss_hot) | at least 40 dB (stretch) | `signoff sim ... trim --corner C` |
+| Tx insertion loss, k = 1 | 4.90 dB | 4.98 dB (ff_cold) | at most 6 dB | `signoff sim ... il --corner C` |
+| Tx insertion loss gain, k = 0.5 | 1.23 dB | | at least 0.8 dB, tt only | `signoff sim ... il --corner tt` |
+| Rx noise figure, k = 1 (estimate) | 6.44 dB | 7.61 dB (ss_hot) | at most 10 dB | `signoff sim ... nf --corner C` |
+| Rx noise figure gain, k = 2 | 1.21 dB | | at least 0.8 dB, tt only | `signoff sim ... nf --corner tt` |
+| Supply power, Tx off | 7.88 mW | | at most 16 mW, tt only | `signoff sim ... power --corner tt` |
+| LNA stability factor mu, 0.1 to 20 GHz | 1.278 | 1.277 (ff_cold) | at least 1 | `signoff sim ... stab --corner C` |
+| Detector offset before trim, four mismatch samples | -23.0 to 22.2 mV | -29.3 to 29.2 mV (ff_cold) | reported | `signoff sim ... trim --corner C` |
 
-The figures at the other corners and over mismatch are in the sign-off report that CI writes
-(build/signoff/mazbal/report.json), and the rows still open are listed in `signoff/pending`.
+The trim figures at tt come from the run with the final cells; the insertion loss and noise
+figures at tt were run again with the balance codes of that run, and the corner columns come from
+the same cells with the codes of the previous record (the figures moved by less than 0.03 dB at
+tt). The noise figure is an estimate, because the kit's negative channel noise of every fully-on
+nfet_g5v0d10v5 is replaced by 4kT times its AC conductance.
+
+`make range` (doc/range_tt.csv) finds the codes needed at tt over 24 phases of the VSWR 1.5
+circle at k = 1, where the isolation at the best code is 48.5 dB or more, and for the matched
+antenna at k = 1 and k = 2. The matched antenna at k = 0.5 is out of the C bank's range (C code 0,
+25.5 dB), and vswr_90 and vswr_105 sit 2 C codes from the floor. The sign-off report that CI writes
+is build/signoff/mazbal/report.json, and the rows still open are listed in `signoff/pending` with
+their figures.
 
 ## Sign-off
 

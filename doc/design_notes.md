@@ -27,7 +27,9 @@ Cause: the switch stacks under large swing need 15 to 25 Newton iterations a ste
 filter time constants set the length.
 
 Fix: feeds cut to about 5 ns (every lg, lsd, ldn and lb divided by three), detector filter 5 kohm
-and 1 pF, transient 35 ns. Device bypass in the transient halves its cost. The shorter feeds cost
+and 1 pF. The slowest feed left is the R bank's bit-6 source-drain feed at 8.5 ns
+(`sizing/size_banks.py` prints every feed's time constant), so the transient is 52 ns: five of
+those time constants and 20 cycles to measure. Device bypass in the transient halves its cost. The shorter feeds cost
 about 0.5 dB of Tx insertion loss (4.64 to 5.18 dB before the match change below) and raise the R
 bank floor from 4.7 to 7.0 mS.
 
@@ -108,6 +110,47 @@ Attempts, each at tt from the `banks` bench:
 The C leg Q fell from 3.0 to 2.4, which adds about 5 mS of C-leg loss at mid code, absorbed by the
 R bank. The R LSB is 94.3 uS and the C LSB 12.1 fF, with carries of 0.92 and 1.06 LSB.
 
+That design failed at ss_hot (next section), so the C switches were widened 1.5 times again (leg Q
+3.6). The C floor went back to 0.278 pF with a top of 2.12 pF and an LSB of 12.8 fF; the R bank
+kept 4.72 to 36.5 mS with a 94.3 uS LSB. The C floor stays listed in `signoff/pending`.
+
+## C-leg loss moves the balance over corners
+
+Symptom: at ss_hot the trim put vswr_270 on the R floor (code 0) with 41.4 dB of isolation, and the
+confirming transient on the matched antenna gave 43.2 dB. Both meet their limits at tt.
+
+Cause: an ON C leg at Q 2.4 puts about 6 mS of loss on the balance node at code 70 at tt, and more
+at ss_hot, where its switch resistance rises. vswr_270 needs a high C code and little conductance,
+so the C legs alone supply more than the antenna needs and the R bank runs out of range. The same
+legs carry much of their swing across the switch, which limits the isolation at +10 dBm.
+
+Fix: C switches 1.5 times wider, leg Q 3.6. At ss_hot vswr_270 (sample 3) trims to R 35, C 58
+with 59.4 dB, and the confirming transient on the matched antenna gives 50.6 dB. The cost is the C
+floor (above): at ff_cold vswr_90 (sample 1) now trims onto C code 0, still with 53.0 dB.
+
+## Trim stopped three R codes off the best code
+
+Symptom: at ss_hot, vswr_180, three of four mismatch samples trimmed to R 141, C 64, while the
+4-LSB sweep found R 144, C 63, 4 dB better (trim_r_code 3 LSB).
+
+Cause: at ss_hot an R LSB moves the balance about a third as much as a C LSB, so the valley of
+the leakage runs along R and the code lattice holds local minima a few R codes apart. The 3x3
+polish stops on the first one.
+
+Fix: the polish looks 4 R codes and 1 C code each way and repeats until its centre is the lowest.
+The same sample now trims to R 144, C 63 with both code errors 0. `tests/test_search.py` keeps a
+valley whose floor moves three R codes per C code, where the 3x3 polish stops off the minimum and
+the wider one reaches it.
+
+## Detector map flat below its sweep step
+
+Symptom: none seen in a trim, found while reading the map code. The sine average of the detector's
+DC transfer used linear interpolation on a 2 mV sweep, so an amplitude below the step averaged to
+the value at the bias point and the square law vanished.
+
+Fix: a cubic spline through the sweep. `tests/test_measure.py` checks amplitudes of 0.2 to 1 mV
+against K A^2 / 2 within 2%; linear interpolation fails it.
+
 ## Matched antenna at k = 0.5 out of range
 
 Symptom: `make range` at tt puts the matched antenna at k = 0.5 on the C floor (code 0), with
@@ -118,7 +161,8 @@ shunt parasitics at BAL (the switch junction and deep n-well chain, about 0.38 p
 each bank end, from the `bankq` bench) and the balun load take up more than the bank's whole
 floor when Z_BAL is twice Z_ANT.
 
-Attempt 1: the C floor was brought from 0.286 to 0.247 pF (above). The case stays on the rail.
+Attempt 1: the C floor was brought from 0.286 to 0.247 pF (above). The case stays on the rail
+(R 63, C 0, 28.6 dB). The C floor was later raised again to 0.278 pF for the corner behaviour.
 The fix needs less parasitic capacitance at the C2 end of the bridge, which is the bridge's next
 revision; the case is listed in `signoff/pending`.
 
@@ -132,4 +176,4 @@ C legs carry much of their swing across a 1.9 kohm switch (leg Q 2.4). The figur
 before the bank floor retune and the LNA change, and 47.5 dB after; which of the two moved it was
 not isolated.
 
-Fix: none yet. The duplex rows hold at tt with 2.5 dB of margin.
+Fix: the C legs at Q 3.6 (see C-leg loss above) raised the ss_hot figure from 43.2 to 50.6 dB.
