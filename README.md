@@ -33,7 +33,7 @@ loads; nothing is drawn or extracted yet), from the `signoff sim` run of one ben
 named beside it. The corners are tt (1.8 V, VDDH 3.3 V, 27 C), ss_hot, ff_cold and ss_cold, with
 resistors and capacitors at their high corner in ss and low in ff.
 
-| Figure | Value at tt | Worst of the four corners | Limit | Run |
+| Figure | tt (worst run) | Worst corner | Limit | Run |
 |---|---|---|---|---|
 | Isolation after trim, five antenna cases, four mismatch samples (AC) | 57.2 dB | 49.8 dB (ff_cold, vswr_90) | at least 45 dB | `signoff sim ... trim --corner C` |
 | Isolation in the +10 dBm confirming transient, matched antenna | 49.0 dB | 47.8 dB (ff_cold) | at least 45 dB | `signoff sim ... trim --corner C` |
