@@ -15,6 +15,9 @@ v2 p2 0 dc 0 ac 0
 cb1 p1 in 1u
 cb2 p2 out 1u
 
+* the input sits between two capacitors, so it needs a dc path for the operating point
+rdc in 0 1meg
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -177,3 +177,14 @@ before the bank floor retune and the LNA change, and 47.5 dB after; which of the
 not isolated.
 
 Fix: the C legs at Q 3.6 (see C-leg loss above) raised the ss_hot figure from 43.2 to 50.6 dB.
+
+## Stability deck without an operating point
+
+Symptom: the sign-off run noted that the `stab` deck's operating point converged only through
+ngspice's transient fallback, at every corner.
+
+Cause: the deck's port 1 reaches the LNA input through a 1 uF blocking capacitor, and the LNA's
+own input MIM sits on the other side, so the input node had no DC path.
+
+Fix: 1 Mohm from the input node to ground in the deck. The operating point converges directly, and
+mu_min is unchanged (1.278 at tt, 1.277 at ff_cold).
