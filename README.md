@@ -96,16 +96,17 @@ in `signoff/`.
 ## Trim
 
 The tester (`tester/trim.py`) loads the whole circuit once into one ngspice session. It takes the
-detector's DC transfer from a DC sweep of a detector copy at the same corner and averages it over
-a sine, so that an RF amplitude maps to VDET - VDETREF, and reports the detector offset. Each read
+detector's DC transfer from a DC sweep of a detector copy at the same corner and averages it over a
+sine, so that an RF amplitude maps to VDET - VDETREF, and reports the detector offset. Each read
 sets the code pins, runs one AC point at 2.45 GHz and maps the leakage at the detector's gate
-through that transfer. The R code is searched, then the C code, coarse to fine, until the code
-stops moving, and a 3x3 neighbourhood read repeats until its centre is the lowest. The Tx level
-rises from -10 dBm to +10 dBm at the antenna as the leakage falls, so no read saturates the
-detector. A +/-4-LSB AC sweep then gives the best code, and a transient at +10 dBm
-confirms the trimmed code. It is 52 ns long, five times the slowest settling time constant
-(the 8.5 ns source-drain feed of the R bank's bit 6; the detector filter is 5 ns) plus 20 cycles to
-measure.
+through that transfer. The R code is searched, then the C code, coarse to fine, until the code stops
+moving, and a neighbourhood read, 4 R codes and 1 C code each way, repeats until its centre is the
+lowest. The neighbourhood is wider in R because at ss_hot an R LSB moves the balance about a third
+as much as a C LSB, so the leakage valley runs along R. The Tx level rises from -10 dBm to +10 dBm
+at the antenna as the leakage falls, so no read saturates the detector. A +/-4-LSB AC sweep then
+gives the best code, and a transient at +10 dBm confirms the trimmed code. It is 52 ns long, five
+times the slowest settling time constant (the 8.5 ns source-drain feed of the R bank's bit 6; the
+detector filter is 5 ns) plus 20 cycles to measure.
 
 In the sign-off run the confirming transient runs on the nominal matched-antenna run of each
 corner, where the duplex rows judge it (`TRIM_CONFIRM=nominal_match`). The mismatch samples and
