@@ -29,36 +29,34 @@ Asymmetric Data Networks", IEEE Transactions on Circuits and Systems I, 2018.
 ## Results
 
 Every figure below is from the schematic (transistors and kit passives, with estimated wire
-loads; nothing is drawn or extracted yet), from the `signoff sim` run of one bench at one corner
-named beside it. The corners are tt (1.8 V, VDDH 3.3 V, 27 C), ss_hot, ff_cold and ss_cold, with
+loads; nothing is drawn or extracted yet). The corners are tt (1.8 V, VDDH 3.3 V, 27 C), ss_hot, ff_cold and ss_cold, with
 resistors and capacitors at their high corner in ss and low in ff.
 
-| Figure | tt (worst run) | Worst corner | Limit | Run |
+| Figure | tt, worst run | Worst of the corners | Limit | Bench |
 |---|---|---|---|---|
-| Isolation after trim, five antenna cases, four mismatch samples (AC) | 57.2 dB | 49.8 dB (ff_cold, vswr_90) | at least 45 dB | `signoff sim ... trim --corner C` |
-| Isolation in the +10 dBm confirming transient, matched antenna | 49.0 dB | 47.8 dB (ff_cold) | at least 45 dB | `signoff sim ... trim --corner C` |
-| Trimmed code against the best of a 4-LSB sweep, R and C | 0 LSB | 0 LSB | at most 1 LSB | `signoff sim ... trim --corner C` |
-| Isolation over 2.44 to 2.46 GHz, matched antenna | 58.9 dB | 54.5 dB (ss_hot) | at least 40 dB (stretch) | `signoff sim ... trim --corner C` |
-| Tx insertion loss, k = 1 | 4.90 dB | 4.98 dB (ff_cold) | at most 6 dB | `signoff sim ... il --corner C` |
-| Tx insertion loss gain, k = 0.5 | 1.23 dB | | at least 0.8 dB, tt only | `signoff sim ... il --corner tt` |
-| Rx noise figure, k = 1 (estimate) | 6.44 dB | 7.61 dB (ss_hot) | at most 10 dB | `signoff sim ... nf --corner C` |
-| Rx noise figure gain, k = 2 | 1.21 dB | | at least 0.8 dB, tt only | `signoff sim ... nf --corner tt` |
-| Supply power, Tx off | 7.88 mW | | at most 16 mW, tt only | `signoff sim ... power --corner tt` |
-| LNA stability factor mu, 0.1 to 20 GHz | 1.278 | 1.277 (ff_cold) | at least 1 | `signoff sim ... stab --corner C` |
-| Detector offset before trim, four mismatch samples | -23.0 to 22.2 mV | -29.3 to 29.2 mV (ff_cold) | reported | `signoff sim ... trim --corner C` |
+| Isolation after trim, five antenna cases, four mismatch samples (AC) | 57.2 dB | 49.8 dB (ff_cold, vswr_90) | at least 45 dB | trim |
+| Isolation in the +10 dBm confirming transient, matched antenna | 49.0 dB | 47.8 dB (ff_cold) | at least 45 dB | trim |
+| Trimmed code against the best of a 4-LSB sweep, R and C | 0 LSB | 0 LSB | at most 1 LSB | trim |
+| Isolation over 2.44 to 2.46 GHz, matched antenna | 58.9 dB | 54.5 dB (ss_hot) | at least 40 dB (stretch) | trim |
+| Tx insertion loss, k = 1 | 4.90 dB | 4.99 dB (ff_cold) | at most 6 dB | il |
+| Tx insertion loss gain, k = 0.5 | 1.23 dB | | at least 0.8 dB, tt only | il |
+| Rx noise figure, k = 1 (estimate) | 6.44 dB | 7.61 dB (ss_hot) | at most 10 dB | nf |
+| Rx noise figure gain, k = 2 | 1.21 dB | | at least 0.8 dB, tt only | nf |
+| Supply power, Tx off | 7.88 mW | | at most 16 mW, tt only | power |
+| LNA stability factor mu, 0.1 to 20 GHz | 1.278 | 1.277 (ff_cold) | at least 1 | stab |
+| Detector offset before trim, four mismatch samples | -23.0 to 22.2 mV | -29.3 to 29.2 mV (ff_cold) | reported | trim |
 
-The trim figures at tt come from the run with the final cells; the insertion loss and noise
-figures at tt were run again with the balance codes of that run, and the corner columns come from
-the same cells with the codes of the previous record (the figures moved by less than 0.03 dB at
-tt). The noise figure is an estimate, because the kit's negative channel noise of every fully-on
-nfet_g5v0d10v5 is replaced by 4kT times its AC conductance.
+The tt column comes from `signoff sim signoff/mazbal.toml BENCH --corner tt`, and the worst of
+the corners from the sign-off run of CI on a clean clone (`bash .ci/run`, report in
+build/signoff/mazbal/report.json), both on the same cells. The noise figure is an estimate,
+because the kit's negative channel noise of every fully-on nfet_g5v0d10v5 is replaced by 4kT times
+its AC conductance.
 
 `make range` (doc/range_tt.csv) finds the codes needed at tt over 24 phases of the VSWR 1.5
 circle at k = 1, where the isolation at the best code is 48.5 dB or more, and for the matched
 antenna at k = 1 and k = 2. The matched antenna at k = 0.5 is out of the C bank's range (C code 0,
-25.5 dB), and vswr_90 and vswr_105 sit 2 C codes from the floor. The sign-off report that CI writes
-is build/signoff/mazbal/report.json, and the rows still open are listed in `signoff/pending` with
-their figures.
+25.5 dB), and vswr_90 and vswr_105 sit 2 C codes from the floor. The rows still open are listed in
+`signoff/pending` with their figures.
 
 ## Sign-off
 
