@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import math
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tester import noise  # noqa: E402
+from tester.session import evaluable_header  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "nf.sp"
 RATIOS = (1, 2)
@@ -37,15 +37,6 @@ def environment():
     return temperature, folder
 
 
-def header(folder):
-    # a string .param such as the antenna case can't be evaluated by ngspice
-    lines = [line for line in Path(os.environ["SIGNOFF_HEADER"]).read_text().splitlines()
-             if not re.match(r"\s*\.param\s+antenna\s*=", line, re.IGNORECASE)]
-    path = folder / "header_nf.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def netlist(ratio, temperature, header_path):
     title, _, body = DECK.read_text().partition("\n")
     body = noise.resolve_includes(body, DECK.parent)
@@ -59,7 +50,7 @@ def main():
     figures = {}
     try:
         temperature, folder = environment()
-        header_path = header(folder)
+        header_path = evaluable_header(os.environ["SIGNOFF_HEADER"], folder / "header_nf.spice")
         for ratio in RATIOS:
             name = f"nf_k{ratio}"
             start = time.time()

@@ -156,11 +156,16 @@ def detector_reading(vgs, vout, bias, amplitude, saturate=False, points=512):
             f"amplitude {amplitudes.max():.4g} V passes the swept range (at most {reach:.4g} V about {bias:.4g} V)"
         )
 
-    # uniform phase samples are exact for the sine average of a smooth curve; a cubic spline keeps
-    # the square law below the sweep step, where linear interpolation would flatten it to zero
+    # a cubic spline keeps the square law below the sweep step, where linear interpolation would
+    # flatten it to zero
+    return _sine_mean(CubicSpline(vgs, vout), vgs[0], vgs[-1], bias, amplitudes, points)
+
+
+def _sine_mean(curve, low, high, bias, amplitudes, points=512):
+    # uniform phase samples are exact for the sine average of a smooth curve
     phase = 2 * np.pi * (np.arange(points) + 0.5) / points
     swing = bias + np.multiply.outer(amplitudes, np.sin(phase))
-    values = CubicSpline(vgs, vout)(np.clip(swing, vgs[0], vgs[-1])).mean(axis=-1)
+    values = curve(np.clip(swing, low, high)).mean(axis=-1)
     return float(values) if values.ndim == 0 else values
 
 
@@ -179,10 +184,12 @@ def detector_amplitude(vgs, vout, bias, change, iterations=80):
     if change / top <= 0:
         return 0.0
 
+    # one spline for the whole bisection, which runs on every tester read
+    curve = CubicSpline(vgs, vout)
     low, high = 0.0, reach
     for _ in range(iterations):
         middle = 0.5 * (low + high)
-        if (detector_reading(vgs, vout, bias, middle) - rest) / top < change / top:
+        if (_sine_mean(curve, vgs[0], vgs[-1], bias, np.asarray(middle)) - rest) / top < change / top:
             low = middle
         else:
             high = middle

@@ -274,3 +274,12 @@ def deck_lines(path):
         raise FileNotFoundError(f"netlist {path} not found")
     with open(path) as handle:
         return handle.read().splitlines()
+
+
+def evaluable_header(source, destination):
+    """Copy a sign-off model header without its antenna case, a string .param ngspice can't evaluate."""
+    with open(source) as handle:
+        lines = [line for line in handle if not re.match(r"\s*\.param\s+antenna\s*=", line, re.IGNORECASE)]
+    with open(destination, "w") as handle:
+        handle.writelines(lines)
+    return destination

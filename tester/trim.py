@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import re
 import os
 import string
 import sys
@@ -15,7 +14,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from tester import measure  # noqa: E402
-from tester.session import Session, SimulationError  # noqa: E402
+from tester.session import Session, SimulationError, evaluable_header  # noqa: E402
 
 FREQUENCY = 2.45e9
 BAND = (2.44e9, 2.46e9, 5)
@@ -116,20 +115,6 @@ def antenna_lines(case):
     return [f"rant port antmid {impedance.real:.6g}", f"{kind}ant antmid antsrc {value:.6g}"]
 
 
-def usable_header(settings):
-    # the sign-off header carries the antenna case as a string .param, which ngspice can't evaluate
-    lines = []
-    with open(settings["SIGNOFF_HEADER"]) as handle:
-        for line in handle:
-            if re.match(r"\s*\.param\s+antenna\s*=", line, re.IGNORECASE):
-                continue
-            lines.append(line)
-    path = os.path.join(settings["SIGNOFF_DIR"], "header_trim.spice")
-    with open(path, "w") as handle:
-        handle.writelines(lines)
-    return path
-
-
 def build_deck(settings):
     pins = code_pin_names()
     code_lines = []
@@ -137,7 +122,9 @@ def build_deck(settings):
         code_lines.append(f"v{pin} {pin}_drive 0 dc 0")
         code_lines.append(f"r{pin} {pin}_drive {pin} 1k")
     fields = {
-        "header": os.path.abspath(usable_header(settings)),
+        "header": os.path.abspath(
+            evaluable_header(settings["SIGNOFF_HEADER"], os.path.join(settings["SIGNOFF_DIR"], "header_trim.spice"))
+        ),
         "netlist": os.path.abspath(settings["SIGNOFF_NETLIST"]),
         "core": os.path.abspath(CORE),
         "fixtures": os.path.abspath(FIXTURES),

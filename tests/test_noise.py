@@ -223,7 +223,7 @@ def test_nf_bench_deck(tmp_path, monkeypatch):
     temperature, folder = bench.environment()
     assert temperature == 85 and folder.is_dir()
 
-    header_path = bench.header(folder)
+    header_path = bench.evaluable_header(os.environ["SIGNOFF_HEADER"], folder / "header_nf.spice")
     assert "antenna=match" not in header_path.read_text()
     assert ".temp 85" in header_path.read_text()
 
