@@ -24,6 +24,20 @@ xrbody vss body vss sky130_fd_pr__res_high_po w={wb} l={lb}
 xrdnw vddh dnw vss sky130_fd_pr__res_high_po w={wdn} l={ldn}
 
 * well junctions, p-well over both devices with a 1 um tap ring, deep n-well 1.5 um beyond
-xdpw body dnw sky130_fd_pr__model__parasitic__diode_pw2dn area={(2*nf*1.08+3.16)*(w/nf+2)} perim={2*(2*nf*1.08+3.16+w/nf+2)}
-xdsub vss dnw sky130_fd_pr__model__parasitic__diode_ps2dn area={(2*nf*1.08+6.16)*(w/nf+5)} perim={2*(2*nf*1.08+6.16+w/nf+5)}
+dpw body dnw mazbal_pw2dn area={(2*nf*1.08+3.16)*(w/nf+2)} pj={2*(2*nf*1.08+3.16+w/nf+2)}
+dsub vss dnw mazbal_ps2dn area={(2*nf*1.08+6.16)*(w/nf+5)} pj={2*(2*nf*1.08+6.16+w/nf+5)}
+* well junctions as the kit's pw2dn and ps2dn, but with rs finite
+* the kit's rs of 900e-12 over an area in um2 leaves about 1e-13 ohm, whose stiff internal node
+* makes every large-signal transient ten times slower; 500 ohm um2 (a few ohms per well) is a
+* spreading-resistance estimate far below the wells' own feeds
+.model mazbal_pw2dn d level=3 tlevc=1 area=1e12 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008
++ tpb=0.0025003 tphp=0.001675 js=1.4693e-017 jsw=7.41e-018 n=1.0791 rs=500
++ ik={2.08e-009/1e-12} bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106 eg=1.17 xti=3.0 tref=30
++ gap1=0.000473 gap2=1110
+.model mazbal_ps2dn d level=3 tlevc=1 area=1e12 cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348
++ cjsw={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348 cta=0.0016157 ctp=0.0008
++ tpb=0.0025003 tphp=0.001675 js=6.1049e-017 jsw=8.1115e-016 n=1.0791 rs=500
++ ik={2.08e-009/1e-12} bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106 eg=1.17 xti=1.0 tref=30
++ gap1=0.000473 gap2=1110
 .ends mazbal_switch

@@ -188,3 +188,19 @@ own input MIM sits on the other side, so the input node had no DC path.
 
 Fix: 1 Mohm from the input node to ground in the deck. The operating point converges directly, and
 mu_min is unchanged (1.278 at tt, 1.277 at ff_cold).
+
+## Well-junction series resistance
+
+Symptom: the +10 dBm confirming transient (52 ns) took 303 to 440 s at every corner, so the duplex rows at all five
+antenna cases could not fit the sign-off run.
+
+Cause: the kit's pw2dn and ps2dn junction models carry rs = 900e-12, which over an area given in um2 leaves about
+1e-13 ohm. The diode's internal node is then tied to its terminal by about 1e13 S, and every transient step needs many
+more Newton iterations. A series resistor outside the diode does not help, because the internal node stays.
+
+Fix: mazbal_switch carries its two well junctions as project model cards, mazbal_pw2dn and mazbal_ps2dn, with the kit's
+capacitance, current and breakdown parameters (the corner scale factors are the kit's own parameters) and rs = 500 ohm
+um2, a few ohms for each well against its kohm feeds. The kit's files are untouched. Trim at tt, matched antenna
+(`signoff sim signoff/mazbal.toml trim --corner tt`, schematic): search and transient 71 s in all, against 44 s of search
+and about 300 s of transient before; AC isolation at the trimmed code R 89 C 35 69.85 dB (69.7 before),
++10 dBm transient 48.83 dB (48.96 before).
