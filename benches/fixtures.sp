@@ -60,3 +60,11 @@ xccode5 ccode5 ccode5_drive code_pin
 vccode6 ccode6_drive 0 dc {codebit(c,6)*vdd}
 xccode6 ccode6 ccode6_drive code_pin
 .ends code_bus
+
+* supply or ground pin, die pad to board through its bond wire
+* 1 nh and 0.2 ohm for a 1.5 mm wire, the pad as the antenna pad's 250 ff
+.subckt supply_pin die board vss lbond=1n
+cpad die vss 250f
+lbond die wire {lbond}
+rbond wire board 0.2
+.ends supply_pin

@@ -1,22 +1,27 @@
-lna two-port stability with the mixer load
+lna two-port stability with the mixer load, supply and ground behind their bond wires
 .include ../cells/mazbal_lna.sp
 .include ../cells/mazbal_detector.sp
+.include fixtures.sp
 .include mixer_load.sp
-vdd vdd 0 {vdd}
-iref 0 iref 100u
-xlna in out iref vdd 0 mazbal_lna
-xmix out vdd 0 mixer_load
-cwire out 0 10f
-xdet out vdet vdetref vdd 0 mazbal_detector
 
-* port drives for the y parameters, dc blocked so the bias is untouched
-v1 p1 0 dc 0 ac 0
-v2 p2 0 dc 0 ac 0
+* the die's vss reaches the board ground through its own bond wire
+vdd vdd_board 0 {vdd}
+xvddpin vdd vdd_board vss supply_pin
+xvsspin vss 0 vss supply_pin
+iref vss iref 100u
+xlna in out iref vdd vss mazbal_lna
+xmix out vdd vss mixer_load
+cwire out vss 10f
+xdet out vdet vdetref vdd vss mazbal_detector
+
+* port drives referred to the die's vss, as the balun secondary and the mixer are on the die
+v1 p1 vss dc 0 ac 0
+v2 p2 vss dc 0 ac 0
 cb1 p1 in 1u
 cb2 p2 out 1u
 
 * the input sits between two capacitors, so it needs a dc path for the operating point
-rdc in 0 1meg
+rdc in vss 1meg
 
 .control
 set num_threads=1
