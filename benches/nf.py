@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from tester import noise  # noqa: E402
-from tester.session import evaluable_header  # noqa: E402
+from tester import balance, measure, noise  # noqa: E402
+from tester.session import Session, SimulationError, evaluable_header  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "nf.sp"
 RATIOS = (1, 2)
@@ -37,10 +37,28 @@ def environment():
     return temperature, folder
 
 
-def netlist(ratio, temperature, header_path):
+def balance_codes(header_path, folder):
+    """Each ratio's balance codes at this corner, from the bench's own AC search."""
+    vdd, vddh = balance.supplies()
+    lines = balance.deck(header_path, os.environ["SIGNOFF_NETLIST"], vdd, vddh)
+    codes = {}
+    with open(folder / "balance.log", "w") as spice_log, Session(log=spice_log) as session:
+        session.load(lines)
+        session.command("save v(rxout) v(port) v(txs)")
+        bench = balance.Balance(session, vdd)
+        for ratio in RATIOS:
+            result = bench.search(float(ratio))
+            log(f"k {ratio}: n1 {result['n1']} n2 {result['n2']}, R {result['r']} C {result['c']}, "
+                f"leakage {result['leakage_db']:.2f} dB")
+            codes[ratio] = result
+    return codes
+
+
+def netlist(ratio, codes, temperature, header_path):
     title, _, body = DECK.read_text().partition("\n")
     body = noise.resolve_includes(body, DECK.parent)
-    body = noise.set_param(body, "ratio", ratio)
+    for name, key in (("n1", "n1"), ("n2", "n2"), ("rcode", "r"), ("ccode", "c")):
+        body = noise.set_param(body, name, codes[key])
     body = noise.set_param(body, "antenna_dtemp", noise.REFERENCE_KELVIN - 273.15 - temperature)
     cells = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
     return "\n".join([title, f".include {header_path}", f".include {cells}", body])
@@ -51,10 +69,13 @@ def main():
     try:
         temperature, folder = environment()
         header_path = evaluable_header(os.environ["SIGNOFF_HEADER"], folder / "header_nf.spice")
+        codes = balance_codes(header_path, folder)
         for ratio in RATIOS:
+            figures[f"k{ratio}_r_code"] = codes[ratio]["r"]
+            figures[f"k{ratio}_c_code"] = codes[ratio]["c"]
             name = f"nf_k{ratio}"
             start = time.time()
-            result = noise.estimate(netlist(ratio, temperature, header_path), "rxout", "vant", "rant", temperature,
+            result = noise.estimate(netlist(ratio, codes[ratio], temperature, header_path), "rxout", "vant", "rant", temperature,
                                     FREQUENCY, folder / name)
             text = noise.report(result, name, count=20)
             (folder / f"{name}.txt").write_text(text + "\n")
@@ -70,7 +91,7 @@ def main():
         bad = [name for name, value in figures.items() if not math.isfinite(value)]
         if bad:
             raise noise.NoiseError("not a number: " + ", ".join(bad))
-    except (noise.NoiseError, OSError) as error:
+    except (noise.NoiseError, balance.BalanceError, measure.MeasureError, SimulationError, OSError) as error:
         log(f"nf failed: {error}".replace(" = ", ": "))
         return 1
     for name, value in figures.items():

@@ -3,15 +3,8 @@ MAZBAL receive noise figure at k = 1 and k = 2
 .include fixtures.sp
 .include mixer_load.sp
 
-* bridge ratio, 1 or 2, set by nf.py
-.param ratio=1
-
-* balance codes for the matched antenna at typical, kept at every corner
-.param k1_rcode=89 k1_ccode=35
-.param k2_rcode=53 k2_ccode=100
-.param n2={ratio == 2 ? 15 : 8}
-.param rcode={ratio == 2 ? k2_rcode : k1_rcode}
-.param ccode={ratio == 2 ? k2_ccode : k1_ccode}
+* bridge and balance codes, found at each corner by nf.py's own balance search
+.param n1=8 n2=8 rcode=128 ccode=64
 
 * ngspice makes a resistor noisy at its temperature plus 27 c, so nf.py sets dtemp to 16.85 less the corner's
 .param antenna_dtemp=0
@@ -22,7 +15,7 @@ xcore tx ant rxout vdet vdetref iref
 + ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 vdd vddh 0 mazbal_core
 xcodes c1code0 c1code1 c1code2 c1code3 c2code0 c2code1 c2code2 c2code3
 + rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 rcode6 rcode7
-+ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 code_bus n1={16-n2} n2={n2} r={rcode} c={ccode}
++ ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 code_bus n1={n1} n2={n2} r={rcode} c={ccode}
 
 * tx port in 50 ohm
 rtx tx 0 50
@@ -32,8 +25,11 @@ xpackage ant port antenna_network
 rant port antsrc 50 dtemp={antenna_dtemp}
 vant antsrc 0 dc 0 ac 1
 
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
+* supplies behind their bond wires, ground on the paddle
+vdd vdd_board 0 {vdd}
+xvddpin vdd vdd_board 0 supply_pin
+vddh vddh_board 0 {vddh}
+xvddhpin vddh vddh_board 0 supply_pin
 iref vdd iref 100u
 xmixer rxout vdd 0 mixer_load
 .end

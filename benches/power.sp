@@ -15,17 +15,19 @@ rtx_source tx 0 50
 xpackage ant port antenna_network
 rantenna port 0 50
 
-* the reference current is drawn from vdd, so it counts in the supply
-vdd vdd 0 {vdd}
-vddh vddh 0 {vddh}
+* supplies behind their bond wires; the reference current is drawn from vdd, so it counts in the supply
+vdd vdd_board 0 {vdd}
+xvddpin vdd vdd_board 0 supply_pin
+vddh vddh_board 0 {vddh}
+xvddhpin vddh vddh_board 0 supply_pin
 iref vdd iref 100u
 xmixer rxout vdd 0 mixer_load
 
 .control
 set num_threads=1
 tran 0.1n 100n
-let pvdd = -v(vdd)*i(vdd)
-let pvddh = -v(vddh)*i(vddh)
+let pvdd = -v(vdd_board)*i(vdd)
+let pvddh = -v(vddh_board)*i(vddh)
 meas tran vdd_w avg pvdd from=60n to=100n
 meas tran vddh_w avg pvddh from=60n to=100n
 let supply_mw = 1000*(vdd_w + vddh_w)

@@ -212,7 +212,7 @@ def load_nf_bench():
 
 
 def test_nf_bench_deck(tmp_path, monkeypatch):
-    """The nf deck at k = 2 and 85 C: codes switched, antenna held, every include a file."""
+    """The nf deck at k = 2 and 85 C: the searched codes set, antenna held, every include a file."""
     bench = load_nf_bench()
     (tmp_path / "header.spice").write_text(header("ss_hot") + ".param antenna=match\n")
     (tmp_path / "cells.spice").write_text("")
@@ -227,10 +227,10 @@ def test_nf_bench_deck(tmp_path, monkeypatch):
     assert "antenna=match" not in header_path.read_text()
     assert ".temp 85" in header_path.read_text()
 
-    text = bench.netlist(2, temperature, header_path)
-    assert re.search(r"^\.param ratio=2$", text, re.MULTILINE)
+    codes = {"n1": 1, "n2": 15, "r": 53, "c": 100}
+    text = bench.netlist(2, codes, temperature, header_path)
+    assert re.search(r"^\.param n1=1 n2=15 rcode=53 ccode=100$", text, re.MULTILINE)
     assert re.search(r"^\.param antenna_dtemp=-68\.15$", text, re.MULTILINE)
-    assert re.search(r"^\.param k2_rcode=\d+ k2_ccode=\d+$", text, re.MULTILINE)
     assert "rant port antsrc 50 dtemp={antenna_dtemp}" in text
     for path in re.findall(r"^\.include (\S+)$", text, re.MULTILINE):
         assert Path(path).is_file(), path
