@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mazbal.toml
 GMID := build/gmid
 
-.PHONY: all headers sizing test trim signoff range clean
+.PHONY: all headers sizing test trim signoff range ranges junctions clean
 
 all: headers sizing
 
@@ -34,6 +34,17 @@ signoff:
 # needed codes over the k = 1 circle and at k = 0.5 and 2, recorded in doc/range_tt.csv
 range:
 	$(PYTHON) tester/range.py --corner tt
+
+# the same at every corner, four runs side by side, recorded in doc/range_CORNER.csv
+ranges:
+	$(MAKE) -j4 range-tt range-ss_hot range-ff_cold range-ss_cold
+
+range-%:
+	$(PYTHON) tester/range.py --corner $*
+
+# junction bias and device stress of every switch at +10 dBm, recorded in doc/junctions.csv
+junctions:
+	$(PYTHON) tester/junctions.py
 
 clean:
 	rm -rf build

@@ -12,7 +12,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 # bridge codes (n1 = C1CODE, n2 = C2CODE) of k = (13 + n2)/(13 + n1)
 BRIDGES = {1.0: (8, 8), 0.5: (15, 1), 2.0: (1, 15)}
 
-DECK = """mazbal balance search, matched antenna
+DECK = """mazbal balance search
 .include ${header}
 .include ${netlist}
 .include ${root}/cells/mazbal_core.sp
@@ -28,10 +28,14 @@ iiref vdd iref dc 100u
 
 xcore tx ant rxout vdet vdetref iref ${pins} vdd vddh 0 mazbal_core
 
-vtx txs 0 dc 0 ac 1
+* tx from 50 ohm, ac for the reads and sine for a transient
+vtx txs 0 dc 0 ac 1 sin(0 0 ${frequency})
 rtx txs tx 50
+
+* antenna network, with a source behind the antenna for the receive direction
 xpackage ant port antenna_network
-rant port 0 50
+${antenna_lines}
+vant antsrc 0 dc 0 ac 0
 xmix rxout vdd 0 mixer_load
 
 * code pins through 1k
@@ -64,7 +68,7 @@ def pin_levels(n1, n2, r, c, vdd):
     return levels
 
 
-def deck(header, netlist, vdd, vddh):
+def deck(header, netlist, vdd, vddh, antenna_lines=("rant port antsrc 50",)):
     lines = []
     for pin in code_pins():
         lines.append(f"v{pin} {pin}_drive 0 dc 0")
@@ -77,6 +81,8 @@ def deck(header, netlist, vdd, vddh):
         "vddh": f"{vddh:.6g}",
         "pins": " ".join(code_pins()),
         "code_lines": "\n".join(lines),
+        "antenna_lines": "\n".join(antenna_lines),
+        "frequency": f"{FREQUENCY:.6g}",
     }
     return string.Template(DECK).substitute(fields).splitlines()
 
@@ -103,6 +109,20 @@ class Balance:
         if values["v(txs)"] == 0:
             raise BalanceError("the Tx source reads zero")
         return values
+
+    def isolation(self, n1, n2, r, c):
+        """Antenna-to-RXOUT gain over TX-to-RXOUT gain in dB, both from their 50 ohm sources."""
+        tx = self.transfer(n1, n2, r, c)["v(rxout)"]
+        self.session.alter_ac("vtx", 0.0)
+        self.session.alter_ac("vant", 1.0)
+        try:
+            self.session.command("destroy all")
+            self.session.run(f"ac lin 1 {FREQUENCY:.6g} {FREQUENCY:.6g}")
+            antenna = complex(self.session.vector("v(rxout)")[0])
+        finally:
+            self.session.alter_ac("vtx", 1.0)
+            self.session.alter_ac("vant", 0.0)
+        return float(measure.isolation_db(antenna, tx))
 
     def search(self, k):
         if k not in BRIDGES:

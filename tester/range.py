@@ -15,7 +15,7 @@ for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from tester import measure, trim  # noqa: E402
+from tester import balance, measure  # noqa: E402
 from tester.session import Session, SimulationError  # noqa: E402
 
 # temperature, vdd and vddh of each corner
@@ -67,7 +67,7 @@ def reflection(magnitude, phase_deg):
     return magnitude * cmath.exp(1j * math.radians(phase_deg))
 
 
-def antenna_lines(gamma, z0=measure.REFERENCE_OHMS, frequency=trim.FREQUENCY):
+def antenna_lines(gamma, z0=measure.REFERENCE_OHMS, frequency=balance.FREQUENCY):
     if abs(gamma) >= 1:
         raise RangeError(f"reflection {gamma} is not passive")
     impedance = z0 * (1 + gamma) / (1 - gamma)
@@ -139,7 +139,7 @@ def strip_includes(text):
     return "\n".join(line for line in text.splitlines() if not re.match(r"\s*\.include\b", line, re.IGNORECASE))
 
 
-def local_check(read, r, c, r_bits=trim.R_BITS, c_bits=trim.C_BITS, span=CHECK_SPAN, rounds=CHECK_ROUNDS):
+def local_check(read, r, c, r_bits=balance.R_BITS, c_bits=balance.C_BITS, span=CHECK_SPAN, rounds=CHECK_ROUNDS):
     """Recentre a (2 span + 1) square on its lowest read until the centre is lowest; returns r, c, moves."""
     for moves in range(rounds):
         square = {
@@ -186,7 +186,8 @@ def leaf_netlist(folder):
 
 def snapshot(deck, folder):
     # the cells change under a long run, so every case reads copies taken at the start
-    sources = {os.path.abspath(path): path for path in (trim.CORE, trim.FIXTURES, trim.MIXER)}
+    parts = ("cells/mazbal_core.sp", "benches/fixtures.sp", "benches/mixer_load.sp")
+    sources = {os.path.join(ROOT, path): path for path in parts}
     lines = []
     for line in deck:
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
@@ -212,40 +213,29 @@ def case_deck(base, gamma):
     return lines
 
 
-class RangeBench(trim.Bench):
-    # Bench.isolation sets the codes without bridge codes, so the bridge is held here
-    bridge = BRIDGES["1"]
-
-    def set_codes(self, r, c, c1=None, c2=None):
-        n1, n2 = self.bridge if c1 is None else (c1, c2)
-        super().set_codes(r, c, n1, n2)
-
-    def leakage(self, r, c):
-        self.set_codes(r, c)
-        self.excite(1.0, 0.0)
-        self.reads += 1
-        return float(measure.db20(self.ac(["rxout"])["rxout"][0]))
-
-
-def run_case(session, base, settings, name, k, gamma):
+def run_case(session, base, vdd, name, k, gamma):
     session.command("remcirc", check=False)
     session.load(case_deck(base, gamma))
-    session.command("save v(rxout) v(port)")
-    bench = RangeBench(session, settings)
-    bench.bridge = BRIDGES[k]
+    session.command("save v(rxout) v(port) v(txs)")
+    bench = balance.Balance(session, vdd)
+    n1, n2 = BRIDGES[k]
 
-    read = cached(bench.leakage)
-    search = measure.search_codes(read, trim.R_START, trim.C_START, trim.R_BITS, trim.C_BITS)
+    def leakage(r, c):
+        values = bench.transfer(n1, n2, r, c)
+        return float(measure.db20(values["v(rxout)"] / values["v(txs)"]))
+
+    read = cached(leakage)
+    search = measure.search_codes(read, balance.R_START, balance.C_START, balance.R_BITS, balance.C_BITS)
     r, c, moves = local_check(read, search["r"], search["c"])
-    isolation = float(bench.isolation(r, c)[0][0])
+    isolation = bench.isolation(n1, n2, r, c)
 
-    r_rail = measure.rail_distance(r, trim.R_BITS)
-    c_rail = measure.rail_distance(c, trim.C_BITS)
+    r_rail = measure.rail_distance(r, balance.R_BITS)
+    c_rail = measure.rail_distance(c, balance.C_BITS)
     return {
         "case": name,
         "k": k,
-        "n1": bench.bridge[0],
-        "n2": bench.bridge[1],
+        "n1": n1,
+        "n2": n2,
         "gamma": f"{abs(gamma):.3g}",
         "r_code": r,
         "c_code": c,
@@ -254,7 +244,7 @@ def run_case(session, base, settings, name, k, gamma):
         "r_rail_lsb": r_rail,
         "c_rail_lsb": c_rail,
         "rail_lsb": min(r_rail, c_rail),
-        "flag": worst_flag([rail_flag(r, trim.R_BITS), rail_flag(c, trim.C_BITS)]),
+        "flag": worst_flag([rail_flag(r, balance.R_BITS), rail_flag(c, balance.C_BITS)]),
         "search_r": search["r"],
         "search_c": search["c"],
         "reads": len(read.store),
@@ -321,15 +311,8 @@ def main(argv=None):
                 raise RangeError("unknown cases " + ", ".join(sorted(unknown)))
             cases = [case for case in cases if case[0] in wanted]
 
-        settings = {
-            "SIGNOFF_HEADER": header,
-            "SIGNOFF_NETLIST": leaf_netlist(folder),
-            "SIGNOFF_DIR": folder,
-            "SIGNOFF_ANTENNA": "match",
-            "SIGNOFF_VDD": f"{values['vdd']:g}",
-            "SIGNOFF_VDDH": f"{values['vddh']:g}",
-        }
-        base = snapshot(trim.build_deck(settings), folder)
+        netlist = leaf_netlist(folder)
+        base = snapshot(balance.deck(header, netlist, values["vdd"], values["vddh"]), folder)
         with open(os.path.join(folder, "range.cir"), "w") as handle:
             handle.write("\n".join(base) + "\n")
 
@@ -337,7 +320,7 @@ def main(argv=None):
         with open(os.path.join(folder, "ngspice.log"), "w") as spice_log, Session(log=spice_log) as session:
             for name, k, gamma, phase in cases:
                 begun = time.monotonic()
-                row = run_case(session, base, settings, name, k, gamma)
+                row = run_case(session, base, values["vdd"], name, k, gamma)
                 row["phase_deg"] = phase
                 rows.append(row)
                 print(
@@ -350,7 +333,7 @@ def main(argv=None):
 
         write_record(record, corner, rows)
         summary(rows, corner, time.monotonic() - started)
-    except (RangeError, trim.TrimError, SimulationError, measure.MeasureError, OSError) as error:
+    except (RangeError, balance.BalanceError, SimulationError, measure.MeasureError, OSError) as error:
         print(f"range failed: {error}", file=sys.stderr)
         return 1
     return 0
