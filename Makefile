@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/mazbal.toml
 GMID := build/gmid
 
-.PHONY: all headers sizing test trim signoff range ranges junctions clean
+.PHONY: all headers sizing test trim signoff range ranges junctions power clean
 
 all: headers sizing
 
@@ -41,6 +41,13 @@ ranges:
 
 range-%:
 	$(PYTHON) tester/range.py --corner $*
+
+# isolation against tx level at the trimmed code and a +10 dbm neighbourhood, recorded in doc/level_CORNER.csv
+power:
+	$(MAKE) -j3 level-tt level-ss_hot level-ff_cold
+
+level-%:
+	$(PYTHON) tester/level.py --corner $*
 
 # junction bias and device stress of every switch at +10 dBm, recorded in doc/junctions.csv
 junctions:

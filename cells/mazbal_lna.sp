@@ -18,8 +18,9 @@ xm1 d1 gate s vss sky130_fd_pr__nfet_01v8 w=396 l=0.15 nf=88 ad=114.8 as=117.4 p
 ls s s2 0.94n
 rls s2 vss 1.447
 
-* cascode, gate on a filtered copy of vdd so supply-wire noise and ringing stay off it
+* cascode, gate on a filtered copy of vdd so the supply wire stays out of its gate circuit
 xm2 out cg d1 vss sky130_fd_pr__nfet_01v8 w=396 l=0.15 nf=88 ad=114.8 as=117.4 pd=447 ps=457.2
+* 31 kohm and 5 pf; 5 pf is -j13 ohm at 2.45 ghz against the cascode's cgs, so the gain drops only 0.1 db
 xrcg vdd cg vss sky130_fd_pr__res_high_po w=0.35 l={rcg_l}
 xccg cg vss sky130_fd_pr__cap_mim_m3_1 w={ccg_w} l={ccg_w}
 
@@ -43,8 +44,8 @@ xcb iref vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrb iref gate vss sky130_fd_pr__res_high_po w=0.35 l=11
 
 * supply decoupling, damped
-* the damped branch sits near the 2 nh supply and ground wires' own impedance, so the wire
-* resonance with the die's capacitance stays low-q; the plain mim holds vdd at rf
+* 9.8 pf in series with 9.7 ohm, near sqrt(l/c) of the 2 nh supply and ground wires, so their
+* resonance near 1.1 ghz has a q below 1; the plain 0.8 pf holds vdd at rf
 xcdec vdd dec sky130_fd_pr__cap_mim_m3_1 w={cdec_w} l={cdec_w}
 xrdec dec vss sky130_fd_pr__res_generic_po w={rdec_w} l=1
 xcrf vdd vss sky130_fd_pr__cap_mim_m3_1 w={crf_w} l={crf_w}

@@ -110,19 +110,23 @@ class Balance:
             raise BalanceError("the Tx source reads zero")
         return values
 
-    def isolation(self, n1, n2, r, c):
-        """Antenna-to-RXOUT gain over TX-to-RXOUT gain in dB, both from their 50 ohm sources."""
-        tx = self.transfer(n1, n2, r, c)["v(rxout)"]
+    def receive_gain(self, n1, n2, r, c):
+        """Antenna-to-RXOUT voltage gain from the antenna's 50 ohm source."""
+        self.set_codes(n1, n2, r, c)
         self.session.alter_ac("vtx", 0.0)
         self.session.alter_ac("vant", 1.0)
         try:
             self.session.command("destroy all")
             self.session.run(f"ac lin 1 {FREQUENCY:.6g} {FREQUENCY:.6g}")
-            antenna = complex(self.session.vector("v(rxout)")[0])
+            return complex(self.session.vector("v(rxout)")[0])
         finally:
             self.session.alter_ac("vtx", 1.0)
             self.session.alter_ac("vant", 0.0)
-        return float(measure.isolation_db(antenna, tx))
+
+    def isolation(self, n1, n2, r, c):
+        """Antenna-to-RXOUT gain over TX-to-RXOUT gain in dB, both from their 50 ohm sources."""
+        tx = self.transfer(n1, n2, r, c)["v(rxout)"]
+        return float(measure.isolation_db(self.receive_gain(n1, n2, r, c), tx))
 
     def search(self, k):
         if k not in BRIDGES:

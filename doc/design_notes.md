@@ -204,3 +204,37 @@ um2, a few ohms for each well against its kohm feeds. The kit's files are untouc
 (`signoff sim signoff/mazbal.toml trim --corner tt`, schematic): search and transient 71 s in all, against 44 s of search
 and about 300 s of transient before; AC isolation at the trimmed code R 89 C 35 69.85 dB (69.7 before),
 +10 dBm transient 48.83 dB (48.96 before).
+
+## LNA unstable behind its supply wire
+
+Symptom: with 0.3 nH in series with VDD the LNA's stability factor fell to 0.42 at 17.8 GHz, and with 1 nH to 0.12,
+while the stab bench, with an ideal supply, read 1.28.
+
+Cause: the cascode gate and the load inductor sat on VDD with no decoupling on the die, so the supply wire was in the
+cascode's gate circuit and in series with the load tank. The stab bench hid it with an ideal supply.
+
+Fix: the cascode gate is fed from VDD through a res_high_po and held by a 5 pF MIM, and VDD carries a 9.8 pF MIM in
+series with a 10 ohm res_generic_po (near the characteristic impedance of the 2 nH supply loop with that capacitor,
+so the wire resonance near 1.1 GHz is damped) beside a plain 0.8 pF MIM for the band. The cascode gate filter is
+31 kohm and 5 pF. The stab bench now takes VDD and
+VSS through 1 nH bond wires with their 250 fF pads, and its ports are referred to the die's VSS, where the balun
+secondary and the mixer return. `signoff sim signoff/mazbal.toml stab` (schematic): mu_min 1.299 at tt, 1.300 at
+ss_hot, 1.296 at ff_cold, 1.300 at ss_cold, at the 0.1 GHz end of the sweep, as before; with 0.3 nH or 2 nH wires at
+ff_cold it stays at 1.297 to 1.298. Before the fix, with the same wires, it read 1.152 at 0.95 GHz, and 0.93 at 8 GHz
+with the VDD wire alone. The LNA's junction areas now count every strip (they counted half), which moved the output
+peak from 2.43 to 2.37 GHz; the tuning MIM went from 18.85 to 17.9 um. The lna tuning bench at tt: gain 23.2 dB, NF
+1.62 dB, S11 -20.6 dB, peak at 2.45 GHz.
+
+## Insertion loss and noise figure at typical's codes
+
+Symptom: the il and nf benches used R 89, C 35 at every corner, where the bridge balances to only 31.7 dB (ss_hot) and
+27.7 dB (ff_cold), and took the k = 0.5 insertion loss at C code 0, unbalanced.
+
+Cause: fixed codes from the typical trim.
+
+Fix: both benches search their own balance codes at each corner on the matched antenna (`tester/balance.py`: the
+same alternating search and polish as the trim, on the AC leakage from TX to RXOUT), and the k = 0.5 figure is taken
+at the code that balances k = 0.5 as far as the range allows. `il` is now a command bench. Both take VDD and VDDH
+through bond wires. `signoff sim signoff/mazbal.toml il` (schematic, before the balance network's rework): tt R 89
+C 36, 4.78 dB at k = 1 and a 1.22 dB gain at k = 0.5; ss_hot R 107 C 35, 4.80 dB; ff_cold R 69 C 39, 4.86 dB. At
+k = 0.5 the search still ends on C code 0 at every corner (see the k = 0.5 range below).
