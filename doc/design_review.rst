@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. Each finding below was shown by a concrete case and fixed in the plan before the circuits
 were drawn up. The last column names the test or run in this project that covers it. Entries
-DR9 and DR10 come from a second review of the plan.
+DR9 and DR10 come from a second review of the plan, and DR11 to DR17 from a review of the first
+landed circuit, which read its netlists and drove the core at +10 dBm.
 
 .. list-table::
    :header-rows: 1
@@ -84,3 +85,55 @@ DR9 and DR10 come from a second review of the plan.
      - mazbal_switch carries the p-well-to-deep-n-well and deep-n-well-to-substrate diodes with
        estimated areas, and its deep n-well is fed through res_high_po.
      - ``benches/banks.sp`` and ``make range``.
+   * - DR11
+     - The tester mapped the AC voltage at the detector's gate through a calibration copy's curve and
+       inverted it through the same curve, so every read was exactly the gate leakage and the code
+       rows held by construction.
+     - serious
+     - A read is VDET - VDETREF of the sample's own detector at the read's Tx level, quantised to
+       the voltmeter's resolution, with the offset from a Tx-off read. The search inverts through the
+       typical calibration that a tester holds.
+     - ``tests/test_measure.py`` (quantisation, offset, missing and garbled reads); the trim prints
+       the AC-mapped and the transient reading at the trimmed code and their difference.
+   * - DR12
+     - At tt, matched, k = 1, the trimmed code gave 69.7 dB in AC and 48.96 dB at +10 dBm. Each R
+       leg's on stack was 0.48 of the leg's resistance and compressed.
+     - serious
+     - R legs with their switch a small share of the leg; the tester follows the remaining +10 dBm
+       shift with a last polish.
+     - duplex at five antenna cases and every corner; ``make power`` (isolation against Tx level
+       and a +10 dBm neighbourhood at tt, ss_hot and ff_cold).
+   * - DR13
+     - The matched antenna at k = 0.5 trimmed onto C code 0 (25.5 dB), and ff_cold vswr_90 onto C
+       code 0. Each bridge bank's far-node load does not scale with its code.
+     - serious
+     - Three recorded attempts on the balance network's floor and the bridge legs' split.
+     - Project rows iso_trim_k05, iso_trim_k2, trim_r_rail and trim_c_rail; ``make ranges``.
+   * - DR14
+     - With 0.3 nH in VDD the LNA's mu fell to 0.42, with 1 nH to 0.12; the stab bench had an ideal
+       supply.
+     - serious
+     - Damped decoupling (9.8 pF with 9.7 ohm, and 0.8 pF) and a filtered cascode gate in
+       mazbal_lna.
+     - stab bench with 1 nH VDD and VSS bond wires and their pads, every corner.
+   * - DR15
+     - il and nf kept typical's codes at every corner, where the bridge balanced to only 27.7 to
+       31.7 dB, and took k = 0.5 at C code 0.
+     - serious
+     - Both benches search their own codes at each corner (``tester/balance.py``).
+     - il and nf at every corner.
+   * - DR16
+     - An on R switch's body swings 0.27 to 0.4 V peak, near conduction at 85 C; the junction
+       printout covered off legs only.
+     - minor
+     - The printout covers every switch, on and off.
+     - ``make junctions`` (doc/junctions.csv) at ss_hot and ff_cold, k = 2 matched and k = 1
+       vswr_0, and ``tests/test_junctions.py``.
+   * - DR17
+     - The LNA's junction areas counted half its strips, the detector's five-finger device one
+       strip; the banks bench drove the gates without mazbal_driver; the detector's current spanned
+       46 to 135 uA over the corners.
+     - minor
+     - Areas of every strip; the banks bench drives through mazbal_driver; the detector is biased
+       from the IREF mirror.
+     - Sizing checks; banks bench; detector current at every corner.
