@@ -1,10 +1,12 @@
 PYTHON ?= python3
 CONFIG := signoff/mazbal.toml
 GMID := build/gmid
+GDS := build/gds/mazbal_bridge.gds
+MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing test trim signoff range clean
+.PHONY: all headers sizing layout extract picture test trim signoff range clean
 
-all: headers sizing
+all: headers sizing layout extract
 
 headers:
 	$(PYTHON) sizing/kit.py
@@ -20,6 +22,23 @@ $(GMID)/g5v0d10v5_tt_on.csv: sizing/sweep_g5v0d10v5.py sizing/kit.py
 
 $(GMID)/nfet_01v8_tt_l0.15.csv: sizing/sweep_nfet_01v8.py sizing/kit.py
 	$(PYTHON) sizing/sweep_nfet_01v8.py --corner tt
+
+# the bridge is drawn from its netlists; the gds stays in build/
+layout: $(GDS)
+
+$(GDS): layout/mazbal_bridge.py cells/mazbal_bridge.sp cells/mazbal_switch.sp
+	$(PYTHON) layout/mazbal_bridge.py --gds $@
+
+# the netlist that the whole circuit simulates: magic's extraction with merged fingers and the kit's well junctions
+extract: $(MERGED)
+
+$(MERGED): $(GDS) layout/extract.py signoff/mazbal_bridge.toml
+	signoff extract signoff/mazbal_bridge.toml mazbal_bridge
+	$(PYTHON) layout/extract.py --out $@
+
+# doc/mazbal_bridge.png is committed, drawn by the same script
+picture:
+	$(PYTHON) layout/mazbal_bridge.py --gds $(GDS) --picture doc/mazbal_bridge.png
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -5,6 +5,8 @@ mazbal bridge bank q and capacitance at 2.45 ghz, one port per bank
 
 xbridge tx ant bal g10 g11 g12 g13 b10 b11 b12 b13 g20 g21 g22 g23 b20 b21 b22 b23 vddh 0 mazbal_bridge
 vvddh vddh 0 {vddh}
+* the bridge has no 1.8 V pin; the core rail is only held so the deck carries the corner's supply
+vvdd vdd 0 {vdd}
 
 * each bank is driven from its own far end with tx grounded, since tx also carries the other bank
 * and its wire load; the other bank then has no voltage across it

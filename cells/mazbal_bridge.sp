@@ -13,7 +13,7 @@ xc1f tx ant sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
 xc10a0 tx a10 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc10b0 b10 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * 189 um per device, leg q about 25 from ron 23 ohm against 113 fF
-xs10 a10 b10 c1g0 c1b0 vddh vss mazbal_switch w=189 nf=40 wff=1.5 wsd=0.35 lsd=15.87 wg=0.35 lg=25.06 wb=0.35 lb=3.33 wdn=0.35 ldn=12.94
+xs10 a10 b10 c1g0 c1b0 vddh vss mazbal_switch_drawn w=189 nf=40 wff=1.5 wsd=0.35 lsd=15.87 wg=0.35 lg=25.06 wb=0.35 lb=3.33 wdn=0.35 ldn=12.94
 
 * c1 bit 1, 2 unit legs
 xc11a0 tx a11 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
@@ -21,7 +21,7 @@ xc11a1 tx a11 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc11b0 b11 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc11b1 b11 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x2, feeds scaled /2 for the same 15 ns
-xs11 a11 b11 c1g1 c1b1 vddh vss mazbal_switch w=378 nf=78 wff=2.18 wsd=0.35 lsd=7.77 wg=0.35 lg=12.37 wb=0.35 lb=3.33 wdn=0.35 ldn=6.55
+xs11 a11 b11 c1g1 c1b1 vddh vss mazbal_switch_drawn w=378 nf=78 wff=2.18 wsd=0.35 lsd=7.77 wg=0.35 lg=12.37 wb=0.35 lb=3.33 wdn=0.35 ldn=6.55
 
 * c1 bit 2, 4 unit legs
 xc12a0 tx a12 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
@@ -33,7 +33,7 @@ xc12b1 b12 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc12b2 b12 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc12b3 b12 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x4
-xs12 a12 b12 c1g2 c1b2 vddh vss mazbal_switch w=756 nf=154 wff=3.15 wsd=0.35 lsd=3.72 wg=0.35 lg=6.02 wb=0.35 lb=3 wdn=0.35 ldn=3.18
+xs12 a12 b12 c1g2 c1b2 vddh vss mazbal_switch_drawn w=756 nf=154 wff=3.15 wsd=0.35 lsd=3.72 wg=0.35 lg=6.02 wb=0.35 lb=3 wdn=0.35 ldn=3.18
 
 * c1 bit 3, 8 unit legs
 xc13a0 tx a13 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
@@ -53,7 +53,7 @@ xc13b5 b13 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc13b6 b13 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc13b7 b13 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x8
-xs13 a13 b13 c1g3 c1b3 vddh vss mazbal_switch w=1512 nf=310 wff=4.52 wsd=0.35 lsd=1.7 wg=0.35 lg=2.85 wb=0.35 lb=1.34 wdn=0.35 ldn=1.43
+xs13 a13 b13 c1g3 c1b3 vddh vss mazbal_switch_drawn w=1512 nf=310 wff=4.52 wsd=0.35 lsd=1.7 wg=0.35 lg=2.85 wb=0.35 lb=1.34 wdn=0.35 ldn=1.43
 
 * c2 fixed part
 xc2f tx bal sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
@@ -62,7 +62,7 @@ xc2f tx bal sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
 xc20a0 tx a20 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc20b0 b20 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * 189 um per device, leg q about 25 from ron 23 ohm against 113 fF
-xs20 a20 b20 c2g0 c2b0 vddh vss mazbal_switch w=189 nf=40 wff=1.5 wsd=0.35 lsd=15.87 wg=0.35 lg=25.06 wb=0.35 lb=3.33 wdn=0.35 ldn=12.94
+xs20 a20 b20 c2g0 c2b0 vddh vss mazbal_switch_drawn w=189 nf=40 wff=1.5 wsd=0.35 lsd=15.87 wg=0.35 lg=25.06 wb=0.35 lb=3.33 wdn=0.35 ldn=12.94
 
 * c2 bit 1, 2 unit legs
 xc21a0 tx a21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
@@ -70,7 +70,7 @@ xc21a1 tx a21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc21b0 b21 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc21b1 b21 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x2, feeds scaled /2 for the same 15 ns
-xs21 a21 b21 c2g1 c2b1 vddh vss mazbal_switch w=378 nf=78 wff=2.18 wsd=0.35 lsd=7.77 wg=0.35 lg=12.37 wb=0.35 lb=3.33 wdn=0.35 ldn=6.55
+xs21 a21 b21 c2g1 c2b1 vddh vss mazbal_switch_drawn w=378 nf=78 wff=2.18 wsd=0.35 lsd=7.77 wg=0.35 lg=12.37 wb=0.35 lb=3.33 wdn=0.35 ldn=6.55
 
 * c2 bit 2, 4 unit legs
 xc22a0 tx a22 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
@@ -82,7 +82,7 @@ xc22b1 b22 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc22b2 b22 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc22b3 b22 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x4
-xs22 a22 b22 c2g2 c2b2 vddh vss mazbal_switch w=756 nf=154 wff=3.15 wsd=0.35 lsd=3.72 wg=0.35 lg=6.02 wb=0.35 lb=3 wdn=0.35 ldn=3.18
+xs22 a22 b22 c2g2 c2b2 vddh vss mazbal_switch_drawn w=756 nf=154 wff=3.15 wsd=0.35 lsd=3.72 wg=0.35 lg=6.02 wb=0.35 lb=3 wdn=0.35 ldn=3.18
 
 * c2 bit 3, 8 unit legs
 xc23a0 tx a23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
@@ -102,26 +102,6 @@ xc23b5 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc23b6 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc23b7 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x8
-xs23 a23 b23 c2g3 c2b3 vddh vss mazbal_switch w=1512 nf=310 wff=4.52 wsd=0.35 lsd=1.7 wg=0.35 lg=2.85 wb=0.35 lb=1.34 wdn=0.35 ldn=1.43
+xs23 a23 b23 c2g3 c2b3 vddh vss mazbal_switch_drawn w=1512 nf=310 wff=4.52 wsd=0.35 lsd=1.7 wg=0.35 lg=2.85 wb=0.35 lb=1.34 wdn=0.35 ldn=1.43
 
-* estimated wire load until the bridge is drawn
-cwtx tx vss 30f
-cwant ant vss 20f
-cwbal bal vss 20f
-cw10a a10 vss 0.5f
-cw10b b10 vss 0.5f
-cw11a a11 vss 1f
-cw11b b11 vss 1f
-cw12a a12 vss 2f
-cw12b b12 vss 2f
-cw13a a13 vss 4f
-cw13b b13 vss 4f
-cw20a a20 vss 0.5f
-cw20b b20 vss 0.5f
-cw21a a21 vss 1f
-cw21b b21 vss 1f
-cw22a a22 vss 2f
-cw22b b22 vss 2f
-cw23a a23 vss 4f
-cw23b b23 vss 4f
 .ends mazbal_bridge

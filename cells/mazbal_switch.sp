@@ -1,4 +1,4 @@
-.subckt mazbal_switch a b gate bias vddh vss w=10 nf=2 wff=1 wsd=0.35 lsd=10 wg=0.35 lg=10 wb=0.35 lb=10 wdn=0.35 ldn=10
+.subckt mazbal_switch_core a b gate bias vddh vss body dnw w=10 nf=2 wff=1 wsd=0.35 lsd=10 wg=0.35 lg=10 wb=0.35 lb=10 wdn=0.35 ldn=10
 * stacked pair in one isolated p-well, gate and body floating at rf
 * contacted strips 0.58 um, alternate strips drain and source, nf+1 strips per device with the outer node on the fewer
 xm1 a g1 mid body sky130_fd_pr__nfet_g5v0d10v5 w={w} l=0.5 nf={nf} ad={floor((nf+1)/2)*w/nf*0.58} as={(floor(nf/2)+1)*w/nf*0.58} pd={floor((nf+1)/2)*2*(w/nf+0.58)} ps={(floor(nf/2)+1)*2*(w/nf+0.58)}
@@ -22,6 +22,10 @@ xrb bias b vss sky130_fd_pr__res_high_po w={wsd} l={lsd}
 * body and deep n-well feeds
 xrbody vss body vss sky130_fd_pr__res_high_po w={wb} l={lb}
 xrdnw vddh dnw vss sky130_fd_pr__res_high_po w={wdn} l={ldn}
+.ends mazbal_switch_core
+
+.subckt mazbal_switch a b gate bias vddh vss w=10 nf=2 wff=1 wsd=0.35 lsd=10 wg=0.35 lg=10 wb=0.35 lb=10 wdn=0.35 ldn=10
+xcore a b gate bias vddh vss body dnw mazbal_switch_core w={w} nf={nf} wff={wff} wsd={wsd} lsd={lsd} wg={wg} lg={lg} wb={wb} lb={lb} wdn={wdn} ldn={ldn}
 
 * well junctions, p-well over both devices with a 1 um tap ring, deep n-well 1.5 um beyond
 dpw body dnw mazbal_pw2dn area={(2*nf*1.08+3.16)*(w/nf+2)} pj={2*(2*nf*1.08+3.16+w/nf+2)}
@@ -41,3 +45,8 @@ dsub vss dnw mazbal_ps2dn area={(2*nf*1.08+6.16)*(w/nf+5)} pj={2*(2*nf*1.08+6.16
 + ik={2.08e-009/1e-12} bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106 eg=1.17 xti=1.0 tref=30
 + gap1=0.000473 gap2=1110
 .ends mazbal_switch
+
+.subckt mazbal_switch_drawn a b gate bias vddh vss w=10 nf=2 wff=1 wsd=0.35 lsd=10 wg=0.35 lg=10 wb=0.35 lb=10 wdn=0.35 ldn=10
+* a drawn bank takes its well junctions from the extracted layout
+xcore a b gate bias vddh vss body dnw mazbal_switch_core w={w} nf={nf} wff={wff} wsd={wsd} lsd={lsd} wg={wg} lg={lg} wb={wb} lb={lb} wdn={wdn} ldn={ldn}
+.ends mazbal_switch_drawn

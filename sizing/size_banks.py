@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from size_switch import (CELLS, FEEDS, OMEGA, CellError, device, feed_taus, finish, instance_values,
+from size_switch import (CELLS, FEEDS, OMEGA, SWITCH_MODELS, CellError, device, feed_taus, finish, instance_values,
                          mim, mim_side, read_cell, switch)
 
 BRIDGE_STEP = 79.5e-15
@@ -217,7 +217,7 @@ def check_banks(dev, cells):
     switch_count = device_count = 0
     for design in designs(dev).values():
         items = read_cell(Path(cells) / design["cell"])
-        found = {item["name"]: item for item in items if item["model"] == "mazbal_switch"}
+        found = {item["name"]: item for item in items if item["model"] in SWITCH_MODELS}
         for entry in design["groups"]:
             for name in entry["instances"]:
                 if name not in found:
@@ -228,7 +228,7 @@ def check_banks(dev, cells):
                              entry["source"]["w"]))
         for label, subckt, pattern, expected, source in design["devices"]:
             matches = [item for item in items if item["subckt"] == subckt or subckt is None]
-            matches = [item for item in matches if re.match(pattern, item["name"]) and item["model"] != "mazbal_switch"]
+            matches = [item for item in matches if re.match(pattern, item["name"]) and item["model"] not in SWITCH_MODELS]
             if not matches:
                 raise CellError(f"{design['cell']}: no {label} found")
             for item in matches:

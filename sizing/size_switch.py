@@ -33,6 +33,8 @@ PS2DN_PER_UM2 = 0.25e-15
 
 FEEDS = {"sd": "sd", "gate": "g", "body": "b", "dnw": "dn"}
 SWITCH_PARAMS = ["w", "nf", "wff"] + [f"{prefix}{key}" for key in FEEDS.values() for prefix in ("w", "l")]
+# the bridge is drawn, so its switches leave their well junctions to the extracted layout
+SWITCH_MODELS = ("mazbal_switch", "mazbal_switch_drawn")
 
 
 class CellError(Exception):
@@ -214,8 +216,8 @@ def read_cell(path):
             assigned = dict(re.findall(r"(\w+)=(\S+)", line))
             model = positional[-1]
             values = {key: _number(value, params, where) for key, value in assigned.items()
-                      if model != "mazbal_switch" or key in SWITCH_PARAMS}
-            if model == "mazbal_switch":
+                      if model not in SWITCH_MODELS or key in SWITCH_PARAMS}
+            if model in SWITCH_MODELS:
                 missing = [key for key in SWITCH_PARAMS if key not in values]
                 if len(positional) != 8 or missing:
                     raise CellError(f"{where}: garbled mazbal_switch instance "
@@ -226,7 +228,7 @@ def read_cell(path):
 
 
 def switches(path):
-    return {item["name"]: item for item in read_cell(path) if item["model"] == "mazbal_switch"}
+    return {item["name"]: item for item in read_cell(path) if item["model"] in SWITCH_MODELS}
 
 
 def differs(drawn, expected):

@@ -1,0 +1,650 @@
+#!/usr/bin/env python3
+"""Draw mazbal_bridge with gdstk from the sizes in its netlists."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+BRIDGE = ROOT / "cells" / "mazbal_bridge.sp"
+SWITCH = ROOT / "cells" / "mazbal_switch.sp"
+GDS = ROOT / "build" / "gds" / "mazbal_bridge.gds"
+PICTURE = ROOT / "doc" / "mazbal_bridge.png"
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "rpm": (86, 20), "hvi": (75, 20), "hvntm": (125, 20), "boundary": (235, 4),
+}
+LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+PITCH = 1.08          # finger pitch: 0.5 um gate and a 0.58 um contacted strip, as the schematic's junction areas
+STRIP = 0.58
+FINGERS_PER_ROW = 24  # every n diffusion within 15 um of the body ring
+TRACK = 0.9           # channel track pitch, 0.5 um metal 2
+LANE = 1.5            # lane pitch, 1 um metal 3
+FEED_PITCH = 2.6      # resistor pitch, over the rpm spacing
+
+# mim array: rows of unit mims, each with a channel of tracks below it
+MIM_SPACE = 1.8       # capm to capm, so a neighbour's plate keeps 1.34 um from capm
+PLATE = 0.3           # metal 3 around capm
+DROP = 1.9            # capm edge to the first track, so islands keep 1.2 um from every bottom plate
+
+
+class LayoutError(Exception):
+    pass
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# netlists
+
+def _number(text, params):
+    text = text.strip("{}")
+    if text in params:
+        return params[text]
+    try:
+        return float(text)
+    except ValueError:
+        raise LayoutError(f"cannot read the size '{text}'") from None
+
+
+def read_bridge(path=BRIDGE):
+    """Ports, mims as (name, top, bottom, w, l) and switches as (name, nets, sizes)."""
+    text = path.read_text()
+    params, ports, mims, switches = {}, None, [], []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == "mazbal_bridge":
+            ports = [word for word in words[2:] if "=" not in word]
+        elif words[0].lower() == ".param":
+            for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
+                params[key] = _number(value, params)
+        elif words[0].lower().startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            sizes = {key: _number(value, params) for key, value in re.findall(r"(\w+)=(\S+)", line)}
+            model = nets.pop()
+            if model == "sky130_fd_pr__cap_mim_m3_1":
+                if len(nets) != 2 or "w" not in sizes or "l" not in sizes:
+                    raise LayoutError(f"garbled mim line: {line}")
+                mims.append((words[0], nets[0], nets[1], sizes["w"], sizes["l"]))
+            elif model == "mazbal_switch_drawn":
+                missing = {"w", "nf", "wff", "wsd", "lsd", "wg", "lg", "wb", "lb", "wdn", "ldn"} - set(sizes)
+                if len(nets) != 6 or missing:
+                    raise LayoutError(f"garbled switch line: {line}")
+                switches.append((words[0], nets, sizes))
+            else:
+                raise LayoutError(f"the script draws no {model} ({words[0]})")
+    if not ports or not mims or not switches:
+        raise LayoutError(f"{path} holds no mazbal_bridge with mims and switches")
+    return ports, mims, switches
+
+
+def read_switch(path=SWITCH):
+    """The stack's gate length, checked against the elements the drawing makes."""
+    text = path.read_text()
+    match = re.search(r"^\.subckt mazbal_switch_core (.*?)^\.ends", text, re.M | re.S)
+    if not match:
+        raise LayoutError(f"{path} has no mazbal_switch_core")
+    names = {line.split()[0] for line in match.group(1).splitlines() if line[:1] in ("x", "X")}
+    expected = {"xm1", "xm2", "xff1", "xff2", "xff3", "xff4", "xrg1", "xrg2", "xra", "xrm", "xrb", "xrbody", "xrdnw"}
+    if names != expected:
+        raise LayoutError(f"mazbal_switch_core holds {sorted(names)}, the drawing makes {sorted(expected)}")
+    lengths = set(re.findall(r"nfet_g5v0d10v5 .*?\bl=([0-9.]+)", match.group(1)))
+    if len(lengths) != 1:
+        raise LayoutError("the two devices of the stack differ in length")
+    return {"l": float(lengths.pop())}
+
+
+# drawing
+
+class Drawing:
+    def __init__(self, cell):
+        self.cell = cell
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            layer_number, datatype = LAYERS[layer]
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer_number, datatype=datatype))
+
+    def pad(self, layer, x, y, half_x, half_y=None):
+        x, y = snap(x), snap(y)
+        half_y = half_x if half_y is None else half_y
+        self.box(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+    def label(self, layer, text, x, y):
+        layer_number, texttype = LABELS[layer]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer_number, texttype=texttype))
+
+    # via stacks, each with its metal pads
+
+    def mcon(self, x, y):
+        self.pad("mcon", x, y, 0.085)
+        self.pad("li", x, y, 0.165)
+        self.pad("met1", x, y, 0.145)
+
+    def via1(self, x, y):
+        self.pad("via1", x, y, 0.075)
+        self.pad("met1", x, y, 0.16)
+        self.pad("met2", x, y, 0.16)
+
+    def via2(self, x, y):
+        self.pad("via2", x, y, 0.1)
+        self.pad("met2", x, y, 0.185)
+        self.pad("met3", x, y, 0.3)
+
+    def via3(self, x, y):
+        self.pad("via3", x, y, 0.1)
+        self.pad("met3", x, y, 0.3)
+        self.pad("met4", x, y, 0.19)
+
+    def ring(self, layer, x0, y0, x1, y1, width):
+        self.box(layer, x0 - width, y0 - width, x1 + width, y0)
+        self.box(layer, x0 - width, y1, x1 + width, y1 + width)
+        self.box(layer, x0 - width, y0, x0, y1)
+        self.box(layer, x1, y0, x1 + width, y1)
+
+    def tap_ring(self, x0, y0, x1, y1, implant):
+        """A contacted tap ring 0.45 um wide whose inner edge is the box given, with li over it."""
+        width = 0.45
+        self.ring("tap", x0, y0, x1, y1, width)
+        self.ring(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, width + 0.25)
+        self.ring("li", x0, y0, x1, y1, width)
+        middle = width / 2
+        for xa, ya, xb, yb in ((x0 - width, y0 - middle, x1 + width, y0 - middle), (x0 - width, y1 + middle, x1 + width, y1 + middle),
+                               (x0 - middle, y0, x0 - middle, y1), (x1 + middle, y0, x1 + middle, y1)):
+            length = math.hypot(xb - xa, yb - ya)
+            count = int((length - 0.6) / 0.5)
+            for n in range(count):
+                t = (0.3 + 0.085 + n * 0.5) / length
+                self.pad("licon", xa + t * (xb - xa), ya + t * (yb - ya), 0.085)
+
+
+def draw_mim(d, x, y, side_w, side_l, top, bottom, lanes_below):
+    """One mim with capm's lower left corner at (x, y). Its plates drop in metal 3 and metal 4 to the channel
+    below, where lanes_below[net] gives each net's track height."""
+    d.box("capm", x, y, x + side_w, y + side_l)
+    d.box("met3", x - PLATE, y - PLATE, x + side_w + PLATE, y + side_l + PLATE)
+    d.box("met4", x + 0.2, y + 0.2, x + side_w - 0.2, y + side_l - 0.2)
+    step = 0.8
+    columns = max(1, int((side_w - 0.68) / step) + 1)
+    rows = max(1, int((side_l - 0.68) / step) + 1)
+    x_start = x + (side_w - (columns - 1) * step) / 2
+    y_start = y + (side_l - (rows - 1) * step) / 2
+    for i in range(columns):
+        for j in range(rows):
+            d.pad("via3", x_start + i * step, y_start + j * step, 0.1)
+
+    # bottom plate drops in metal 3 at the left, top plate in metal 4 at the right
+    bottom_x, top_x = x + 0.5, x + side_w - 0.5
+    bottom_y, top_y = lanes_below[bottom], lanes_below[top]
+    d.box("met3", bottom_x - 0.3, y, bottom_x + 0.3, bottom_y - 0.3)
+    d.via2(bottom_x, bottom_y)
+    d.box("met4", top_x - 0.3, y + 1.0, top_x + 0.3, top_y - 0.3)
+    d.via3(top_x, top_y)
+    d.via2(top_x, top_y)
+    return bottom_x, top_x
+
+
+def centroid_plan(mims):
+    """Rows of unit mims, common-centroid between C1 and C2: each bit's units come in pairs that are
+    point-symmetric about the array centre, and the two one-unit bits sit in mirrored places beside it."""
+    sizes = [(m[3], m[4]) for m in mims]
+    unit = max(set(sizes), key=sizes.count)
+    units = [m for m in mims if (m[3], m[4]) == unit]
+    fixed = [m for m in mims if m not in units]
+    groups = {}
+    for m in units:
+        groups.setdefault((m[1], m[2]), []).append(m)
+    rows, columns = 4, 16
+    if len(units) > rows * columns - 2:
+        raise LayoutError(f"{len(units)} unit mims do not fit a {rows} by {columns} array")
+    grid = [[None] * columns for _ in range(rows)]
+
+    def mirror(r, c):
+        return rows - 1 - r, columns - 1 - c
+
+    pairs = sorted(((key, items) for key, items in groups.items()), key=lambda item: (-len(item[1]), item[0]))
+    odd = [(key, items) for key, items in pairs if len(items) % 2]
+    # odd groups: one unit each side of the centre, C1 and C2 mirrored
+    singles = [(key, items[-1]) for key, items in odd]
+    groups_even = {key: items[:-1] if len(items) % 2 else list(items) for key, items in groups.items()}
+    centre = [(rows // 2 - 1, columns // 2 - 1), (rows // 2 - 1, columns // 2)]
+    spare = [(rows // 2 - 1, c) for c in range(columns // 2 - 2, -1, -1)] + [(rows // 2 - 1, c) for c in range(columns // 2 + 1, columns)]
+    slots = centre + spare
+    for n in range(0, len(singles), 2):
+        first, second = singles[n], singles[n + 1] if n + 1 < len(singles) else (None, None)
+        r, c = slots.pop(0)
+        grid[r][c] = first[1]
+        mr, mc = mirror(r, c)
+        grid[mr][mc] = second[1]
+
+    # even groups: alternate C1 and C2 over the first half, each unit's partner at the mirror place
+    half = [(r, c) for r in range(rows // 2) for c in range(columns) if grid[r][c] is None and grid[mirror(r, c)[0]][mirror(r, c)[1]] is None]
+    half.sort(key=lambda place: (place[0], place[1] if place[0] % 2 == 0 else -place[1]))
+    queue = []
+    by_bank = {}
+    for key, items in sorted(groups_even.items(), key=lambda item: (-len(item[1]), item[0])):
+        bank = "c1" if key[1] == "ant" or key[0] == "tx" and key[1].startswith("a1") else "c2"
+        by_bank.setdefault(bank, []).extend(items)
+    banks = [by_bank.get("c1", []), by_bank.get("c2", [])]
+    turn = 0
+    while any(banks):
+        if banks[turn]:
+            queue.append((banks[turn].pop(0), banks[turn].pop(0)))
+        turn = 1 - turn
+    if len(queue) > len(half):
+        raise LayoutError("the unit mims do not fit the array")
+    for (one, two), (r, c) in zip(queue, half):
+        grid[r][c] = one
+        mr, mc = mirror(r, c)
+        grid[mr][mc] = two
+    return grid, fixed
+
+
+def grid_side(grid):
+    return next(item[3] for row in grid for item in row if item)
+
+
+def draw_array(d, mims, x0, y_top):
+    """The unit mims with a row of dummies round them, and the fixed mims in a last row.
+    Returns the channels' tracks as {net: [(y, x_left, x_right)]} and the array's box."""
+    grid, fixed = centroid_plan(mims)
+    side = grid_side(grid)
+    pitch_x = side + MIM_SPACE
+    rows = [[None] * (len(grid[0]) + 2)] + [[None] + row + [None] for row in grid] + [[None] * (len(grid[0]) + 2)]
+    tracks, y = {}, y_top
+    placed = []
+    for row in rows:
+        nets = []
+        for item in row:
+            for net in (item[1], item[2]) if item else ("vss",):
+                if net not in nets:
+                    nets.append(net)
+        y_capm = y - side
+        heights = {net: y_capm - DROP - n * TRACK for n, net in enumerate(nets)}
+        for c, item in enumerate(row):
+            x = x0 + c * pitch_x
+            top, bottom = (item[1], item[2]) if item else ("vss", "vss")
+            bottom_x, top_x = draw_mim(d, x, y_capm, side, side, top, bottom, heights)
+            placed.append((item[0] if item else "dummy", x, y_capm))
+            for net, xs in ((bottom, bottom_x), (top, top_x)):
+                tracks.setdefault(net, []).append((heights[net], xs))
+        y = y_capm - DROP - len(nets) * TRACK - 1.2
+
+    # fixed mims at the two ends of one more row
+    big = max(m[3] for m in fixed)
+    nets = []
+    for item in fixed:
+        for net in (item[1], item[2]):
+            if net not in nets:
+                nets.append(net)
+    y_capm = y - big
+    heights = {net: y_capm - DROP - n * TRACK for n, net in enumerate(nets)}
+    width = (len(rows[0]) - 1) * pitch_x + side
+    for n, item in enumerate(fixed):
+        x = x0 if n % 2 == 0 else x0 + width - item[3]
+        bottom_x, top_x = draw_mim(d, x, y_capm, item[3], item[4], item[1], item[2], heights)
+        placed.append((item[0], x, y_capm))
+        for net, xs in ((item[2], bottom_x), (item[1], top_x)):
+            tracks.setdefault(net, []).append((heights[net], xs))
+    y_bottom = y_capm - DROP - len(nets) * TRACK
+    return tracks, (x0, y_bottom, x0 + width, y_top), placed
+
+
+def draw_resistor(d, x, y_top, width, length):
+    """A straight res_high_po whose upper head's contact centre is at (x, y_top); returns the lower head's."""
+    half = width / 2
+    y_body_top = y_top - 1.0
+    y_body_bottom = y_body_top - length
+    head = 2.08
+    d.box("poly", x - half, y_body_bottom - head, x + half, y_body_top + head)
+    d.box("polyres", x - half, y_body_bottom, x + half, y_body_top)
+    for edge, sign in ((y_body_top, 1), (y_body_bottom, -1)):
+        d.box("licon", x - 0.095, edge, x + 0.095, edge + sign * 2.0)
+        d.box("li", x - half, edge - sign * 0.08, x + half, edge + sign * 2.08)
+        d.box("met1", x - 0.165, edge - sign * 0.055, x + 0.165, edge + sign * 2.05)
+        for n in range(6):
+            d.pad("mcon", x, edge + sign * (0.095 + n * 0.36), 0.085)
+    for layer, grow_x, grow_y in (("rpm", 0.46, 0.2), ("psdm", 0.46, 0.2), ("npc", 0.095, 0.095)):
+        d.box(layer, x - half - grow_x, y_body_bottom - head - grow_y, x + half + grow_x, y_body_top + head + grow_y)
+    return y_body_bottom - 1.0
+
+
+def split_rows(fingers):
+    rows = max(1, math.ceil(fingers / FINGERS_PER_ROW))
+    if fingers % 2:
+        raise LayoutError(f"{fingers} fingers: each row needs an even count, with the shared node on both ends")
+    pairs = fingers // 2
+    base, extra = divmod(pairs, rows)
+    return [2 * (base + (1 if n < extra else 0)) for n in range(rows)]
+
+
+def draw_switch(lib, name, sizes, gate_length):
+    """One switch stack in its deep n-well, its feeds below it and its feed-forward mims above it.
+    Lanes of metal 3 at the left carry b, a, mid, g1 and g2; the ports are metal 2 buses at the bottom."""
+    cell = lib.new_cell(name)
+    d = Drawing(cell)
+    fingers = int(round(sizes["nf"]))
+    finger_width = snap(sizes["w"] / fingers)
+    rows = [("m1", "a", "g1", n) for n in split_rows(fingers)] + [("m2", "b", "g2", n) for n in split_rows(fingers)]
+    row_height = finger_width + 3.1
+    length = snap(gate_length)
+    pitch = length + STRIP
+
+    # device rows, shared node mid on every even strip and the bottom bus
+    buses = {"mid": [], "a": [], "b": [], "g1": [], "g2": []}
+    width_core = 0
+    for k, (_, outer, gate, count) in enumerate(rows):
+        y0 = k * row_height
+        diff_bottom, diff_top = y0 + 1.0, y0 + 1.0 + finger_width
+        row_width = count * pitch + STRIP
+        width_core = max(width_core, row_width)
+        d.box("diff", 0, diff_bottom, row_width, diff_top)
+        for strip in range(count + 1):
+            xs = strip * pitch + STRIP / 2
+            licons = int((finger_width - 0.24 - 0.17) / 0.34) + 1
+            first = snap(diff_bottom + (finger_width - (licons - 1) * 0.34) / 2)
+            last = first + (licons - 1) * 0.34
+            for n in range(licons):
+                d.pad("licon", xs, first + n * 0.34, 0.085)
+            mcons = int((last - first) / 0.38) + 1
+            for n in range(mcons):
+                d.pad("mcon", xs, first + n * 0.38, 0.085)
+            d.box("li", xs - 0.085, first - 0.165, xs + 0.085, last + 0.165)
+            if strip % 2 == 0:
+                d.box("met1", xs - 0.16, y0, xs + 0.16, last + 0.145)
+                d.pad("via1", xs, y0 + 0.25, 0.075)
+            else:
+                d.box("met1", xs - 0.16, first - 0.145, xs + 0.16, diff_top + 1.7)
+                d.pad("via1", xs, diff_top + 1.45, 0.075)
+        for finger in range(count):
+            xg = finger * pitch + STRIP
+            d.box("poly", xg, diff_bottom - 0.3, xg + length, diff_top + 0.85)
+        d.box("poly", -1.3, diff_top + 0.35, row_width - STRIP, diff_top + 0.85)
+        d.pad("licon", -0.9, diff_top + 0.6, 0.085)
+        d.pad("npc", -0.9, diff_top + 0.6, 0.185)
+        d.mcon(-0.9, diff_top + 0.6)
+        buses["mid"].append((y0 + 0.25, row_width))
+        buses[outer].append((diff_top + 1.45, row_width))
+        buses[gate].append((diff_top + 0.6, 0))
+    core_top = len(rows) * row_height - 0.4
+    d.box("nsdm", -0.125, 0.875, width_core + 0.125, core_top - 1.575)
+    d.box("hvntm", -0.185, 0.815, width_core + 0.185, core_top - 1.515)
+
+    # rings: body tap, deep n-well with its n-tap, substrate guard
+    inner = (-2.0, -0.6, width_core + 0.6, core_top + 0.6)
+    d.tap_ring(*inner, "psdm")
+    body_ring = (inner[0] - 0.45, inner[1] - 0.45, inner[2] + 0.45, inner[3] + 0.45)
+    well = tuple(v + s * 0.9 for v, s in zip(body_ring, (-1, -1, 1, 1)))
+    d.ring("nwell", *well, 1.9)
+    dnwell = tuple(v + s * 1.3 for v, s in zip(well, (-1, -1, 1, 1)))
+    d.box("dnwell", *dnwell)
+    ntap = tuple(v + s * 0.7 for v, s in zip(well, (-1, -1, 1, 1)))
+    d.tap_ring(*ntap, "nsdm")
+    ntap_ring = (ntap[0] - 0.45, ntap[1] - 0.45, ntap[2] + 0.45, ntap[3] + 0.45)
+    guard = tuple(v + s * 2.5 for v, s in zip(well, (-1, -1, 1, 1)))
+    guard = (guard[0] - 1.9, guard[1] - 1.9, guard[2] + 1.9, guard[3] + 1.9)
+    d.tap_ring(*guard, "psdm")
+    guard_ring = (guard[0] - 0.45, guard[1] - 0.45, guard[2] + 0.45, guard[3] + 0.45)
+    d.box("hvi", guard_ring[0] - 0.3, guard_ring[1] - 0.3, guard_ring[2] + 0.3, guard_ring[3] + 0.3)
+
+    # lanes at the left, outside the guard ring
+    names = ["b", "a", "mid", "g1", "g2"]
+    lane_x = {net: guard_ring[0] - 1.5 - (len(names) - 1 - n) * FEED_PITCH for n, net in enumerate(names)}
+    for net, items in buses.items():
+        for y, right in items:
+            if net in ("g1", "g2"):
+                d.box("met1", lane_x[net], y - 0.16, -0.9, y + 0.16)
+                d.via1(lane_x[net], y)
+                d.via2(lane_x[net], y)
+            else:
+                d.box("met2", lane_x[net] - 0.3, y - 0.25, right, y + 0.25)
+                d.via2(lane_x[net], y)
+
+    # ring access points at the bottom side, for the body and deep n-well feeds
+    access = {"body": (inner[0] + 4.0, (inner[1] + body_ring[1]) / 2),
+              "dnw": (inner[0] + 4.0 + FEED_PITCH, (ntap[1] + ntap_ring[1]) / 2),
+              "vss": (inner[0] + 4.0 + 2 * FEED_PITCH, (guard[1] + guard_ring[1]) / 2)}
+    for net, (x, y) in access.items():
+        d.mcon(x, y)
+        d.via1(x, y)
+        d.via2(x, y)
+
+    # feeds below the guard ring, each under the lane or access point it serves
+    feeds = [("b", "bias", "sd"), ("a", "bias", "sd"), ("mid", "bias", "sd"), ("g1", "gate", "g"), ("g2", "gate", "g"),
+             ("body", "vss", "b"), ("dnw", "vddh", "dn")]
+    head_y = guard_ring[1] - 2.5
+    lowest = head_y
+    ends = []
+    for inside, outside, key in feeds:
+        x = lane_x[inside] if inside in lane_x else access[inside][0]
+        y_lane_top = max(y for y, _ in buses[inside]) if inside in buses else access[inside][1]
+        d.box("met3", x - 0.5, head_y, x + 0.5, y_lane_top)
+        d.via2(x, head_y)
+        d.via1(x, head_y)
+        bottom = draw_resistor(d, x, head_y - 0.04, sizes["w" + key], sizes["l" + key])
+        ends.append((x, bottom, outside))
+        lowest = min(lowest, bottom)
+
+    # port buses in metal 2 below the feeds
+    ports = ["gate", "bias", "vss", "vddh"]
+    bus_y = {net: lowest - 2.0 - n * 1.2 for n, net in enumerate(ports)}
+    left = min(lane_x.values()) - 1.0
+    right = max(guard_ring[2], max(x for x, _, _ in ends) + 1.0)
+    for net, y in bus_y.items():
+        d.box("met2", left, y - 0.3, right, y + 0.3)
+    for x, bottom, net in ends:
+        d.box("met1", x - 0.165, bus_y[net], x + 0.165, bottom)
+        d.via1(x, bus_y[net])
+    x_vss = access["vss"][0]
+    d.box("met3", x_vss - 0.5, bus_y["vss"], x_vss + 0.5, access["vss"][1])
+    d.via2(x_vss, bus_y["vss"])
+
+    # feed-forward mims above the guard ring: a-g1, g1-mid, mid-g2, g2-b, top plate first
+    side = snap(sizes["wff"])
+    y = guard_ring[3] + 2.0
+    x_mim = guard_ring[0] + 2.0
+    for top, bottom in (("a", "g1"), ("g1", "mid"), ("mid", "g2"), ("g2", "b")):
+        d.box("capm", x_mim, y, x_mim + side, y + side)
+        d.box("met3", x_mim - PLATE, y - PLATE, x_mim + side + PLATE, y + side + PLATE)
+        d.box("met4", x_mim + 0.2, y + 0.2, x_mim + side - 0.2, y + side - 0.2)
+        d.pad("via3", x_mim + side / 2, y + side / 2, 0.1)
+        middle = y + side / 2
+        # top plate to its lane in metal 4, bottom plate down through metal 2
+        d.box("met4", lane_x[top] - 0.19, middle - 0.19, x_mim + side / 2, middle + 0.19)
+        d.via3(lane_x[top], middle)
+        d.via2(x_mim - 0.45, middle)
+        d.box("met2", lane_x[bottom] - 0.185, middle - 0.185, x_mim - 0.45, middle + 0.185)
+        d.via2(lane_x[bottom], middle)
+        lane_top = middle
+        for net in (top, bottom):
+            d.box("met3", lane_x[net] - 0.5, guard_ring[3], lane_x[net] + 0.5, lane_top + 0.3)
+        y += max(side + 2.4, 3.0)
+    # each lane runs from its lowest bus to its highest mim connection
+    for net in names:
+        top_here = max([yy for yy, _ in buses[net]] + [guard_ring[3]])
+        d.box("met3", lane_x[net] - 0.5, head_y, lane_x[net] + 0.5, top_here + 0.3)
+    box = (left, bus_y["vddh"] - 0.3, right, y)
+    return cell, {"lanes": lane_x, "buses": bus_y, "box": box, "head": head_y}
+
+
+def build(bridge=BRIDGE, switch=SWITCH):
+    ports, mims, switches = read_bridge(bridge)
+    stack = read_switch(switch)
+    lib = gdstk.Library("mazbal_bridge", unit=1e-6, precision=1e-9)
+    top = lib.new_cell("mazbal_bridge")
+    d = Drawing(top)
+
+    # switch columns, c1 at the left and c2 mirrored at the right
+    banks = {"c1": [s for s in switches if s[0].startswith("xs1")], "c2": [s for s in switches if s[0].startswith("xs2")]}
+    if len(banks["c1"]) + len(banks["c2"]) != len(switches):
+        raise LayoutError("every switch must belong to bank c1 (xs1*) or c2 (xs2*)")
+    drawn = {}
+    for bank, items in banks.items():
+        for name, nets, sizes in items:
+            cell, info = draw_switch(lib, f"mazbal_bridge_{name}", sizes, stack["l"])
+            drawn[name] = (cell, info, nets)
+
+    lane_nets = {"c1": [], "c2": []}
+    for bank in banks:
+        for name, nets, _ in banks[bank]:
+            lane_nets[bank] += [nets[0], nets[1]]
+    lane_nets["c1"] += ["tx", "ant", "vss", "vddh"]
+    lane_nets["c2"] += ["bal", "vss", "vddh"]
+
+    widths = {bank: max(drawn[name][1]["box"][2] - drawn[name][1]["box"][0] for name, _, _ in banks[bank]) for bank in banks}
+    lanes_width = {bank: len(nets) * LANE for bank, nets in lane_nets.items()}
+
+    # mim array on top, centred between the two lane groups
+    array_x = lanes_width["c1"] + 4.0
+    tracks, array_box, placed = draw_array(d, mims, array_x, 0.0)
+    array_width = array_box[2] - array_box[0]
+    span = max(array_width, widths["c1"] + widths["c2"] + 12.0)
+    right_lanes = array_x + span + 4.0
+    lane_x = {"c1": {net: n * LANE + 0.5 for n, net in enumerate(reversed(lane_nets["c1"]))},
+              "c2": {net: right_lanes + n * LANE + 0.5 for n, net in enumerate(lane_nets["c2"])}}
+    for bank in ("c1", "c2"):
+        lane_x[bank] = {net: x for net, x in lane_x[bank].items()}
+
+    # switches below the array, c1 left, c2 right and mirrored
+    y_cursor = {"c1": array_box[1] - 8.0, "c2": array_box[1] - 8.0}
+    lowest = array_box[1]
+    connections = []
+    for bank in ("c1", "c2"):
+        for name, nets, sizes in sorted(banks[bank], key=lambda s: -s[2]["w"]):
+            cell, info, _ = drawn[name]
+            x0, y0, x1, y1 = info["box"]
+            height = y1 - y0
+            oy = y_cursor[bank] - y1
+            if bank == "c1":
+                ox = array_x - x0
+                top.add(gdstk.Reference(cell, (snap(ox), snap(oy))))
+                place = lambda x, y, ox=ox, oy=oy: (x + ox, y + oy)
+            else:
+                ox = array_x + span + x0
+                top.add(gdstk.Reference(cell, (snap(ox), snap(oy)), rotation=math.pi, x_reflection=True))
+                place = lambda x, y, ox=ox, oy=oy: (ox - x, y + oy)
+            y_cursor[bank] = y_cursor[bank] - height - 9.0
+            lowest = min(lowest, y_cursor[bank])
+            connections.append((bank, name, nets, info, place))
+
+    # lanes of metal 3 from the array's channels to the lowest switch bus
+    y_low = lowest
+    for bank in ("c1", "c2"):
+        for net, x in lane_x[bank].items():
+            d.box("met3", x - 0.5, y_low, x + 0.5, 2.0)
+
+    # channel tracks to the lanes of their bank
+    def bank_of(net):
+        return "c2" if net in lane_x["c2"] and net not in lane_x["c1"] else "c1"
+
+    for net, items in tracks.items():
+        rows = {}
+        for y, x in items:
+            rows.setdefault(y, []).append(x)
+        for y, xs in rows.items():
+            bank = bank_of(net)
+            xl = lane_x[bank][net]
+            d.box("met2", min(xs + [xl]) - 0.3, y - 0.25, max(xs + [xl]) + 0.3, y + 0.25)
+            d.via2(xl, y)
+            if net == "vss":
+                other = lane_x["c2"]["vss"]
+                d.box("met2", min(xs + [other]) - 0.3, y - 0.25, max(xs + [other]) + 0.3, y + 0.25)
+                d.via2(other, y)
+
+    # switch ports: a and b to the bank lanes, vss and vddh buses to theirs, gate and bias labelled
+    for bank, name, nets, info, place in connections:
+        a, b, gate, bias = nets[:4]
+        lanes = lane_x[bank]
+        for net, inner in ((a, "a"), (b, "b")):
+            xs, ys = place(info["lanes"][inner], info["head"] + (1.0 if inner == "a" else 2.0))
+            d.via2(xs, ys)
+            d.box("met2", min(xs, lanes[net]) - 0.3, ys - 0.25, max(xs, lanes[net]) + 0.3, ys + 0.25)
+            d.via2(lanes[net], ys)
+        for net, key in (("vss", "vss"), ("vddh", "vddh")):
+            xs, ys = place(info["lanes"]["b"], info["buses"][key])
+            d.box("met2", min(xs, lanes[net]) - 0.3, ys - 0.3, max(xs, lanes[net]) + 0.3, ys + 0.3)
+            d.via2(lanes[net], ys)
+        for net, key in ((gate, "gate"), (bias, "bias")):
+            xs, ys = place(info["lanes"]["b"], info["buses"][key])
+            d.label("met2", net, xs, ys)
+
+    # the two sides' supply lanes meet below the lowest switch
+    for n, net in enumerate(("vss", "vddh")):
+        y = y_low + 0.5 + n * 1.2
+        d.box("met2", lane_x["c1"][net] - 0.3, y - 0.3, lane_x["c2"][net] + 0.3, y + 0.3)
+        d.via2(lane_x["c1"][net], y)
+        d.via2(lane_x["c2"][net], y)
+    for net in ("tx", "ant", "vss", "vddh"):
+        d.label("met3", net, lane_x["c1"][net], y_low + 4.0)
+    d.label("met3", "bal", lane_x["c2"]["bal"], y_low + 4.0)
+    missing = [port for port in ports if port not in {label.text for label in top.labels}]
+    if missing:
+        raise LayoutError(f"ports without a label: {missing}")
+    return lib, top
+
+
+def picture(lib, top, path):
+    """A small drawing of the metal layers for the documentation."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from matplotlib.collections import PolyCollection
+
+    flat = top.copy("picture").flatten()
+    colours = {(64, 18): "#d9d2b6", (64, 20): "#c9b97f", (65, 20): "#4a9c4a", (66, 20): "#c0392b",
+               (70, 20): "#5b7fbf", (71, 20): "#8e6fbf", (89, 44): "#2c3e50", (69, 20): "#9fb7d9"}
+    figure, axes = plt.subplots(figsize=(6, 6), dpi=100)
+    for key, colour in colours.items():
+        shapes = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == key]
+        if shapes:
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.6))
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bridge", type=Path, default=BRIDGE)
+    parser.add_argument("--switch", type=Path, default=SWITCH)
+    parser.add_argument("--gds", type=Path, default=GDS)
+    parser.add_argument("--picture", type=Path, help="also draw a png of the layout")
+    args = parser.parse_args()
+    try:
+        lib, top = build(args.bridge, args.switch)
+    except LayoutError as error:
+        print(f"mazbal_bridge: {error}", file=sys.stderr)
+        return 1
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    lib.write_gds(args.gds)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"wrote {args.gds}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    if args.picture:
+        picture(lib, top, args.picture)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

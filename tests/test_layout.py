@@ -1,0 +1,117 @@
+import shutil
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "layout"))
+
+import mazbal_bridge as layout  # noqa: E402
+
+CAPM = (89, 44)
+POLY = (66, 20)
+DIFF = (65, 20)
+
+
+@pytest.fixture
+def cells(tmp_path):
+    for name in ("mazbal_bridge.sp", "mazbal_switch.sp"):
+        shutil.copy(ROOT / "cells" / name, tmp_path / name)
+    return tmp_path
+
+
+def drawn(cells):
+    lib, top = layout.build(cells / "mazbal_bridge.sp", cells / "mazbal_switch.sp")
+    return top.copy("flat").flatten()
+
+
+def area(polygons):
+    return sum(polygon.area() for polygon in polygons)
+
+
+def layer(flat, key):
+    return [polygon for polygon in flat.polygons if (polygon.layer, polygon.datatype) == key]
+
+
+def gate_width(flat, box):
+    x0, y0, x1, y1 = box
+    window = [gdstk.rectangle((x0, y0), (x1, y1))]
+    gates = gdstk.boolean(gdstk.boolean(layer(flat, POLY), layer(flat, DIFF), "and"), window, "and")
+    return area(gates) / 0.5
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_mim_area_matches_netlist(cells):
+    _, mims, switches = layout.read_bridge(cells / "mazbal_bridge.sp")
+    assert len(mims) == 62 and len(switches) == 8
+    expected = sum(w * l for _, _, _, w, l in mims) + sum(4 * s["wff"] ** 2 for _, _, s in switches)
+    flat = drawn(cells)
+    # dummies add one ring of unit mims round the 4 by 16 array
+    unit = 10.34 ** 2
+    dummies = 6 * 18 - 60
+    assert area(layer(flat, CAPM)) == pytest.approx(expected + dummies * unit, rel=2e-3)
+
+
+def test_gate_width_follows_a_resize(cells):
+    base = gate_width(drawn(cells), (-1e4, -1e4, 1e4, 1e4))
+    edit(cells / "mazbal_bridge.sp", "xs13 a13 b13 c1g3 c1b3 vddh vss mazbal_switch_drawn w=1512 ",
+         "xs13 a13 b13 c1g3 c1b3 vddh vss mazbal_switch_drawn w=3024 ")
+    wider = gate_width(drawn(cells), (-1e4, -1e4, 1e4, 1e4))
+    # every switch has two devices; xs13 grows by 2 x 1512 um
+    assert wider - base == pytest.approx(2 * 1512, rel=1e-2)
+
+
+def test_unit_side_follows_the_netlist(cells):
+    edit(cells / "mazbal_bridge.sp", ".param unit=10.34", ".param unit=12.5")
+    _, mims, _ = layout.read_bridge(cells / "mazbal_bridge.sp")
+    flat = drawn(cells)
+    sides = {round(min(b[1][0] - b[0][0], b[1][1] - b[0][1]), 3) for b in (p.bounding_box() for p in layer(flat, CAPM))}
+    assert 12.5 in sides and 10.34 not in sides
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unit_is_the_most_common_size(order):
+    units = [(f"xu{n}", "tx", f"a{n % 2}", 10.0, 10.0) for n in range(6)]
+    fixed = [("xf1", "tx", "ant", 20.0, 20.0), ("xf2", "tx", "bal", 20.0, 20.0)]
+    mims = (fixed + units)[::order]
+    grid, big = layout.centroid_plan(mims)
+    assert sorted(m[0] for m in big) == ["xf1", "xf2"]
+    assert layout.grid_side(grid) == 10.0
+
+
+def test_rows_split_evenly():
+    rows = layout.split_rows(310)
+    assert sum(rows) == 310 and all(n % 2 == 0 for n in rows) and max(rows) <= layout.FINGERS_PER_ROW
+    assert max(rows) - min(rows) <= 2
+    with pytest.raises(layout.LayoutError):
+        layout.split_rows(41)
+
+
+@pytest.mark.parametrize("old, new", [
+    (" ldn=1.43\n", "\n"),
+    ("xs20 a20 b20 c2g0 c2b0 vddh vss", "xs20 a20 b20 c2g0 vddh vss"),
+    ("xc2f tx bal sky130_fd_pr__cap_mim_m3_1", "xc2f tx bal sky130_fd_pr__cap_mim_m3_2"),
+    ("w={fixed} l={fixed}", "w={fixed} l=wide"),
+])
+def test_garbled_netlist_fails(cells, old, new):
+    edit(cells / "mazbal_bridge.sp", old, new)
+    with pytest.raises(layout.LayoutError):
+        layout.build(cells / "mazbal_bridge.sp", cells / "mazbal_switch.sp")
+
+
+def test_changed_stack_fails(cells):
+    edit(cells / "mazbal_switch.sp", "xff4 g2 b ", "xff5 g2 b ")
+    with pytest.raises(layout.LayoutError):
+        layout.read_switch(cells / "mazbal_switch.sp")
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        layout.read_bridge(tmp_path / "mazbal_bridge.sp")

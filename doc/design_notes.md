@@ -204,3 +204,85 @@ um2, a few ohms for each well against its kohm feeds. The kit's files are untouc
 (`signoff sim signoff/mazbal.toml trim --corner tt`, schematic): search and transient 71 s in all, against 44 s of search
 and about 300 s of transient before; AC isolation at the trimmed code R 89 C 35 69.85 dB (69.7 before),
 +10 dBm transient 48.83 dB (48.96 before).
+
+## Bridge layout
+
+mazbal_bridge is drawn by `layout/mazbal_bridge.py` (gdstk), which reads every size from
+`cells/mazbal_bridge.sp` and `cells/mazbal_switch.sp` and writes `build/gds/mazbal_bridge.gds`.
+`make layout` runs it and `make picture` redraws `doc/mazbal_bridge.png`. The 60 unit MIMs sit in
+a 4 by 16 array inside a ring of dummies tied to VSS. Each bit's units come in pairs placed
+point-symmetric about the array centre, alternating between C1 and C2, so every bit of both banks
+has its centroid at the centre. The two one-unit bits cannot, so their C1 and C2 units sit on
+either side of the centre. The fixed MIMs are in a row of their own below the array. Each unit
+drops its plates to a channel of metal 2 tracks below its row, and metal 3 lanes at the sides
+collect the tracks, C1's at the left and C2's at the right.
+
+Each switch is one isolated p-well with its tap ring, the deep n-well with its n-tap ring, and a
+substrate guard ring at VSS. Both devices have rows of at most 24 fingers, so every n diffusion
+lies within 15 um of the body ring, and strips 0.58 um wide as the schematic's junction areas
+assume. The seven res_high_po feeds are straight, below the switch, and the four feed-forward MIMs
+are above it.
+
+`signoff run signoff/mazbal_bridge.toml` finds no DRC error in KLayout or Magic, matches LVS
+(166 devices, 21 ports) and extracts 14.7 pF of wiring in all. Its own row, C1 bank Q at n = 8 of
+at least 20 on Magic's netlist, gives 28.4 (ss_hot) to 34.5. The planted fault
+(`tests/faults/lost_lsb_mim.patch`) is caught by LVS.
+
+### Well junctions and LVS
+
+Symptom: the schematic's well junctions are diode elements with project model cards (mazbal_pw2dn
+and mazbal_ps2dn). LVS refuses any element that is not a kit device, and Magic finds no
+p-well to deep n-well diode, so the drawn bridge could not match its schematic.
+
+Cause: the junctions are layout parasitics that the schematic estimates, like the wire loads.
+
+Fix: `cells/mazbal_switch.sp` holds the stack as `mazbal_switch_core` with its body and deep
+n-well as ports. `mazbal_switch` adds the estimated junctions for the banks that are not drawn,
+and `mazbal_switch_drawn`, which the bridge uses, adds none. Magic extracts the wells as
+capacitors of 120 aF/um2 by area, from p-well to deep n-well and from deep n-well to the
+substrate, about 0.6 of the kit's p-well junction at 3.3 V with its perimeter. The whole circuit
+therefore simulates the project's own netlist (`extracted` in `signoff/mazbal.toml`), which
+`layout/extract.py` writes from Magic's (`make extract`). It replaces Magic's area share of each
+well capacitor with the kit's pw2dn and ps2dn at tt and 3.3 V reverse, from the drawn well areas
+and perimeters, and merges each device's fingers into one transistor. The junctions stay linear,
+so their change with VDDH, temperature and process corner is not simulated.
+
+| Switch | p-well to deep n-well: Magic, project, schematic estimate | deep n-well to substrate: Magic, project, schematic estimate |
+|---|---|---|
+| bit 0 (189 um) | 119, 226, 181 fF | 150, 122, 225 fF |
+| bit 1 (378 um) | 228, 422, 353 fF | 272, 193, 430 fF |
+| bit 2 (756 um) | 421, 768, 696 fF | 489, 309, 839 fF |
+| bit 3 (1512 um) | 821, 1480, 1388 fF | 932, 540, 1669 fF |
+
+The estimates use the sizing's 0.30 and 0.25 fF/um2 with the schematic's well areas, which are
+long and narrow and so count more perimeter. The drawn p-wells are larger than the schematic
+assumes, and the drawn deep n-wells have less perimeter.
+
+### Extracted against schematic
+
+All runs at tt. The schematic column is the cell before the layout (estimated wire loads and
+junction diodes). Magic is `signoff sim signoff/mazbal_bridge.toml bankq`, and project is the same
+bench and the others through `signoff sim signoff/mazbal.toml` on the project's netlist.
+
+| Figure | Schematic | Magic | Project |
+|---|---|---|---|
+| C1 bank Q, n = 1, 8, 15 | 16.1, 20.1, 21.0 | 42.4, 32.9, 26.7 | 31.3, 29.8, 25.4 |
+| C1 bank capacitance, n = 1, 8, 15 | 1.461, 2.055, 2.648 pF | 2.214, 2.722, 3.138 pF | 2.208, 2.716, 3.132 pF |
+| C2 bank capacitance, n = 8 | 2.055 pF | 2.658 pF | 2.651 pF |
+| Tx insertion loss, k = 1 (il) | 4.80 dB | 5.01 dB | 5.06 dB |
+| Tx insertion loss gain, k = 0.5 (il) | 1.23 dB | 1.09 dB | 1.07 dB |
+| Trim, matched antenna: codes, AC isolation | R 89 C 35, 69.85 dB | | R 89 C 33, 57.48 dB |
+| Trim, matched antenna: +10 dBm transient | 48.83 dB | | 51.36 dB |
+| Trim run time | 106 s | | 127 s |
+
+The bank Q rises because the extracted wells are lossless capacitors where the schematic has
+diodes with series resistance. The capacitance seen at each bank's far end rises by about 0.6 pF:
+the MIM bottom plates on ANT and BAL, about 5 % of top-plate metal over bottom-plate metal in
+every MIM, and the metal 3 lanes that run the full height beside the switch columns (ANT has
+172 fF to VSS and 108 fF to TX). C1 and C2 differ by 64 fF at n = 8 because the TX and ANT lanes
+are on C1's side. The balance network and the code ranges were set with the estimated loads, so
+the trimmed C code moves by 2 LSB toward the floor.
+
+Magic's netlist has 2328 transistors, one a finger, against 16 in the schematic: bankq runs 43 s
+instead of 2 s. Merged, it runs as fast as the schematic, and every run through the project's
+netlist spends about 20 s on Magic's extraction, which signoff repeats to check the netlist.
