@@ -505,7 +505,7 @@ def build(bridge=BRIDGE, switch=SWITCH):
         for name, nets, _ in banks[bank]:
             lane_nets[bank] += [nets[0], nets[1]]
     lane_nets["c1"] += ["tx", "ant", "vss", "vddh"]
-    lane_nets["c2"] += ["bal", "vss", "vddh"]
+    lane_nets["c2"] += ["tx", "bal", "vss", "vddh"]
 
     widths = {bank: max(drawn[name][1]["box"][2] - drawn[name][1]["box"][0] for name, _, _ in banks[bank]) for bank in banks}
     lanes_width = {bank: len(nets) * LANE for bank, nets in lane_nets.items()}
@@ -543,29 +543,25 @@ def build(bridge=BRIDGE, switch=SWITCH):
             lowest = min(lowest, y_cursor[bank])
             connections.append((bank, name, nets, info, place))
 
-    # lanes of metal 3 from the array's channels to the lowest switch bus
-    y_low = lowest
-    for bank in ("c1", "c2"):
-        for net, x in lane_x[bank].items():
-            d.box("met3", x - 0.5, y_low, x + 0.5, 2.0)
+    # channel tracks to the lanes of their bank; tx and vss reach both sides, so C1 and C2 see alike
+    reach = {}
 
-    # channel tracks to the lanes of their bank
-    def bank_of(net):
-        return "c2" if net in lane_x["c2"] and net not in lane_x["c1"] else "c1"
+    def meet(bank, net, y):
+        reach.setdefault((bank, net), []).append(y)
 
     for net, items in tracks.items():
         rows = {}
         for y, x in items:
             rows.setdefault(y, []).append(x)
+        banks_here = [bank for bank in ("c1", "c2") if net in lane_x[bank]]
+        if not banks_here:
+            raise LayoutError(f"no lane for {net}")
         for y, xs in rows.items():
-            bank = bank_of(net)
-            xl = lane_x[bank][net]
-            d.box("met2", min(xs + [xl]) - 0.3, y - 0.25, max(xs + [xl]) + 0.3, y + 0.25)
-            d.via2(xl, y)
-            if net == "vss":
-                other = lane_x["c2"]["vss"]
-                d.box("met2", min(xs + [other]) - 0.3, y - 0.25, max(xs + [other]) + 0.3, y + 0.25)
-                d.via2(other, y)
+            for bank in banks_here:
+                xl = lane_x[bank][net]
+                d.box("met2", min(xs + [xl]) - 0.3, y - 0.25, max(xs + [xl]) + 0.3, y + 0.25)
+                d.via2(xl, y)
+                meet(bank, net, y)
 
     # switch ports: a and b to the bank lanes, vss and vddh buses to theirs, gate and bias labelled
     for bank, name, nets, info, place in connections:
@@ -576,23 +572,30 @@ def build(bridge=BRIDGE, switch=SWITCH):
             d.via2(xs, ys)
             d.box("met2", min(xs, lanes[net]) - 0.3, ys - 0.25, max(xs, lanes[net]) + 0.3, ys + 0.25)
             d.via2(lanes[net], ys)
+            meet(bank, net, ys)
         for net, key in (("vss", "vss"), ("vddh", "vddh")):
             xs, ys = place(info["lanes"]["b"], info["buses"][key])
             d.box("met2", min(xs, lanes[net]) - 0.3, ys - 0.3, max(xs, lanes[net]) + 0.3, ys + 0.3)
             d.via2(lanes[net], ys)
+            meet(bank, net, ys)
         for net, key in ((gate, "gate"), (bias, "bias")):
             xs, ys = place(info["lanes"]["b"], info["buses"][key])
             d.label("met2", net, xs, ys)
 
     # the two sides' supply lanes meet below the lowest switch
     for n, net in enumerate(("vss", "vddh")):
-        y = y_low + 0.5 + n * 1.2
+        y = lowest + 0.5 + n * 1.2
         d.box("met2", lane_x["c1"][net] - 0.3, y - 0.3, lane_x["c2"][net] + 0.3, y + 0.3)
-        d.via2(lane_x["c1"][net], y)
-        d.via2(lane_x["c2"][net], y)
-    for net in ("tx", "ant", "vss", "vddh"):
-        d.label("met3", net, lane_x["c1"][net], y_low + 4.0)
-    d.label("met3", "bal", lane_x["c2"]["bal"], y_low + 4.0)
+        for bank in ("c1", "c2"):
+            d.via2(lane_x[bank][net], y)
+            meet(bank, net, y)
+
+    # each lane of metal 3 runs only as far as its connections
+    for (bank, net), heights in reach.items():
+        x = lane_x[bank][net]
+        d.box("met3", x - 0.5, min(heights) - 0.5, x + 0.5, max(heights) + 0.5)
+    for bank, net in (("c1", "tx"), ("c1", "ant"), ("c2", "bal"), ("c1", "vss"), ("c1", "vddh")):
+        d.label("met3", net, lane_x[bank][net], min(reach[bank, net]))
     missing = [port for port in ports if port not in {label.text for label in top.labels}]
     if missing:
         raise LayoutError(f"ports without a label: {missing}")

@@ -215,7 +215,8 @@ point-symmetric about the array centre, alternating between C1 and C2, so every 
 has its centroid at the centre. The two one-unit bits cannot, so their C1 and C2 units sit on
 either side of the centre. The fixed MIMs are in a row of their own below the array. Each unit
 drops its plates to a channel of metal 2 tracks below its row, and metal 3 lanes at the sides
-collect the tracks, C1's at the left and C2's at the right.
+collect the tracks, C1's at the left and C2's at the right. TX has a lane on each side so that
+both banks see the same wiring, and every lane stops at its last connection.
 
 Each switch is one isolated p-well with its tap ring, the deep n-well with its n-tap ring, and a
 substrate guard ring at VSS. Both devices have rows of at most 24 fingers, so every n diffusion
@@ -224,9 +225,11 @@ assume. The seven res_high_po feeds are straight, below the switch, and the four
 are above it.
 
 `signoff run signoff/mazbal_bridge.toml` finds no DRC error in KLayout or Magic, matches LVS
-(166 devices, 21 ports) and extracts 14.7 pF of wiring in all. Its own row, C1 bank Q at n = 8 of
-at least 20 on Magic's netlist, gives 28.4 (ss_hot) to 34.5. The planted fault
-(`tests/faults/lost_lsb_mim.patch`) is caught by LVS.
+(166 devices, 21 ports) and extracts 13.9 pF of wiring in all. Its own row, C1 bank Q at n = 8 of
+at least 20 on Magic's netlist, gives 25.9 (ss_hot) to 31.1. The planted fault
+(`tests/faults/lost_lsb_mim.patch`) is caught by LVS. The whole run takes 72 s. The script was
+also run with the unit MIM at 11.2 um and the bit-2 switch at 820 um in 160 fingers, and that
+layout passed DRC and LVS too.
 
 ### Well junctions and LVS
 
@@ -266,22 +269,26 @@ bench and the others through `signoff sim signoff/mazbal.toml` on the project's 
 
 | Figure | Schematic | Magic | Project |
 |---|---|---|---|
-| C1 bank Q, n = 1, 8, 15 | 16.1, 20.1, 21.0 | 42.4, 32.9, 26.7 | 31.3, 29.8, 25.4 |
-| C1 bank capacitance, n = 1, 8, 15 | 1.461, 2.055, 2.648 pF | 2.214, 2.722, 3.138 pF | 2.208, 2.716, 3.132 pF |
-| C2 bank capacitance, n = 8 | 2.055 pF | 2.658 pF | 2.651 pF |
-| Tx insertion loss, k = 1 (il) | 4.80 dB | 5.01 dB | 5.06 dB |
-| Tx insertion loss gain, k = 0.5 (il) | 1.23 dB | 1.09 dB | 1.07 dB |
-| Trim, matched antenna: codes, AC isolation | R 89 C 35, 69.85 dB | | R 89 C 33, 57.48 dB |
-| Trim, matched antenna: +10 dBm transient | 48.83 dB | | 51.36 dB |
-| Trim run time | 106 s | | 127 s |
+| C1 bank Q, n = 1, 8, 15 | 16.1, 20.1, 21.0 | 36.6, 29.9, 25.1 | 26.6, 27.0, 23.8 |
+| C1 bank capacitance, n = 1, 8, 15 | 1.461, 2.055, 2.648 pF | 1.996, 2.548, 2.987 pF | 1.989, 2.541, 2.981 pF |
+| C2 bank capacitance, n = 8, 15 | 2.055, 2.648 pF | 2.549, 2.998 pF | 2.542, 2.992 pF |
+| Tx insertion loss, k = 1 (il) | 4.80 dB | | 5.09 dB |
+| Tx insertion loss gain, k = 0.5 (il) | 1.23 dB | | 1.13 dB |
+| Trim, matched antenna: codes, AC isolation | R 89 C 35, 69.85 dB | | R 86 C 37, 58.67 dB |
+| Trim, matched antenna: +10 dBm transient | 48.83 dB | | 48.70 dB |
+| Trim run time | 106 s | | 105 s |
 
 The bank Q rises because the extracted wells are lossless capacitors where the schematic has
-diodes with series resistance. The capacitance seen at each bank's far end rises by about 0.6 pF:
-the MIM bottom plates on ANT and BAL, about 5 % of top-plate metal over bottom-plate metal in
-every MIM, and the metal 3 lanes that run the full height beside the switch columns (ANT has
-172 fF to VSS and 108 fF to TX). C1 and C2 differ by 64 fF at n = 8 because the TX and ANT lanes
-are on C1's side. The balance network and the code ranges were set with the estimated loads, so
-the trimmed C code moves by 2 LSB toward the floor.
+diodes with series resistance. Each bank's capacitance rises by about 0.5 pF. The bottom plates
+on ANT and BAL give most of it, with about 5 % of top-plate metal over bottom-plate metal in every
+MIM and the tracks and lanes (ANT has 97 fF to VSS and 49 fF to TX, BAL 84 fF and 78 fF). The
+balance network and the code ranges were set with the estimated loads, so the trimmed codes at
+tt move by 3 R LSB and 2 C LSB.
+
+A first floorplan ran every lane the full height of the switch columns and had TX on C1's side
+only. It gave C1 2.722 pF and C2 2.658 pF at n = 8 (Magic's netlist, tt), and R 89 C 33 with
+57.48 dB in the trim. Stopping each lane at its last connection and giving TX a lane on each side
+brought C1 and C2 within 1 fF at n = 8 and 10 fF at n = 15.
 
 Magic's netlist has 2328 transistors, one a finger, against 16 in the schematic: bankq runs 43 s
 instead of 2 s. Merged, it runs as fast as the schematic, and every run through the project's
