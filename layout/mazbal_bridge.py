@@ -13,20 +13,18 @@ ROOT = Path(__file__).resolve().parent.parent
 BRIDGE = ROOT / "cells" / "mazbal_bridge.sp"
 SWITCH = ROOT / "cells" / "mazbal_switch.sp"
 GDS = ROOT / "build" / "gds" / "mazbal_bridge.gds"
-PICTURE = ROOT / "doc" / "mazbal_bridge.png"
 
 LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
     "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "rpm": (86, 20), "hvi": (75, 20), "hvntm": (125, 20), "boundary": (235, 4),
+    "rpm": (86, 20), "hvi": (75, 20), "hvntm": (125, 20),
 }
-LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABELS = {"met2": (69, 5), "met3": (70, 5)}
 
 GRID = 0.005
-PITCH = 1.08          # finger pitch: 0.5 um gate and a 0.58 um contacted strip, as the schematic's junction areas
-STRIP = 0.58
+STRIP = 0.58          # contacted strip between gates, as the schematic's junction areas assume
 FINGERS_PER_ROW = 24  # every n diffusion within 15 um of the body ring
 TRACK = 0.9           # channel track pitch, 0.5 um metal 2
 LANE = 1.5            # lane pitch, 1 um metal 3
@@ -262,13 +260,12 @@ def grid_side(grid):
 
 def draw_array(d, mims, x0, y_top):
     """The unit mims with a row of dummies round them, and the fixed mims in a last row.
-    Returns the channels' tracks as {net: [(y, x_left, x_right)]} and the array's box."""
+    Returns the channels' tracks as {net: [(y, x of a drop)]} and the array's box."""
     grid, fixed = centroid_plan(mims)
     side = grid_side(grid)
     pitch_x = side + MIM_SPACE
     rows = [[None] * (len(grid[0]) + 2)] + [[None] + row + [None] for row in grid] + [[None] * (len(grid[0]) + 2)]
     tracks, y = {}, y_top
-    placed = []
     for row in rows:
         nets = []
         for item in row:
@@ -281,7 +278,6 @@ def draw_array(d, mims, x0, y_top):
             x = x0 + c * pitch_x
             top, bottom = (item[1], item[2]) if item else ("vss", "vss")
             bottom_x, top_x = draw_mim(d, x, y_capm, side, side, top, bottom, heights)
-            placed.append((item[0] if item else "dummy", x, y_capm))
             for net, xs in ((bottom, bottom_x), (top, top_x)):
                 tracks.setdefault(net, []).append((heights[net], xs))
         y = y_capm - DROP - len(nets) * TRACK - 1.2
@@ -299,11 +295,10 @@ def draw_array(d, mims, x0, y_top):
     for n, item in enumerate(fixed):
         x = x0 if n % 2 == 0 else x0 + width - item[3]
         bottom_x, top_x = draw_mim(d, x, y_capm, item[3], item[4], item[1], item[2], heights)
-        placed.append((item[0], x, y_capm))
         for net, xs in ((item[2], bottom_x), (item[1], top_x)):
             tracks.setdefault(net, []).append((heights[net], xs))
     y_bottom = y_capm - DROP - len(nets) * TRACK
-    return tracks, (x0, y_bottom, x0 + width, y_top), placed
+    return tracks, (x0, y_bottom, x0 + width, y_top)
 
 
 def draw_resistor(d, x, y_top, width, length):
@@ -512,14 +507,12 @@ def build(bridge=BRIDGE, switch=SWITCH):
 
     # mim array on top, centred between the two lane groups
     array_x = lanes_width["c1"] + 4.0
-    tracks, array_box, placed = draw_array(d, mims, array_x, 0.0)
+    tracks, array_box = draw_array(d, mims, array_x, 0.0)
     array_width = array_box[2] - array_box[0]
     span = max(array_width, widths["c1"] + widths["c2"] + 12.0)
     right_lanes = array_x + span + 4.0
     lane_x = {"c1": {net: n * LANE + 0.5 for n, net in enumerate(reversed(lane_nets["c1"]))},
               "c2": {net: right_lanes + n * LANE + 0.5 for n, net in enumerate(lane_nets["c2"])}}
-    for bank in ("c1", "c2"):
-        lane_x[bank] = {net: x for net, x in lane_x[bank].items()}
 
     # switches below the array, c1 left, c2 right and mirrored
     y_cursor = {"c1": array_box[1] - 8.0, "c2": array_box[1] - 8.0}

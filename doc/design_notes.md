@@ -263,7 +263,7 @@ assumes, and the drawn deep n-wells have less perimeter.
 
 ### Extracted against schematic
 
-All runs at tt. The schematic column is the cell before the layout (estimated wire loads and
+Runs at tt unless a corner is named. The schematic column is the cell before the layout (estimated wire loads and
 junction diodes). Magic is `signoff sim signoff/mazbal_bridge.toml bankq`, and project is the same
 bench and the others through `signoff sim signoff/mazbal.toml` on the project's netlist.
 
@@ -277,6 +277,10 @@ bench and the others through `signoff sim signoff/mazbal.toml` on the project's 
 | Trim, matched antenna: codes, AC isolation | R 89 C 35, 69.85 dB | | R 86 C 37, 58.67 dB |
 | Trim, matched antenna: +10 dBm transient | 48.83 dB | | 48.70 dB |
 | Trim run time | 106 s | | 105 s |
+| Noise figure, k = 1, and its gain at k = 2 (nf, estimate) | 6.43 dB, 1.21 dB | | 6.93 dB, 1.08 dB |
+| Tx insertion loss, k = 1, and its gain at k = 0.5, ss_hot | 4.78 dB, 1.32 dB | | 4.96 dB, 1.23 dB |
+| Tx insertion loss, k = 1, and its gain at k = 0.5, ff_cold | 4.90 dB, 1.18 dB | | 5.26 dB, 1.07 dB |
+| Trim at ff_cold, vswr_90: codes, AC isolation | R 87 C 0, 51.50 dB | | R 86 C 2, 57.83 dB |
 
 The bank Q rises because the extracted wells are lossless capacitors where the schematic has
 diodes with series resistance. Each bank's capacitance rises by about 0.5 pF. The bottom plates
