@@ -519,7 +519,8 @@ def build(bridge=BRIDGE, switch=SWITCH):
     lowest = array_box[1]
     connections = []
     for bank in ("c1", "c2"):
-        for name, nets, sizes in sorted(banks[bank], key=lambda s: -s[2]["w"]):
+        # the least bit nearest the array, so the longest lanes load the widest legs
+        for name, nets, sizes in sorted(banks[bank], key=lambda s: s[2]["w"]):
             cell, info, _ = drawn[name]
             x0, y0, x1, y1 = info["box"]
             height = y1 - y0

@@ -216,7 +216,9 @@ has its centroid at the centre. The two one-unit bits cannot, so their C1 and C2
 either side of the centre. The fixed MIMs are in a row of their own below the array. Each unit
 drops its plates to a channel of metal 2 tracks below its row, and metal 3 lanes at the sides
 collect the tracks, C1's at the left and C2's at the right. TX has a lane on each side so that
-both banks see the same wiring, and every lane stops at its last connection.
+both banks see the same wiring, and every lane stops at its last connection. The switches hang
+below the array in two columns with the least bit nearest it, so the longest lanes load the
+widest legs.
 
 Each switch is one isolated p-well with its tap ring, the deep n-well with its n-tap ring, and a
 substrate guard ring at VSS. Both devices have rows of at most 24 fingers, so every n diffusion
@@ -225,9 +227,9 @@ assume. The seven res_high_po feeds are straight, below the switch, and the four
 are above it.
 
 `signoff run signoff/mazbal_bridge.toml` finds no DRC error in KLayout or Magic, matches LVS
-(166 devices, 21 ports) and extracts 13.9 pF of wiring in all. Its own row, C1 bank Q at n = 8 of
-at least 20 on Magic's netlist, gives 25.9 (ss_hot) to 31.1. The planted fault
-(`tests/faults/lost_lsb_mim.patch`) is caught by LVS. The whole run takes 72 s. The script was
+(166 devices, 21 ports) and extracts 13.7 pF of wiring in all. Its own row, C1 bank Q at n = 8 of
+at least 20 on Magic's netlist, gives 25.5 (ss_hot) to 30.4. The planted fault
+(`tests/faults/lost_lsb_mim.patch`) is caught by LVS. The whole run takes 71 s. The script was
 also run with the unit MIM at 11.2 um and the bit-2 switch at 820 um in 160 fingers, and that
 layout passed DRC and LVS too.
 
@@ -269,30 +271,33 @@ bench and the others through `signoff sim signoff/mazbal.toml` on the project's 
 
 | Figure | Schematic | Magic | Project |
 |---|---|---|---|
-| C1 bank Q, n = 1, 8, 15 | 16.1, 20.1, 21.0 | 36.6, 29.9, 25.1 | 26.6, 27.0, 23.8 |
-| C1 bank capacitance, n = 1, 8, 15 | 1.461, 2.055, 2.648 pF | 1.996, 2.548, 2.987 pF | 1.989, 2.541, 2.981 pF |
-| C2 bank capacitance, n = 8, 15 | 2.055, 2.648 pF | 2.549, 2.998 pF | 2.542, 2.992 pF |
-| Tx insertion loss, k = 1 (il) | 4.80 dB | | 5.09 dB |
-| Tx insertion loss gain, k = 0.5 (il) | 1.23 dB | | 1.13 dB |
+| C1 bank Q, n = 1, 8, 15 | 16.1, 20.1, 21.0 | 36.3, 29.3, 25.1 | 26.7, 26.4, 23.9 |
+| C1 bank capacitance, n = 1, 8, 15 | 1.461, 2.055, 2.648 pF | 1.999, 2.510, 2.989 pF | 1.993, 2.504, 2.983 pF |
+| C2 bank capacitance, n = 8, 15 | 2.055, 2.648 pF | 2.510, 2.999 pF | 2.504, 2.993 pF |
+| Tx insertion loss, k = 1, and its gain at k = 0.5 (il) | 4.80 dB, 1.23 dB | | 5.11 dB, 1.14 dB |
+| Same at ss_hot | 4.78 dB, 1.32 dB | | 4.98 dB, 1.24 dB |
+| Same at ff_cold | 4.90 dB, 1.18 dB | | 5.28 dB, 1.08 dB |
+| Noise figure, k = 1, and its gain at k = 2 (nf, estimate) | 6.43 dB, 1.21 dB | | 6.89 dB, 1.04 dB |
 | Trim, matched antenna: codes, AC isolation | R 89 C 35, 69.85 dB | | R 86 C 37, 58.67 dB |
-| Trim, matched antenna: +10 dBm transient | 48.83 dB | | 48.70 dB |
-| Trim run time | 106 s | | 105 s |
-| Noise figure, k = 1, and its gain at k = 2 (nf, estimate) | 6.43 dB, 1.21 dB | | 6.93 dB, 1.08 dB |
-| Tx insertion loss, k = 1, and its gain at k = 0.5, ss_hot | 4.78 dB, 1.32 dB | | 4.96 dB, 1.23 dB |
-| Tx insertion loss, k = 1, and its gain at k = 0.5, ff_cold | 4.90 dB, 1.18 dB | | 5.26 dB, 1.07 dB |
-| Trim at ff_cold, vswr_90: codes, AC isolation | R 87 C 0, 51.50 dB | | R 86 C 2, 57.83 dB |
+| Trim, matched antenna: +10 dBm transient | 48.83 dB | | 48.85 dB |
+| Trim, matched antenna: run time | 106 s | | 126 s |
+| Trim at ff_cold, vswr_90: codes, AC isolation | R 87 C 0, 51.50 dB | | R 85 C 2, 57.43 dB |
 
 The bank Q rises because the extracted wells are lossless capacitors where the schematic has
-diodes with series resistance. Each bank's capacitance rises by about 0.5 pF. The bottom plates
+diodes with series resistance. Each bank's capacitance rises by about 0.45 pF. The bottom plates
 on ANT and BAL give most of it, with about 5 % of top-plate metal over bottom-plate metal in every
-MIM and the tracks and lanes (ANT has 97 fF to VSS and 49 fF to TX, BAL 84 fF and 78 fF). The
-balance network and the code ranges were set with the estimated loads, so the trimmed codes at
-tt move by 3 R LSB and 2 C LSB.
+MIM and the tracks and lanes (ANT has 97 fF to VSS and 49 fF to TX). The bank's range narrows:
+C at n = 1 over C at n = 15 is 0.669 against 0.552 in the schematic, so the k range of the
+specification (0.5 to 2) is no longer reached. The balance network and the code ranges were set
+with the estimated loads, so the trimmed codes at tt move by 3 R LSB and 2 C LSB.
 
-A first floorplan ran every lane the full height of the switch columns and had TX on C1's side
-only. It gave C1 2.722 pF and C2 2.658 pF at n = 8 (Magic's netlist, tt), and R 89 C 33 with
-57.48 dB in the trim. Stopping each lane at its last connection and giving TX a lane on each side
-brought C1 and C2 within 1 fF at n = 8 and 10 fF at n = 15.
+Two earlier floorplans were run (Magic's netlist, tt). With every lane running the full height
+of the switch columns and TX on C1's side only, C1 was 2.722 pF and C2 2.658 pF at n = 8, and the
+trim gave R 89 C 33 with 57.48 dB. Stopping each lane at its last connection and giving TX a lane
+on each side brought C1 and C2 within 1 fF at n = 8 and 10 fF at n = 15. With the widest switch
+nearest the array the step from n = 1 to 8 was 552 fF against 439 fF from 8 to 15, an error of
+1.6 LSB at the major carry. With the least bit nearest it the steps are 511 fF and 479 fF, and the
+error 0.45 LSB; the schematic's is under 0.01 LSB.
 
 Magic's netlist has 2328 transistors, one a finger, against 16 in the schematic: bankq runs 43 s
 instead of 2 s. Merged, it runs as fast as the schematic, and every run through the project's
