@@ -15,7 +15,7 @@ xlna in out iref vdd 0 mazbal_lna
 vaux vaux 0 {vdd}
 xmix out vaux 0 mixer_load
 cwire out 0 10f
-xdet out vdet vdetref vaux 0 mazbal_detector
+xdet out vdet vdetref iref vaux 0 mazbal_detector
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ iref 0 iref 100u
 xlna in out iref vdd 0 mazbal_lna
 xmix out vdd 0 mixer_load
 cwire out 0 10f
-xdet out vdet vdetref vdd 0 mazbal_detector
+xdet out vdet vdetref iref vdd 0 mazbal_detector
 
 * port drives for the y parameters, dc blocked so the bias is untouched
 v1 p1 0 dc 0 ac 0

@@ -26,7 +26,7 @@ kbalun lprimary lsecondary 0.9
 
 * receiver
 xlna lna_in rxout iref vdd vss mazbal_lna
-xdet rxout vdet vdetref vdd vss mazbal_detector
+xdet rxout vdet vdetref iref vdd vss mazbal_detector
 
 * estimated wire load, lna to detector and mixer
 cwire_rx rxout vss 10f

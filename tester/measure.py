@@ -196,6 +196,91 @@ def detector_amplitude(vgs, vout, bias, change, iterations=80):
     return 0.5 * (low + high)
 
 
+# tester readings
+
+def quantise(value, resolution):
+    """A voltmeter reading: the value rounded to the nearest step of the resolution."""
+    value = _scalar(value, "reading")
+    resolution = _positive(resolution, "voltmeter resolution")
+    return math.floor(value / resolution + 0.5) * resolution
+
+
+def single_point(vector, name):
+    """The one value of a one-point analysis."""
+    array = _array(vector, name)
+    if array.size != 1:
+        raise MeasureError(f"{name} must hold one point, got {array.size}")
+    return complex(array.reshape(()).item())
+
+
+def detector_sweep(gate, vdet, reference, points=None):
+    """VDET against the gate voltage of a dc sweep, less the replica's VDETREF at rest."""
+    gate = _array(gate, "detector gate sweep", complex_ok=False)
+    vdet = _array(vdet, "VDET sweep", complex_ok=False)
+    reference = _scalar(reference, "VDETREF at rest")
+    if points is not None and (gate.size != points or vdet.size != points):
+        raise MeasureError(f"detector sweep holds {gate.size} and {vdet.size} points, expected {points}")
+    return _curve(gate, vdet - reference)
+
+
+def tester_reading(vgs, vout, bias, amplitude, resolution):
+    """VDET - VDETREF for a gate amplitude, as the tester's voltmeter reads it; past the sweep the
+    detector is held at the sweep's ends, as a saturated detector would be."""
+    return quantise(detector_reading(vgs, vout, bias, amplitude, saturate=True), resolution)
+
+
+class Calibration:
+    """The tester's typical detector: the change of VDET - VDETREF from its Tx-off reading against the
+    gate amplitude, used to compare reads taken at different Tx levels."""
+
+    def __init__(self, amplitude, change):
+        amplitude = _array(amplitude, "calibration amplitude", complex_ok=False)
+        change = _array(change, "calibration change", complex_ok=False)
+        if amplitude.ndim != 1 or amplitude.shape != change.shape or amplitude.size < 3:
+            raise MeasureError(f"calibration columns differ or are short: {amplitude.shape} and {change.shape}")
+        if amplitude[0] != 0 or change[0] != 0:
+            raise MeasureError("calibration must start at zero amplitude and zero change")
+        if not np.all(np.diff(amplitude) > 0):
+            raise MeasureError("calibration amplitude is not increasing")
+        magnitude = np.abs(change)
+        if not (np.all(np.diff(magnitude) > 0) and np.all(np.sign(change[1:]) == np.sign(change[-1]))):
+            raise MeasureError("calibration change is not monotonic in one sign")
+        self.amplitude = amplitude
+        self.change = change
+        self.top = float(change[-1])
+        self.reach = float(amplitude[-1])
+        # the change grows as the square of a small amplitude, so its root interpolates almost linearly
+        self._root = np.sqrt(magnitude)
+
+    def share(self, change):
+        return _scalar(change, "reading change") / self.top
+
+    def amplitude_for(self, change):
+        share = self.share(change)
+        if share > 1:
+            raise MeasureError(f"reading change {change:.4g} V is past the calibration's {self.top:.4g} V")
+        if share <= 0:
+            return 0.0
+        return float(np.interp(math.sqrt(abs(change)), self._root, self.amplitude))
+
+    @classmethod
+    def load(cls, path):
+        try:
+            with open(path) as handle:
+                lines = [line.strip() for line in handle if line.strip() and not line.startswith("#")]
+        except OSError as error:
+            raise MeasureError(f"calibration {path} can't be read: {error}") from None
+        if not lines or lines[0].split(",") != ["amplitude_v", "change_v"]:
+            raise MeasureError(f"calibration {path} lacks its amplitude_v,change_v header")
+        try:
+            rows = np.array([[float(field) for field in line.split(",")] for line in lines[1:]])
+        except ValueError as error:
+            raise MeasureError(f"calibration {path} holds a bad row: {error}") from None
+        if rows.ndim != 2 or rows.shape[1] != 2:
+            raise MeasureError(f"calibration {path} rows must have two columns")
+        return cls(rows[:, 0], rows[:, 1])
+
+
 # code search
 
 def _descend(read, code, other, axis, bits, start_step):
@@ -246,20 +331,7 @@ def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8
             break
     stop = (r, c)
 
-    polishes = 0
-    for polishes in range(1, max_polish + 1):
-        neighbours = [
-            (r + dr, c + dc)
-            for dr in range(-r_reach, r_reach + 1)
-            for dc in range(-c_reach, c_reach + 1)
-            if 0 <= r + dr < r_size and 0 <= c + dc < c_size
-        ]
-        best = min(neighbours, key=lambda code: cached(*code))
-        if best == (r, c) or cached(*best) >= cached(r, c):
-            break
-        r, c = best
-    else:
-        raise MeasureError(f"polish still moving after {max_polish} rounds")
+    r, c, polishes = _polish(cached, r, c, r_bits, c_bits, (r_reach, c_reach), max_polish)
 
     return {
         "r": r,
@@ -271,6 +343,46 @@ def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8
         "reads": len(cache),
         "cache": cache,
     }
+
+
+def _polish(cached, r, c, r_bits, c_bits, reach, max_polish):
+    r_reach, c_reach = reach
+    polishes = 0
+    for polishes in range(1, max_polish + 1):
+        neighbours = [
+            (r + dr, c + dc)
+            for dr in range(-r_reach, r_reach + 1)
+            for dc in range(-c_reach, c_reach + 1)
+            if 0 <= r + dr < 1 << r_bits and 0 <= c + dc < 1 << c_bits
+        ]
+        best = min(neighbours, key=lambda code: cached(*code))
+        if best == (r, c) or cached(*best) >= cached(r, c):
+            break
+        r, c = best
+    else:
+        raise MeasureError(f"polish still moving after {max_polish} rounds")
+    return r, c, polishes
+
+
+def polish_codes(read, r, c, r_bits=8, c_bits=7, max_polish=64, reach=(1, 1)):
+    """The neighbourhood polish alone, from (r, c); read(r, c) returns a figure to minimise."""
+    if not (0 <= r < 1 << r_bits and 0 <= c < 1 << c_bits):
+        raise MeasureError(f"start code ({r}, {c}) is out of range")
+    reach = tuple(int(value) for value in reach)
+    if len(reach) != 2 or min(reach) < 1:
+        raise MeasureError(f"polish reach {reach} must be at least one code each way")
+    cache = {}
+
+    def cached(r, c):
+        if (r, c) not in cache:
+            value = read(r, c)
+            if value is None or not np.isfinite(value):
+                raise MeasureError(f"read at R {r}, C {c} gave {value}")
+            cache[(r, c)] = float(value)
+        return cache[(r, c)]
+
+    r, c, rounds = _polish(cached, r, c, r_bits, c_bits, reach, max_polish)
+    return {"r": r, "c": c, "polish_rounds": rounds, "reads": len(cache), "cache": cache}
 
 
 def best_code(grid):

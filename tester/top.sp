@@ -28,8 +28,6 @@ xmix rxout vdd 0 mixer_load
 * code pins through 1k
 ${code_lines}
 
-* detector calibration copy, gate forced by the sweep source
-xcal calrf calvdet calvdetref vdd 0 mazbal_detector
-rcal calrf 0 50
-${calibration_source} ${calibration_gate} 0 dc ${calibration_bias}
+* current into the sample's own detector gate, swept for its dc transfer and held at zero otherwise
+igate 0 xcore.xdet.gate dc 0
 .end

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import cmath
 import math
 import os
 import string
@@ -30,15 +31,26 @@ R_START, C_START = 128, 64
 BRIDGE_CODE = 8
 
 TEMPLATE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "top.sp")
+CALIBRATION = os.path.join(os.path.dirname(os.path.abspath(__file__)), "detector_tt.csv")
 CORE = "cells/mazbal_core.sp"
 FIXTURES = "benches/fixtures.sp"
 MIXER = "benches/mixer_load.sp"
 DETECTOR_GATE = "xcore.xdet.gate"
-CALIBRATION_GATE = "xcal.gate"
+GATE_SOURCE = "igate"
 
-# the detector reading is kept below this share of the swept reach, so no read saturates
+# the tester's dc voltmeter: 16 bits over +/-3.2 V
+VOLTMETER_RESOLUTION = 100e-6
+
+# the gate current sweep covers about 0.7 V each way through the 50 kohm gate feed
+GATE_CURRENT = 14e-6
+GATE_CURRENT_STEP = 0.1e-6
+
+# the level aims each read at half the typical full scale; a read is taken again 6 dB lower when its
+# change passes 0.8 of it, and again higher while the change is below the floor and the level can rise
 LEVEL_TARGET = 0.5
-SATURATION_RETRIES = 8
+SATURATION_SHARE = 0.8
+READING_FLOOR = 20 * VOLTMETER_RESOLUTION
+LEVEL_RETRIES = 8
 
 TRAN_NS = float(os.environ.get("TRIM_TRAN_NS", "52"))
 TRAN_STEPS_PER_CYCLE = int(os.environ.get("TRIM_TRAN_STEPS", "32"))
@@ -49,6 +61,9 @@ TRAN_CYCLES = 20
 SETTLE_TAU = 8.5e-9
 PREWARP = os.environ.get("TRIM_PREWARP", "1") == "1"
 TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap bypass=1")
+
+# an extra transient at this level, compared with ac at the same code, for the integration error
+LINEARITY_DBM = os.environ.get("TRIM_LINEARITY_DBM")
 
 
 class TrimError(RuntimeError):
@@ -136,9 +151,6 @@ def build_deck(settings):
         "frequency": f"{FREQUENCY:.6g}",
         "antenna_lines": "\n".join(antenna_lines(settings["SIGNOFF_ANTENNA"])),
         "code_lines": "\n".join(code_lines),
-        "calibration_source": "vcal",
-        "calibration_gate": CALIBRATION_GATE,
-        "calibration_bias": "0",
     }
     with open(TEMPLATE) as handle:
         text = string.Template(handle.read()).substitute(fields)
@@ -153,7 +165,10 @@ class Bench:
         self.pins = {}
         self.level_dbm = LEVEL_LOW_DBM
         self.reads = 0
-        self.saturated = 0
+        self.retries = 0
+        self.typical = None
+        self.unit_amplitude = None
+        self.shift = 0j
 
     # pins and sources
 
@@ -181,21 +196,37 @@ class Bench:
     # detector
 
     def calibrate(self):
+        """The sample's own detector: its Tx-off reading and the dc transfer of its gate."""
+        self.session.alter_dc(GATE_SOURCE, 0.0)
         self.session.command("destroy all")
         self.session.op()
-        bias = float(self.session.value(f"v({DETECTOR_GATE})"))
-        offset = float(self.session.value("v(vdet)") - self.session.value("v(vdetref)"))
+        bias = measure.single_point(self.session.vector(f"v({DETECTOR_GATE})"), "detector gate").real
+        vdet = measure.single_point(self.session.vector("v(vdet)"), "VDET").real
+        reference = measure.single_point(self.session.vector("v(vdetref)"), "VDETREF").real
+
         self.session.command("destroy all")
-        self.session.run(f"dc vcal 0 {self.vdd:.6g} 0.002")
-        gate = self.session.vector(f"v({CALIBRATION_GATE})").real
-        vdet = self.session.vector("v(calvdet)").real
-        vdetref = self.session.vector("v(calvdetref)").real
-        self.curve = (gate, vdet - vdetref)
+        self.session.run(f"dc {GATE_SOURCE} {-GATE_CURRENT:.6g} {GATE_CURRENT:.6g} {GATE_CURRENT_STEP:.6g}")
+        points = int(round(2 * GATE_CURRENT / GATE_CURRENT_STEP)) + 1
+        self.curve = measure.detector_sweep(
+            self.session.vector(f"v({DETECTOR_GATE})").real, self.session.vector("v(vdet)").real, reference, points
+        )
+        self.session.command("destroy all")
         self.bias = bias
-        self.offset = offset
-        self.rest = measure.detector_reading(gate, vdet - vdetref, bias, 0.0)
-        self.reach = min(bias - gate[0], gate[-1] - bias)
-        return bias, offset
+        self.reference = reference
+        self.reach = min(bias - self.curve[0][0], self.curve[0][-1] - bias)
+
+        # the sweep passes the operating point, so the map at zero amplitude is the tx-off reading
+        self.offset = measure.quantise(vdet - reference, VOLTMETER_RESOLUTION)
+        self.rest = measure.tester_reading(*self.curve, bias, 0.0, VOLTMETER_RESOLUTION)
+        if abs(self.rest - self.offset) > VOLTMETER_RESOLUTION:
+            raise TrimError(
+                f"detector map at rest {1e3 * self.rest:.4f} mV misses the tx-off reading {1e3 * self.offset:.4f} mV"
+            )
+        return bias, self.offset
+
+    def mapped(self, gate_amplitude):
+        """VDET - VDETREF through the sample's own detector, quantised."""
+        return measure.tester_reading(*self.curve, self.bias, gate_amplitude, VOLTMETER_RESOLUTION)
 
     def source_amplitude(self, level_dbm, port_gain):
         # available power reaching the antenna is 0.5 |V_port|^2 Re(1/Z) per volt of source squared
@@ -204,44 +235,77 @@ class Bench:
             raise TrimError("no Tx power reaches the antenna port")
         return math.sqrt(1e-3 * 10 ** (level_dbm / 10) / delivered)
 
-    def read(self, r, c):
-        """One tester read: the detector reading at the current Tx level, turned back into a leakage gain in dB."""
+    def set_source(self, port_gain):
+        # the tester sets its generator once, for the Tx level at the antenna at the start code
+        self.unit_amplitude = self.source_amplitude(0.0, port_gain)
+
+    def level_amplitude(self, level_dbm):
+        return self.unit_amplitude * 10 ** (level_dbm / 20)
+
+    def gate_gain(self, r, c):
         self.set_codes(r, c)
         self.excite(1.0, 0.0)
-        vectors = self.ac([DETECTOR_GATE, "port"])
-        gate_gain = abs(vectors[DETECTOR_GATE][0])
-        port_gain = vectors["port"][0]
+        vectors = self.ac([DETECTOR_GATE, "rxout", "port"])
         self.reads += 1
+        return {name: measure.single_point(vector, name) for name, vector in vectors.items()}
 
-        for _ in range(SATURATION_RETRIES):
-            amplitude = self.source_amplitude(self.level_dbm, port_gain)
-            swing = gate_gain * amplitude
-            if swing <= self.reach:
-                break
-            self.saturated += 1
-            self.level_dbm = max(LEVEL_LOW_DBM - 30, self.level_dbm - 6)
-            log(f"read R {r} C {c} saturated, level lowered to {self.level_dbm:.0f} dBm")
-        else:
-            raise TrimError(f"read at R {r}, C {c} saturates at every level")
+    def reading(self, gains, level_dbm, shifted=False):
+        gate = gains[DETECTOR_GATE]
+        if shifted:
+            # the +10 dBm shift is measured at rxout, and the gate follows rxout through a fixed coupling
+            gate = gate + self.shift * gains[DETECTOR_GATE] / gains["rxout"]
+        return self.mapped(abs(gate) * self.level_amplitude(level_dbm))
 
-        gate, transfer = self.curve
-        reading = measure.detector_reading(gate, transfer, self.bias, swing) - self.rest + self.offset
-
-        # the tester sees only the reading and its own level
-        inferred = measure.detector_amplitude(gate, transfer, self.bias, reading - self.offset)
+    def leakage_db(self, change, level_dbm):
+        inferred = self.typical.amplitude_for(change)
         if inferred <= 0:
-            leakage_db = -200.0
+            return -200.0, inferred
+        return 20 * math.log10(inferred / self.level_amplitude(level_dbm)), inferred
+
+    def read(self, r, c):
+        """One tester read at the current Tx level, turned into a leakage level in dB through the typical
+        calibration."""
+        gains = self.gate_gain(r, c)
+        for _ in range(LEVEL_RETRIES):
+            reading = self.reading(gains, self.level_dbm)
+            change = reading - self.offset
+            share = self.typical.share(change)
+            if share > SATURATION_SHARE and self.level_dbm > LEVEL_LOW_DBM - 30:
+                self.level_dbm = max(LEVEL_LOW_DBM - 30, self.level_dbm - 6)
+                self.retries += 1
+                log(f"read R {r} C {c} saturated, level lowered to {self.level_dbm:.0f} dBm")
+                continue
+            if abs(change) < READING_FLOOR and self.level_dbm < LEVEL_HIGH_DBM:
+                self.level_dbm = min(LEVEL_HIGH_DBM, self.level_dbm + 6)
+                self.retries += 1
+                continue
+            break
         else:
-            leakage_db = 20 * math.log10(inferred / amplitude)
-            wanted = LEVEL_TARGET * self.reach
-            step = 20 * math.log10(wanted / inferred)
-            if step > 1:
-                self.level_dbm = min(LEVEL_HIGH_DBM, self.level_dbm + math.floor(step))
+            raise TrimError(f"read at R {r}, C {c} found no level within the detector's range")
+
+        leakage, inferred = self.leakage_db(change, self.level_dbm)
         log(
             f"read R {r:3d} C {c:3d} level {self.level_dbm:+5.1f} dBm "
-            f"reading {1e3 * reading:9.4f} mV leakage {leakage_db:7.2f} dB"
+            f"reading {1e3 * reading:9.4f} mV leakage {leakage:7.2f} dB"
         )
-        return leakage_db
+        if inferred > 0:
+            target = self.typical.amplitude_for(LEVEL_TARGET * self.typical.top)
+            step = 20 * math.log10(target / inferred)
+            if step > 1:
+                self.level_dbm = min(LEVEL_HIGH_DBM, self.level_dbm + math.floor(step))
+        return leakage
+
+    def read_shifted(self, r, c):
+        """A read at +10 dBm with the transient's shift added, for the last polish."""
+        gains = self.gate_gain(r, c)
+        reading = self.reading(gains, LEVEL_HIGH_DBM, shifted=True)
+        change = reading - self.offset
+        if self.typical.share(change) > 1:
+            # a saturated read is worse than any in range
+            return 200.0
+        leakage, _ = self.leakage_db(change, LEVEL_HIGH_DBM)
+        log(f"shifted read R {r:3d} C {c:3d} reading {1e3 * reading:9.4f} mV leakage {leakage:7.2f} dB")
+        return leakage
 
     def isolation(self, r, c, start=FREQUENCY, stop=FREQUENCY, points=1):
         self.set_codes(r, c)
@@ -250,6 +314,7 @@ class Bench:
         self.excite(0.0, 1.0)
         antenna = self.ac(["rxout"], start, stop, points)
         self.excite(1.0, 0.0)
+        self.last_tx = tx
         return measure.isolation_db(antenna["rxout"], tx["rxout"]), antenna["rxout"], tx["port"]
 
     def transient(self, amplitude):
@@ -270,20 +335,73 @@ class Bench:
         self.session.run(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         time_axis = self.session.vector("time").real
         rxout = self.session.vector("v(rxout)").real
-        difference = self.session.vector("v(vdet)").real - self.session.vector("v(vdetref)").real
+        gate = self.session.vector(f"v({DETECTOR_GATE})").real
+        reference = self.session.vector("v(vdetref)").real
+        difference = self.session.vector("v(vdet)").real - reference
         self.session.command(f"alter @vtx[sin] = [ 0 0 {FREQUENCY:.6g} ]")
-        return time_axis, rxout, difference
+        self.session.command("destroy all")
+        if not (time_axis.shape == rxout.shape == gate.shape == difference.shape):
+            raise TrimError("transient vectors differ in length")
+        return Transient(time_axis, rxout, gate, difference, amplitude, drive, reference)
+
+
+class Transient:
+    def __init__(self, time_axis, rxout, gate, difference, amplitude, drive, reference=None):
+        self.time = time_axis
+        self.amplitude = amplitude
+        self.drive = drive
+        # the source is amplitude * sin, a phasor of -j amplitude against the ac source's 1
+        self.rxout = 1j * measure.fundamental(time_axis, rxout, drive, TRAN_CYCLES) / amplitude
+        self.gate = 1j * measure.fundamental(time_axis, gate, drive, TRAN_CYCLES) / amplitude
+        self.detector = measure.window_mean(time_axis, difference, 4 / FREQUENCY)
+        self.gate_mean = measure.window_mean(time_axis, gate, TRAN_CYCLES / drive)
+        window = np.linspace(time_axis[-1] - TRAN_CYCLES / drive, time_axis[-1], TRAN_CYCLES * 64 + 1)
+        self.gate_rms = float(np.std(np.interp(window, time_axis, gate)))
+        self.reference = None if reference is None else measure.window_mean(time_axis, reference, 4 / FREQUENCY)
+        self.gate_harmonics = [abs(measure.fundamental(time_axis, gate, order * drive, TRAN_CYCLES)) for order in (2, 3)]
+        self.windows = []
+        period = 1 / drive
+        for cycles_back in range(int((time_axis[-1] - time_axis[0]) * drive) // 5 - 1, 0, -1):
+            stop = time_axis[-1] - (cycles_back - 1) * 5 * period
+            mask = time_axis <= stop + 1e-15
+            if stop - 5 * period < time_axis[0]:
+                continue
+            value = measure.fundamental(time_axis[mask], rxout[mask], drive, 5)
+            self.windows.append((stop, 1j * value / amplitude))
+
+
+def confirming_run(bench, r, c, amplitude, antenna_gain, label):
+    started = time.monotonic()
+    bench.set_codes(r, c)
+    result = bench.transient(amplitude)
+    seconds = time.monotonic() - started
+    isolation = measure.isolation_db(abs(antenna_gain), abs(result.rxout))
+    log(
+        f"transient {label} at R {r} C {c}: {seconds:.1f} s, isolation {isolation:.2f} dB, "
+        f"detector {1e3 * result.detector:.3f} mV, drive {result.drive:.7g} Hz"
+    )
+    settling = ", ".join(
+        f"{1e9 * stop:.1f} ns {measure.isolation_db(abs(antenna_gain), abs(value)):.1f}" for stop, value in result.windows
+    )
+    log(f"isolation over 5-cycle windows: {settling}")
+    return result, isolation, seconds
+
+
+CONFIRM_MODES = ("always", "nominal", "nominal_match")
 
 
 def confirms(settings):
-    # the sign-off bench judges the confirming transient on the nominal matched run alone, and
-    # sets TRIM_CONFIRM=nominal_match so the other trim runs fit the time budget
+    # the sign-off bench runs the confirming transient on the nominal run of each antenna case and
+    # corner (TRIM_CONFIRM=nominal), and leaves it out of the mismatch samples to fit the time budget
     mode = os.environ.get("TRIM_CONFIRM", "always")
+    if mode not in CONFIRM_MODES:
+        raise TrimError(f"TRIM_CONFIRM must be one of {', '.join(CONFIRM_MODES)}, not {mode!r}")
     if mode == "always":
         return True
-    if mode == "nominal_match":
-        return settings["SIGNOFF_ANTENNA"] == "match" and not settings["SIGNOFF_SEED"]
-    raise TrimError(f"TRIM_CONFIRM must be always or nominal_match, not {mode!r}")
+    nominal = not settings["SIGNOFF_SEED"]
+    if mode == "nominal":
+        return nominal
+    return nominal and settings["SIGNOFF_ANTENNA"] == "match"
 
 
 def trim(settings):
@@ -295,6 +413,8 @@ def trim(settings):
         f"trim corner {settings['SIGNOFF_CORNER'] or '?'} antenna {settings['SIGNOFF_ANTENNA']} "
         f"seed {settings['SIGNOFF_SEED'] or '?'}"
     )
+    typical = measure.Calibration.load(CALIBRATION)
+    confirm = confirms(settings)
 
     deck = build_deck(settings)
     with open(os.path.join(folder, "trim.cir"), "w") as handle:
@@ -302,25 +422,24 @@ def trim(settings):
 
     with open(os.path.join(folder, "ngspice.log"), "w") as spice_log, Session(log=spice_log) as session:
         session.load(deck)
-        session.command(
-            f"save v(rxout) v(port) v(vdet) v(vdetref) v({DETECTOR_GATE}) "
-            f"v({CALIBRATION_GATE}) v(calvdet) v(calvdetref)"
-        )
+        session.command(f"save v(rxout) v(port) v(vdet) v(vdetref) v({DETECTOR_GATE})")
         bench = Bench(session, settings)
+        bench.typical = typical
 
-        # detector transfer and offset
+        # detector offset and the sample's own transfer
         bench.set_codes(R_START, C_START)
         bias, offset = bench.calibrate()
-        log(f"detector bias {bias:.4f} V, reach {bench.reach:.4f} V")
+        log(f"detector bias {bias:.4f} V, reach {bench.reach:.4f} V, tx-off reading {1e3 * offset:.4f} mV")
         figure("det_offset_mv", 1e3 * offset)
 
         # search
+        bench.set_source(bench.gate_gain(R_START, C_START)["port"])
         result = measure.search_codes(bench.read, R_START, C_START, R_BITS, C_BITS, reach=POLISH_REACH)
         r_trim, c_trim = result["r"], result["c"]
         log(
             f"search stopped at R {result['alternating_stop'][0]} C {result['alternating_stop'][1]} "
             f"after {result['passes']} passes, polished to R {r_trim} C {c_trim} in {result['polish_rounds']} rounds, "
-            f"{result['reads']} reads, {bench.saturated} saturated"
+            f"{result['reads']} reads, {bench.retries} taken again at another level"
         )
         log(f"search done at {time.monotonic() - started:.1f} s")
 
@@ -334,7 +453,7 @@ def trim(settings):
         log(f"sweep best R {r_best} C {c_best} isolation {grid[(r_best, c_best)]:.2f} dB")
         log(f"sweep done at {time.monotonic() - started:.1f} s")
 
-        band, antenna_gain, _ = bench.isolation(r_trim, c_trim, *BAND)
+        band, _, _ = bench.isolation(r_trim, c_trim, *BAND)
         single, antenna_center, port_gain = bench.isolation(r_trim, c_trim)
 
         figure("r_code", r_trim)
@@ -349,20 +468,92 @@ def trim(settings):
         figure("r_best_rail_lsb", measure.rail_distance(r_best, R_BITS))
         figure("c_best_rail_lsb", measure.rail_distance(c_best, C_BITS))
 
-        # confirming transient at the top level
-        if not confirms(settings):
-            log("confirming transient not run: TRIM_CONFIRM=nominal_match limits it to the nominal matched run")
+        if not confirm:
+            log(f"confirming transient not run: TRIM_CONFIRM={os.environ.get('TRIM_CONFIRM')} leaves out this run")
             log(f"trim done in {time.monotonic() - started:.1f} s")
             return
-        bench.set_codes(r_trim, c_trim)
+
+        # +10 dbm shift at the ac-trimmed code
         amplitude = bench.source_amplitude(LEVEL_HIGH_DBM, port_gain[0])
+        ac_rxout = measure.single_point(bench.last_tx["rxout"], "rxout")
         log(f"transient at {LEVEL_HIGH_DBM:+.0f} dBm, source amplitude {amplitude:.4f} V, {TRAN_NS:.0f} ns")
-        time_axis, rxout, difference = bench.transient(amplitude)
-        leak = abs(measure.fundamental(time_axis, rxout, bench.drive, TRAN_CYCLES)) / amplitude
-        steps = np.diff(time_axis[time_axis > time_axis[-1] - TRAN_CYCLES / bench.drive])
-        log(f"transient steps in the window: {steps.min():.4g} to {steps.max():.4g} s, drive {bench.drive:.7g} Hz")
-        figure("iso_tran_db", measure.isolation_db(abs(antenna_center[0]), leak))
-        figure("det_tran_mv", 1e3 * measure.window_mean(time_axis, difference, 4 / FREQUENCY))
+        first, first_isolation, _ = confirming_run(bench, r_trim, c_trim, amplitude, antenna_center[0], "at the trim")
+        bench.shift = first.rxout - ac_rxout
+        relative = bench.shift / antenna_center[0]
+        log(
+            f"shift at rxout {abs(bench.shift):.4g} V/V at {math.degrees(cmath.phase(bench.shift)):.1f} deg, "
+            f"{100 * abs(relative):.4f} % of the antenna gain at {math.degrees(cmath.phase(relative)):.1f} deg"
+        )
+        figure("tran_shift_pct", 100 * abs(relative))
+        figure("tran_shift_deg", math.degrees(cmath.phase(relative)))
+
+        # last polish with the shift added, at +10 dbm
+        polish = measure.polish_codes(bench.read_shifted, r_trim, c_trim, R_BITS, C_BITS, reach=POLISH_REACH)
+        r_final, c_final = polish["r"], polish["c"]
+        log(f"shifted polish R {r_final} C {c_final} after {polish['polish_rounds']} rounds, {polish['reads']} reads")
+        figure("r_polish_lsb", r_final - r_trim)
+        figure("c_polish_lsb", c_final - c_trim)
+        figure("iso_tran_trim_db", first_isolation)
+
+        confirmed, confirmed_isolation = first, first_isolation
+        final_single, final_antenna, final_port = single, antenna_center, port_gain
+        if (r_final, c_final) != (r_trim, c_trim):
+            final_single, final_antenna, final_port = bench.isolation(r_final, c_final)
+            amplitude = bench.source_amplitude(LEVEL_HIGH_DBM, final_port[0])
+            confirmed, confirmed_isolation, _ = confirming_run(
+                bench, r_final, c_final, amplitude, final_antenna[0], "at the polished code"
+            )
+        figure("iso_polish_db", final_single[0])
+        figure("iso_tran_db", confirmed_isolation)
+
+        # detector: the ac map at the trimmed code, and the shifted map at the confirmed code, against
+        # the transients there
+        det_ac = bench.mapped(abs(bench.gate_gain(r_trim, c_trim)[DETECTOR_GATE]) * first.amplitude) - bench.offset
+        det_tran = measure.quantise(first.detector, VOLTMETER_RESOLUTION) - bench.offset
+        figure("det_ac_mv", 1e3 * det_ac)
+        figure("det_tran_mv", 1e3 * det_tran)
+        figure("det_error_mv", 1e3 * (det_tran - det_ac))
+
+        gains = bench.gate_gain(r_final, c_final)
+        shifted = gains[DETECTOR_GATE] * (1 + bench.shift / gains["rxout"])
+        det_polish = bench.mapped(abs(shifted) * confirmed.amplitude) - bench.offset
+        det_polish_tran = measure.quantise(confirmed.detector, VOLTMETER_RESOLUTION) - bench.offset
+        figure("det_polish_mv", 1e3 * det_polish)
+        figure("det_polish_tran_mv", 1e3 * det_polish_tran)
+        figure("det_polish_error_mv", 1e3 * (det_polish_tran - det_polish))
+
+        det_fundamental = bench.mapped(abs(confirmed.gate) * confirmed.amplitude) - bench.offset
+        # a square law adds the powers of every tone at the gate
+        total = math.sqrt(
+            abs(confirmed.gate * confirmed.amplitude) ** 2 + sum(value**2 for value in confirmed.gate_harmonics)
+        )
+        det_tones = bench.mapped(total) - bench.offset
+        log(
+            f"detector at R {r_final} C {c_final}: map of the transient's gate fundamental {1e3 * det_fundamental:.1f} mV "
+            f"({1e3 * abs(confirmed.gate) * confirmed.amplitude:.2f} mV peak), with its second and third harmonics "
+            f"({1e3 * confirmed.gate_harmonics[0]:.2f} and {1e3 * confirmed.gate_harmonics[1]:.2f} mV) {1e3 * det_tones:.1f} mV"
+        )
+        log(
+            f"transient gate mean {1e3 * (confirmed.gate_mean - bench.bias):+.2f} mV from its bias, "
+            f"rms {1e3 * confirmed.gate_rms:.2f} mV against "
+            f"{1e3 * abs(confirmed.gate) * confirmed.amplitude / math.sqrt(2):.2f} mV of its fundamental, "
+            f"VDETREF {1e3 * (confirmed.reference - bench.reference):+.2f} mV from rest"
+        )
+
+        if LINEARITY_DBM is not None:
+            level = float(LINEARITY_DBM)
+            amplitude = bench.source_amplitude(level, final_port[0])
+            check, check_isolation, _ = confirming_run(
+                bench, r_final, c_final, amplitude, final_antenna[0], f"at {level:+.0f} dBm"
+            )
+            bench.isolation(r_final, c_final)
+            error = (check.rxout - measure.single_point(bench.last_tx["rxout"], "rxout")) / final_antenna[0]
+            log(
+                f"transient at {level:+.0f} dBm against ac: {100 * abs(error):.4f} % of the antenna gain "
+                f"at {math.degrees(cmath.phase(error)):.1f} deg"
+            )
+            figure("iso_check_db", check_isolation)
+            figure("check_error_pct", 100 * abs(error))
         log(f"trim done in {time.monotonic() - started:.1f} s")
 
 

@@ -204,3 +204,90 @@ um2, a few ohms for each well against its kohm feeds. The kit's files are untouc
 (`signoff sim signoff/mazbal.toml trim --corner tt`, schematic): search and transient 71 s in all, against 44 s of search
 and about 300 s of transient before; AC isolation at the trimmed code R 89 C 35 69.85 dB (69.7 before),
 +10 dBm transient 48.83 dB (48.96 before).
+
+## Detector current over the corners
+
+Symptom: the detector's current spanned 46 to 135 uA over the corners, so its sensitivity moved about threefold.
+
+Cause: each half took its bias from a diode fed through res_high_po from VDD, so the current followed the supply and
+the poly corner, and the diode (l = 1) did not track the l = 0.15 detector device. The five-finger device also carried
+the junction area of one strip.
+
+Fix: both gate feeds now hang on the LNA's IREF mirror gate, and each half is a copy of that mirror device (two 4.95 um
+fingers, l = 0.15) under a cascode with its gate on VDD, with junction areas counted over every strip. Without the
+cascode the current was 116 to 165 uA, a third above the mirror's at tt, because the detector's drain sat 0.5 V above
+the mirror's. `sizing/size_detector.py --check` (operating point of the core, schematic) gives:
+
+| Corner | Detector current | Rest drop on the load | Detector Vds | Cascode Vds |
+|---|---|---|---|---|
+| tt | 109.8 uA | 0.466 V | 0.90 V | 0.43 V |
+| ss_hot | 101.3 uA | 0.487 V | 0.81 V | 0.42 V |
+| ff_cold | 133.2 uA | 0.488 V | 1.01 V | 0.40 V |
+| ss_cold | 96.5 uA | 0.440 V | 0.77 V | 0.51 V |
+
+The rest drop moves by 10 % over the corners, because the poly load partly cancels what is left of the current
+spread. The filter stays at 5 kohm and 1 pF.
+
+## Detector DC transfer against its RF reading
+
+Symptom: at tt, matched, on the polished code R 91 C 35, the +10 dBm transient read -11.2 mV on VDET - VDETREF, while
+the sample's own DC transfer, averaged over the transient's own gate fundamental (27.4 mV peak, harmonics under 1 mV),
+gave -4.7 mV. A scratch run of the detector alone with a 27.3 mV gate sine gave -10.9 mV at 2.45 GHz against
+-4.7 mV from the map, and agreed with the map within 25 % at 20 MHz.
+
+Cause: in the DC sweep the drain follows the gate with the stage gain (about 7.6), and drain-induced barrier lowering
+at l = 0.15 then flattens the curve. At 2.45 GHz the 0.4 pF drain capacitor holds the drain, so the device rectifies
+along its steeper fixed-drain curve.
+
+Fix: a cascode with its gate on VDD holds the device's drain in both cases. The scratch run now gives -11.0 mV at
+2.45 GHz against -9.5 mV from the map, and 1 % apart at 20 MHz. The cascode also brings the detector's drain within
+0.15 V of the mirror's, which narrows its current spread (above).
+
+## Tester read taken from the simulator
+
+Symptom: each tester read was 20 log of the AC gate voltage. The detector's offset, mismatch and resolution never
+entered the trim, so the code rows held by construction.
+
+Cause: the read mapped the gate voltage through a calibration copy's transfer, added the offset, then subtracted it and
+inverted through the same transfer.
+
+Fix: a current source into the sample's own detector gate is swept once for the DC transfer and held at zero after.
+Each read maps the AC gate amplitude at the read's Tx level through that transfer, quantises VDET - VDETREF to the
+voltmeter's 100 uV, and subtracts the Tx-off reading. The search compares reads taken at different levels through the
+typical calibration (`tester/detector_tt.csv`, written by `tester/calibrate.py`), never through the sample's own
+curve.
+
+The first cut aimed each read at half the typical reach in amplitude, which is 0.82 of the full-scale change. About 40
+of 99 reads at tt, matched, were then taken again 6 dB lower. The level now aims at half the full-scale change, and 15
+to 20 reads are repeated.
+
+## Isolation shift at +10 dBm
+
+Symptom: at tt, matched, the AC trim lands on R 89 C 35 (69.85 dB in AC), and the +10 dBm transient there gives
+48.83 dB.
+
+Cause: at +10 dBm the leakage at RXOUT is the AC leakage plus one vector, 0.340 % of the antenna gain at -164 degrees
+(ss_hot 0.316 % at -147 degrees, ff_cold 0.394 % at -159 degrees, tt vswr_0 0.285 % at -149 degrees). At 0 dBm the
+same comparison gives 0.109 % at -153 degrees. With 64 steps a cycle it gives 0.111 % and without device bypass
+0.117 %, so neither the step nor bypass makes it. Fitting both levels as a constant plus a part proportional to
+power leaves about 0.085 % that does not scale with level, a floor near 61 dB between the transient and AC.
+
+Fix: the tester measures that vector in the transient at the AC-trimmed code, adds it to the AC reads of a last polish
+at +10 dBm (still through the detector map and the voltmeter), and confirms the polished code with a second transient.
+Trim bench runs with TRIM_CONFIRM=always, schematic:
+
+| Corner, antenna | AC trim | Transient there | Polished code | Transient there |
+|---|---|---|---|---|
+| tt, match | R 89 C 35 | 48.83 dB | R 91 C 35 | 53.96 dB |
+| tt, vswr_0 | R 43 C 29 | 50.21 dB | R 44 C 29 | 53.72 dB |
+| ss_hot, match | R 107 C 35 | 52.55 dB | R 108 C 35 | 60.91 dB |
+| ff_cold, match | R 69 C 37 | 47.85 dB | R 71 C 37 | 55.28 dB |
+
+Without device bypass the tt matched polish lands on R 90 C 36 with 53.42 dB.
+
+## Cost of the confirming transient
+
+With the well junctions' finite series resistance, the 52 ns transient at +10 dBm takes 22 to 32 s (trap, 32 steps a
+cycle, device bypass), 57 to 61 s at 64 steps a cycle and 38 to 40 s without bypass. No further change was needed for
+the 120 s budget. The isolation over 5-cycle windows settles within 0.1 dB by 9 ns at tt matched. At tt vswr_0 it is
+still 1.6 dB low at 5 ns and settles by about 35 ns, on the 8.5 ns R-bank feed, so the length stays at 52 ns.
