@@ -62,7 +62,7 @@ SETTLE_TAU = 8.5e-9
 PREWARP = os.environ.get("TRIM_PREWARP", "1") == "1"
 TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap bypass=1")
 
-# an extra transient at this level, compared with ac at the same code, for the integration error
+# an extra transient at this level, compared with ac at the same code
 LINEARITY_DBM = os.environ.get("TRIM_LINEARITY_DBM")
 
 
@@ -359,15 +359,14 @@ class Transient:
         self.gate_rms = float(np.std(np.interp(window, time_axis, gate)))
         self.reference = None if reference is None else measure.window_mean(time_axis, reference, 4 / FREQUENCY)
         self.gate_harmonics = [abs(measure.fundamental(time_axis, gate, order * drive, TRAN_CYCLES)) for order in (2, 3)]
+
+        # leakage over successive 5-cycle windows, to show the settling
         self.windows = []
-        period = 1 / drive
-        for cycles_back in range(int((time_axis[-1] - time_axis[0]) * drive) // 5 - 1, 0, -1):
-            stop = time_axis[-1] - (cycles_back - 1) * 5 * period
-            mask = time_axis <= stop + 1e-15
-            if stop - 5 * period < time_axis[0]:
-                continue
-            value = measure.fundamental(time_axis[mask], rxout[mask], drive, 5)
-            self.windows.append((stop, 1j * value / amplitude))
+        span = 5 / drive
+        for index in range(1, int((time_axis[-1] - time_axis[0]) / span) + 1):
+            stop = int(np.searchsorted(time_axis, time_axis[0] + index * span)) + 1
+            value = measure.fundamental(time_axis[:stop], rxout[:stop], drive, 5)
+            self.windows.append((time_axis[stop - 1], 1j * value / amplitude))
 
 
 def confirming_run(bench, r, c, amplitude, antenna_gain, label):

@@ -274,20 +274,29 @@ power leaves about 0.085 % that does not scale with level, a floor near 61 dB be
 
 Fix: the tester measures that vector in the transient at the AC-trimmed code, adds it to the AC reads of a last polish
 at +10 dBm (still through the detector map and the voltmeter), and confirms the polished code with a second transient.
-Trim bench runs with TRIM_CONFIRM=always, schematic:
+The nominal trim of every corner and antenna case (`signoff sim ... trim --corner X --at antenna=Y --samples 0` with
+TRIM_CONFIRM=nominal or always, schematic; the tt vswr_90, vswr_180 and vswr_270 runs came before the detector's
+cascode, which left the tt matched figures unchanged to 0.01 dB) gives the isolation in the +10 dBm transient at the
+AC-trimmed code and at the polished code, and the polish's move in R and C:
 
-| Corner, antenna | AC trim | Transient there | Polished code | Transient there |
-|---|---|---|---|---|
-| tt, match | R 89 C 35 | 48.83 dB | R 91 C 35 | 53.96 dB |
-| tt, vswr_0 | R 43 C 29 | 50.21 dB | R 44 C 29 | 53.72 dB |
-| ss_hot, match | R 107 C 35 | 52.55 dB | R 108 C 35 | 60.91 dB |
-| ff_cold, match | R 69 C 37 | 47.85 dB | R 71 C 37 | 55.28 dB |
+| Corner | match | vswr_0 | vswr_90 | vswr_180 | vswr_270 |
+|---|---|---|---|---|---|
+| tt | 48.83 to 53.96 dB (+2, 0) | 50.21 to 53.72 dB (+1, 0) | 46.62 to 61.18 dB (+3, 0) | 49.93 to 64.98 dB (+2, +1) | 57.74 dB (0, 0) |
+| ss_hot | 52.54 to 60.90 dB (+1, 0) | 43.91 to 59.28 dB (-1, +1) | 46.09 to 62.36 dB (+4, 0) | 52.84 to 67.86 dB (+1, +1) | 48.44 to 58.59 dB (-2, +1) |
+| ff_cold | 47.85 to 55.28 dB (+2, 0) | 49.84 to 58.67 dB (+1, 0) | 45.98 to 52.82 dB (+2, 0) | 51.22 to 61.14 dB (+2, +1) | 57.94 dB (0, 0) |
+| ss_cold | 50.13 to 53.89 dB (+1, 0) | 47.67 to 58.49 dB (+1, 0) | 45.35 to 58.56 dB (+1, 0) | 54.34 to 57.71 dB (+1, +1) | 47.74 to 58.58 dB (-1, +1) |
 
+Every AC-trimmed code is the best of its 4-LSB AC sweep (trim_r_code and trim_c_code 0 LSB) in these runs. The
+transient at the AC-trimmed code falls to 43.91 dB at ss_hot vswr_0, and the polished code holds at least 52.82 dB.
 Without device bypass the tt matched polish lands on R 90 C 36 with 53.42 dB.
+
+At the AC-trimmed code the AC map reads -0.4 mV at tt, matched, and the transient -33.9 mV (ff_cold -0.3 and
+-80.1 mV). At the polished code the map with the shift and the transient agree within 1.3 mV at tt and ss_hot, and
+within 4.0 mV at ff_cold.
 
 ## Cost of the confirming transient
 
-With the well junctions' finite series resistance, the 52 ns transient at +10 dBm takes 22 to 32 s (trap, 32 steps a
+With the well junctions' finite series resistance, the 52 ns transient at +10 dBm takes 18 to 34 s (trap, 32 steps a
 cycle, device bypass), 57 to 61 s at 64 steps a cycle and 38 to 40 s without bypass. No further change was needed for
 the 120 s budget. The isolation over 5-cycle windows settles within 0.1 dB by 9 ns at tt matched. At tt vswr_0 it is
 still 1.6 dB low at 5 ns and settles by about 35 ns, on the 8.5 ns R-bank feed, so the length stays at 52 ns.
