@@ -4,7 +4,7 @@ GMID := build/gmid
 GDS := build/gds/mazbal_bridge.gds
 MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power clean
+.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration clean
 
 all: headers sizing layout extract
 
@@ -15,7 +15,7 @@ sizing: $(GMID)/g5v0d10v5_tt_on.csv $(GMID)/nfet_01v8_tt_l0.15.csv
 	$(PYTHON) sizing/size_switch.py --check
 	$(PYTHON) sizing/size_banks.py --check
 	$(PYTHON) sizing/size_lna.py
-	$(PYTHON) sizing/size_detector.py
+	$(PYTHON) sizing/size_detector.py --check
 
 $(GMID)/g5v0d10v5_tt_on.csv: sizing/sweep_g5v0d10v5.py sizing/kit.py
 	$(PYTHON) sizing/sweep_g5v0d10v5.py --corner tt
@@ -71,6 +71,10 @@ level-%:
 # junction bias and device stress of every switch at +10 dBm, recorded in doc/junctions.csv
 junctions:
 	$(PYTHON) tester/junctions.py
+
+# the tester's typical detector record, tester/detector_tt.csv
+calibration:
+	$(PYTHON) tester/calibrate.py
 
 clean:
 	rm -rf build

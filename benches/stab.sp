@@ -12,7 +12,7 @@ iref vss iref 100u
 xlna in out iref vdd vss mazbal_lna
 xmix out vdd vss mixer_load
 cwire out vss 10f
-xdet out vdet vdetref vdd vss mazbal_detector
+xdet out vdet vdetref iref vdd vss mazbal_detector
 
 * port drives referred to the die's vss, as the balun secondary and the mixer are on the die
 v1 p1 vss dc 0 ac 0
