@@ -5,9 +5,11 @@
 .include ${fixtures}
 .include ${mixer}
 
-* supplies and bias
-vvdd vdd 0 dc ${vdd}
-vvddh vddh 0 dc ${vddh}
+* supplies behind their bond wires, ground on the paddle
+vvdd vdd_board 0 dc ${vdd}
+xvddpin vdd vdd_board 0 supply_pin
+vvddh vddh_board 0 dc ${vddh}
+xvddhpin vddh vddh_board 0 supply_pin
 iiref vdd iref dc 100u
 
 * core

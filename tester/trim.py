@@ -105,6 +105,8 @@ def environment():
     settings = {name: os.environ[name] for name in names}
     for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_SEED"):
         settings[name] = os.environ.get(name, "")
+    settings["SIGNOFF_KCODE"] = os.environ.get("SIGNOFF_KCODE", str(BRIDGE_CODE))
+    bridge_codes(settings["SIGNOFF_KCODE"])
     measure.antenna_gamma(settings["SIGNOFF_ANTENNA"])
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.path.isfile(settings[name]):
@@ -120,6 +122,18 @@ def environment():
         if not 0 < value < 10:
             raise TrimError(f"{name} is out of range: {value}")
     return settings
+
+
+def bridge_codes(kcode):
+    """C1 and C2 codes for a bridge-ratio code: n2 = KCODE, n1 = 16 - n2, KCODE 0 read as 1."""
+    try:
+        value = float(kcode)
+    except (TypeError, ValueError):
+        raise TrimError(f"KCODE is not a number: {kcode!r}") from None
+    if value != int(value) or not 0 <= value <= 15:
+        raise TrimError(f"KCODE {kcode!r} is not a whole number from 0 to 15")
+    n2 = max(1, int(value))
+    return 16 - n2, n2
 
 
 def antenna_lines(case):
@@ -162,6 +176,7 @@ class Bench:
         self.session = session
         self.vdd = float(settings["SIGNOFF_VDD"])
         self.antenna = measure.antenna_impedance(settings["SIGNOFF_ANTENNA"])
+        self.bridge = bridge_codes(settings.get("SIGNOFF_KCODE", BRIDGE_CODE))
         self.pins = {}
         self.level_dbm = LEVEL_LOW_DBM
         self.reads = 0
@@ -172,7 +187,9 @@ class Bench:
 
     # pins and sources
 
-    def set_codes(self, r, c, c1=BRIDGE_CODE, c2=BRIDGE_CODE):
+    def set_codes(self, r, c, c1=None, c2=None):
+        if c1 is None:
+            c1, c2 = self.bridge
         if not (0 <= r < 1 << R_BITS and 0 <= c < 1 << C_BITS):
             raise TrimError(f"code R {r}, C {c} out of range")
         levels = {}
@@ -410,6 +427,7 @@ def trim(settings):
     started = time.monotonic()
     log(
         f"trim corner {settings['SIGNOFF_CORNER'] or '?'} antenna {settings['SIGNOFF_ANTENNA']} "
+        f"kcode {settings['SIGNOFF_KCODE']} "
         f"seed {settings['SIGNOFF_SEED'] or '?'}"
     )
     typical = measure.Calibration.load(CALIBRATION)

@@ -288,3 +288,17 @@ def test_unknown_confirm_mode_fails(monkeypatch):
     monkeypatch.setenv("TRIM_CONFIRM", "nominal-match")
     with pytest.raises(trim.TrimError):
         trim.confirms({"SIGNOFF_ANTENNA": "match", "SIGNOFF_SEED": ""})
+
+
+def test_bridge_codes_from_kcode():
+    assert trim.bridge_codes("8") == (8, 8)
+    assert trim.bridge_codes("1") == (15, 1)
+    assert trim.bridge_codes(15) == (1, 15)
+    # kcode 0 is read as 1, so n1 never reaches 16
+    assert trim.bridge_codes("0") == (15, 1)
+
+
+@pytest.mark.parametrize("kcode", ["16", "-1", "2.5", "k2", None])
+def test_bridge_codes_refuse_garbled(kcode):
+    with pytest.raises(trim.TrimError):
+        trim.bridge_codes(kcode)
