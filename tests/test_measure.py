@@ -367,7 +367,7 @@ def test_trim_failed_operating_point(tmp_path):
     (tmp_path / "benches" / "mixer_load.sp").write_text(".subckt mixer_load rf vdd vss\nrmix rf vss 1k\n.ends\n")
     (tmp_path / "benches" / "fixtures.sp").write_text(
         ".subckt antenna_network pad port\nrwire pad port 1\n.ends\n"
-        ".subckt supply_pin die board vss\nrwire die board 0.2\n.ends\n"
+        ".subckt supply_pin die board vss\nvwire die board 0\n.ends\n"
     )
     (tmp_path / "leaf.sp").write_text(
         ".subckt mazbal_detector rf vdet vdetref vdd vss\n"
