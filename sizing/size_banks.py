@@ -6,64 +6,68 @@ import re
 import sys
 from pathlib import Path
 
-from size_switch import (CELLS, FEEDS, OMEGA, SWITCH_MODELS, CellError, device, feed_taus, finish, instance_values,
-                         mim, mim_side, read_cell, switch)
+from size_switch import (CELLS, FEEDS, FINGER, OMEGA, SETTLE, SWITCH_MODELS, CellError, device, feed_taus, finish,
+                         instance_values, mim, mim_side, read_cell, switch)
 
 BRIDGE_STEP = 79.5e-15
 BRIDGE_LEG_Q = 25.0
 BRIDGE_FF = 1.5
+# The p-well diode chain under a bridge switch is most of the load on its far node. The balance bank
+# takes long fingers and a small well, the antenna bank short fingers and a large one, so BAL carries
+# less of that load than ANT and the balance network's floor stays below what k = 0.5 needs.
+ANT_FINGER = FINGER
+BAL_FINGER = FINGER
 
 # the leg resistance is set on the bank bench for the 94 us step, the off legs' feed loss taking the rest
 R_LSB = 94e-6
 R_LEG = 8.5e3
-R_RON_SHARE = 0.48
+R_RON_SHARE = 0.25
 R_REACTANCE = 0.15
 R_POLY_WIDTH = 0.4
+# an off leg loses about its mim over the feed time constant, so the r feeds settle slower
+R_SETTLE = 8e-9
 POLY_SHEET = 48.2
 
 C_LSB = 12.6e-15
 C_LEG_Q = 3.6
-C_FEED_CAP = 25e3
+C_FEED_CAP = 67e3
 
 # carry and bench trims, drawn value and reason
 TRIMS = {
-    ("bridge", "fixed"): (19.61, "set on the bank bench with the wire load for 13 steps"),
-    ("rbank", "poly"): (36.5, "trimmed on the bank bench to the 94 us lsb"),
-    ("rbank", 0): (1.32, "a single narrow leg loses step"),
-    ("rbank", 1): (2.3, "a single narrow leg loses step"),
-    ("rbank", 7): (133.1, "carry into bit 7"),
+    ("bridge", "c1 unit"): (10.34, "set on the bank bench for the 79.5 fF step"),
+    ("bridge", "c1 fixed"): (19.61, "set with the wire load for a = 13 steps"),
+    ("bridge", "c2 unit"): (10.34, "set on the bank bench for the 79.5 fF step"),
+    ("bridge", "c2 fixed"): (19.61, "set with the wire load for a = 13 steps"),
+    ("rbank", "poly"): (45.0, "trimmed on the bank bench to the 94 us lsb"),
+    ("rbank", 0): (3.0, "the narrow single finger loses step to its threshold shift"),
+    ("rbank", 1): (4.6, "the narrow single finger loses step to its threshold shift"),
     ("cbank", 0): (4.2, "the single finger keeps its step"),
     ("cbank", 6): (229.5, "carry into bit 6"),
 }
 
 # fixed parts drawn as dc paths or minimum devices, width and length
 FIXED = {
-    "rbank": (1.0, 35.0, "dc path only, the off legs' bias feeds already give about 4 ms"),
+    "rbank": (0.4, 80.0, "dc path only, kept weak because the off legs' bias feeds already give about 4 ms"),
     "cbank": (1.0, 1.0, "minimum mim, the off legs set the floor"),
 }
 
-# Feed lengths were scaled to a third of the 15 ns sizing rather than resized, and the R and C bank switches
-# were narrowed without re-fingering, so these sizes are kept as drawn. Short feeds scaled that way keep
-# their head resistance and settle in up to 8.5 ns; the script prints the 5 ns sizes beside them.
+# Feed lengths were scaled to a third of the 15 ns sizing rather than resized, so these sizes are kept as drawn.
+# Short feeds scaled that way keep their head resistance and settle in up to 8.5 ns; the script prints the 5 ns
+# sizes beside them.
 CARRIED_REASON = "kept from the sizing before the retune"
-CARRIED = {
-    ("bridge", 0): {"lb": 3.33, "ldn": 12.94},
-    ("bridge", 1): {"lsd": 7.77, "lg": 12.37, "lb": 3.33, "ldn": 6.55},
-    ("bridge", 2): {"lsd": 3.72, "lg": 6.02, "lb": 3.0, "ldn": 3.18},
-    ("bridge", 3): {"wsd": 0.35, "lsd": 1.7, "lg": 2.85, "wb": 0.35, "lb": 1.34, "wdn": 0.35, "ldn": 1.43},
-    ("rbank", 0): {"lsd": 54.28},
-    ("rbank", 1): {"lsd": 27.35},
-    ("rbank", 2): {"lsd": 13.61},
-    ("rbank", 3): {"lsd": 6.66},
-    ("rbank", 4): {"nf": 6, "lsd": 3.17},
-    ("rbank", 5): {"nf": 10, "wsd": 0.35, "lsd": 1.42, "ldn": 45.1},
-    ("rbank", 6): {"nf": 20, "wsd": 0.52, "lsd": 1.0, "lg": 44.03, "ldn": 24.66},
-    ("rbank", 7): {"nf": 40, "wsd": 1.18, "lsd": 1.08, "lg": 21.85, "ldn": 12.82},
-    ("cbank", 3): {"nf": 6, "lsd": 17.3},
-    ("cbank", 4): {"nf": 10, "lsd": 8.65, "ldn": 46.94},
-    ("cbank", 5): {"nf": 18, "lsd": 5.32, "lg": 47.17, "ldn": 26.55},
-    ("cbank", 6): {"nf": 38, "wsd": 0.35, "lsd": 2.5, "lg": 23.42, "ldn": 13.62},
+BRIDGE_CARRIED = {
+    0: {"lb": 3.33, "ldn": 12.94},
+    1: {"lsd": 7.77, "lg": 12.37, "lb": 3.33, "ldn": 6.55},
+    2: {"lsd": 3.72, "lg": 6.02, "lb": 3.0, "ldn": 3.18},
+    3: {"wsd": 0.35, "lsd": 1.7, "lg": 2.85, "wb": 0.35, "lb": 1.34, "wdn": 0.35, "ldn": 1.43},
 }
+CARRIED = {(bank, bit): sizes for bank in ("c1", "c2") for bit, sizes in BRIDGE_CARRIED.items()}
+CARRIED.update({
+    ("cbank", 3): {"nf": 6},
+    ("cbank", 4): {"nf": 10, "ldn": 46.94},
+    ("cbank", 5): {"nf": 18, "lg": 47.17, "ldn": 26.55},
+    ("cbank", 6): {"nf": 38, "lg": 23.42, "ldn": 13.62},
+})
 
 
 def group_ff(unit_side, bit, unit_cap=None):
@@ -86,16 +90,17 @@ def shunt(dev, width, cff):
     return dev["cj_off_um"] * width + dev["cgg_off_um"] * width / 4 + cff / 2
 
 
-def group(dev, bank, bit, width, side_cap, ff_side, instances, cap_limit=None):
+def group(dev, bank, bit, width, side_cap, ff_side, instances, cap_limit=None, settle=SETTLE, finger=FINGER):
     trim = TRIMS.get((bank, bit))
     drawn = trim[0] if trim else width
-    sized = switch(dev, drawn, side_cap, ff_side, cap_limit=cap_limit)
+    sized = switch(dev, drawn, side_cap, ff_side, settle=settle, cap_limit=cap_limit, finger=finger)
     expected = instance_values(sized)
     source = {"w": f"trimmed ({trim[1]}) to" if trim else "computed"}
     for key, value in CARRIED.get((bank, bit), {}).items():
         expected[key] = value
         source[key] = f"listed ({CARRIED_REASON})"
     return {
+        "bank": bank,
         "bit": bit,
         "computed": width,
         "trim": trim,
@@ -119,18 +124,20 @@ def bridge(dev):
     off = transfer(side, load, sized["coff"] + sized["cff"] / 4, False)
     fixed = 13 * BRIDGE_STEP - 15 * off
     unit = round(width)
-    groups = [group(dev, "bridge", bit, unit * 2 ** bit, side * 2 ** bit, group_ff(BRIDGE_FF, bit),
-                    [f"xs1{bit}", f"xs2{bit}"]) for bit in range(4)]
+    groups = []
+    for bank, finger in ((1, ANT_FINGER), (2, BAL_FINGER)):
+        groups += [group(dev, f"c{bank}", bit, unit * 2 ** bit, side * 2 ** bit, group_ff(BRIDGE_FF, bit),
+                         [f"xs{bank}{bit}"], finger=finger) for bit in range(4)]
     lines = [f"bridge unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), step {step * 1e15:.1f} fF, "
              f"off leg {off * 1e15:.2f} fF, switch {width:.1f} um, fixed {fixed * 1e15:.0f} fF "
              f"(side {mim_side(fixed):.2f} um) before the wire load"]
-    devices = [
-        ("unit mim", None, r"xc\d\d[ab]\d+$", {"w": mim_side(side), "l": mim_side(side)}, {}),
-        ("fixed mim", None, r"xc\df$", {"w": mim_side(fixed), "l": mim_side(fixed)}, {}),
-    ]
-    trim = TRIMS[("bridge", "fixed")]
-    devices[1] = devices[1][:3] + ({"w": trim[0], "l": trim[0]}, {"w": f"trimmed ({trim[1]}) to",
-                                                                    "l": f"trimmed ({trim[1]}) to"})
+    devices = []
+    for bank in (1, 2):
+        for label, pattern, model in (("unit", rf"xc{bank}\d[ab]\d+$", side), ("fixed", rf"xc{bank}f$", fixed)):
+            trim = TRIMS[("bridge", f"c{bank} {label}")]
+            devices.append((f"c{bank} {label} mim", None, pattern, {"w": trim[0], "l": trim[0]},
+                            {"w": f"trimmed ({trim[1]}) from {mim_side(model):.2f} to",
+                             "l": f"trimmed ({trim[1]}) from {mim_side(model):.2f} to"}))
     return {"cell": "mazbal_bridge.sp", "lines": lines, "groups": groups, "devices": devices}
 
 
@@ -146,7 +153,7 @@ def rbank(dev):
              f"poly {poly:.0f} ohm = w {R_POLY_WIDTH:g} l {poly_length:.2f} um, "
              f"mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um)"]
     groups = [group(dev, "rbank", bit, round(width * 2 ** bit, 2), mim(mim_side(side)) * 2 ** bit,
-                    group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"]) for bit in range(8)]
+                    group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"], settle=R_SETTLE) for bit in range(8)]
     trim = TRIMS[("rbank", "poly")]
     fixed = FIXED["rbank"]
     devices = [
@@ -173,7 +180,8 @@ def cbank(dev):
     lines = [f"c bank unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), on {on * 1e15:.1f} fF, "
              f"off {off * 1e15:.2f} fF, leg q {C_LEG_Q:g} from ron {ron:.0f} ohm = w {width:g} um"]
     groups = [group(dev, "cbank", bit, round(width * 2 ** bit, 2), mim(mim_side(side)) * 2 ** bit,
-                    group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"], cap_limit=C_FEED_CAP) for bit in range(7)]
+                    group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"], cap_limit=C_FEED_CAP, settle=R_SETTLE)
+              for bit in range(7)]
     fixed = FIXED["cbank"]
     devices = [
         ("unit mim", "mazbal_cbank_leg", r"xc[ab]$", {"w": mim_side(side), "l": mim_side(side)}, {}),
@@ -200,7 +208,7 @@ def show(design):
         width = f"w {expected['w']:g} um"
         if entry["trim"]:
             width += f" (trim from {entry['computed']:g}, {entry['trim'][1]})"
-        print(f"  group {entry['bit']}: {width}, nf {expected['nf']}, wff {expected['wff']:g} um, "
+        print(f"  {entry['bank']} group {entry['bit']}: {width}, nf {expected['nf']}, wff {expected['wff']:g} um, "
               f"ron {sized['ron']:.1f} ohm, coff {sized['coff'] * 1e15:.2f} fF")
         drawn = ", ".join(f"{name} {expected['w' + key]:g}x{expected['l' + key]:g} "
                           f"{entry['taus'][name] * 1e9:.1f} ns" for name, key in FEEDS.items())

@@ -99,8 +99,8 @@ def well(width, fingers):
     return well_x * well_y, (well_x + 3.0) * (well_y + 3.0)
 
 
-def fingers_for(width):
-    fingers = max(1, round(width / FINGER))
+def fingers_for(width, finger=FINGER):
+    fingers = max(1, round(width / finger))
     if fingers > 1 and fingers % 2:
         fingers += 1
     return fingers
@@ -117,9 +117,9 @@ def nodes(dev, width, fingers, side_cap, cff):
     }
 
 
-def switch(dev, width, side_cap, ff_side, settle=SETTLE, cap_limit=None):
+def switch(dev, width, side_cap, ff_side, settle=SETTLE, cap_limit=None, finger=FINGER):
     """Switch and feed geometry for one binary group; side_cap is the mim load on each channel end."""
-    fingers = fingers_for(width)
+    fingers = fingers_for(width, finger)
     cff = mim(ff_side)
     node = nodes(dev, width, fingers, side_cap, cff)
     feeds = {}
