@@ -1,6 +1,6 @@
 .include mazbal_switch.sp
 
-* one unit leg, 30 fF mims give 12.3 fF on and about 0.8 fF off
+* one unit leg, 30 fF mims give 12.7 fF on and about 1.3 fF off
 .subckt mazbal_cbank_leg node a b vss
 xca node a sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
 xcb b vss sky130_fd_pr__cap_mim_m3_1 w=3.74 l=3.74
@@ -13,15 +13,17 @@ xcf node vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * bit 0, 1 unit leg
 xl0_0 node a0 s0 vss mazbal_cbank_leg
-* 3.57 um per unit gives leg q about 3.6, so the c legs' loss moves the balance less over corners; the single finger stays at 4.2 um for its step
+* 5.36 um per unit gives leg q about 5.4, so an on stack takes under a fifth of the leg's +10 dBm swing
+* and the c legs' loss moves the balance less over corners; the single finger is 6.3 um for its step
+* 10 um fingers keep the p-wells small
 * source-drain feeds settle in 8 ns, at most 67 kohm, to keep the off legs' loss off the r floor
-xs0 a0 s0 g0 b0 vddh vss mazbal_switch w=4.2 nf=1 wff=1 wsd=0.35 lsd=71.17 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
+xs0 a0 s0 g0 b0 vddh vss mazbal_switch w=6.3 nf=1 wff=1 wsd=0.35 lsd=71.17 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
 
 * bit 1, 2 unit legs
 xl1_0 node a1 s1 vss mazbal_cbank_leg
 xl1_1 node a1 s1 vss mazbal_cbank_leg
 * scaled x2
-xs1 a1 s1 g1 b1 vddh vss mazbal_switch w=6.98 nf=1 wff=1 wsd=0.35 lsd=71.17 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
+xs1 a1 s1 g1 b1 vddh vss mazbal_switch w=10.72 nf=1 wff=1 wsd=0.35 lsd=71.17 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
 
 * bit 2, 4 unit legs
 xl2_0 node a2 s2 vss mazbal_cbank_leg
@@ -29,7 +31,7 @@ xl2_1 node a2 s2 vss mazbal_cbank_leg
 xl2_2 node a2 s2 vss mazbal_cbank_leg
 xl2_3 node a2 s2 vss mazbal_cbank_leg
 * scaled x4
-xs2 a2 s2 g2 b2 vddh vss mazbal_switch w=13.96 nf=4 wff=1 wsd=0.35 lsd=67.45 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
+xs2 a2 s2 g2 b2 vddh vss mazbal_switch w=21.44 nf=2 wff=1 wsd=0.35 lsd=64.01 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
 
 * bit 3, 8 unit legs
 xl3_0 node a3 s3 vss mazbal_cbank_leg
@@ -41,7 +43,7 @@ xl3_5 node a3 s3 vss mazbal_cbank_leg
 xl3_6 node a3 s3 vss mazbal_cbank_leg
 xl3_7 node a3 s3 vss mazbal_cbank_leg
 * scaled x8
-xs3 a3 s3 g3 b3 vddh vss mazbal_switch w=27.92 nf=6 wff=1.03 wsd=0.35 lsd=33.58 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
+xs3 a3 s3 g3 b3 vddh vss mazbal_switch w=42.88 nf=4 wff=1.31 wsd=0.35 lsd=31.64 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
 
 * bit 4, 16 unit legs
 xl4_0 node a4 s4 vss mazbal_cbank_leg
@@ -61,7 +63,7 @@ xl4_13 node a4 s4 vss mazbal_cbank_leg
 xl4_14 node a4 s4 vss mazbal_cbank_leg
 xl4_15 node a4 s4 vss mazbal_cbank_leg
 * scaled x16
-xs4 a4 s4 g4 b4 vddh vss mazbal_switch w=55.84 nf=10 wff=1.52 wsd=0.35 lsd=16.3 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=46.94
+xs4 a4 s4 g4 b4 vddh vss mazbal_switch w=85.76 nf=10 wff=1.92 wsd=0.35 lsd=15.33 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=48.88
 
 * bit 5, 32 unit legs
 xl5_0 node a5 s5 vss mazbal_cbank_leg
@@ -97,7 +99,7 @@ xl5_29 node a5 s5 vss mazbal_cbank_leg
 xl5_30 node a5 s5 vss mazbal_cbank_leg
 xl5_31 node a5 s5 vss mazbal_cbank_leg
 * scaled x32
-xs5 a5 s5 g5 b5 vddh vss mazbal_switch w=111.68 nf=18 wff=2.21 wsd=0.35 lsd=7.66 wg=0.35 lg=47.17 wb=0.35 lb=10 wdn=0.35 ldn=26.55
+xs5 a5 s5 g5 b5 vddh vss mazbal_switch w=171.52 nf=18 wff=2.78 wsd=0.35 lsd=7.17 wg=0.35 lg=38.73 wb=0.35 lb=10 wdn=0.35 ldn=26.9
 
 * bit 6, 64 unit legs
 xl6_0 node a6 s6 vss mazbal_cbank_leg
@@ -164,8 +166,8 @@ xl6_60 node a6 s6 vss mazbal_cbank_leg
 xl6_61 node a6 s6 vss mazbal_cbank_leg
 xl6_62 node a6 s6 vss mazbal_cbank_leg
 xl6_63 node a6 s6 vss mazbal_cbank_leg
-* scaled x64.3 in width, which trims the carry into this bit
-xs6 a6 s6 g6 b6 vddh vss mazbal_switch w=229.5 nf=38 wff=3.19 wsd=0.35 lsd=3.33 wg=0.35 lg=23.42 wb=0.35 lb=10 wdn=0.35 ldn=13.62
+* scaled x64
+xs6 a6 s6 g6 b6 vddh vss mazbal_switch w=343.04 nf=34 wff=3.99 wsd=0.35 lsd=3.09 wg=0.35 lg=18.88 wb=0.35 lb=10 wdn=0.35 ldn=13.92
 
 * estimated wire load until the bank is drawn
 cwnode node vss 10f

@@ -29,7 +29,9 @@ R_SETTLE = 8e-9
 POLY_SHEET = 48.2
 
 C_LSB = 12.6e-15
-C_LEG_Q = 3.6
+C_LEG_Q = 5.4
+# fingers a little shorter than the other banks' keep the widest groups off the 5 um model bin edge
+C_FINGER = 10.0
 C_FEED_CAP = 67e3
 
 # carry and bench trims, drawn value and reason
@@ -41,8 +43,7 @@ TRIMS = {
     ("rbank", "poly"): (45.0, "trimmed on the bank bench to the 94 us lsb"),
     ("rbank", 0): (3.0, "the narrow single finger loses step to its threshold shift"),
     ("rbank", 1): (4.6, "the narrow single finger loses step to its threshold shift"),
-    ("cbank", 0): (4.2, "the single finger keeps its step"),
-    ("cbank", 6): (229.5, "carry into bit 6"),
+    ("cbank", 0): (6.3, "the single finger keeps its step"),
 }
 
 # fixed parts drawn as dc paths or minimum devices, width and length
@@ -62,12 +63,6 @@ BRIDGE_CARRIED = {
     3: {"wsd": 0.35, "lsd": 1.7, "lg": 2.85, "wb": 0.35, "lb": 1.34, "wdn": 0.35, "ldn": 1.43},
 }
 CARRIED = {(bank, bit): sizes for bank in ("c1", "c2") for bit, sizes in BRIDGE_CARRIED.items()}
-CARRIED.update({
-    ("cbank", 3): {"nf": 6},
-    ("cbank", 4): {"nf": 10, "ldn": 46.94},
-    ("cbank", 5): {"nf": 18, "lg": 47.17, "ldn": 26.55},
-    ("cbank", 6): {"nf": 38, "lg": 23.42, "ldn": 13.62},
-})
 
 
 def group_ff(unit_side, bit, unit_cap=None):
@@ -180,7 +175,7 @@ def cbank(dev):
     lines = [f"c bank unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), on {on * 1e15:.1f} fF, "
              f"off {off * 1e15:.2f} fF, leg q {C_LEG_Q:g} from ron {ron:.0f} ohm = w {width:g} um"]
     groups = [group(dev, "cbank", bit, round(width * 2 ** bit, 2), mim(mim_side(side)) * 2 ** bit,
-                    group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"], cap_limit=C_FEED_CAP, settle=R_SETTLE)
+                    group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"], cap_limit=C_FEED_CAP, settle=R_SETTLE, finger=C_FINGER)
               for bit in range(7)]
     fixed = FIXED["cbank"]
     devices = [

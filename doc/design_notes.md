@@ -114,6 +114,11 @@ That design failed at ss_hot (next section), so the C switches were widened 1.5 
 3.6). The C floor went back to 0.278 pF with a top of 2.12 pF and an LSB of 12.8 fF; the R bank
 kept 4.72 to 36.5 mS with a 94.3 uS LSB. The C floor stays listed in `signoff/pending`.
 
+The linear balance network (Balance network compression at +10 dBm, below) widened the R and C switches again. At tt
+the `banks` bench now gives a C floor of 0.387 pF, a C top of 2.24 pF and a 12.7 fF LSB (carry 1.05 LSB), and 4.26 to
+35.8 mS with a 95.0 uS R LSB (carry 0.92 LSB). The wider switches cost 56 fF (R) and 50 fF (C) of floor, and the
+weaker fixed poly and slower off-leg feeds took back 0.7 mS of the conductance floor.
+
 ## C-leg loss moves the balance over corners
 
 Symptom: at ss_hot the trim put vswr_270 on the R floor (code 0) with 41.4 dB of isolation, and the
@@ -163,8 +168,33 @@ floor when Z_BAL is twice Z_ANT.
 
 Attempt 1: the C floor was brought from 0.286 to 0.247 pF (above). The case stays on the rail
 (R 63, C 0, 28.6 dB). The C floor was later raised again to 0.278 pF for the corner behaviour.
-The fix needs less parasitic capacitance at the C2 end of the bridge, which is the bridge's next
-revision; the case is listed in `signoff/pending`.
+
+Balance needs Y_BAL = k Y_ANT. Each bridge bank loads its far node with 350 to 420 fF at Q 3.5 whatever its code,
+and 310 fF of that is the p-well diode chain under its switches: the chain is the drain and source junctions in series
+with the well and deep n-well junctions, so it follows the well area, not the feeds. At k = 0.5 (n1 = 15, n2 = 1) the
+C2 load at BAL is about twice what the balance asks for, and the balance network must make up about -140 fF. An ideal
+capacitor stepped at the bank node (scratch runs of the range deck at tt) measures the need. It was 112 fF below the
+C floor before the linear balance network, and 162 fF with the linear R bank, which also put vswr_75 to vswr_105 of
+`make range` on C code 0 at tt (43.4 dB at vswr_90).
+
+| Attempt | Change | Far node, n = 1 / 15 | Need at k = 0.5, tt | k = 1, vswr_90, tt | il_k1 (fixed codes) |
+|---|---|---|---|---|---|
+| 2 | both bridge banks on 23.6 um fingers (8 to 64 fingers), MIMs 10.23 / 19.0 um for the old steps | 220 / 239 fF at Q 1.9 | 137 fF | C 0 | 4.72 dB |
+| 3 | as 2, far-side MIM of each leg twice the TX-side one | 242 / 311 fF | 112 fF | not run | 4.67 dB |
+| 4 | C1 on 2.4 um fingers, C2 on 23.6 um, C2 MIMs 10.1 / 18.36 um for C1's steps | C1 456 / 587 fF, C2 220 / 239 fF | within range (C 1, 55.6 dB) | C 14 | 5.01 dB |
+
+All runs are schematic at tt. Attempt 3 cut the one-port bank Q at n = 1 to 11.9 and needs two MIM sizes in every leg,
+so it was not kept. Attempt 4 is kept: its larger C1 well loads ANT, its small C2 well leaves BAL light, and the
+through capacitances of C1 and C2 agree within 0.3 %, so k is unchanged. It costs 0.19 dB of Tx insertion loss and
+0.07 dB of Rx noise figure at tt (il and nf benches before their own balance search), and the matched C1 and C2
+switches no longer cancel each other's large-signal error: at tt, vswr_270 (old C bank) the part of the +10 dBm leakage
+that differs from the AC leakage was -50.0 dB of the antenna gain with the split, -53.2 dB with both banks on long
+fingers and -54.3 dB with both on short ones. A C1 on the old 4.9 um fingers needed 50 fF and put vswr_90 on C 7.
+
+The linear C legs (Balance network compression at +10 dBm) then added 50 fF to the floor, and the case went back
+onto C code 0: `make range` gives 33.7 dB at tt and 32.8 dB at ff_cold. The linearity of the balance network was kept
+over the range, so the case stays listed in `signoff/pending`. What is left needs a lower floor in the balance network
+itself (its off legs and wiring, now 387 fF at tt) or bridge switches with a smaller well on BAL for the same Ron.
 
 ## Isolation under +10 dBm
 
@@ -177,6 +207,62 @@ before the bank floor retune and the LNA change, and 47.5 dB after; which of the
 not isolated.
 
 Fix: the C legs at Q 3.6 (see C-leg loss above) raised the ss_hot figure from 43.2 to 50.6 dB.
+
+## Balance network compression at +10 dBm
+
+Symptom: at tt, matched antenna, k = 1, the trimmed code R 89 C 35 gave 69.7 dB in AC and 48.96 dB in the +10 dBm
+confirming transient, while R 91 C 35 gave 54.3 dB there. Over a 5 x 3 neighbourhood the transient leakage was the AC
+leakage plus one fixed vector (0.335 % at 62 degrees), so the null at +10 dBm sat about 1.4 R LSB and 0.45 C LSB away
+from the AC null. Such a shift defeats a trim that reads in AC.
+
+Cause: each R leg's on stack was 0.48 of the leg's resistance and carried 0.51 V peak. Current probes put 1.70 % of
+admittance change on the R bank, 0.66 % on the C bank and under 0.13 % on C1 and C2. The on C legs at Q 3.6 carry
+0.27 of their leg's swing, so they came next.
+
+Fix: the R switch is 2.05 um per unit leg, so Ron is 0.25 of the 8.5 kohm leg, and the unit poly is 45 um long for a
+95 uS LSB. The single-finger bits 0 and 1 are 3.0 and 4.6 um wide, because a narrow device loses step to its
+threshold shift. With only that change (unit poly 42 um, old C bank and bridge) the +10 dBm best of a 5 x 3
+neighbourhood at tt, matched, was the AC-trimmed code:
+
+| R \ C | 30 | 31 | 32 |
+|---|---|---|---|
+| 77 | 43.7 / 42.7 | 47.8 / 46.5 | 46.8 / 47.2 |
+| 78 | 46.3 / 44.8 | 54.2 / 51.5 | 48.6 / 50.1 |
+| 79 | 46.9 / 45.4 | 62.0 / 55.8 | 49.7 / 52.4 |
+| 80 | 50.6 / 49.5 | 51.3 / 54.3 | 44.3 / 45.7 |
+| 81 | 46.8 / 46.7 | 47.1 / 48.5 | 43.1 / 44.3 |
+
+Each cell is AC / +10 dBm isolation in dB (scratch transients through the trim's own deck, 25 to 35 s each). The
+remaining compression was the C legs'. At tt, vswr_270, the part of the +10 dBm leakage that differs from the AC
+leakage fell from -50.0 to -55.6 dB of the antenna gain in a copy with C switches 1.5 times wider, and did not move
+(-49.8 dB) in one with R switches 1.5 times wider. The C legs now run at Q 5.4 (5.36 um per unit leg, 10 um fingers,
+bit 0 at 6.3 um for its step). The floors this costs are under Balance bank floors above.
+
+The off legs' bias feeds load the node with about their MIM over the feed time constant, so the R and C source-drain
+feeds now settle in 8 ns (the C feeds at most 67 kohm, which keeps the substrate load of a long feed off the node), and
+the fixed poly is a weak DC path (0.4 x 80 um, 11 kohm). Without that the R floor at ss_hot put vswr_285 to vswr_315
+of `make range` on R code 0.
+
+Trim with the confirming transient at every run (`signoff sim signoff/mazbal.toml trim --corner CORNER --at
+antenna=CASE --samples 0`, the bench's command run with TRIM_CONFIRM=always, schematic, 70 to 80 s a run, about 25 s of
+it the transient):
+
+| Corner | Antenna | Code R, C | AC isolation | +10 dBm isolation |
+|---|---|---|---|---|
+| tt | match | 70, 37 | 56.8 dB | 58.6 dB |
+| tt | vswr_0 | 32, 32 | 59.7 dB | 68.3 dB |
+| tt | vswr_90 | 86, 10 | 66.3 dB | 58.5 dB |
+| tt | vswr_180 | 124, 47 | 76.1 dB | 64.9 dB |
+| tt | vswr_270 | 39, 59 | 58.2 dB | 55.4 dB |
+| ss_hot | match | 82, 35 | 52.0 dB | 49.7 dB |
+| ss_hot | vswr_0 | 35, 30 | 54.5 dB | 52.1 dB |
+| ss_hot | vswr_270 | 36, 53 | 57.3 dB | 52.1 dB |
+| ff_cold | match | 57, 38 | 64.5 dB | 57.1 dB |
+| ff_cold | vswr_90 | 67, 5 | 56.5 dB | 56.5 dB |
+| ss_cold | match | 75, 32 | 56.5 dB | 58.2 dB |
+| ss_cold | vswr_0 | 35, 28 | 51.4 dB | 45.3 dB |
+
+Every trimmed code was also the best of its 4-LSB AC sweep.
 
 ## Stability deck without an operating point
 
