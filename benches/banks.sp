@@ -1,45 +1,62 @@
 mazbal balance banks, conductance and capacitance at the bank node at 2.45 ghz
 .include ../cells/mazbal_rbank.sp
 .include ../cells/mazbal_cbank.sp
+.include ../cells/mazbal_driver.sp
 
-.csparam high={vddh}
+.csparam low={vdd}
 
 xr node rg0 rg1 rg2 rg3 rg4 rg5 rg6 rg7 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vddh 0 mazbal_rbank
 xc node cg0 cg1 cg2 cg3 cg4 cg5 cg6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vddh 0 mazbal_cbank
 vnode node 0 dc 0 ac 1
 vvddh vddh 0 {vddh}
+vvdd vdd 0 {vdd}
 
-* code sources, all legs off to start
-vrg0 rg0 0 0
-vrg1 rg1 0 0
-vrg2 rg2 0 0
-vrg3 rg3 0 0
-vrg4 rg4 0 0
-vrg5 rg5 0 0
-vrg6 rg6 0 0
-vrg7 rg7 0 0
-vrb0 rb0 0 {vddh}
-vrb1 rb1 0 {vddh}
-vrb2 rb2 0 {vddh}
-vrb3 rb3 0 {vddh}
-vrb4 rb4 0 {vddh}
-vrb5 rb5 0 {vddh}
-vrb6 rb6 0 {vddh}
-vrb7 rb7 0 {vddh}
-vcg0 cg0 0 0
-vcg1 cg1 0 0
-vcg2 cg2 0 0
-vcg3 cg3 0 0
-vcg4 cg4 0 0
-vcg5 cg5 0 0
-vcg6 cg6 0 0
-vcb0 cb0 0 {vddh}
-vcb1 cb1 0 {vddh}
-vcb2 cb2 0 {vddh}
-vcb3 cb3 0 {vddh}
-vcb4 cb4 0 {vddh}
-vcb5 cb5 0 {vddh}
-vcb6 cb6 0 {vddh}
+* code pins through 1 kohm and the core's drivers, all legs off to start
+vrcode0 rcode0_drive 0 0
+rrcode0 rcode0_drive rcode0 1k
+xdrv_r_0 rcode0 rg0 rb0 vdd vddh 0 mazbal_driver
+vrcode1 rcode1_drive 0 0
+rrcode1 rcode1_drive rcode1 1k
+xdrv_r_1 rcode1 rg1 rb1 vdd vddh 0 mazbal_driver
+vrcode2 rcode2_drive 0 0
+rrcode2 rcode2_drive rcode2 1k
+xdrv_r_2 rcode2 rg2 rb2 vdd vddh 0 mazbal_driver
+vrcode3 rcode3_drive 0 0
+rrcode3 rcode3_drive rcode3 1k
+xdrv_r_3 rcode3 rg3 rb3 vdd vddh 0 mazbal_driver
+vrcode4 rcode4_drive 0 0
+rrcode4 rcode4_drive rcode4 1k
+xdrv_r_4 rcode4 rg4 rb4 vdd vddh 0 mazbal_driver
+vrcode5 rcode5_drive 0 0
+rrcode5 rcode5_drive rcode5 1k
+xdrv_r_5 rcode5 rg5 rb5 vdd vddh 0 mazbal_driver
+vrcode6 rcode6_drive 0 0
+rrcode6 rcode6_drive rcode6 1k
+xdrv_r_6 rcode6 rg6 rb6 vdd vddh 0 mazbal_driver
+vrcode7 rcode7_drive 0 0
+rrcode7 rcode7_drive rcode7 1k
+xdrv_r_7 rcode7 rg7 rb7 vdd vddh 0 mazbal_driver
+vccode0 ccode0_drive 0 0
+rccode0 ccode0_drive ccode0 1k
+xdrv_c_0 ccode0 cg0 cb0 vdd vddh 0 mazbal_driver
+vccode1 ccode1_drive 0 0
+rccode1 ccode1_drive ccode1 1k
+xdrv_c_1 ccode1 cg1 cb1 vdd vddh 0 mazbal_driver
+vccode2 ccode2_drive 0 0
+rccode2 ccode2_drive ccode2 1k
+xdrv_c_2 ccode2 cg2 cb2 vdd vddh 0 mazbal_driver
+vccode3 ccode3_drive 0 0
+rccode3 ccode3_drive ccode3 1k
+xdrv_c_3 ccode3 cg3 cb3 vdd vddh 0 mazbal_driver
+vccode4 ccode4_drive 0 0
+rccode4 ccode4_drive ccode4 1k
+xdrv_c_4 ccode4 cg4 cb4 vdd vddh 0 mazbal_driver
+vccode5 ccode5_drive 0 0
+rccode5 ccode5_drive ccode5 1k
+xdrv_c_5 ccode5 cg5 cb5 vdd vddh 0 mazbal_driver
+vccode6 ccode6_drive 0 0
+rccode6 ccode6_drive ccode6 1k
+xdrv_c_6 ccode6 cg6 cb6 vdd vddh 0 mazbal_driver
 
 .control
 set num_threads=1
@@ -55,19 +72,15 @@ foreach k 0 1 2 3 4 5 6 7 8
   foreach bit 0 1 2 3 4 5 6 7
     let on = rest - 2*floor(rest/2)
     let rest = floor(rest/2)
-    let gate = on*high
-    let bias = (1-on)*high
-    alter vrg$bit dc = gate
-    alter vrb$bit dc = bias
+    let pin = on*low
+    alter vrcode$bit dc = pin
   end
   let rest = clist[$k]
   foreach bit 0 1 2 3 4 5 6
     let on = rest - 2*floor(rest/2)
     let rest = floor(rest/2)
-    let gate = on*high
-    let bias = (1-on)*high
-    alter vcg$bit dc = gate
-    alter vcb$bit dc = bias
+    let pin = on*low
+    alter vccode$bit dc = pin
   end
   ac lin 1 2.45e9 2.45e9
   let y = -i(vnode)

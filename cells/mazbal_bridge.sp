@@ -55,20 +55,22 @@ xc13b7 b13 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x8
 xs13 a13 b13 c1g3 c1b3 vddh vss mazbal_switch_drawn w=1512 nf=310 wff=4.52 wsd=0.35 lsd=1.7 wg=0.35 lg=2.85 wb=0.35 lb=1.34 wdn=0.35 ldn=1.43
 
-* c2 fixed part
-xc2f tx bal sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
+* c2 fixed part, bottom plate on tx
+* every c2 mim keeps its bottom plate off bal, whose metal-3 load to the substrate would
+* otherwise sit on the balance side alone; c1 keeps its plates on ant, so ant carries the larger share
+xc2f bal tx sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}
 
 * c2 bit 0, 1 unit leg
 xc20a0 tx a20 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc20b0 b20 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc20b0 bal b20 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * 189 um per device, leg q about 25 from ron 23 ohm against 113 fF
 xs20 a20 b20 c2g0 c2b0 vddh vss mazbal_switch_drawn w=189 nf=40 wff=1.5 wsd=0.35 lsd=15.87 wg=0.35 lg=25.06 wb=0.35 lb=3.33 wdn=0.35 ldn=12.94
 
 * c2 bit 1, 2 unit legs
 xc21a0 tx a21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc21a1 tx a21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc21b0 b21 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc21b1 b21 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc21b0 bal b21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc21b1 bal b21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x2, feeds scaled /2 for the same 15 ns
 xs21 a21 b21 c2g1 c2b1 vddh vss mazbal_switch_drawn w=378 nf=78 wff=2.18 wsd=0.35 lsd=7.77 wg=0.35 lg=12.37 wb=0.35 lb=3.33 wdn=0.35 ldn=6.55
 
@@ -77,10 +79,10 @@ xc22a0 tx a22 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc22a1 tx a22 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc22a2 tx a22 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc22a3 tx a22 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc22b0 b22 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc22b1 b22 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc22b2 b22 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc22b3 b22 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc22b0 bal b22 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc22b1 bal b22 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc22b2 bal b22 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc22b3 bal b22 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x4
 xs22 a22 b22 c2g2 c2b2 vddh vss mazbal_switch_drawn w=756 nf=154 wff=3.15 wsd=0.35 lsd=3.72 wg=0.35 lg=6.02 wb=0.35 lb=3 wdn=0.35 ldn=3.18
 
@@ -93,14 +95,14 @@ xc23a4 tx a23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc23a5 tx a23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc23a6 tx a23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc23a7 tx a23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc23b0 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc23b1 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc23b2 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc23b3 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc23b4 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc23b5 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc23b6 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-xc23b7 b23 bal sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc23b0 bal b23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc23b1 bal b23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc23b2 bal b23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc23b3 bal b23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc23b4 bal b23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc23b5 bal b23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc23b6 bal b23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
+xc23b7 bal b23 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 * scaled x8
 xs23 a23 b23 c2g3 c2b3 vddh vss mazbal_switch_drawn w=1512 nf=310 wff=4.52 wsd=0.35 lsd=1.7 wg=0.35 lg=2.85 wb=0.35 lb=1.34 wdn=0.35 ldn=1.43
 

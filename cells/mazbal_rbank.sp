@@ -3,14 +3,15 @@
 * one unit leg, 6.3 kohm poly (trimmed on the bank bench to the 94 us lsb) in series with the mim-switch-mim element
 .subckt mazbal_rbank_leg node a b vss
 xr node n sky130_fd_pr__res_generic_po w=0.4 l=45
-* 102 fF each keeps the two mims at 0.15 of the 8.5 kohm leg
-xca n a sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
-xcb b vss sky130_fd_pr__cap_mim_m3_1 w=7.0 l=7.0
+* 153 fF each keeps the two mims at 0.10 of the 8.5 kohm leg, because an on leg's susceptance
+* adds to the c floor at the high r codes that vswr_90 needs
+xca n a sky130_fd_pr__cap_mim_m3_1 w=8.59 l=8.59
+xcb b vss sky130_fd_pr__cap_mim_m3_1 w=8.59 l=8.59
 .ends mazbal_rbank_leg
 
 .subckt mazbal_rbank node g0 g1 g2 g3 g4 g5 g6 g7 b0 b1 b2 b3 b4 b5 b6 b7 vddh vss
 
-* fixed part, a weak dc path only, because the off legs' bias feeds already give about 3.4 ms
+* fixed part, a weak dc path only, because the off legs' bias feeds already give about 3 ms
 xrf node vss sky130_fd_pr__res_generic_po w=0.4 l=80
 
 * bit 0, 1 unit leg
@@ -18,13 +19,13 @@ xl0_0 node a0 s0 vss mazbal_rbank_leg
 * 2.05 um per unit keeps ron at 0.25 of the leg, so an on stack takes a quarter of the +10 dBm swing
 * this single finger is 3 um because a narrow device loses step to its threshold shift
 * source-drain feeds settle in 8 ns, because an off leg loses about its mim over that time constant
-xs0 a0 s0 g0 b0 vddh vss mazbal_switch w=3 nf=1 wff=1 wsd=0.35 lsd=80.18 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
+xs0 a0 s0 g0 b0 vddh vss mazbal_switch w=3 nf=1 wff=1 wsd=0.35 lsd=53.86 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
 
 * bit 1, 2 unit legs
 xl1_0 node a1 s1 vss mazbal_rbank_leg
 xl1_1 node a1 s1 vss mazbal_rbank_leg
 * 4.6 um for the same reason
-xs1 a1 s1 g1 b1 vddh vss mazbal_switch w=4.6 nf=1 wff=1 wsd=0.35 lsd=40.26 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
+xs1 a1 s1 g1 b1 vddh vss mazbal_switch w=4.6 nf=1 wff=1 wsd=0.35 lsd=26.74 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
 
 * bit 2, 4 unit legs
 xl2_0 node a2 s2 vss mazbal_rbank_leg
@@ -32,7 +33,7 @@ xl2_1 node a2 s2 vss mazbal_rbank_leg
 xl2_2 node a2 s2 vss mazbal_rbank_leg
 xl2_3 node a2 s2 vss mazbal_rbank_leg
 * scaled x4
-xs2 a2 s2 g2 b2 vddh vss mazbal_switch w=8.2 nf=2 wff=1 wsd=0.35 lsd=19.8 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
+xs2 a2 s2 g2 b2 vddh vss mazbal_switch w=8.2 nf=2 wff=1 wsd=0.35 lsd=12.95 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
 
 * bit 3, 8 unit legs
 xl3_0 node a3 s3 vss mazbal_rbank_leg
@@ -44,7 +45,7 @@ xl3_5 node a3 s3 vss mazbal_rbank_leg
 xl3_6 node a3 s3 vss mazbal_rbank_leg
 xl3_7 node a3 s3 vss mazbal_rbank_leg
 * scaled x8
-xs3 a3 s3 g3 b3 vddh vss mazbal_switch w=16.4 nf=4 wff=1 wsd=0.35 lsd=9.44 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
+xs3 a3 s3 g3 b3 vddh vss mazbal_switch w=16.4 nf=4 wff=1 wsd=0.35 lsd=6 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
 
 * bit 4, 16 unit legs
 xl4_0 node a4 s4 vss mazbal_rbank_leg
@@ -64,7 +65,7 @@ xl4_13 node a4 s4 vss mazbal_rbank_leg
 xl4_14 node a4 s4 vss mazbal_rbank_leg
 xl4_15 node a4 s4 vss mazbal_rbank_leg
 * scaled x16
-xs4 a4 s4 g4 b4 vddh vss mazbal_switch w=32.8 nf=8 wff=1.13 wsd=0.35 lsd=4.23 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
+xs4 a4 s4 g4 b4 vddh vss mazbal_switch w=32.8 nf=8 wff=1.13 wsd=0.35 lsd=2.51 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=71.17
 
 * bit 5, 32 unit legs
 xl5_0 node a5 s5 vss mazbal_rbank_leg
@@ -100,7 +101,7 @@ xl5_29 node a5 s5 vss mazbal_rbank_leg
 xl5_30 node a5 s5 vss mazbal_rbank_leg
 xl5_31 node a5 s5 vss mazbal_rbank_leg
 * scaled x32
-xs5 a5 s5 g5 b5 vddh vss mazbal_switch w=65.6 nf=14 wff=1.66 wsd=0.52 lsd=2.85 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=54.55
+xs5 a5 s5 g5 b5 vddh vss mazbal_switch w=65.6 nf=14 wff=1.66 wsd=0.79 lsd=2.85 wg=0.35 lg=71.17 wb=0.35 lb=10 wdn=0.35 ldn=54.55
 
 * bit 6, 64 unit legs
 xl6_0 node a6 s6 vss mazbal_rbank_leg
@@ -168,7 +169,7 @@ xl6_61 node a6 s6 vss mazbal_rbank_leg
 xl6_62 node a6 s6 vss mazbal_rbank_leg
 xl6_63 node a6 s6 vss mazbal_rbank_leg
 * scaled x64
-xs6 a6 s6 g6 b6 vddh vss mazbal_switch w=131.2 nf=28 wff=2.41 wsd=1.18 lsd=3.22 wg=0.35 lg=50.95 wb=0.35 lb=10 wdn=0.35 ldn=28.83
+xs6 a6 s6 g6 b6 vddh vss mazbal_switch w=131.2 nf=28 wff=2.41 wsd=1.77 lsd=3.22 wg=0.35 lg=50.95 wb=0.35 lb=10 wdn=0.35 ldn=28.83
 
 * bit 7, 128 unit legs
 xl7_0 node a7 s7 vss mazbal_rbank_leg
@@ -299,8 +300,8 @@ xl7_124 node a7 s7 vss mazbal_rbank_leg
 xl7_125 node a7 s7 vss mazbal_rbank_leg
 xl7_126 node a7 s7 vss mazbal_rbank_leg
 xl7_127 node a7 s7 vss mazbal_rbank_leg
-* scaled x128
-xs7 a7 s7 g7 b7 vddh vss mazbal_switch w=262.4 nf=54 wff=3.47 wsd=1.77 lsd=2.08 wg=0.35 lg=24.99 wb=0.35 lb=10 wdn=0.35 ldn=14.7
+* trimmed from 262.4 for the carry into this bit through the drivers, so ron is 0.26 of these legs
+xs7 a7 s7 g7 b7 vddh vss mazbal_switch w=245.5 nf=50 wff=3.47 wsd=2.66 lsd=2.08 wg=0.35 lg=26.47 wb=0.35 lb=10 wdn=0.35 ldn=15.8
 
 * estimated wire load until the bank is drawn
 cwnode node vss 10f

@@ -12,17 +12,12 @@ from size_switch import (CELLS, FEEDS, FINGER, OMEGA, SETTLE, SWITCH_MODELS, Cel
 BRIDGE_STEP = 79.5e-15
 BRIDGE_LEG_Q = 25.0
 BRIDGE_FF = 1.5
-# The p-well diode chain under a bridge switch is most of the load on its far node. The balance bank
-# takes long fingers and a small well, the antenna bank short fingers and a large one, so BAL carries
-# less of that load than ANT and the balance network's floor stays below what k = 0.5 needs.
-ANT_FINGER = FINGER
-BAL_FINGER = FINGER
 
 # the leg resistance is set on the bank bench for the 94 us step, the off legs' feed loss taking the rest
 R_LSB = 94e-6
 R_LEG = 8.5e3
 R_RON_SHARE = 0.25
-R_REACTANCE = 0.15
+R_REACTANCE = 0.10
 R_POLY_WIDTH = 0.4
 # an off leg loses about its mim over the feed time constant, so the r feeds settle slower
 R_SETTLE = 8e-9
@@ -30,25 +25,23 @@ POLY_SHEET = 48.2
 
 C_LSB = 12.6e-15
 C_LEG_Q = 5.4
-# fingers a little shorter than the other banks' keep the widest groups off the 5 um model bin edge
+# long fingers keep the p-wells small, and 10 um keeps every group but the single finger in one model bin
 C_FINGER = 10.0
 C_FEED_CAP = 67e3
 
 # carry and bench trims, drawn value and reason
 TRIMS = {
-    ("bridge", "c1 unit"): (10.34, "set on the bank bench for the 79.5 fF step"),
-    ("bridge", "c1 fixed"): (19.61, "set with the wire load for a = 13 steps"),
-    ("bridge", "c2 unit"): (10.34, "set on the bank bench for the 79.5 fF step"),
-    ("bridge", "c2 fixed"): (19.61, "set with the wire load for a = 13 steps"),
+    ("bridge", "fixed"): (19.61, "set on the bank bench with the wire load for 13 steps"),
     ("rbank", "poly"): (45.0, "trimmed on the bank bench to the 94 us lsb"),
     ("rbank", 0): (3.0, "the narrow single finger loses step to its threshold shift"),
     ("rbank", 1): (4.6, "the narrow single finger loses step to its threshold shift"),
+    ("rbank", 7): (245.5, "carry into bit 7 through the drivers"),
     ("cbank", 0): (6.3, "the single finger keeps its step"),
 }
 
 # fixed parts drawn as dc paths or minimum devices, width and length
 FIXED = {
-    "rbank": (0.4, 80.0, "dc path only, kept weak because the off legs' bias feeds already give about 4 ms"),
+    "rbank": (0.4, 80.0, "dc path only, kept weak because the off legs' bias feeds already give about 3 ms"),
     "cbank": (1.0, 1.0, "minimum mim, the off legs set the floor"),
 }
 
@@ -56,13 +49,12 @@ FIXED = {
 # Short feeds scaled that way keep their head resistance and settle in up to 8.5 ns; the script prints the 5 ns
 # sizes beside them.
 CARRIED_REASON = "kept from the sizing before the retune"
-BRIDGE_CARRIED = {
-    0: {"lb": 3.33, "ldn": 12.94},
-    1: {"lsd": 7.77, "lg": 12.37, "lb": 3.33, "ldn": 6.55},
-    2: {"lsd": 3.72, "lg": 6.02, "lb": 3.0, "ldn": 3.18},
-    3: {"wsd": 0.35, "lsd": 1.7, "lg": 2.85, "wb": 0.35, "lb": 1.34, "wdn": 0.35, "ldn": 1.43},
+CARRIED = {
+    ("bridge", 0): {"lb": 3.33, "ldn": 12.94},
+    ("bridge", 1): {"lsd": 7.77, "lg": 12.37, "lb": 3.33, "ldn": 6.55},
+    ("bridge", 2): {"lsd": 3.72, "lg": 6.02, "lb": 3.0, "ldn": 3.18},
+    ("bridge", 3): {"wsd": 0.35, "lsd": 1.7, "lg": 2.85, "wb": 0.35, "lb": 1.34, "wdn": 0.35, "ldn": 1.43},
 }
-CARRIED = {(bank, bit): sizes for bank in ("c1", "c2") for bit, sizes in BRIDGE_CARRIED.items()}
 
 
 def group_ff(unit_side, bit, unit_cap=None):
@@ -119,20 +111,18 @@ def bridge(dev):
     off = transfer(side, load, sized["coff"] + sized["cff"] / 4, False)
     fixed = 13 * BRIDGE_STEP - 15 * off
     unit = round(width)
-    groups = []
-    for bank, finger in ((1, ANT_FINGER), (2, BAL_FINGER)):
-        groups += [group(dev, f"c{bank}", bit, unit * 2 ** bit, side * 2 ** bit, group_ff(BRIDGE_FF, bit),
-                         [f"xs{bank}{bit}"], finger=finger) for bit in range(4)]
+    groups = [group(dev, "bridge", bit, unit * 2 ** bit, side * 2 ** bit, group_ff(BRIDGE_FF, bit),
+                    [f"xs1{bit}", f"xs2{bit}"]) for bit in range(4)]
     lines = [f"bridge unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), step {step * 1e15:.1f} fF, "
              f"off leg {off * 1e15:.2f} fF, switch {width:.1f} um, fixed {fixed * 1e15:.0f} fF "
              f"(side {mim_side(fixed):.2f} um) before the wire load"]
-    devices = []
-    for bank in (1, 2):
-        for label, pattern, model in (("unit", rf"xc{bank}\d[ab]\d+$", side), ("fixed", rf"xc{bank}f$", fixed)):
-            trim = TRIMS[("bridge", f"c{bank} {label}")]
-            devices.append((f"c{bank} {label} mim", None, pattern, {"w": trim[0], "l": trim[0]},
-                            {"w": f"trimmed ({trim[1]}) from {mim_side(model):.2f} to",
-                             "l": f"trimmed ({trim[1]}) from {mim_side(model):.2f} to"}))
+    devices = [
+        ("unit mim", None, r"xc\d\d[ab]\d+$", {"w": mim_side(side), "l": mim_side(side)}, {}),
+        ("fixed mim", None, r"xc\df$", {"w": mim_side(fixed), "l": mim_side(fixed)}, {}),
+    ]
+    trim = TRIMS[("bridge", "fixed")]
+    devices[1] = devices[1][:3] + ({"w": trim[0], "l": trim[0]}, {"w": f"trimmed ({trim[1]}) to",
+                                                                    "l": f"trimmed ({trim[1]}) to"})
     return {"cell": "mazbal_bridge.sp", "lines": lines, "groups": groups, "devices": devices}
 
 

@@ -53,7 +53,7 @@ def switch_instances(text, cell):
     found = []
     for line in body.group(0).splitlines():
         tokens = line.split()
-        if tokens and tokens[0].lower().startswith("x") and "mazbal_switch" in tokens:
+        if tokens and tokens[0].lower().startswith("x") and any(token.startswith("mazbal_switch") for token in tokens):
             found.append((tokens[0].lower(), tokens[1].lower(), tokens[2].lower()))
     if not found:
         raise JunctionError(f"{cell} holds no mazbal_switch")
@@ -65,11 +65,29 @@ def switch_nodes(prefix, instance, a, b):
     return {
         "a": f"{prefix}.{a}",
         "b": f"{prefix}.{b}",
-        "mid": f"{inner}.mid",
-        "g1": f"{inner}.g1",
-        "g2": f"{inner}.g2",
+        "mid": f"{inner}.xcore.mid",
+        "g1": f"{inner}.xcore.g1",
+        "g2": f"{inner}.xcore.g2",
         "body": f"{inner}.body",
         "dnw": f"{inner}.dnw",
+    }
+
+
+def drawn_nodes(prefix, instance, a, b, extracted):
+    """The same nodes in the drawn bridge's flat extraction, where x1/n becomes x1_n."""
+    found = re.findall(rf"^\S+\s+(?:(\S+_dw)\s+{instance}_body|{instance}_body\s+(\S+_dw))\s", extracted,
+                       re.MULTILINE | re.IGNORECASE)
+    wells = {first or second for first, second in found}
+    if len(wells) != 1:
+        raise JunctionError(f"{instance}: {len(wells)} deep n-well nets beside its body in the extraction")
+    return {
+        "a": f"{prefix}.{a}",
+        "b": f"{prefix}.{b}",
+        "mid": f"{prefix}.{instance}_xcore_mid",
+        "g1": f"{prefix}.{instance}_xcore_g1",
+        "g2": f"{prefix}.{instance}_xcore_g2",
+        "body": f"{prefix}.{instance}_body",
+        "dnw": f"{prefix}.{wells.pop().lower()}",
     }
 
 
@@ -170,6 +188,9 @@ def bit_state(bank, index):
 
 
 def switch_list():
+    # the bridge is drawn and simulated as its extraction, the banks as schematics
+    with open(os.path.join(ROOT, sweep.EXTRACTED_BRIDGE)) as handle:
+        extracted = handle.read()
     switches = []
     for instance, cell in BANKS:
         with open(os.path.join(ROOT, "cells", f"{cell}.sp")) as handle:
@@ -177,7 +198,11 @@ def switch_list():
         for name, a, b in switch_instances(text, cell):
             prefix = f"xcore.{instance}"
             label = f"{instance[1:]}.{name}"
-            switches.append((label, bit_state(instance, name[2:]), switch_nodes(prefix, name, a, b)))
+            if instance == "xbridge":
+                nodes = drawn_nodes(prefix, name, a, b, extracted)
+            else:
+                nodes = switch_nodes(prefix, name, a, b)
+            switches.append((label, bit_state(instance, name[2:]), nodes))
     return switches
 
 

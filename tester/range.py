@@ -26,6 +26,7 @@ CORNERS = {
     "ss_cold": (-40.0, 1.71, 3.0),
 }
 CELLS = ("switch", "bridge", "rbank", "cbank", "driver", "lna", "detector")
+EXTRACTED_BRIDGE = "build/extracted/mazbal_bridge.merged.spice"
 HEADER_PATTERN = "build/headers/header_{corner}.spice"
 RECORD_PATTERN = "doc/range_{corner}.csv"
 FOLDER_PATTERN = "build/h5/range_{corner}"
@@ -173,9 +174,14 @@ def cached(read):
 # circuit
 
 def leaf_netlist(folder):
+    # the bridge is drawn, so it comes in as the extraction that the sign-off run simulates
     parts = []
     for cell in CELLS:
         path = os.path.join(ROOT, "cells", f"mazbal_{cell}.sp")
+        if cell == "bridge":
+            path = os.path.join(ROOT, EXTRACTED_BRIDGE)
+            if not os.path.isfile(path):
+                raise RangeError(f"{EXTRACTED_BRIDGE} not found (make extract)")
         with open(path) as handle:
             parts.append(f"* mazbal_{cell}\n" + strip_includes(handle.read()))
     path = os.path.join(folder, "cells.spice")

@@ -93,3 +93,13 @@ def test_bit_states():
     assert junctions.bit_state("xbridge", "23")(8, 1, 0, 0) == 0
     assert junctions.bit_state("xrbank", "6")(8, 8, 64, 0) == 1
     assert junctions.bit_state("xcbank", "0")(8, 8, 64, 2) == 0
+
+
+def test_drawn_nodes_from_the_extraction():
+    text = "Cw19 well_3_4_dw xs10_body 2e-13\nCw20 a10 xs10_body 4e-15\nCw21 xs11_body well_9_dw 1e-13\n"
+    nodes = junctions.drawn_nodes("xcore.xbridge", "xs10", "a10", "b10", text)
+    assert nodes["dnw"] == "xcore.xbridge.well_3_4_dw"
+    assert nodes["mid"] == "xcore.xbridge.xs10_xcore_mid"
+    assert junctions.drawn_nodes("xcore.xbridge", "xs11", "a11", "b11", text)["dnw"] == "xcore.xbridge.well_9_dw"
+    with pytest.raises(junctions.JunctionError):
+        junctions.drawn_nodes("xcore.xbridge", "xs12", "a12", "b12", text)

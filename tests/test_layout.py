@@ -97,7 +97,7 @@ def test_rows_split_evenly():
 @pytest.mark.parametrize("old, new", [
     (" ldn=1.43\n", "\n"),
     ("xs20 a20 b20 c2g0 c2b0 vddh vss", "xs20 a20 b20 c2g0 vddh vss"),
-    ("xc2f tx bal sky130_fd_pr__cap_mim_m3_1", "xc2f tx bal sky130_fd_pr__cap_mim_m3_2"),
+    ("xc2f bal tx sky130_fd_pr__cap_mim_m3_1", "xc2f bal tx sky130_fd_pr__cap_mim_m3_2"),
     ("w={fixed} l={fixed}", "w={fixed} l=wide"),
 ])
 def test_garbled_netlist_fails(cells, old, new):

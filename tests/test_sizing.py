@@ -113,16 +113,3 @@ def test_half_width_r_switch_fails(cells):
     assert result.returncode != 0
     assert f"xs4: w is {halved}" in result.stderr
 
-
-def test_swapped_bridge_fingers_fail(cells):
-    path = cells / "mazbal_bridge.sp"
-    antenna = value(instance(path, "xs13"), "nf")
-    balance = value(instance(path, "xs23"), "nf")
-    assert int(antenna) > int(balance)
-    edit(path, f"w=1512 nf={antenna} ", "w=1512 nf=swap ")
-    edit(path, f"w=1512 nf={balance} ", f"w=1512 nf={antenna} ")
-    edit(path, "w=1512 nf=swap ", f"w=1512 nf={balance} ")
-    result = check("size_switch.py", cells)
-    assert result.returncode != 0
-    assert f"xs13: nf is {balance}" in result.stderr
-    assert f"xs23: nf is {antenna}" in result.stderr

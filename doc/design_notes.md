@@ -114,10 +114,13 @@ That design failed at ss_hot (next section), so the C switches were widened 1.5 
 3.6). The C floor went back to 0.278 pF with a top of 2.12 pF and an LSB of 12.8 fF; the R bank
 kept 4.72 to 36.5 mS with a 94.3 uS LSB. The C floor stays listed in `signoff/pending`.
 
-The linear balance network (Balance network compression at +10 dBm, below) widened the R and C switches again. At tt
-the `banks` bench now gives a C floor of 0.387 pF, a C top of 2.24 pF and a 12.7 fF LSB (carry 1.05 LSB), and 4.26 to
-35.8 mS with a 95.0 uS R LSB (carry 0.92 LSB). The wider switches cost 56 fF (R) and 50 fF (C) of floor, and the
-weaker fixed poly and slower off-leg feeds took back 0.7 mS of the conductance floor.
+The linear balance network (Balance network compression at +10 dBm, below) widened the R and C switches again. The
+wider switches cost 56 fF (R) and 50 fF (C) of floor, and the weaker fixed poly and slower off-leg feeds took back
+0.7 mS of the conductance floor. The `banks` bench now drives the gates through mazbal_driver from code pins behind
+1 kohm, as the core does. The drivers' output resistance sits in series with the off legs' bias feeds, which lowers
+the conductance floor from 4.26 to 3.47 mS, and it made the carry into R bit 7 3.41 LSB, so bit 7 is trimmed from
+262.4 to 245.5 um. At tt the bench gives a C floor of 0.383 pF, a C top of 2.24 pF and a 12.7 fF LSB (carry 1.05
+LSB), and 3.47 to 35.5 mS with a 95.0 uS R LSB (carry 1.08 LSB).
 
 ## C-leg loss moves the balance over corners
 
@@ -183,18 +186,37 @@ C floor before the linear balance network, and 162 fF with the linear R bank, wh
 | 3 | as 2, far-side MIM of each leg twice the TX-side one | 242 / 311 fF | 112 fF | not run | 4.67 dB |
 | 4 | C1 on 2.4 um fingers, C2 on 23.6 um, C2 MIMs 10.1 / 18.36 um for C1's steps | C1 456 / 587 fF, C2 220 / 239 fF | within range (C 1, 55.6 dB) | C 14 | 5.01 dB |
 
-All runs are schematic at tt. Attempt 3 cut the one-port bank Q at n = 1 to 11.9 and needs two MIM sizes in every leg,
-so it was not kept. Attempt 4 is kept: its larger C1 well loads ANT, its small C2 well leaves BAL light, and the
-through capacitances of C1 and C2 agree within 0.3 %, so k is unchanged. It costs 0.19 dB of Tx insertion loss and
-0.07 dB of Rx noise figure at tt (il and nf benches before their own balance search), and the matched C1 and C2
-switches no longer cancel each other's large-signal error: at tt, vswr_270 (old C bank) the part of the +10 dBm leakage
-that differs from the AC leakage was -50.0 dB of the antenna gain with the split, -53.2 dB with both banks on long
-fingers and -54.3 dB with both on short ones. A C1 on the old 4.9 um fingers needed 50 fF and put vswr_90 on C 7.
+All runs are schematic at tt, on the bridge before it was drawn. Attempt 3 cut the one-port bank Q at n = 1 to 11.9
+and needs two MIM sizes in every leg. Attempt 4 loads ANT with C1's larger well and leaves BAL light, and it also
+shifted the k = 1 C codes up by 12 LSB, but the matched C1 and C2 switches no longer cancel each other's large-signal
+error: at tt, vswr_270 (C legs at Q 3.6) the part of the +10 dBm leakage that differs from the AC leakage was -50.0 dB
+of the antenna gain with the split, -53.2 dB with both banks on long fingers and -54.3 dB with both on short ones.
+It cost 0.19 dB of Tx insertion loss and 0.07 dB of Rx noise figure (il and nf with fixed codes). It could not be kept
+once the bridge was drawn: the layout's common-centroid array takes one unit MIM size, and with equal MIMs the split
+fingers change C1's step. In the extraction C1 stepped 63.9 fF and C2 70.9 fF per code, which would give k = 0.57
+and 1.67 at n2 = 1 and 15. The bridge stays as drawn.
 
-The linear C legs (Balance network compression at +10 dBm) then added 50 fF to the floor, and the case went back
-onto C code 0: `make range` gives 33.7 dB at tt and 32.8 dB at ff_cold. The linearity of the balance network was kept
-over the range, so the case stays listed in `signoff/pending`. What is left needs a lower floor in the balance network
-itself (its off legs and wiring, now 387 fF at tt) or bridge switches with a smaller well on BAL for the same Ron.
+With the drawn bridge and the linear balance network the matched antenna at k = 0.5 trims onto C code 0 with 27.0 dB
+at tt (`signoff sim signoff/mazbal.toml trim --corner tt --at antenna=match --at kcode=1 --samples 0`, project
+netlist). The case stays listed in `signoff/pending`. What is left needs a lower floor in the balance network itself
+(its off legs and wiring, 383 fF at tt), a bridge whose switches put less well on BAL for the same Ron, or a wider
+k range of the drawn bridge (Bridge layout, below).
+
+## k = 1 range against the linear balance network
+
+Symptom: with the linear balance network on the drawn bridge, vswr_90 trims onto C code 0 with 46.0 dB at tt and
+37.7 dB at ff_cold (`signoff sim ... trim --corner CORNER --at antenna=vswr_90 --samples 0`, project netlist). It
+trimmed to C 2 with 57.4 dB at ff_cold before.
+
+Cause: the wider R and C switches added 106 fF to the floor, and vswr_90 needs a high R code and little C. Each on R
+leg also adds susceptance of 0.15 times its conductance through its MIMs, about 100 fF at R 115. An ideal capacitor
+stepped at the bank node on the trim's own netlist (scratch, tt) puts the case on C 2 with 64.4 dB at -50 fF and on
+C 6 at -100 fF, so the need is about 25 fF below the floor, and 76 fF short of 4 LSB to the rail.
+
+Not fixed: the linearity is kept. Attempt 4 above fixed it on the schematic bridge (vswr_90 on C 10 at tt, C 5 at
+ff_cold). C legs at Q 4.5 (floor 0.355 pF, same bench) put vswr_90 on C 1 with 57.3 dB at tt and still on C 0 with
+43.4 dB at ff_cold, with the same 0.18 % shift at tt, so they were not kept. A lower R-leg reactance would take the
+susceptance back but raises the off legs' loss towards the 5 mS floor. The case is open with the k = 0.5 one.
 
 ## Isolation under +10 dBm
 
@@ -235,34 +257,39 @@ neighbourhood at tt, matched, was the AC-trimmed code:
 Each cell is AC / +10 dBm isolation in dB (scratch transients through the trim's own deck, 25 to 35 s each). The
 remaining compression was the C legs'. At tt, vswr_270, the part of the +10 dBm leakage that differs from the AC
 leakage fell from -50.0 to -55.6 dB of the antenna gain in a copy with C switches 1.5 times wider, and did not move
-(-49.8 dB) in one with R switches 1.5 times wider. The C legs now run at Q 5.4 (5.36 um per unit leg, 10 um fingers,
+(-49.8 dB) in one with R switches 1.5 times wider (both on the bridge of attempt 4 under Matched antenna at k = 0.5,
+schematic). The C legs now run at Q 5.4 (5.36 um per unit leg, 10 um fingers,
 bit 0 at 6.3 um for its step). The floors this costs are under Balance bank floors above.
 
 The off legs' bias feeds load the node with about their MIM over the feed time constant, so the R and C source-drain
 feeds now settle in 8 ns (the C feeds at most 67 kohm, which keeps the substrate load of a long feed off the node), and
 the fixed poly is a weak DC path (0.4 x 80 um, 11 kohm). Without that the R floor at ss_hot put vswr_285 to vswr_315
-of `make range` on R code 0.
+of `make range` on R code 0 (bridge of attempt 4, schematic).
 
-Trim with the confirming transient at every run (`signoff sim signoff/mazbal.toml trim --corner CORNER --at
-antenna=CASE --samples 0`, the bench's command run with TRIM_CONFIRM=always, schematic, 70 to 80 s a run, about 25 s of
-it the transient):
+On the drawn bridge (project netlist, `signoff sim signoff/mazbal.toml trim --corner CORNER --at antenna=CASE --at
+kcode=K --samples 0`, with R bit 7 at 245.5 um, 70 to 165 s a run) the trim gives:
 
-| Corner | Antenna | Code R, C | AC isolation | +10 dBm isolation |
-|---|---|---|---|---|
-| tt | match | 70, 37 | 56.8 dB | 58.6 dB |
-| tt | vswr_0 | 32, 32 | 59.7 dB | 68.3 dB |
-| tt | vswr_90 | 86, 10 | 66.3 dB | 58.5 dB |
-| tt | vswr_180 | 124, 47 | 76.1 dB | 64.9 dB |
-| tt | vswr_270 | 39, 59 | 58.2 dB | 55.4 dB |
-| ss_hot | match | 82, 35 | 52.0 dB | 49.7 dB |
-| ss_hot | vswr_0 | 35, 30 | 54.5 dB | 52.1 dB |
-| ss_hot | vswr_270 | 36, 53 | 57.3 dB | 52.1 dB |
-| ff_cold | match | 57, 38 | 64.5 dB | 57.1 dB |
-| ff_cold | vswr_90 | 67, 5 | 56.5 dB | 56.5 dB |
-| ss_cold | match | 75, 32 | 56.5 dB | 58.2 dB |
-| ss_cold | vswr_0 | 35, 28 | 51.4 dB | 45.3 dB |
+| Corner | Antenna, k | Code R, C | AC | +10 dBm at the AC code | after the +10 dBm polish (move) | Shift |
+|---|---|---|---|---|---|---|
+| tt | match, 1 | 94, 30 | 60.2 dB | 71.2 dB | 71.2 dB (0, 0) | 0.105 % |
+| tt | vswr_0, 1 | 51, 24 | 63.6 dB | 61.6 dB | 61.6 dB (0, 0) | 0.146 % |
+| tt | vswr_90, 1 | 115, 0 | 46.0 dB | 44.7 dB | 45.3 dB (+2, 0) | 0.181 % |
+| tt | vswr_180, 1 | 153, 44 | 67.1 dB | 58.2 dB | 63.9 dB (+1, 0) | 0.090 % |
+| tt | vswr_270, 1 | 56, 54 | 57.6 dB | 58.1 dB | 58.1 dB (0, 0) | 0.010 % |
+| tt | match, 2 | 74, 78 | 61.0 dB | 61.9 dB | 61.9 dB (0, 0) | 0.024 % |
+| tt | match, 0.5 | 79, 0 | 27.0 dB | 27.0 dB | | |
+| ss_hot | match, 1 | 118, 28 | 67.2 dB | 72.9 dB | 72.9 dB (0, 0) | 0.049 % |
+| ff_cold | vswr_90, 1 | 87, 0 | 37.7 dB | 37.8 dB | 37.8 dB (0, 0) | 0.164 % |
+| ss_cold | vswr_0, 1 | 57, 20 | 46.8 dB | 43.2 dB | 52.2 dB (+1, -1) | 0.238 % |
 
-Every trimmed code was also the best of its 4-LSB AC sweep.
+The shift is the +10 dBm leakage vector less the AC one, over the antenna gain. Before this change it was 0.340 % at
+tt matched and 0.285 % at tt vswr_0 (Isolation shift at +10 dBm, below), and the +10 dBm isolation at the AC code
+rises from 48.8 to 71.2 dB and from 50.2 to 61.6 dB there. At ss_cold vswr_0 the AC code reads 43.2 dB at +10 dBm,
+because the AC null itself is only 46.8 dB there, and the polish recovers 52.2 dB. Every AC-trimmed code was the best of its 4-LSB AC sweep,
+and the polish moved at most 1 LSB except at tt vswr_90, which sits on the C rail (k = 1 range against the linear
+balance network, above). On the bridge of attempt 4 (Matched antenna at k = 0.5, schematic) a 5 x 3 neighbourhood at
+ss_cold vswr_0 put the +10 dBm best at R 34 C 27 with 45.4 dB, one LSB from the AC code R 35 C 28 with 45.3 dB.
+Not run here: the other antenna cases at ss_hot, ff_cold and ss_cold, and mismatch samples.
 
 ## Stability deck without an operating point
 
