@@ -99,15 +99,17 @@ landed circuit, which read its netlists and drove the core at +10 dBm.
      - At tt, matched, k = 1, the trimmed code gave 69.7 dB in AC and 48.96 dB at +10 dBm. Each R
        leg's on stack was 0.48 of the leg's resistance and compressed.
      - serious
-     - R legs with their switch a small share of the leg; the tester follows the remaining +10 dBm
-       shift with a last polish.
+     - R legs with their switch at 0.25 of the leg and their MIMs at 0.10, C legs at Q 5.4; the
+       tester follows the remaining +10 dBm shift with a last polish.
      - duplex at five antenna cases and every corner; ``make power`` (isolation against Tx level
        and a +10 dBm neighbourhood at tt, ss_hot and ff_cold).
    * - DR13
      - The matched antenna at k = 0.5 trimmed onto C code 0 (25.5 dB), and ff_cold vswr_90 onto C
        code 0. Each bridge bank's far-node load does not scale with its code.
      - serious
-     - Three recorded attempts on the balance network's floor and the bridge legs' split.
+     - Three recorded attempts on the bridge legs' split, on the schematic bridge; the one that
+       worked (C1 and C2 on different fingers) could not be drawn with one unit MIM. On the drawn
+       bridge the C2 bottom plates are kept off BAL. k = 0.5 stays open.
      - Project rows iso_trim_k05, iso_trim_k2, trim_r_rail and trim_c_rail; ``make ranges``.
    * - DR14
      - With 0.3 nH in VDD the LNA's mu fell to 0.42, with 1 nH to 0.12; the stab bench had an ideal

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from tester import balance, measure, range as sweep  # noqa: E402
+from tester import balance, level, measure, range as sweep  # noqa: E402
 from tester.session import Session, SimulationError  # noqa: E402
 
 LEVEL_DBM = 10.0
@@ -134,13 +134,6 @@ def flag(row):
     return "ok"
 
 
-def source_amplitude(level_dbm, port_gain, impedance):
-    delivered = 0.5 * abs(port_gain) ** 2 * (1 / impedance).real
-    if not delivered > 0:
-        raise JunctionError("no Tx power reaches the antenna port")
-    return math.sqrt(1e-3 * 10 ** (level_dbm / 10) / delivered)
-
-
 def run_case(session, base, vdd, switches, label, gamma, k):
     session.command("remcirc", check=False)
     session.load(sweep.case_deck(base, gamma))
@@ -154,7 +147,7 @@ def run_case(session, base, vdd, switches, label, gamma, k):
     n1, n2, r, c = found["n1"], found["n2"], found["r"], found["c"]
     values = bench.transfer(n1, n2, r, c)
     impedance = measure.REFERENCE_OHMS * (1 + gamma) / (1 - gamma)
-    amplitude = source_amplitude(LEVEL_DBM, values["v(port)"] / values["v(txs)"], impedance)
+    amplitude = level.source_amplitude(LEVEL_DBM, values["v(port)"] / values["v(txs)"], impedance)
 
     period = 1 / balance.FREQUENCY
     step = period / STEPS_PER_CYCLE
@@ -251,7 +244,7 @@ def main(argv=None):
                         flush=True,
                     )
         write_record(options.record, rows)
-    except (JunctionError, balance.BalanceError, sweep.RangeError, SimulationError, measure.MeasureError, OSError) as error:
+    except (JunctionError, level.LevelError, balance.BalanceError, sweep.RangeError, SimulationError, measure.MeasureError, OSError) as error:
         print(f"junctions failed: {error}", file=sys.stderr)
         return 1
     flagged = [row for row in rows if row["flag"] != "ok"]

@@ -40,16 +40,6 @@ def prewarped(frequency, step):
     return math.atan(math.pi * frequency * step) / (math.pi * step)
 
 
-def best_of(grid):
-    """Code of the highest isolation in {(r, c): dB}; a missing or non-finite figure fails."""
-    if not grid:
-        raise LevelError("the neighbourhood is empty")
-    for code, value in grid.items():
-        if value is None or not math.isfinite(value):
-            raise LevelError(f"code {code} has isolation {value}")
-    return max(grid, key=grid.get)
-
-
 class Levels:
     def __init__(self, session, vdd):
         self.bench = balance.Balance(session, vdd)
@@ -108,7 +98,7 @@ def run_corner(corner, folder):
                 rows.append({"corner": corner, "level_dbm": LEVELS_DBM[-1], "r_code": code[0], "c_code": code[1],
                              "dr": dr, "dc": dc, "iso_ac_db": levels.bench.isolation(n1, n2, *code),
                              "iso_tran_db": grid[code]})
-        best = best_of(grid)
+        best = measure.best_code(grid)
         print(f"{corner}: best code at {LEVELS_DBM[-1]:+.0f} dBm R {best[0]} C {best[1]} ({grid[best]:.2f} dB), "
               f"AC trim R {r} C {c} ({grid[(r, c)]:.2f} dB), {best[0] - r:+d} R LSB {best[1] - c:+d} C LSB", flush=True)
     return rows

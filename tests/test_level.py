@@ -27,15 +27,3 @@ def test_prewarp():
     warped = level.prewarped(frequency, step)
     assert warped < frequency
     assert math.tan(math.pi * warped * step) == pytest.approx(math.pi * frequency * step, rel=1e-12)
-
-
-def test_best_of_in_both_orders():
-    assert level.best_of({(1, 2): 50.0, (3, 4): 55.0}) == (3, 4)
-    assert level.best_of({(3, 4): 55.0, (1, 2): 50.0}) == (3, 4)
-    assert level.best_of({(1, 2): 56.0, (3, 4): 55.0}) == (1, 2)
-
-
-@pytest.mark.parametrize("grid", [{}, {(1, 2): float("nan")}, {(1, 2): None, (2, 2): 40.0}])
-def test_best_of_refuses_garbled(grid):
-    with pytest.raises(level.LevelError):
-        level.best_of(grid)

@@ -84,28 +84,54 @@ in `signoff/`.
 | Path | Contents |
 |---|---|
 | `cells/` | One hand-written SPICE subcircuit for each block, and the top `mazbal_core` |
-| `benches/` | ngspice decks and their bench fixtures (antenna network, code pins, mixer load) |
-| `tester/` | The production trim procedure, the noise-figure estimate, `make range`, and the measurement code |
+| `layout/` | The gdstk script that draws mazbal_bridge from its netlist, and the script that prepares its extraction |
+| `benches/` | ngspice decks and command benches, with their fixtures (antenna network, supply pins, code pins, mixer load) |
+| `tester/` | The production trim, the balance search of the il and nf benches, the noise-figure estimate, the recorded sweeps and the measurement code |
 | `sizing/` | gm/ID sweeps of the kit devices and the sizing scripts |
-| `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review, design notes and the range record |
-| `tests/` | pytest tests of the measurement code, the search and the noise correction |
+| `signoff/` | The sign-off configurations, the locked limits, the pending list and the crossed-corner configuration |
+| `doc/` | Design review, design notes, the recorded sweeps and the layout picture |
+| `tests/` | pytest tests, their test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 
 ## Trim
 
-The tester (`tester/trim.py`) loads the whole circuit once into one ngspice session. It takes the
-detector's DC transfer from a DC sweep of a detector copy at the same corner and averages it over a
-sine, so that an RF amplitude maps to VDET - VDETREF, and reports the detector offset. Each read
-sets the code pins, runs one AC point at 2.45 GHz and maps the leakage at the detector's gate
-through that transfer. The R code is searched, then the C code, coarse to fine, until the code stops
-moving, and a neighbourhood read, 4 R codes and 1 C code each way, repeats until its centre is the
-lowest. The neighbourhood is wider in R because at ss_hot an R LSB moves the balance about a third
-as much as a C LSB, so the leakage valley runs along R. The Tx level rises from -10 dBm to +10 dBm
-at the antenna as the leakage falls, so no read saturates the detector. A +/-4-LSB AC sweep then
-gives the best code, and a transient at +10 dBm confirms the trimmed code. It is 52 ns long, five
-times the slowest settling time constant (the 8.5 ns source-drain feed of the R bank's bit 6; the
-detector filter is 5 ns) plus 20 cycles to measure.
+The tester (`tester/trim.py`) loads the whole circuit once into one ngspice session, with VDD and VDDH
+behind 1 nH bond wires. A current source into the sample's own detector gate is swept once for its DC
+transfer and is held at zero in every other analysis. The Tx-off reading of VDET - VDETREF is the
+detector offset, reported before trim. Each read sets the code pins, runs one AC point at 2.45 GHz,
+and maps the gate amplitude at the read's Tx level through the sample's sine-averaged transfer.
+VDET - VDETREF is then quantised to the voltmeter's 100 uV (16 bits over +/-3.2 V). The search sees
+only the reading less the Tx-off reading, and its own level. To compare reads at different levels
+it converts them through the typical calibration that `make calibration` writes
+(`tester/detector_tt.csv`). The level aims each read at half the typical full-scale change and is
+lowered 6 dB above 0.8 of it, so no read saturates.
 
-In the sign-off run the confirming transient runs on the nominal matched-antenna run of each
-corner, where the duplex rows judge it (`TRIM_CONFIRM=nominal_match`). The mismatch samples and
-the VSWR cases run the search and the AC sweep only, to keep CI within its time.
+The R code is searched, then the C code, coarse to fine, until the code stops moving, and a
+neighbourhood read, 4 R codes and 1 C code each way, repeats until its centre is the lowest. The
+neighbourhood is wider in R because at ss_hot an R LSB moves the balance about a third as much as a
+C LSB. A +/-4-LSB AC sweep then gives the best code for the trim rows.
+
+At +10 dBm the balance network still compresses slightly. The tester therefore measures the leakage
+shift in a transient at the AC-trimmed code, adds it to its reads in a last polish, and runs the
+confirming transient at the polished code. The bench prints the polish's move, the shift, and the
+AC-mapped and transient readings with their difference. The transient is 52 ns long: five times the
+slowest settling time constant (the 8 ns source-drain feeds of the banks; the detector filter is
+5 ns) plus 20 cycles to measure. In the sign-off run it runs on the nominal run of every corner,
+antenna case and bridge ratio (`TRIM_CONFIRM=nominal`); the mismatch samples run the search and the
+AC sweep.
+
+The bridge ratio comes from KCODE (n2 = KCODE, n1 = 16 - n2, KCODE 0 read as 1). The locked rows run at
+KCODE 8 (k = 1), and the project rows iso_trim_k05 and iso_trim_k2 at KCODE 1 and 15.
+
+## Records
+
+Longer sweeps are make targets whose results are committed under `doc/`, each file naming the
+script that wrote it. They run on the schematic blocks with the extracted bridge.
+
+| Target | Record | Contents |
+|---|---|---|
+| `make ranges` | `doc/range_CORNER.csv` | Codes needed over 24 phases of the VSWR 1.5 circle at k = 1, and for the matched antenna at k = 0.5 and 2, at every corner, with the rail distances |
+| `make power` | `doc/level_CORNER.csv` | Isolation against Tx level (-10, 0, +5, +10 dBm) at the trimmed code, and a 5 x 3 transient neighbourhood at +10 dBm, at tt, ss_hot and ff_cold |
+| `make junctions` | `doc/junctions.csv` | Every switch's most forward junction and peak gate, drain and source voltages at +10 dBm, k = 2 matched and k = 1 vswr_0, at ss_hot and ff_cold |
+
+The crossed corners (fast and hot at low supply; slow with passives low; fast with passives high) are
+in `signoff/crossed/mazbal_crossed.toml`, outside CI, and run with `signoff sim` one bench at a time.

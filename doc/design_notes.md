@@ -213,10 +213,28 @@ leg also adds susceptance of 0.15 times its conductance through its MIMs, about 
 stepped at the bank node on the trim's own netlist (scratch, tt) puts the case on C 2 with 64.4 dB at -50 fF and on
 C 6 at -100 fF, so the need is about 25 fF below the floor, and 76 fF short of 4 LSB to the rail.
 
-Not fixed: the linearity is kept. Attempt 4 above fixed it on the schematic bridge (vswr_90 on C 10 at tt, C 5 at
-ff_cold). C legs at Q 4.5 (floor 0.355 pF, same bench) put vswr_90 on C 1 with 57.3 dB at tt and still on C 0 with
-43.4 dB at ff_cold, with the same 0.18 % shift at tt, so they were not kept. A lower R-leg reactance would take the
-susceptance back but raises the off legs' loss towards the 5 mS floor. The case is open with the k = 0.5 one.
+Attempt 4 above fixed it on the schematic bridge (vswr_90 on C 10 at tt, C 5 at ff_cold). C legs at Q 4.5 (floor
+0.355 pF, same bench) put vswr_90 on C 1 with 57.3 dB at tt and still on C 0 with 43.4 dB at ff_cold, with the same
+0.18 % shift at tt, so they were not kept.
+
+Fix, in two parts that keep the C legs at Q 5.4. First, every C2 MIM has its bottom plate on the switch side (and the
+fixed C2 on TX), while C1 keeps its plates on ANT. Magic puts 12.4 aF/um2 and 41 aF/um of metal 3 to the substrate, so
+BAL lost 29 fF to ground and 29 fF to TX in the extraction, and ANT keeps its share. Second, the R legs' MIMs are 8.59 um
+(153 fF), so their series reactance is 0.10 of the leg instead of 0.15, and an on leg adds a third less susceptance;
+their source-drain feeds were shortened to keep 8 ns. The plate change alone left tt vswr_90 on C 0 (44.5 dB).
+Trims with the confirming transient (project netlist, one nominal run each, `signoff sim signoff/mazbal.toml trim
+--corner CORNER --at antenna=CASE --samples 0`):
+
+| Variant | tt vswr_90 | ff_cold vswr_90 | ss_hot vswr_270, +10 dBm at the AC code, polish |
+|---|---|---|---|
+| plates and R MIMs, C legs at Q 3.6 | C 5, 55.7 dB | C 4, 57.1 dB | 56.6 dB, 43.1 dB, 4 R LSB |
+| plates and R MIMs, C legs at Q 4.5 | C 3, 59.0 dB | C 2, 56.4 dB | 54.5 dB, 47.0 dB, 3 R LSB |
+| plates and R MIMs, C legs at Q 5.4 (kept) | C 2, 59.7 dB | C 2, 63.7 dB | 59.0 dB, 52.5 dB, 2 R LSB |
+
+The kept design puts every locked case above 45 dB with the +10 dBm null within 2 R LSB of the AC code. At tt the banks
+bench gives a G floor of 4.37 mS, a C floor of 0.377 pF and an R carry into bit 7 of 1.85 LSB (1.08 before the MIM
+change; bit 7 was not retrimmed). vswr_90 stays 2 LSB from the C rail against the 4 LSB the range asks for, so the
+project row trim_c_rail stays open.
 
 ## Isolation under +10 dBm
 
