@@ -112,7 +112,7 @@ def corner_currents(corners=CHECK_CORNERS):
         values = code_range.read_header(header, corner)
         settings = {
             "SIGNOFF_HEADER": header,
-            "SIGNOFF_NETLIST": code_range.leaf_netlist(folder),
+            "SIGNOFF_NETLIST": code_range.leaf_netlist(folder, extracted=False),
             "SIGNOFF_DIR": folder,
             "SIGNOFF_ANTENNA": "match",
             "SIGNOFF_VDD": f"{values['vdd']:g}",

@@ -57,7 +57,7 @@ def main(argv=None):
         os.makedirs(FOLDER, exist_ok=True)
         settings = {
             "SIGNOFF_HEADER": header,
-            "SIGNOFF_NETLIST": code_range.leaf_netlist(FOLDER),
+            "SIGNOFF_NETLIST": code_range.leaf_netlist(FOLDER, extracted=False),
             "SIGNOFF_DIR": FOLDER,
             "SIGNOFF_ANTENNA": "match",
             "SIGNOFF_VDD": f"{values['vdd']:g}",

@@ -173,12 +173,12 @@ def cached(read):
 
 # circuit
 
-def leaf_netlist(folder):
+def leaf_netlist(folder, extracted=True):
     # the bridge is drawn, so it comes in as the extraction that the sign-off run simulates
     parts = []
     for cell in CELLS:
         path = os.path.join(ROOT, "cells", f"mazbal_{cell}.sp")
-        if cell == "bridge":
+        if cell == "bridge" and extracted:
             path = os.path.join(ROOT, EXTRACTED_BRIDGE)
             if not os.path.isfile(path):
                 raise RangeError(f"{EXTRACTED_BRIDGE} not found (make extract)")
