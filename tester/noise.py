@@ -29,6 +29,9 @@ ON_VDS = 0.1
 # dtemp = 16.85 - corner temperature; its noise temperature is checked in every run
 ANTENNA_TOLERANCE = 0.5
 
+# an on device whose drain and source noise is below this share of the output noise cannot move the figure
+NEGLIGIBLE_SHARE = 1e-6
+
 COMPONENT_SUFFIXES = {
     "1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs", "thermal",
 }
@@ -53,6 +56,7 @@ class Switch:
     kit: float = math.nan
     corrected: float = math.nan
     conductance: float = math.nan
+    unsplit: bool = False
 
     @property
     def on(self):
@@ -190,6 +194,18 @@ def series_resistance(channel, series_noise, scale):
     return (b - math.sqrt(discriminant)) / (2 * ratio)
 
 
+def split_series(channel, series_noise, scale, spectrum):
+    """Series resistance of an on switch and whether its split was impossible but negligible."""
+    try:
+        return series_resistance(channel, series_noise, scale), False
+    except NoiseError:
+        # a driver device far from the output can show more series noise than its channel allows;
+        # so small a share is counted at the series resistance that gives the most noise
+        if abs(series_noise) > NEGLIGIBLE_SHARE * abs(spectrum):
+            raise
+        return channel, True
+
+
 def check_contributions(contributions, components, replaced, spectrum):
     """Fail on a nan or negative contribution or component, except a replaced channel term."""
     tolerance = 1e-9 * abs(spectrum)
@@ -276,7 +292,11 @@ def estimate(netlist, output, source, antenna, temperature, frequency=2.45e9, fo
         parts = components.get(s.name, {})
         scale = 4 * BOLTZMANN * kelvin * s.transfer**2
         channel = 1 / s.gds
-        series = series_resistance(channel, parts.get("rd", 0.0) + parts.get("rs", 0.0), scale)
+        try:
+            series, s.unsplit = split_series(channel, parts.get("rd", 0.0) + parts.get("rs", 0.0), scale,
+                                             values["onoise_spectrum"])
+        except NoiseError as error:
+            raise NoiseError(f"{s.name}: {error}") from None
         s.conductance = 1 / (channel + series)
         s.corrected = s.kit - parts.get("id", 0.0) + scale * channel / (channel + series) ** 2
         corrected[s.name] = s.corrected
@@ -297,7 +317,8 @@ def report(result, name, count=12):
         lines.append(f"*   {key:60s} {value:10.4g} V^2/Hz  {100 * value / result.total:6.2f} %")
     for s in result.switches:
         if s.on:
-            lines.append(f"*   on switch {s.name}: kit {s.kit:.4g}, counted {s.corrected:.4g} V^2/Hz, g {1e3 * s.conductance:.4g} mS")
+            lines.append(f"*   on switch {s.name}: kit {s.kit:.4g}, counted {s.corrected:.4g} V^2/Hz, g {1e3 * s.conductance:.4g} mS"
+                         + (", series noise not split (below a millionth of the output)" if s.unsplit else ""))
     lines.append(f"{name}_db = {result.nf_db:.6g}")
     kit = result.kit_nf_db
     lines.append(f"{name}_correction_db = {result.nf_db - kit if math.isfinite(kit) else math.nan:.6g}")

@@ -160,6 +160,18 @@ def test_series_resistance_inverts_its_noise():
     assert noise.series_resistance(channel, 0.0, scale) == 0.0
 
 
+def test_series_split_of_a_negligible_device():
+    channel, scale = 50.0, 2e-17
+    # the most noise a series resistor can give is scale / (4 channel), at a resistance equal to the channel
+    too_much = 3 * scale / (4 * channel)
+    assert noise.split_series(channel, too_much, scale, 1e6 * too_much) == (channel, True)
+    with pytest.raises(noise.NoiseError):
+        noise.split_series(channel, too_much, scale, 1e5 * too_much)
+    possible = scale * 3.0 / (channel + 3.0) ** 2
+    series, unsplit = noise.split_series(channel, possible, scale, 1e12 * possible)
+    assert series == pytest.approx(3.0, rel=1e-9) and not unsplit
+
+
 def test_includes_resolved_from_the_deck_folder(tmp_path):
     deck = "\n".join([
         ".include ../cells/mazbal_core.sp",

@@ -563,3 +563,45 @@ With the well junctions' finite series resistance, the 52 ns transient at +10 dB
 cycle, device bypass), 57 to 61 s at 64 steps a cycle and 38 to 40 s without bypass. No further change was needed for
 the 120 s budget. The isolation over 5-cycle windows settles within 0.1 dB by 9 ns at tt matched. At tt vswr_0 it is
 still 1.6 dB low at 5 ns and settles by about 35 ns, on the 8.5 ns R-bank feed, so the length stays at 52 ns.
+
+## Crossed corners
+
+Each block's shortest bench was run once, outside CI, at the crossings of the specification's ranges that the locked
+corners leave out: fast and hot at low supply (ff, 1.71 V, VDDH 3.0 V, 85 C, passives typical), slow transistors with
+low passives (ss, 1.71 V, VDDH 3.0 V, 85 C, res and cap low) and fast transistors with high passives (ff, 1.89 V,
+VDDH 3.6 V, -40 C, res and cap high). Slow and cold is the locked ss_cold corner. The corners are in
+`signoff/crossed/mazbal_crossed.toml`; every figure is from `signoff sim` on that configuration, schematic blocks with
+the extracted bridge.
+
+| Bench | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|
+| stab, mu_min | 1.298 | 1.299 | 1.298 |
+| power, supply | 8.33 mW | 7.15 mW | 9.60 mW |
+| banks, G floor / C floor | 4.17 mS / 0.361 pF | 4.67 mS / 0.390 pF | 4.19 mS / 0.364 pF |
+| bankq, C1 Q at n = 8 | 25.2 | 22.2 | 31.3 |
+| il, k = 1 / gain at k = 0.5 | 5.02 / 1.08 dB | 5.21 / 0.99 dB | 4.94 / 1.16 dB |
+| trim matched, AC / +10 dBm | 57.4 / 58.4 dB | 56.8 / 60.3 dB | 53.8 / 54.8 dB |
+| trim matched k = 2, AC | 60.4 dB | 63.4 dB | 55.3 dB |
+| trim matched k = 0.5, AC | 32.5 dB (C 0) | 34.2 dB (C 0) | 28.3 dB (C 0) |
+| nf, k = 1 / gain at k = 2 | 7.62 / 1.06 dB | 7.71 / 0.93 dB | 6.09 / 1.05 dB |
+
+Every block works at the crossings, and every locked row that their benches measure holds. The matched antenna at
+k = 0.5 sits on C code 0 as at the locked corners (listed in `signoff/pending`). The nf estimate first stopped at
+ff_cold_rc_high and, in the sign-off run, at the locked ff_cold corner (next section); the figures above are after
+that repair.
+
+## Noise estimate stopped on a driver device
+
+Symptom: the nf bench failed at ff_cold (k = 2) and at ff_cold_rc_high with "series resistance noise is larger than any
+series resistor could give", so nf_rx_k1 went unmeasured at ff_cold in the sign-off run.
+
+Cause: the on-switch correction splits each fully-on nfet_g5v0d10v5's kit noise into channel and series parts. The
+device it stopped on was the bias pull-down of the R bit-0 driver (xdrv_r_0.xnb), on with no drain-source voltage at
+-40 C, whose kit drain and source noise came out 2.7 times what any series resistance beside its 143 ohm channel could
+give. That noise was 8.6e-10 of the output noise.
+
+Fix: a device whose split is impossible is accepted only when its drain and source noise is below a millionth of the
+output noise, and it is then counted at the series resistance that gives the most noise and named in the bench's
+report; above that share the bench still fails, and now names the device. `tests/test_noise.py` covers both cases.
+`signoff sim signoff/mazbal.toml nf --corner ff_cold` (schematic blocks, extracted bridge): 5.61 dB at k = 1 and a
+0.83 dB gain at k = 2; ff_cold_rc_high: 6.09 dB and 1.05 dB.
