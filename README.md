@@ -28,35 +28,44 @@ Asymmetric Data Networks", IEEE Transactions on Circuits and Systems I, 2018.
 
 ## Results
 
-Every figure below is from the schematic (transistors and kit passives, with estimated wire
-loads; nothing is drawn or extracted yet). The corners are tt (1.8 V, VDDH 3.3 V, 27 C), ss_hot, ff_cold and ss_cold, with
-resistors and capacitors at their high corner in ss and low in ff.
+Every figure below comes from simulation of the schematic blocks (transistors and kit passives, with estimated
+wire loads on the balance network) and of mazbal_bridge as drawn and extracted: Magic's capacitance extraction
+of `layout/mazbal_bridge.py`'s layout, with the fingers merged and the well junctions added back at the kit's
+values by `layout/extract.py`. The supplies reach the die through 1 nH bond wires. The corners are tt (1.8 V,
+VDDH 3.3 V, 27 C), ss_hot, ff_cold and ss_cold, with resistors and capacitors at their high corner in ss and low
+in ff. Each figure is from the sign-off run of CI on a clean clone (`bash .ci/run`, report in
+build/signoff/mazbal/report.json); the worst column covers every corner, antenna case and mismatch sample that
+the row names.
 
-| Figure | tt, worst run | Worst of the corners | Limit | Bench |
+| Figure | tt | Worst | Limit | Bench |
 |---|---|---|---|---|
-| Isolation after trim, five antenna cases, four mismatch samples (AC) | 57.2 dB | 49.8 dB (ff_cold, vswr_90) | at least 45 dB | trim |
-| Isolation in the +10 dBm confirming transient, matched antenna | 49.0 dB | 47.8 dB (ff_cold) | at least 45 dB | trim |
-| Trimmed code against the best of a 4-LSB sweep, R and C | 0 LSB | 0 LSB | at most 1 LSB | trim |
-| Isolation over 2.44 to 2.46 GHz, matched antenna | 58.9 dB | 54.5 dB (ss_hot) | at least 40 dB (stretch) | trim |
-| Tx insertion loss, k = 1 | 4.90 dB | 4.99 dB (ff_cold) | at most 6 dB | il |
-| Tx insertion loss gain, k = 0.5 | 1.23 dB | | at least 0.8 dB, tt only | il |
-| Rx noise figure, k = 1 (estimate) | 6.44 dB | 7.61 dB (ss_hot) | at most 10 dB | nf |
-| Rx noise figure gain, k = 2 | 1.21 dB | | at least 0.8 dB, tt only | nf |
-| Supply power, Tx off | 7.88 mW | | at most 16 mW, tt only | power |
-| LNA stability factor mu, 0.1 to 20 GHz | 1.278 | 1.277 (ff_cold) | at least 1 | stab |
-| Detector offset before trim, four mismatch samples | -23.0 to 22.2 mV | -29.3 to 29.2 mV (ff_cold) | reported | trim |
+| Isolation after trim, five antenna cases, four mismatch samples (AC) | 54.9 dB | 51.3 dB (ff_cold, vswr_0) | at least 45 dB | trim |
+| Isolation at +10 dBm in the confirming transient, five antenna cases | 54.7 dB | 49.4 dB (ss_cold, vswr_0) | at least 45 dB | trim |
+| Trimmed code against the best of a 4-LSB sweep, R and C | 0 LSB | 1 LSB | at most 1 LSB | trim |
+| Isolation over 2.44 to 2.46 GHz, matched antenna | 55.2 dB | 49.2 dB (ss_cold) | at least 40 dB (stretch) | trim |
+| Tx insertion loss, k = 1 | 5.06 dB | 5.16 dB (ff_cold) | at most 6 dB | il |
+| Tx insertion loss gain, k = 0.5 | 1.07 dB | | at least 0.8 dB, tt only | il |
+| Rx noise figure, k = 1 (estimate) | 7.03 dB | 8.27 dB (ss_hot) | at most 10 dB | nf |
+| Rx noise figure gain, k = 2 (estimate) | 1.01 dB | | at least 0.8 dB, tt only | nf |
+| Supply power, Tx off | 7.91 mW | | at most 16 mW, tt only | power |
+| LNA stability factor mu, 0.1 to 20 GHz, 1 nH supply and ground wires | 1.299 | 1.297 (ff_cold) | at least 1 | stab |
+| Isolation after trim, matched antenna, k = 2 | 60.4 dB | 58.6 dB (ff_cold) | at least 45 dB (project) | trim |
+| Isolation after trim, matched antenna, k = 0.5 | 30.7 dB | 27.0 dB (ss_cold) | at least 45 dB (project), open | trim |
+| Trimmed C code's distance to the rail, k = 1 | 2 LSB | 2 LSB (tt and ff_cold, vswr_90) | at least 4 LSB (project), open | trim |
+| Balance node capacitance, every leg off | 0.377 pF | | at most 0.25 pF (plan), open | banks |
+| Bridge C1 bank Q at n = 8 | 26.4 | 23.3 (ss_hot) | reported | bankq |
+| Detector offset before trim, four mismatch samples | -58.7 to 13.8 mV | -72.2 to 18.9 mV (ff_cold) | reported | trim |
 
-The tt column comes from `signoff sim signoff/mazbal.toml BENCH --corner tt`, and the worst of
-the corners from the sign-off run of CI on a clean clone (`bash .ci/run`, report in
-build/signoff/mazbal/report.json), both on the same cells. The noise figure is an estimate,
-because the kit's negative channel noise of every fully-on nfet_g5v0d10v5 is replaced by 4kT times
-its AC conductance.
+The +10 dBm isolation is taken at the code of the tester's last polish, which follows the shift that the
+balance network's residual compression leaves at +10 dBm (one R LSB at most at tt, two at ss_hot). The drawn
+bridge alone passes its own configuration, `signoff/mazbal_bridge.toml`: DRC in KLayout and Magic, LVS (166
+devices, 21 ports), and a bank Q at n = 8 of at least 20 at tt, ss_hot and ff_cold (25.5 worst); it measures
+218,000 um2. The noise figure is an estimate, because the kit's negative channel noise of every fully-on
+nfet_g5v0d10v5 is replaced by 4kT times its AC conductance.
 
-`make range` (doc/range_tt.csv) finds the codes needed at tt over 24 phases of the VSWR 1.5
-circle at k = 1, where the isolation at the best code is 48.5 dB or more, and for the matched
-antenna at k = 1 and k = 2. The matched antenna at k = 0.5 is out of the C bank's range (C code 0,
-25.5 dB), and vswr_90 and vswr_105 sit 2 C codes from the floor. The rows still open are listed in
-`signoff/pending` with their figures.
+The rows still open are listed in `signoff/pending` with their figures. The matched antenna at k = 0.5 trims
+onto C code 0 at every corner, and vswr_75 to vswr_105 at k = 1 keep 2 to 3 LSB to the C rail
+(`make ranges`, doc/range_CORNER.csv).
 
 ## Sign-off
 
