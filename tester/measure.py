@@ -298,15 +298,8 @@ def _descend(read, code, other, axis, bits, start_step):
     return code
 
 
-def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8, max_polish=64, reach=(1, 1)):
-    """Alternating coarse-to-fine R and C search, then a neighbourhood polish (3x3 by default, reach
-    (r, c) codes each way); read(r, c) returns a figure to minimise."""
-    r_size, c_size = 1 << r_bits, 1 << c_bits
-    if not (0 <= r_start < r_size and 0 <= c_start < c_size):
-        raise MeasureError(f"start code ({r_start}, {c_start}) is out of range")
-    r_reach, c_reach = (int(value) for value in reach)
-    if r_reach < 1 or c_reach < 1:
-        raise MeasureError(f"polish reach {reach} must be at least one code each way")
+def _checked_reads(read):
+    """read(r, c) behind a cache that fails on a missing or non-finite figure."""
     cache = {}
 
     def cached(r, c):
@@ -316,6 +309,20 @@ def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8
                 raise MeasureError(f"read at R {r}, C {c} gave {value}")
             cache[(r, c)] = float(value)
         return cache[(r, c)]
+
+    return cached, cache
+
+
+def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8, max_polish=64, reach=(1, 1)):
+    """Alternating coarse-to-fine R and C search, then a neighbourhood polish (3x3 by default, reach
+    (r, c) codes each way); read(r, c) returns a figure to minimise."""
+    r_size, c_size = 1 << r_bits, 1 << c_bits
+    if not (0 <= r_start < r_size and 0 <= c_start < c_size):
+        raise MeasureError(f"start code ({r_start}, {c_start}) is out of range")
+    r_reach, c_reach = (int(value) for value in reach)
+    if r_reach < 1 or c_reach < 1:
+        raise MeasureError(f"polish reach {reach} must be at least one code each way")
+    cached, cache = _checked_reads(read)
 
     # a narrow tilted valley can keep the alternating search creeping, so it ends at the
     # pass bound and the polish below finishes the walk
@@ -371,15 +378,7 @@ def polish_codes(read, r, c, r_bits=8, c_bits=7, max_polish=64, reach=(1, 1)):
     reach = tuple(int(value) for value in reach)
     if len(reach) != 2 or min(reach) < 1:
         raise MeasureError(f"polish reach {reach} must be at least one code each way")
-    cache = {}
-
-    def cached(r, c):
-        if (r, c) not in cache:
-            value = read(r, c)
-            if value is None or not np.isfinite(value):
-                raise MeasureError(f"read at R {r}, C {c} gave {value}")
-            cache[(r, c)] = float(value)
-        return cache[(r, c)]
+    cached, cache = _checked_reads(read)
 
     r, c, rounds = _polish(cached, r, c, r_bits, c_bits, reach, max_polish)
     return {"r": r, "c": c, "polish_rounds": rounds, "reads": len(cache), "cache": cache}
