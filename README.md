@@ -57,7 +57,8 @@ the row names.
 | Detector offset before trim, four mismatch samples | -58.7 to 13.8 mV | -72.2 to 18.9 mV (ff_cold) | reported | trim |
 
 The +10 dBm isolation is taken at the code of the tester's last polish, which follows the shift that the
-balance network's residual compression leaves at +10 dBm (one R LSB at most at tt, two at ss_hot). The drawn
+balance network's residual compression leaves at +10 dBm (at most one R LSB and one C LSB at tt, ff_cold and
+ss_cold, and two R LSB at ss_hot, over the 28 nominal runs of the sign-off run). The drawn
 bridge alone passes its own configuration, `signoff/mazbal_bridge.toml`: DRC in KLayout and Magic, LVS (166
 devices, 21 ports), and a bank Q at n = 8 of at least 20 at tt, ss_hot and ff_cold (25.5 worst); it measures
 218,000 um2. The noise figure is an estimate, because the kit's negative channel noise of every fully-on
