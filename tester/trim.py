@@ -56,8 +56,8 @@ TRAN_NS = float(os.environ.get("TRIM_TRAN_NS", "52"))
 TRAN_STEPS_PER_CYCLE = int(os.environ.get("TRIM_TRAN_STEPS", "32"))
 TRAN_CYCLES = 20
 
-# slowest settling in the circuit: the r bank's bit-6 source-drain feed (8.5 ns, printed by
-# sizing/size_banks.py); the detector filter is 5 ns
+# slowest settling in the circuit: the banks' 8 ns source-drain feeds (printed by sizing/size_banks.py),
+# with margin; the detector filter is 5 ns
 SETTLE_TAU = 8.5e-9
 PREWARP = os.environ.get("TRIM_PREWARP", "1") == "1"
 TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap bypass=1")
