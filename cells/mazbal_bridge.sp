@@ -20,7 +20,7 @@ xc11a0 tx a11 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc11a1 tx a11 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc11b0 b11 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc11b1 b11 ant sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-* scaled x2, feeds scaled /2 for the same 15 ns
+* scaled x2, feeds scaled /2 for about the same 5 ns
 xs11 a11 b11 c1g1 c1b1 vddh vss mazbal_switch_drawn w=378 nf=78 wff=2.18 wsd=0.35 lsd=7.77 wg=0.35 lg=12.37 wb=0.35 lb=3.33 wdn=0.35 ldn=6.55
 
 * c1 bit 2, 4 unit legs
@@ -71,7 +71,7 @@ xc21a0 tx a21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc21a1 tx a21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc21b0 bal b21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
 xc21b1 bal b21 sky130_fd_pr__cap_mim_m3_1 w={unit} l={unit}
-* scaled x2, feeds scaled /2 for the same 15 ns
+* scaled x2, feeds scaled /2 for about the same 5 ns
 xs21 a21 b21 c2g1 c2b1 vddh vss mazbal_switch_drawn w=378 nf=78 wff=2.18 wsd=0.35 lsd=7.77 wg=0.35 lg=12.37 wb=0.35 lb=3.33 wdn=0.35 ldn=6.55
 
 * c2 bit 2, 4 unit legs
