@@ -68,11 +68,16 @@ def pin_levels(n1, n2, r, c, vdd):
     return levels
 
 
-def deck(header, netlist, vdd, vddh, antenna_lines=("rant port antsrc 50",)):
+def code_pin_lines():
+    """A source behind 1 kohm for every code pin, set later with alter."""
     lines = []
     for pin in code_pins():
         lines.append(f"v{pin} {pin}_drive 0 dc 0")
         lines.append(f"r{pin} {pin}_drive {pin} 1k")
+    return lines
+
+
+def deck(header, netlist, vdd, vddh, antenna_lines=("rant port antsrc 50",)):
     fields = {
         "header": os.path.abspath(header),
         "netlist": os.path.abspath(netlist),
@@ -80,7 +85,7 @@ def deck(header, netlist, vdd, vddh, antenna_lines=("rant port antsrc 50",)):
         "vdd": f"{vdd:.6g}",
         "vddh": f"{vddh:.6g}",
         "pins": " ".join(code_pins()),
-        "code_lines": "\n".join(lines),
+        "code_lines": "\n".join(code_pin_lines()),
         "antenna_lines": "\n".join(antenna_lines),
         "frequency": f"{FREQUENCY:.6g}",
     }

@@ -14,7 +14,7 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-from tester import measure  # noqa: E402
+from tester import balance, measure  # noqa: E402
 from tester.session import Session, SimulationError, evaluable_header  # noqa: E402
 
 FREQUENCY = 2.45e9
@@ -88,15 +88,6 @@ def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
-def code_pin_names():
-    return (
-        [f"c1code{i}" for i in range(4)]
-        + [f"c2code{i}" for i in range(4)]
-        + [f"rcode{i}" for i in range(R_BITS)]
-        + [f"ccode{i}" for i in range(C_BITS)]
-    )
-
-
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_ANTENNA", "SIGNOFF_VDD", "SIGNOFF_VDDH")
     missing = [name for name in names if not os.environ.get(name)]
@@ -145,11 +136,6 @@ def antenna_lines(case):
 
 
 def build_deck(settings):
-    pins = code_pin_names()
-    code_lines = []
-    for pin in pins:
-        code_lines.append(f"v{pin} {pin}_drive 0 dc 0")
-        code_lines.append(f"r{pin} {pin}_drive {pin} 1k")
     fields = {
         "header": os.path.abspath(
             evaluable_header(settings["SIGNOFF_HEADER"], os.path.join(settings["SIGNOFF_DIR"], "header_trim.spice"))
@@ -160,11 +146,11 @@ def build_deck(settings):
         "mixer": os.path.abspath(MIXER),
         "vdd": settings["SIGNOFF_VDD"],
         "vddh": settings["SIGNOFF_VDDH"],
-        "code_pins": " ".join(pins),
+        "code_pins": " ".join(balance.code_pins()),
         "tx_amplitude": "0",
         "frequency": f"{FREQUENCY:.6g}",
         "antenna_lines": "\n".join(antenna_lines(settings["SIGNOFF_ANTENNA"])),
-        "code_lines": "\n".join(code_lines),
+        "code_lines": "\n".join(balance.code_pin_lines()),
     }
     with open(TEMPLATE) as handle:
         text = string.Template(handle.read()).substitute(fields)
@@ -192,11 +178,7 @@ class Bench:
             c1, c2 = self.bridge
         if not (0 <= r < 1 << R_BITS and 0 <= c < 1 << C_BITS):
             raise TrimError(f"code R {r}, C {c} out of range")
-        levels = {}
-        for prefix, code, bits in (("c1code", c1, 4), ("c2code", c2, 4), ("rcode", r, R_BITS), ("ccode", c, C_BITS)):
-            for bit in range(bits):
-                levels[f"{prefix}{bit}"] = self.vdd if (code >> bit) & 1 else 0.0
-        for pin, level in levels.items():
+        for pin, level in balance.pin_levels(c1, c2, r, c, self.vdd).items():
             if self.pins.get(pin) != level:
                 self.session.alter_dc(f"v{pin}", level)
                 self.pins[pin] = level
@@ -578,7 +560,7 @@ def main():
     try:
         settings = environment()
         trim(settings)
-    except (TrimError, SimulationError, measure.MeasureError, OSError) as error:
+    except (TrimError, balance.BalanceError, SimulationError, measure.MeasureError, OSError) as error:
         message = f"trim failed: {error}"
         print(message.replace("=", ":"), file=sys.stderr)
         if TrimLog.handle is not None:
