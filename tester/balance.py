@@ -93,7 +93,7 @@ def deck(header, netlist, vdd, vddh, antenna_lines=("rant port antsrc 50",)):
 
 
 class Balance:
-    """AC balance of the core on a matched antenna, searched by the bench's own codes."""
+    """AC balance of the core on the deck's antenna case, searched by the bench's own codes."""
 
     def __init__(self, session, vdd):
         self.session = session
