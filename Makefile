@@ -4,7 +4,7 @@ GMID := build/gmid
 GDS := build/gds/mazbal_bridge.gds
 MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration clean
+.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power wells calibration clean
 
 all: headers sizing layout extract
 
@@ -32,7 +32,7 @@ $(GDS): layout/mazbal_bridge.py cells/mazbal_bridge.sp cells/mazbal_switch.sp
 # the netlist that the whole circuit simulates: magic's extraction with merged fingers and the kit's well junctions
 extract: $(MERGED)
 
-$(MERGED): $(GDS) layout/extract.py signoff/mazbal_bridge.toml
+$(MERGED): $(GDS) layout/extract.py cells/mazbal_switch.sp signoff/mazbal_bridge.toml
 	signoff extract signoff/mazbal_bridge.toml mazbal_bridge
 	$(PYTHON) layout/extract.py --out $@
 
@@ -71,6 +71,13 @@ level-%:
 # junction bias and device stress of every switch at +10 dBm, recorded in doc/junctions.csv
 junctions:
 	$(PYTHON) tester/junctions.py
+
+# balance codes with the bridge's well junctions at typical and at each corner, recorded in doc/wells_CORNER.csv
+wells: extract
+	$(MAKE) -j4 wells-tt wells-ss_hot wells-ff_cold wells-ss_cold
+
+wells-%:
+	$(PYTHON) tester/wells.py --corner $*
 
 # the tester's typical detector record, tester/detector_tt.csv
 calibration:

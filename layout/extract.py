@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """The bridge's simulated netlist: Magic's extraction with each device's fingers merged and the
-well junctions at the kit's capacitance."""
+well junctions at the switch's junction capacitance for the corner, VDDH and temperature."""
 
 import argparse
 import re
@@ -14,6 +14,8 @@ ROOT = Path(__file__).resolve().parent.parent
 MAGIC = ROOT / "build" / "extracted" / "mazbal_bridge.spice"
 GDS = ROOT / "build" / "gds" / "mazbal_bridge.gds"
 OUT = ROOT / "build" / "extracted" / "mazbal_bridge.merged.spice"
+CORNER_OUT = ROOT / "build" / "extracted" / "mazbal_bridge.corner.spice"
+SWITCH = ROOT / "cells" / "mazbal_switch.sp"
 
 DNWELL = (64, 18)
 NWELL = (64, 20)
@@ -21,24 +23,69 @@ NWELL = (64, 20)
 # Magic's well capacitance, 120 aF/um2 by area only, for p-well over deep n-well and deep n-well to substrate
 MAGIC_WELL = 120e-18
 
-# the kit's pw2dn and ps2dn at tt (cj, mj, pb, cjsw, mjsw, php), as the model cards in cells/mazbal_switch.sp,
-# taken at the typical VDDH across both junctions
-JUNCTIONS = {
-    "pw2dn": (3.824e-4, 0.33982, 0.58758, 3.743e-10, 0.23357, 0.5348),
-    "ps2dn": (7.743e-5, 0.49, 0.5348, 8.1664e-10, 0.20024, 0.5348),
-}
-REVERSE = 3.3
+# the diode's temperature law takes ngspice's default tnom; the cards' tref is no ngspice diode parameter
+TNOM = 27
+
+# both junctions of every well stand off VDDH: body and substrate at vss, the deep n-well fed from VDDH
+REVERSE = "vddh"
+
+# signoff reads an extraction's capacitors as plain numbers, so its netlist takes the junctions at these
+# values (the kit's typical cj, 27 C, VDDH 3.3 V); the corner netlist keeps them as expressions
+TYPICAL = {"sw_pw_dnw_cj": 3.824e-4, "sw_func_pw_dnw_cj": 1.0, "sw_dnw_sub_cj": 7.743e-5, "sw_func_dnw_sub_cj": 1.0,
+           "temper": 27.0, "vddh": 3.3}
 
 
 class ExtractError(Exception):
     pass
 
 
-def junction(kind, area_um2, perimeter_um, reverse=REVERSE):
-    cj, mj, pb, cjsw, mjsw, php = JUNCTIONS[kind]
-    area = cj * (1 + reverse / pb) ** -mj * area_um2 * 1e-12
-    side = cjsw * (1 + reverse / php) ** -mjsw * perimeter_um * 1e-6
-    return area + side
+def junction_models(text):
+    """{card name: {parameter: value text}} for the switch's mazbal_pw2dn and mazbal_ps2dn."""
+    cards, taking = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".model" and words[1] in ("mazbal_pw2dn", "mazbal_ps2dn"):
+            taking = words[1]
+            cards[taking] = {}
+            words = words[3:]
+        elif taking and line.startswith("+"):
+            words = words[1:]
+        else:
+            taking = None
+            continue
+        for word in words:
+            if "=" not in word:
+                raise ExtractError(f"cannot read '{word}' in the {taking} card")
+            name, value = word.split("=", 1)
+            cards[taking][name.lower()] = value.strip("{}")
+    if sorted(cards) != ["mazbal_ps2dn", "mazbal_pw2dn"]:
+        raise ExtractError("the switch netlist lacks the mazbal_pw2dn or mazbal_ps2dn model card")
+    for name, card in cards.items():
+        missing = {"cj", "mj", "pb", "cta", "tpb", "cjsw", "mjsw", "php", "ctp", "tphp"} - set(card)
+        if missing:
+            raise ExtractError(f"{name} lacks " + ", ".join(sorted(missing)))
+    return cards
+
+
+def junction(card, area_um2, perimeter_um):
+    """The junction's capacitance at its VDDH reverse bias, as an expression of the corner and temperature."""
+    delta = f"(temper-{TNOM})"
+    bottom = (f"{area_um2:.6g}*({card['cj']})*(1+{card['cta']}*{delta})"
+              f"*(1+{REVERSE}/({card['pb']}-{card['tpb']}*{delta}))^(-{card['mj']})")
+    side = (f"{perimeter_um:.6g}*({card['cjsw']})*(1+{card['ctp']}*{delta})"
+            f"*(1+{REVERSE}/({card['php']}-{card['tphp']}*{delta}))^(-{card['mjsw']})")
+    return f"{{{bottom}+{side}}}"
+
+
+def typical(expression):
+    """A junction expression's value at TYPICAL."""
+    body = expression.strip("{}")
+    if not re.fullmatch(r"[-+*/^().0-9eE_a-z ]+", body):
+        raise ExtractError(f"cannot evaluate '{expression}'")
+    try:
+        return float(eval(body.replace("^", "**"), {"__builtins__": {}}, dict(TYPICAL)))
+    except (NameError, SyntaxError, ZeroDivisionError) as error:
+        raise ExtractError(f"cannot evaluate '{expression}': {error}") from None
 
 
 def wells(gds):
@@ -71,8 +118,9 @@ def _value(word):
     return float(match.group(1)) * scales[match.group(2).lower()]
 
 
-def merge(text, well_sizes):
-    """Merged netlist text and a summary of what changed."""
+def merge(text, well_sizes, cards, follow_corner=False):
+    """Merged netlist text and a summary of what changed; with follow_corner, the junctions follow corner, VDDH and
+    temperature."""
     lines = text.splitlines()
     head = [line for line in lines if line.startswith("*") or line.lower().startswith((".subckt", ".global"))]
     if not any(line.lower().startswith(".subckt mazbal_bridge ") for line in head):
@@ -111,7 +159,7 @@ def merge(text, well_sizes):
                       f"ad={total['ad']:.6g} as={total['as']:.6g} pd={total['pd']:.6g} ps={total['ps']:.6g}")
 
     # each deep n-well net is named by its lower left corner; its p-well is the body net it couples most to
-    summary = []
+    summary, junctions = [], []
     for corner, (deep_area, deep_side, pwell_area, pwell_side) in sorted(well_sizes.items()):
         name = "well_{}_{}_dw".format(*(f"{v:.2f}".rstrip("0").rstrip(".").replace("-", "n").replace(".", "_") for v in corner))
         pairs = [pair for pair in caps if name in pair]
@@ -122,23 +170,29 @@ def merge(text, well_sizes):
         if substrate not in caps or not bodies:
             raise ExtractError(f"{name} has no capacitance to vss or to a body net")
         body_pair = max(bodies, key=lambda pair: caps[pair])
-        pw = junction("pw2dn", pwell_area, pwell_side)
-        ps = junction("ps2dn", deep_area, deep_side)
         before = (caps[body_pair], caps[substrate])
-        caps[body_pair] += pw - MAGIC_WELL * pwell_area
-        caps[substrate] += ps - MAGIC_WELL * deep_area
-        if min(caps[body_pair], caps[substrate]) <= 0:
+        caps[body_pair] -= MAGIC_WELL * pwell_area
+        caps[substrate] -= MAGIC_WELL * deep_area
+        if min(caps[body_pair], caps[substrate]) < -1e-18:
             raise ExtractError(f"{name}: Magic's well capacitance is below its area's share")
         body = next(net for net in body_pair if net != name)
+        n = len(summary)
+        pw = junction(cards["mazbal_pw2dn"], pwell_area, pwell_side)
+        ps = junction(cards["mazbal_ps2dn"], deep_area, deep_side)
+        if not follow_corner:
+            pw, ps = f"{typical(pw):.6g}", f"{typical(ps):.6g}"
+        junctions.append(f"Cpw{n} {body} {name} {pw}")
+        junctions.append(f"Csub{n} vss {name} {ps}")
         summary.append((body, before, (caps[body_pair], caps[substrate])))
     if len(summary) != len(well_sizes) or not summary:
         raise ExtractError("not every deep n-well was found")
 
-    wires = [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(caps.items())) if a != b]
+    wires = [f"Cw{n} {a} {b} {farads:.6g}" for n, ((a, b), farads) in enumerate(sorted(caps.items()))
+             if a != b and farads > 1e-18]
     body = [line for line in head if not line.lower().startswith(".subckt")]
     subckt = next(line for line in head if line.lower().startswith(".subckt"))
-    text = "\n".join(["* mazbal_bridge, Magic's extraction with merged fingers and the kit's well junctions (layout/extract.py)",
-                      *body[1:], subckt, *merged, *others, *wires, ".ends mazbal_bridge", ""])
+    text = "\n".join(["* mazbal_bridge, Magic's extraction with merged fingers and the switch's well junctions (layout/extract.py)",
+                      *body[1:], subckt, *merged, *others, *wires, *junctions, ".ends mazbal_bridge", ""])
     return text, len(sum(devices.values(), [])), len(merged), summary
 
 
@@ -147,17 +201,25 @@ def main():
     parser.add_argument("--magic", type=Path, default=MAGIC)
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--out", type=Path, default=OUT)
+    parser.add_argument("--corner-out", type=Path, default=CORNER_OUT)
+    parser.add_argument("--switch", type=Path, default=SWITCH)
     args = parser.parse_args()
     try:
-        text, fingers, devices, summary = merge(args.magic.read_text(), wells(args.gds))
+        cards = junction_models(args.switch.read_text())
+        sizes = wells(args.gds)
+        magic = args.magic.read_text()
+        text, fingers, devices, summary = merge(magic, sizes, cards)
+        corner_text = merge(magic, sizes, cards, follow_corner=True)[0]
     except (ExtractError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
     args.out.write_text(text)
+    args.corner_out.write_text(corner_text)
+    print(f"wrote {args.corner_out}: the well junctions as expressions of corner, VDDH and temperature")
     print(f"wrote {args.out}: {fingers} fingers as {devices} devices")
     for body, (pw_before, ps_before), (pw, ps) in summary:
-        print(f"  {body}: p-well to deep n-well {pw_before * 1e15:.0f} -> {pw * 1e15:.0f} fF, "
-              f"deep n-well to vss {ps_before * 1e15:.0f} -> {ps * 1e15:.0f} fF")
+        print(f"  {body}: wiring beside the well junctions, p-well to deep n-well {pw_before * 1e15:.0f} -> "
+              f"{pw * 1e15:.0f} fF, deep n-well to vss {ps_before * 1e15:.0f} -> {ps * 1e15:.0f} fF")
     return 0
 
 

@@ -173,15 +173,15 @@ def cached(read):
 
 # circuit
 
-def leaf_netlist(folder, extracted=True):
+def leaf_netlist(folder, extracted=True, bridge=EXTRACTED_BRIDGE):
     # the bridge is drawn, so it comes in as the extraction that the sign-off run simulates
     parts = []
     for cell in CELLS:
         path = os.path.join(ROOT, "cells", f"mazbal_{cell}.sp")
         if cell == "bridge" and extracted:
-            path = os.path.join(ROOT, EXTRACTED_BRIDGE)
+            path = os.path.join(ROOT, bridge)
             if not os.path.isfile(path):
-                raise RangeError(f"{EXTRACTED_BRIDGE} not found (make extract)")
+                raise RangeError(f"{bridge} not found (make extract)")
         with open(path) as handle:
             parts.append(f"* mazbal_{cell}\n" + strip_includes(handle.read()))
     path = os.path.join(folder, "cells.spice")

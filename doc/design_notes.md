@@ -414,8 +414,8 @@ substrate, about 0.6 of the kit's p-well junction at 3.3 V with its perimeter. T
 therefore simulates the project's own netlist (`extracted` in `signoff/mazbal.toml`), which
 `layout/extract.py` writes from Magic's (`make extract`). It replaces Magic's area share of each
 well capacitor with the kit's pw2dn and ps2dn at tt and 3.3 V reverse, from the drawn well areas
-and perimeters, and merges each device's fingers into one transistor. The junctions stay linear,
-so their change with VDDH, temperature and process corner is not simulated.
+and perimeters, and merges each device's fingers into one transistor. The junctions stay linear
+in that netlist (next section).
 
 | Switch | p-well to deep n-well: Magic, project, schematic estimate | deep n-well to substrate: Magic, project, schematic estimate |
 |---|---|---|
@@ -427,6 +427,32 @@ so their change with VDDH, temperature and process corner is not simulated.
 The estimates use the sizing's 0.30 and 0.25 fF/um2 with the schematic's well areas, which are
 long and narrow and so count more perimeter. The drawn p-wells are larger than the schematic
 assumes, and the drawn deep n-wells have less perimeter.
+
+### Well junctions over the corners
+
+Symptom: the sign-off netlist holds each drawn well junction at one value, the kit's typical cj at 27 C and
+3.3 V reverse, at every corner.
+
+Cause: signoff reads an extraction's capacitors only as numbers ("cannot read the value" for a capacitor given as
+an expression), and holds the extraction to the schematic's devices, so neither a junction diode (kit or project
+card) nor a capacitance that follows the corner can enter the netlist that the sign-off run simulates.
+
+Fix, as a check beside the sign-off run: `layout/extract.py` also writes `build/extracted/mazbal_bridge.corner.spice`,
+whose junctions are capacitors given by the switch's own diode cards (cj of the corner, VDDH reverse, ngspice's
+temperature law about its default tnom of 27 C). A unit test holds the expression to ngspice's own diode capacitance
+at -40, 27 and 85 C within 1e-4. `make wells` trims (AC search of `tester/range.py`) seven cases at each corner on
+both netlists and records `doc/wells_CORNER.csv`, schematic blocks with the extracted bridge.
+
+| Corner | k = 1, five antenna cases: codes | k = 1: largest isolation change | k = 2, matched | k = 0.5, matched |
+|---|---|---|---|---|
+| tt | the same | 0 dB | the same | the same |
+| ss_hot | the same | +0.93 dB (vswr_90, 60.61 to 61.54 dB) | R 70 to 69, 65.91 to 66.08 dB | C 0 both, 28.06 to 27.52 dB |
+| ff_cold | the same | -1.02 dB (vswr_90, 63.71 to 62.69 dB) | R 55 to 56, 58.63 to 62.32 dB | C 0 both, 35.91 to 37.30 dB |
+| ss_cold | the same | +0.39 dB (vswr_0, 53.82 to 54.21 dB) | R 71 to 70, 63.11 to 62.48 dB | C 0 both, 26.97 to 26.54 dB |
+
+The junctions' change over the corners moves no k = 1 code and moves the k = 2 code by one R LSB. Isolation at a
+code one R LSB off at k = 2 fell to 53.4 dB at worst (ff_cold), still above 45 dB. The item stays in
+`signoff/pending` as a fault of the tool, with `make wells` standing in.
 
 ### Extracted against schematic
 
