@@ -10,7 +10,7 @@ vvdd vdd 0 {vdd}
 
 * each bank is driven from its own far end with tx grounded, since tx also carries the other bank
 * and its wire load; the other bank then has no voltage across it
-vtx tx 0 0
+vtx tx 0 dc 0 ac 0
 vant ant 0 dc 0 ac 1
 vbal bal 0 dc 0 ac 0
 
@@ -77,6 +77,35 @@ foreach bank 1 2
     end
     destroy all
   end
+end
+
+* bridge ratio as the series path sees it: tx driven, ant and bal held, so shunt loads at either end drop out
+alter vtx acmag = 1
+alter vant acmag = 0
+alter vbal acmag = 0
+foreach n2 1 8 15
+  let rest1 = 16 - $n2
+  let rest2 = $n2
+  foreach bit 0 1 2 3
+    let on1 = rest1 - 2*floor(rest1/2)
+    let rest1 = floor(rest1/2)
+    let on2 = rest2 - 2*floor(rest2/2)
+    let rest2 = floor(rest2/2)
+    alter vg1$bit dc = on1*high
+    alter vb1$bit dc = (1-on1)*high
+    alter vg2$bit dc = on2*high
+    alter vb2$bit dc = (1-on2)*high
+  end
+  ac lin 1 2.45e9 2.45e9
+  let c1 = imag(i(vant))
+  let c2 = imag(i(vbal))
+  if (c1 > 0) & (c2 > 0)
+    let ratio = c2/c1
+    echo k_n2_{$n2} = $&ratio
+  else
+    echo bridge at n2 = $n2 is not capacitive: c1 $&c1 c2 $&c2
+  end
+  destroy all
 end
 .endc
 .end

@@ -494,6 +494,40 @@ Magic's netlist has 2328 transistors, one a finger, against 16 in the schematic:
 instead of 2 s. Merged, it runs as fast as the schematic, and every run through the project's
 netlist spends about 20 s on Magic's extraction, which signoff repeats to check the netlist.
 
+## Bridge ratio range of the drawn bridge
+
+Symptom: the drawn bridge does not reach the ratios 0.5 and 2. The bankq bench drives TX with ANT and BAL held
+and prints C2 over C1 as the series path sees it (`signoff sim signoff/mazbal.toml bankq --corner CORNER`,
+project netlist), so shunt loads at either end drop out.
+
+| Corner | k at n2 = 1 | k at n2 = 8 | k at n2 = 15 |
+|---|---|---|---|
+| tt | 0.597 | 1.002 | 1.693 |
+| ss_hot | 0.585 | 1.001 | 1.727 |
+| ff_cold | 0.611 | 1.002 | 1.656 |
+| ss_cold | 0.583 | 1.001 | 1.733 |
+
+Cause: in series terms one code step is 67.6 fF and the fixed part 19.3 steps, where the plan has 13. The fixed MIM
+was sized for 11.3 fF in each off leg and the estimated wire load, while the drawn off legs, with their feed-forward
+MIM chains and the lane coupling from TX, couple more.
+
+Attempts, each at tt on scratch copies with the layout redrawn and extracted (`signoff sim ... il` and `trim
+--at antenna=match --at kcode=1 --samples 0`):
+
+| Variant | k at n2 = 1 and 15 | Tx IL, k = 1 | IL gain, k = 0.5 | Matched antenna, KCODE 1, trimmed |
+|---|---|---|---|---|
+| kept: fixed MIM 19.61 um, L_TX 2.0 nH | 0.597, 1.693 | 5.06 dB | 1.07 dB | C 0, 30.7 dB |
+| 1: fixed MIM 13.2 um | 0.501, 2.027 | 5.33 dB | 1.32 dB | C 0, 20.8 dB |
+| 2: fixed MIM 16.6 um | 0.553, 1.833 | not run | not run | C 0, 24.8 dB |
+| 3: fixed MIM 13.2 um, L_TX 1.7 nH (Q 10) | 0.501, 2.027 | 5.22 dB | 1.23 dB | as 1 |
+
+With attempt 3's bridge, L_TX of 1.4, 2.4 and 2.8 nH gave 5.38, 5.60 and 5.86 dB. Attempt 1 left k = 1 unchanged
+(vswr_90 trimmed to R 106 C 2, 61.4 dB, as the kept design). The fixed MIM sets the ratio range exactly, but a true
+k = 0.5 asks for half the antenna side's load at BAL, and the bridge's own well chain and the balance network's floor
+already exceed what k = 0.6 asks for (Matched antenna at k = 0.5 out of range, above). The IL gain row at k = 0.5 is
+met by every variant, so the kept design keeps the ratio that the balance network can come nearest to. The ratio
+range and the k = 0.5 balance stay listed in `signoff/pending`.
+
 ## Detector current over the corners
 
 Symptom: the detector's current spanned 46 to 135 uA over the corners, so its sensitivity moved about threefold.
