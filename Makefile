@@ -4,7 +4,7 @@ GMID := build/gmid
 GDS := build/gds/mazbal_bridge.gds
 MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration clean
+.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration ratio band temperature plots touchstone datasheet clean
 
 all: headers sizing layout extract
 
@@ -75,6 +75,32 @@ junctions:
 # the tester's typical detector record, tester/detector_tt.csv
 calibration:
 	$(PYTHON) tester/calibrate.py
+
+# tx insertion loss and rx noise figure against k at tt, recorded in doc/ratio_tt.csv
+ratio:
+	$(PYTHON) tester/ratio.py
+
+# isolation against frequency at the trimmed codes at tt, recorded in doc/band_tt.csv
+band:
+	$(PYTHON) tester/band.py
+
+# isolation at -40 c and 85 c with the codes trimmed at 27 c, recorded in doc/temperature.csv
+temperature:
+	$(PYTHON) tester/temperature.py
+
+# the datasheet's plots from the committed records
+plots:
+	$(PYTHON) doc/plots.py
+
+# three-port s-parameters at k = 0.5, 1 and 2 in build/touchstone/, not committed
+touchstone:
+	$(PYTHON) tester/touchstone.py
+
+# the datasheet's results and area tables from a sign-off run's report
+REPORT ?= build/signoff/mazbal/report.json
+BRIDGE_REPORT ?= build/signoff/mazbal_bridge/report.json
+datasheet:
+	$(PYTHON) doc/datasheet.py --report $(REPORT) --bridge-report $(BRIDGE_REPORT)
 
 clean:
 	rm -rf build

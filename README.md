@@ -96,10 +96,10 @@ in `signoff/`.
 | `cells/` | One hand-written SPICE subcircuit for each block, and the top `mazbal_core` |
 | `layout/` | The gdstk script that draws mazbal_bridge from its netlist, and the script that prepares its extraction |
 | `benches/` | ngspice decks and command benches, with their fixtures (antenna network, supply pins, code pins, mixer load) |
-| `tester/` | The production trim, the balance search of the il and nf benches, the noise-figure estimate, the recorded sweeps and the measurement code |
+| `tester/` | The production trim, the balance search of the il and nf benches, the noise-figure estimate, the recorded sweeps, the S-parameter export and the measurement code |
 | `sizing/` | gm/ID sweeps of the kit devices and the sizing scripts |
 | `signoff/` | The sign-off configurations, the locked limits, the pending list and the crossed-corner configuration |
-| `doc/` | Design review, design notes, the recorded sweeps and the layout picture |
+| `doc/` | Datasheet with its table generator (`datasheet.py`) and plots (`plots.py`), design review, design notes, the recorded sweeps and the layout picture |
 | `tests/` | pytest tests, their test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 
 ## Trim
@@ -142,6 +142,14 @@ script that wrote it. They run on the schematic blocks with the extracted bridge
 | `make ranges` | `doc/range_CORNER.csv` | Codes needed over 24 phases of the VSWR 1.5 circle at k = 1, and for the matched antenna at k = 0.5 and 2, at every corner, with the rail distances |
 | `make power` | `doc/level_CORNER.csv` | Isolation against Tx level (-10, 0, +5, +10 dBm) at the trimmed code, and a 5 x 3 transient neighbourhood at +10 dBm, at tt, ss_hot and ff_cold |
 | `make junctions` | `doc/junctions.csv` | Every switch's most forward junction and peak gate, drain and source voltages at +10 dBm, k = 2 matched and k = 1 vswr_0, at ss_hot and ff_cold |
+| `make ratio` | `doc/ratio_tt.csv` | Balance codes, Tx insertion loss and Rx noise figure (estimate) at every KCODE, matched antenna, tt |
+| `make band` | `doc/band_tt.csv` | Isolation over 2.40 to 2.50 GHz at the trimmed codes of the five antenna cases, tt |
+| `make temperature` | `doc/temperature.csv` | Isolation at k = 1 with the codes trimmed at 27 C held from -40 to 85 C, and after a new trim at each temperature, tt process and supplies |
+
+`make plots` draws the datasheet's plots (`doc/*.png`) from these records. `make datasheet` fills the
+results, area, code and record tables of `doc/datasheet.md` from a sign-off run's report
+(`REPORT=build/signoff/mazbal/report.json` by default). `make touchstone` writes three-port S-parameters
+(TX, ANT, RXOUT, 50 ohm) at k = 0.5, 1 and 2 into `build/touchstone/`, which is not committed.
 
 The crossed corners (fast and hot at low supply; slow with passives low; fast with passives high) are
 in `signoff/crossed/mazbal_crossed.toml`, outside CI, and run with `signoff sim` one bench at a time.

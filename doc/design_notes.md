@@ -605,3 +605,19 @@ output noise, and it is then counted at the series resistance that gives the mos
 report; above that share the bench still fails, and now names the device. `tests/test_noise.py` covers both cases.
 `signoff sim signoff/mazbal.toml nf --corner ff_cold` (schematic blocks, extracted bridge): 5.61 dB at k = 1 and a
 0.83 dB gain at k = 2; ff_cold_rc_high: 6.09 dB and 1.05 dB.
+
+## Trim held over temperature
+
+Symptom: with the codes found at 27 C held at other temperatures (k = 1, tt process and supplies), the isolation of the
+five antenna cases falls to 33.1 to 45.2 dB at -40 C and 34.3 to 43.7 dB at 85 C, against 58.0 to 65.6 dB at 27 C.
+Every case keeps 45 dB only from 17 to 37 C (48.7 dB worst, vswr_90 at 17 C). At 7 C and 47 C the worst cases are
+43.2 and 43.7 dB (vswr_90). A new trim at each temperature gives 51.8 to 76.7 dB.
+
+Cause: the needed R code moves with temperature (match from 84 at 27 C to 77 at -40 C and 90 at 85 C, vswr_90 from 106
+to 95 and 117), about 0.1 R LSB per degree, while the C code moves by at most 2 LSB. Near the null one R LSB costs
+several dB (at tt and +10 dBm, one R code off gives 54.0 and 54.2 dB in AC against 58.8 dB, doc/level_tt.csv).
+
+Fix: none in the circuit at this stage. The datasheet gives the table and asks for a new trim when the die temperature
+moves by more than about 10 C. An on-chip trim search with tracking in operation, which the specification leaves to
+later work, is where this is closed. Run: `make temperature` (tester/temperature.py, AC balance search of
+tester/balance.py at 27 C, schematic blocks with the extracted bridge, 35 cases in 458 s), doc/temperature.csv.

@@ -1,0 +1,298 @@
+# MAZBAL datasheet
+
+MAZBAL is a tunable electrical-balance duplexer with its low-noise amplifier, built as a SKY130 hard macro
+for the 2.4 GHz radio of a wireless microcontroller. One antenna transmits and receives on the same channel.
+The transmitter drives the bridge capacitors C1, towards the antenna pad, and C2, towards the balance
+network. The balance network is trimmed to copy the antenna impedance scaled by 1/k, so the Tx signal
+reaches both ends of the balun primary with equal amplitude and phase, and little of it reaches the
+receiver. A received signal lands on the antenna side alone and is amplified by the LNA into the passive
+mixer's gates at RXOUT.
+
+The bridge ratio k = C2/C1 trades Tx insertion loss against Rx noise figure. A low k sends more of the Tx
+power to the antenna, and a high k keeps more of the received power out of the balance network. A
+square-law detector on RXOUT reads the Tx leakage, so a production tester can trim the balance network
+through the code pins.
+
+```
+  TX (50 ohm) --+-- L_TX 2.0 nH shunt, Q 10
+                |
+        +-------+-------+                        mazbal_bridge (drawn)
+        C1 (4 bit)      C2 (4 bit)
+        |               |
+  ANT --+--- balun ----+-- BAL -- L_BAL 1.5 nH -- R bank (8 bit) || C bank (7 bit)
+   |       1:1                                    mazbal_rbank      mazbal_cbank
+  pad 250 fF, bond 0.8 nH, board 450 fF, antenna 50 ohm, VSWR <= 1.5
+                 balun secondary -- mazbal_lna -- RXOUT -- mixer load
+                                                    +----- mazbal_detector -- VDET, VDETREF
+  KCODE, RCODE, CCODE -- mazbal_ctrl -- 23 bank bits -- mazbal_driver (x23, to VDDH) -- switches
+```
+
+The bridge banks are drawn and extracted. The balance network, LNA, detector and drivers are schematic
+cells with estimated wire loads, and the inductors and balun are lumped models with Q 10 and 0.8 dB loss.
+
+## Pins
+
+| Pin | Direction | Domain | Description |
+|---|---|---|---|
+| TX | input | RF | Transmit input from a 50 ohm source |
+| ANT | inout | RF | Antenna pad, to the package and the antenna |
+| RXOUT | output | RF | LNA output, loaded by the passive mixer's switch gates |
+| VDET | output | analog | Detector output, RC filtered |
+| VDETREF | output | analog | Output of the detector's replica without input, the reference for VDET |
+| IREF | input | bias | 100 uA reference current into the LNA and detector mirrors |
+| KCODE[3:0] | input | VDD | Bridge ratio code |
+| RCODE[7:0] | input | VDD | Balance network conductance code |
+| CCODE[6:0] | input | VDD | Balance network capacitance code |
+| CLK | input | VDD | Code register clock, 100 MHz at most |
+| RST_N | input | VDD | Reset of the code register, active low |
+| LOAD | input | VDD | Load strobe of the code register |
+| VDD | supply | 1.71 to 1.89 V | LNA, detector, code register and driver inputs |
+| VDDH | supply | 3.0 to 3.6 V | Switch drive and deep n-well bias |
+| VSS | ground | | |
+
+The analog core (`mazbal_core`) without the code register takes the 23 bank bits directly on C1CODE[3:0],
+C2CODE[3:0], RCODE[7:0] and CCODE[6:0], which is how the testbenches drive it.
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| VDD | 1.71 to 1.89 V |
+| VDDH | 3.0 to 3.6 V |
+| Junction temperature | -40 to 85 C |
+| Tx level at the antenna | up to +10 dBm |
+| Antenna | 50 ohm, VSWR up to 1.5 at any phase |
+| Package | 250 fF pad, 0.8 nH bond wire, 450 fF board capacitance |
+| Supply bond wires | 1 nH in VDD, VDDH and VSS |
+| Channel | 2.45 GHz, with the stretch goal covering 2.44 to 2.46 GHz |
+
+## Code register and code map
+
+mazbal_ctrl holds KCODE, RCODE and CCODE. The register takes all three codes when LOAD is asserted, and
+all 23 bank bits change on one edge of CLK. Reset sets k = 1 (KCODE 8) and mid-scale R and C
+codes. The k decoder sets n2 = KCODE and n1 = 16 - n2. KCODE 0 is read as 1, because n1 = 16 would not fit
+the 4-bit C1 bank.
+
+Each bridge bank is C = a + b n, with n its 4-bit code and a = 13 b, so
+
+k = C2 / C1 = (13 + n2) / (29 - n2),
+
+with C1 + C2 held constant. KCODE 1, 8 and 15 give k = 0.5, 1 and 2.
+
+RCODE and CCODE set the balance network's shunt conductance and capacitance after the 1.5 nH series
+inductor. Both banks are binary, and each bit is a group of equal unit legs. The end points below are the
+banks bench's figures at tt (node admittance at 2.45 GHz with every leg off or on), and the LSB is the mean
+step between them.
+
+<!-- begin codes: written by doc/datasheet.py, do not edit -->
+| Code | Bits | Reset | Controls | Code 0 | Full code | LSB at tt |
+|---|---|---|---|---|---|---|
+| KCODE | 4 | 8 | bridge ratio, n2 = KCODE, n1 = 16 - n2 | read as 1 (k = 0.5) | 15 (k = 2) | see the ratio table |
+| RCODE | 8 | 128 | balance node conductance | 4.373 mS | 35.91 mS | 123.7 uS |
+| CCODE | 7 | 64 | balance node capacitance | 0.3772 pF | 2.144 pF | 13.91 fF |
+<!-- end codes -->
+
+The balance code that nulls the leakage depends on the antenna, the bridge ratio, the corner and the
+temperature, so it is found by trim and never taken from a table. The table below gives, at tt and for the
+matched antenna, each KCODE's bridge codes, the balance code that the AC balance search finds, the leakage
+left at that code (TX to RXOUT), and the Tx insertion loss and Rx noise figure there. It comes from
+`make ratio` (tester/ratio.py, doc/ratio_tt.csv), schematic blocks with the extracted bridge. The noise
+figure is the estimate of tester/noise.py, in which every fully-on switch counts as 4kT times its AC
+conductance.
+
+<!-- begin ratio: written by doc/datasheet.py, do not edit -->
+| KCODE | n1 | n2 | k | Balance code (R, C) | TX to RXOUT after balance (dB) | Tx IL (dB) | Rx NF (dB) |
+|---|---|---|---|---|---|---|---|
+| 0 | 15 | 1 | 0.500 | 71, 0 | -22.4 | 3.99 | 8.04 |
+| 1 | 15 | 1 | 0.500 | 71, 0 | -22.4 | 3.99 | 8.04 |
+| 2 | 14 | 2 | 0.556 | 75, 0 | -35.0 | 4.09 | 7.91 |
+| 3 | 13 | 3 | 0.615 | 79, 3 | -45.7 | 4.24 | 7.76 |
+| 4 | 12 | 4 | 0.680 | 81, 8 | -49.7 | 4.37 | 7.63 |
+| 5 | 11 | 5 | 0.750 | 82, 14 | -51.0 | 4.56 | 7.47 |
+| 6 | 10 | 6 | 0.826 | 84, 19 | -43.2 | 4.71 | 7.33 |
+| 7 | 9 | 7 | 0.909 | 85, 25 | -47.8 | 4.88 | 7.20 |
+| 8 | 8 | 8 | 1.000 | 84, 33 | -49.4 | 5.06 | 7.04 |
+| 9 | 7 | 9 | 1.100 | 81, 42 | -45.5 | 5.38 | 6.85 |
+| 10 | 6 | 10 | 1.211 | 81, 47 | -51.1 | 5.55 | 6.71 |
+| 11 | 5 | 11 | 1.333 | 80, 53 | -49.6 | 5.77 | 6.57 |
+| 12 | 4 | 12 | 1.471 | 77, 60 | -61.8 | 5.98 | 6.44 |
+| 13 | 3 | 13 | 1.625 | 73, 67 | -46.9 | 6.26 | 6.30 |
+| 14 | 2 | 14 | 1.800 | 70, 74 | -47.9 | 6.50 | 6.16 |
+| 15 | 1 | 15 | 2.000 | 66, 80 | -50.0 | 6.75 | 6.03 |
+<!-- end ratio -->
+
+At low k the matched antenna needs less capacitance at the balance node than the C bank's floor, so the
+search stops at CCODE 0 and the leakage stays high. The figures at those codes are not balanced.
+
+![Tx insertion loss and Rx noise figure against k](ratio.png)
+
+## Trim
+
+The balance network is trimmed once per part, per antenna and per bridge ratio. The tester runs the
+procedure of tester/trim.py with the part in its socket and its own Tx source behind 50 ohm.
+
+1. Load the bridge ratio and mid-scale balance codes (RCODE 128, CCODE 64) with LOAD.
+2. With the Tx source off, read VDET - VDETREF. This is the detector offset, reported before trim, and
+   every later read is taken less this value.
+3. For each read, load the codes and wait for the banks to settle, then read VDET - VDETREF on a DC voltmeter
+   of 100 uV resolution. The Tx level starts at -10 dBm at the antenna and is raised as the leakage falls,
+   aiming each read at half of the detector's typical full-scale change, and a read is taken again 6 dB
+   lower when its change passes 0.8 of full scale, so no read saturates the detector. The tester compares
+   reads taken at different levels through its typical detector calibration (tester/detector_tt.csv).
+4. Search RCODE and then CCODE, coarse to fine (steps from 64 down to 1 in R and from 32 down to 1 in C),
+   and repeat both searches until the codes stop moving.
+5. Read the neighbourhood of 4 R codes and 1 C code each way, and move to its lowest reading until the
+   centre is the lowest. The neighbourhood is wider in R because at ss_hot an R LSB moves the balance about
+   a third as much as a C LSB.
+6. At +10 dBm the balance network still compresses slightly. Measure the leakage at the trimmed code at
+   +10 dBm, add the shift to the reads, and repeat the neighbourhood polish.
+7. Confirm the final code at +10 dBm and store it.
+
+The banks' bias feeds settle with an 8 ns time constant and the detector filter with 5 ns, so a read
+must wait at least 40 ns after the codes change. The confirming transient of the trim bench is 52 ns long
+and measures over its last 20 RF cycles.
+
+A part trimmed at one temperature keeps its code only over a limited range. The table below gives the
+isolation at k = 1 with the codes found at 27 C, held at other temperatures, and in parentheses the isolation
+after a new trim at that temperature. It comes from `make temperature` (tester/temperature.py,
+doc/temperature.csv) at tt process and supplies, schematic blocks with the extracted bridge. The trim is the
+AC balance search of tester/balance.py, not the detector-based production trim, and the isolation is the
+AC figure at 2.45 GHz.
+
+<!-- begin temperature: written by doc/datasheet.py, do not edit -->
+| Temperature | match | vswr_0 | vswr_90 | vswr_180 | vswr_270 |
+|---|---|---|---|---|---|
+| Held code (R, C) | 84, 33 | 41, 26 | 106, 2 | 143, 48 | 47, 56 |
+| -40 C | 36.1 (66.7) | 38.6 (56.5) | 33.1 (66.3) | 37.2 (67.1) | 45.2 (54.3) |
+| 7 C | 45.9 (55.9) | 51.8 (56.3) | 43.2 (62.8) | 48.3 (65.1) | 58.7 (58.7) |
+| 17 C | 50.9 (60.6) | 63.7 (63.7) | 48.7 (73.5) | 55.1 (58.6) | 65.3 (65.3) |
+| 27 C | 58.8 (58.8) | 58.0 (58.0) | 59.7 (59.7) | 65.6 (65.6) | 59.9 (59.9) |
+| 37 C | 53.2 (69.3) | 50.0 (61.1) | 49.7 (58.2) | 52.0 (70.6) | 54.4 (55.5) |
+| 47 C | 47.4 (61.7) | 46.0 (53.8) | 43.7 (56.8) | 46.7 (63.4) | 50.9 (57.6) |
+| 85 C | 38.1 (62.2) | 38.3 (51.8) | 34.3 (64.7) | 38.1 (59.8) | 43.7 (76.7) |
+<!-- end temperature -->
+
+With the codes held, every antenna case keeps 45 dB only from 17 to 37 C, about 10 C either side of the
+trim temperature. The needed R code moves by about 0.1 LSB per degree while the C code stays within 2 LSB,
+and one R LSB off the null costs several dB. The balance network must therefore be trimmed again when the
+die temperature moves by more than about 10 C from the temperature of the last trim.
+
+## Results
+
+Each figure comes from the sign-off run named above the table. "schematic, bridge extracted" means the
+balance network, LNA, detector and drivers as schematic transistors and kit passives with estimated wire
+loads, and mazbal_bridge as Magic's capacitance extraction of its layout. The worst over antenna cases
+and mismatch samples is given at each corner. The corners are tt (1.8 V, VDDH 3.3 V, 27 C), ss_hot
+(1.71 V, 3.0 V, 85 C), ff_cold (1.89 V, 3.6 V, -40 C) and ss_cold (1.71 V, 3.0 V, -40 C), with resistors and
+capacitors at their high corner in ss and low in ff. A blank cell was not run at that corner. Rows marked
+project are the design's own goals beyond the specification.
+
+<!-- begin results: written by doc/datasheet.py, do not edit -->
+Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9744307).
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Tx-to-Rx isolation at k=1 after trim, bridge extracted (dB) | 54.93 | 52.90 | 51.25 | 51.40 | ff_cold antenna=vswr_0 sample 1 | at least 45 dB | met | schematic, bridge extracted |
+| Trimmed R code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 1 | ss_cold antenna=vswr_270 sample 3 | at most 1 LSB | met | schematic, bridge extracted |
+| Trimmed C code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 1 | 0 | ff_cold antenna=vswr_180 sample 1 | at most 1 LSB | met | schematic, bridge extracted |
+| Tx insertion loss at k=1, bridge extracted (dB) | 5.058 | 5.000 | 5.156 | 5.005 | ff_cold | at most 6 dB | met | schematic, bridge extracted |
+| Cascaded Rx noise figure at k=1, from .noise with the mixer-gate load (dB) | 7.035 | 8.268 | 5.612 | 6.501 | ss_hot | at most 10 dB | met | schematic, bridge extracted |
+| Tx insertion loss at k=0.5 below its value at k=1 (dB) | 1.071 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Rx noise figure at k=2 below its value at k=1 (dB) | 1.005 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Supply power from VDD and VDDH, Tx off (mW) | 7.909 |  |  |  | tt | at most 16 mW | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, typical (dB) | 58.41 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 54.73 | 54.56 | 54.38 | 49.40 | ss_cold antenna=vswr_0 | at least 45 dB | met | schematic, bridge extracted |
+| LNA stability factor mu, 0.1 to 20 GHz | 1.299 | 1.300 | 1.297 | 1.299 | ff_cold | at least 1 | met | schematic |
+| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) |  |  |  |  |  | at most 0.3 dB | not run, pending |  |
+| Control logic self-checking bench, failures |  |  |  |  |  | at most 0 | not run, pending |  |
+| Control logic outputs unknown after reset in Icarus |  |  |  |  |  | at most 0 | not run, pending |  |
+| Control logic routing violations after detailed route |  |  |  |  |  | at most 0 | not run, pending |  |
+| Control logic worst setup slack, slow and fast with 5% derate (ns) |  |  |  |  |  | at least 0 ns | not run, pending |  |
+| Control logic worst hold slack, slow and fast with 5% derate (ns) |  |  |  |  |  | at least 0 ns | not run, pending |  |
+| Tx-to-antenna IIP3, from the model (dBm) |  |  |  |  |  | at least 40 dBm (stretch) | not measured |  |
+| Isolation across 2.44 to 2.46 GHz, matched antenna (dB) | 55.16 | 52.05 | 53.69 | 49.17 | ss_cold antenna=match | at least 40 dB (stretch) | met | schematic, bridge extracted |
+| Detector offset before trim (mV) | -58.70 to 13.80 | -59.70 to 13.00 | -72.20 to 18.90 | -67.00 to 17.00 |  | reported (stretch) | reported | schematic, bridge extracted |
+| R bank node conductance with every leg off (mS) | 4.373 |  |  |  | tt | at most 5 mS (project) | met | schematic |
+| R bank node conductance with every leg on (mS) | 35.91 |  |  |  | tt | at least 29 mS (project) | met | schematic |
+| Balance node capacitance with every leg off (pF) | 0.3772 |  |  |  | tt | at most 0.25 pF (project) | missed, pending | schematic |
+| Balance node capacitance with every leg on (pF) | 2.144 |  |  |  | tt | at least 1.85 pF (project) | met | schematic |
+| Isolation after trim at k = 0.5 (KCODE 1), matched antenna (dB) | 30.74 | 28.01 | 35.91 | 26.97 | ss_cold antenna=match kcode=1 | at least 45 dB (project) | missed, pending | schematic, bridge extracted |
+| Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 60.41 | 65.91 | 58.63 | 63.11 | ff_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
+| Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 41 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
+| Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 2 |  |  |  | tt antenna=vswr_90 sample 1 | at least 4 LSB (project) | missed, pending | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 26.73 | 27.28 | 25.01 | 27.38 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 26.45 | 23.33 | 27.33 | 27.76 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 23.86 | 19.48 | 26.60 | 25.06 |  | reported (stretch) | reported | schematic, bridge extracted |
+<!-- end results -->
+
+Isolation is the antenna-to-RXOUT gain over the TX-to-RXOUT gain, both from 50 ohm sources. Tx insertion
+loss is taken from TX to the antenna port behind the package network. The noise figure is from the
+antenna's 50 ohm at 290 K to RXOUT, with TX terminated in 50 ohm and the mixer load in place, and it is an
+estimate because the kit's negative channel noise of every fully-on nfet_g5v0d10v5 is replaced by 4kT times
+its AC conductance.
+
+### Isolation against frequency
+
+The balance is set at 2.45 GHz. The plot shows the isolation over 2.40 to 2.50 GHz for the five antenna
+cases at their trimmed codes (`make band`, tester/band.py, doc/band_tt.csv), tt, schematic blocks with the
+extracted bridge.
+
+![Isolation against frequency](isolation_band.png)
+
+### Isolation against Tx level
+
+The plot shows the isolation at the AC-trimmed code against the Tx level at the antenna, for the matched
+antenna at k = 1, as the AC figure and from a 52 ns transient at each level (`make power`, tester/level.py,
+doc/level_CORNER.csv). Note that the -10 dBm transient is not a linearity reference at these isolation
+figures, because its LNA gain departs from the AC figure, so the comparison holds from 0 dBm up.
+
+![Isolation against Tx level](isolation_level.png)
+
+## Area
+
+<!-- begin area: written by doc/datasheet.py, do not edit -->
+| Block | Area (um2) | Source |
+|---|---|---|
+| mazbal_bridge | 217,950 | drawn, from the sign-off run's GDS |
+| mazbal_ctrl | not in this run | OpenROAD flow on sky130hd, not run by the sign-off run that this table comes from |
+| mazbal_rbank | 44,181 | estimate, sum of device areas |
+| mazbal_cbank | 5,953 | estimate, sum of device areas |
+| mazbal_lna | 11,540 | estimate, sum of device areas |
+| mazbal_detector | 1,477 | estimate, sum of device areas |
+| mazbal_driver (x23) | 1,900 | estimate, sum of device areas |
+
+The drawn bridge is 10.9 times its own device sum (19,925 um2).
+<!-- end area -->
+
+The estimate for a schematic block is the sum of its kit devices: MIM plate area, resistor body, and MOS
+gate plus drain and source diffusion. Wells, spacing, guard rings and routing are not counted, nor are the
+lumped inductors (L_TX, L_BAL, the LNA's gate, source and load inductors) and the balun, which on the die
+would be spirals far larger than any block. The drawn bridge against its own device sum shows how much
+larger a drawn block can be.
+
+![mazbal_bridge layout](mazbal_bridge.png)
+
+## S-parameters
+
+`make touchstone` writes three-port S-parameters at k = 0.5, 1 and 2, each at the balance code that the AC
+balance search finds for the matched antenna at tt, from 1 to 4 GHz in 10 MHz steps, into
+build/touchstone/mazbal_tt_k0p5.s3p, mazbal_tt_k1.s3p and mazbal_tt_k2.s3p (tester/touchstone.py, schematic blocks with the extracted bridge). The
+ports are referred to 50 ohm.
+
+| Port | Node | Definition |
+|---|---|---|
+| 1 | TX | The Tx input |
+| 2 | ANT | The antenna port behind the package network (pad, bond wire and board capacitance) |
+| 3 | RXOUT | The LNA output, with the mixer load connected, met through an ideal 1 uF DC block |
+
+Each port is driven in turn by a 1 V source behind 50 ohm with the other two terminated in 50 ohm, and
+S = 2V/E - I from the port voltages. The mixer load is part of the network, so the RXOUT port sees it in
+parallel with 50 ohm. Terminating port 3 in an open circuit restores the operating load of the LNA. The
+balance code is found before the third port is added, with RXOUT loaded by the mixer alone.
+
+## Open items
+
+The rows that the results table marks as pending are listed with their figures in signoff/pending. The
+matched antenna at k = 0.5 needs less capacitance at the balance node than the C bank's floor, so it trims
+onto CCODE 0 at every corner. The area of mazbal_ctrl is filled in from its flow's printout once the flow
+is part of the sign-off run.
