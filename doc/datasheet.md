@@ -46,8 +46,8 @@ cells with estimated wire loads, and the inductors and balun are lumped models w
 | CLK | input | VDD | Code register clock, 100 MHz at most |
 | RST_N | input | VDD | Reset of the code register, active low |
 | LOAD | input | VDD | Load strobe of the code register |
-| VDD | supply | 1.71 to 1.89 V | LNA, detector, code register and driver inputs |
-| VDDH | supply | 3.0 to 3.6 V | Switch drive and deep n-well bias |
+| VDD | supply | VDD | LNA, detector, code register and driver inputs |
+| VDDH | supply | VDDH | Switch drive and deep n-well bias |
 | VSS | ground | | |
 
 The analog core (`mazbal_core`) without the code register takes the 23 bank bits directly on C1CODE[3:0],
@@ -128,8 +128,9 @@ search stops at CCODE 0 and the leakage stays high. The figures at those codes a
 
 ## Trim
 
-The balance network is trimmed once per part, per antenna and per bridge ratio. The tester runs the
-procedure of tester/trim.py with the part in its socket and its own Tx source behind 50 ohm.
+The balance network is trimmed for each part, antenna and bridge ratio, and again when the die temperature
+moves (see the temperature table below). The tester runs the procedure of tester/trim.py with its own Tx
+source behind 50 ohm.
 
 1. Load the bridge ratio and mid-scale balance codes (RCODE 128, CCODE 64) with LOAD.
 2. With the Tx source off, read VDET - VDETREF. This is the detector offset, reported before trim, and
@@ -275,9 +276,9 @@ larger a drawn block can be.
 ## S-parameters
 
 `make touchstone` writes three-port S-parameters at k = 0.5, 1 and 2, each at the balance code that the AC
-balance search finds for the matched antenna at tt, from 1 to 4 GHz in 10 MHz steps, into
-build/touchstone/mazbal_tt_k0p5.s3p, mazbal_tt_k1.s3p and mazbal_tt_k2.s3p (tester/touchstone.py, schematic blocks with the extracted bridge). The
-ports are referred to 50 ohm.
+balance search finds for the matched antenna at tt, from 1 to 4 GHz in 10 MHz steps. The files are
+build/touchstone/mazbal_tt_k0p5.s3p, mazbal_tt_k1.s3p and mazbal_tt_k2.s3p (tester/touchstone.py, schematic
+blocks with the extracted bridge), and every port is referred to 50 ohm.
 
 | Port | Node | Definition |
 |---|---|---|
