@@ -41,8 +41,9 @@ def load_json(path):
         raise DatasheetError(f"report {path} can't be read: {error}") from None
 
 
-def load_rows(config):
-    """The [[spec]] rows of a configuration and of every file it includes, in order."""
+def load_rows(config, benches=None):
+    """The [[spec]] rows of a configuration and of every file it includes, in order; benches, if given,
+    collects each [[bench]] by name."""
     rows = []
     seen = set()
 
@@ -58,6 +59,8 @@ def load_rows(config):
         includes = data.get("include", [])
         for name in [includes] if isinstance(includes, str) else includes:
             visit(os.path.join(ROOT, name))
+        if benches is not None:
+            benches.update({bench["name"]: bench for bench in data.get("bench", []) if "name" in bench})
         locked = path.endswith(".limits.toml")
         rows.extend({**row, "project": not locked} for row in data.get("spec", []))
 
@@ -195,7 +198,8 @@ def results_table(report_path, config):
     items = {item["name"]: item for item in spec.get("items", [])}
     notes = spec.get("notes", [])
     values = read_values(os.path.join(folder, "spec", "values.csv"))
-    rows = load_rows(config)
+    benches = {}
+    rows = load_rows(config, benches)
     for name, value in report.get("figures", {}).items():
         if name.startswith("spec.") and name[5:] not in values:
             raise DatasheetError(f"report figure {name} has no values in values.csv")
@@ -206,6 +210,10 @@ def results_table(report_path, config):
     ]
     for row in rows:
         entries = values.get(row["name"], [])
+        bench = benches.get(row["figure"].split(".")[0], {})
+        if bench.get("no_corners"):
+            # a bench that runs once has no corner of its own, so its figure stands in the typical column
+            entries = [("tt", " ".join(part for part in entry[:2] if part != "tt"), entry[2]) for entry in entries]
         cells = [corner_cell([entry for entry in entries if entry[0] == corner], row) for corner in CORNERS]
         others = sorted({entry[0] for entry in entries} - set(CORNERS))
         if others:

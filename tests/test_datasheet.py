@@ -284,3 +284,16 @@ def test_whole_datasheet(tmp_path):
     assert datasheet.main(["--report", report, "--bridge-report", str(bridge), "--config", write_config(tmp_path),
                            "--temperature", str(temperature), "--ratio", write_ratio(tmp_path / "ratio.csv"),
                            "--datasheet", str(sheet)]) == 1
+
+
+def test_bench_without_corners_stands_in_typical(tmp_path):
+    limits = tmp_path / "test.limits.toml"
+    limits.write_text(LIMITS + '\n[[spec]]\nname = "fails"\nabout = "Failures"\nfigure = "ctrl_tb.failures"\nmax = 0\n')
+    config = tmp_path / "test.toml"
+    config.write_text(f'include = "{limits}"\n[[bench]]\nname = "ctrl_tb"\ncommand = "true"\nno_corners = "logic"\n')
+    values = [("iso", "tt", 50.0), ("loss", "tt", 5.0), ("fails", "once", 0.0)]
+    lines, _ = datasheet.results_table(write_report(tmp_path / "run", values), str(config))
+    assert table_rows(lines)["Failures"][1:6] == ["0", "", "", "", "tt once"]
+    config.write_text(f'include = "{limits}"\n')
+    with pytest.raises(datasheet.DatasheetError, match="unknown corners"):
+        datasheet.results_table(write_report(tmp_path / "again", values), str(config))
