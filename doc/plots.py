@@ -120,6 +120,7 @@ def plot_level(record_pattern, path):
         axes.plot(levels, transient, "o-", color=colour, label=f"{corner}, transient")
         axes.plot(levels, ac, "--", color=colour, linewidth=0.8, label=f"{corner}, AC")
     axes.axhline(45, color="k", linestyle=":", linewidth=0.8)
+    axes.set_ylim(bottom=min(40.0, axes.get_ylim()[0]))
     axes.set_xlabel("Tx level at the antenna (dBm)")
     axes.set_ylabel("Isolation (dB)")
     axes.set_title("Isolation against Tx level at the AC-trimmed code, matched antenna, k = 1")
