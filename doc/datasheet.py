@@ -461,7 +461,7 @@ def ratio_table(path):
     except records.RecordError as error:
         raise DatasheetError(str(error)) from None
     by_n2 = {int(row["n2"]): row for row in rows}
-    lines = ["| KCODE | n1 | n2 | k | Balance code (R, C) | TX to RXOUT after balance (dB) | Tx IL (dB) | Rx NF (dB) |",
+    lines = ["| KCODE | n1 | n2 | Design k | Balance code (R, C) | TX to RXOUT after balance (dB) | Tx IL (dB) | Rx NF (dB) |",
              "|---|---|---|---|---|---|---|---|"]
     for kcode in range(16):
         n2 = max(kcode, 1)
@@ -524,6 +524,7 @@ def main(argv=None):
     parser.add_argument("--temperature", default="doc/temperature.csv")
     parser.add_argument("--ratio", default="doc/ratio_tt.csv")
     parser.add_argument("--datasheet", default="doc/datasheet.md")
+    parser.add_argument("--readme", default="README.md")
     options = parser.parse_args(argv)
     os.chdir(ROOT)
     try:
@@ -539,12 +540,16 @@ def main(argv=None):
         text = replace_section(text, "codes", code_map(options.report))
         text = replace_section(text, "temperature", temperature_table(options.temperature))
         text = replace_section(text, "ratio", ratio_table(options.ratio))
+        with open(options.readme) as handle:
+            readme = replace_section(handle.read(), "results", results)
         with open(options.datasheet, "w") as handle:
             handle.write(text)
+        with open(options.readme, "w") as handle:
+            handle.write(readme)
     except (DatasheetError, OSError) as error:
         print(f"datasheet failed: {error}", file=sys.stderr)
         return 1
-    print(f"{options.datasheet}: results from {options.report}, {run}")
+    print(f"{options.datasheet} and {options.readme}: results from {options.report}, {run}")
     return 0
 
 

@@ -29,7 +29,7 @@ CELLS = ("switch", "bridge", "rbank", "cbank", "driver", "lna", "detector")
 EXTRACTED_BRIDGE = "build/extracted/mazbal_bridge.merged.spice"
 HEADER_PATTERN = "build/headers/header_{corner}.spice"
 RECORD_PATTERN = "doc/range_{corner}.csv"
-FOLDER_PATTERN = "build/h5/range_{corner}"
+FOLDER_PATTERN = "build/records/range_{corner}"
 
 CIRCLE_GAMMA = 0.2
 PHASE_STEP = 15

@@ -22,7 +22,7 @@ BRIDGES = {
 }
 CASES = ("match_k1", "vswr_0", "vswr_90", "vswr_180", "vswr_270", "match_k0.5", "match_k2")
 RECORD_PATTERN = "doc/wells_{corner}.csv"
-FOLDER_PATTERN = "build/h5/wells_{corner}"
+FOLDER_PATTERN = "build/records/wells_{corner}"
 COLUMNS = ("case", "k", "r_typical", "c_typical", "iso_typical_db", "r_corner", "c_corner", "iso_corner_db",
            "iso_corner_at_typical_codes_db", "c_rail_corner_lsb")
 

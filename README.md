@@ -31,30 +31,22 @@ Asymmetric Data Networks", IEEE Transactions on Circuits and Systems I, 2018.
 Every figure below comes from simulation of the schematic blocks (transistors and kit passives, with estimated
 wire loads on the balance network) and of mazbal_bridge as drawn and extracted: Magic's capacitance extraction
 of `layout/mazbal_bridge.py`'s layout, with the fingers merged and the well junctions added back at the kit's
-values by `layout/extract.py`. The supplies reach the die through 1 nH bond wires. The corners are tt (1.8 V,
+typical values by `layout/extract.py` (`make wells` compares them with junctions that follow the corner). The supplies reach the die through 1 nH bond wires. The corners are tt (1.8 V,
 VDDH 3.3 V, 27 C), ss_hot, ff_cold and ss_cold, with resistors and capacitors at their high corner in ss and low
 in ff. Each figure is from the sign-off run of CI on a clean clone (`bash .ci/run`, report in
-build/signoff/mazbal/report.json); the worst column covers every corner, antenna case and mismatch sample that
-the row names.
+build/signoff/mazbal/report.json), written into this table and the datasheet by `make datasheet`. Each corner's
+column gives the worst over the antenna cases and mismatch samples that the row names. The datasheet
+(`doc/datasheet.md`) holds the pins, code map, trim procedure, area and plots.
 
-| Figure | tt | Worst | Limit | Bench |
-|---|---|---|---|---|
-| Isolation after trim, five antenna cases, four mismatch samples (AC) | 54.9 dB | 51.3 dB (ff_cold, vswr_0) | at least 45 dB | trim |
-| Isolation at +10 dBm in the confirming transient, five antenna cases | 54.7 dB | 49.4 dB (ss_cold, vswr_0) | at least 45 dB | trim |
-| Trimmed code against the best of a 4-LSB sweep, R and C | 0 LSB | 1 LSB | at most 1 LSB | trim |
-| Isolation over 2.44 to 2.46 GHz, matched antenna | 55.2 dB | 49.2 dB (ss_cold) | at least 40 dB (stretch) | trim |
-| Tx insertion loss, k = 1 | 5.06 dB | 5.16 dB (ff_cold) | at most 6 dB | il |
-| Tx insertion loss gain, k = 0.5 | 1.07 dB | | at least 0.8 dB, tt only | il |
-| Rx noise figure, k = 1 (estimate) | 7.03 dB | 8.27 dB (ss_hot) | at most 10 dB | nf |
-| Rx noise figure gain, k = 2 (estimate) | 1.01 dB | | at least 0.8 dB, tt only | nf |
-| Supply power, Tx off | 7.91 mW | | at most 16 mW, tt only | power |
-| LNA stability factor mu, 0.1 to 20 GHz, 1 nH supply and ground wires | 1.299 | 1.297 (ff_cold) | at least 1 | stab |
-| Isolation after trim, matched antenna, k = 2 | 60.4 dB | 58.6 dB (ff_cold) | at least 45 dB (project) | trim |
-| Isolation after trim, matched antenna, k = 0.5 | 30.7 dB | 27.0 dB (ss_cold) | at least 45 dB (project), open | trim |
-| Trimmed C code's distance to the rail, k = 1 | 2 LSB | 2 LSB (tt and ff_cold, vswr_90) | at least 4 LSB (project), open | trim |
-| Balance node capacitance, every leg off | 0.377 pF | | at most 0.25 pF (plan), open | banks |
-| Bridge C1 bank Q at n = 8 | 26.4 | 23.3 (ss_hot) | reported | bankq |
-| Detector offset before trim, four mismatch samples | -58.7 to 13.8 mV | -72.2 to 18.9 mV (ff_cold) | reported | trim |
+<!-- begin results: written by doc/datasheet.py, do not edit -->
+Figures from the sign-off run of mazbal (signoff 1, verdict PASS, commit unknown).
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| Isolation (dB) | 50.00 |  |  |  | tt | at least 45 dB | met | schematic, bridge extracted |
+| Insertion loss (dB) | 5.000 |  |  |  | tt | at most 6 dB | met | schematic, bridge extracted |
+| Offset (mV) |  |  |  |  |  | reported (stretch) | not run |  |
+<!-- end results -->
 
 The +10 dBm isolation is taken at the code of the tester's last polish, which follows the shift that the
 balance network's residual compression leaves at +10 dBm (at most one R LSB and one C LSB at tt, ff_cold and

@@ -77,7 +77,11 @@ Each bridge bank is C = a + b n, with n its 4-bit code and a = 13 b, so
 
 k = C2 / C1 = (13 + n2) / (29 - n2),
 
-with C1 + C2 held constant. KCODE 1, 8 and 15 give k = 0.5, 1 and 2.
+with C1 + C2 held constant. KCODE 1, 8 and 15 give k = 0.5, 1 and 2 by design. The drawn bridge reaches 0.597
+at KCODE 1 and 1.693 at KCODE 15 at tt, as its series path is measured by the bankq bench (rows bridge_k_n2_1
+and bridge_k_n2_15 in the results table), because its off legs and Tx lanes couple more fixed capacitance than
+the plan's 13 steps. A fixed MIM that restores the full range leaves the matched antenna at KCODE 1 even
+further from balance, so the drawn bridge keeps the narrower range.
 
 RCODE and CCODE set the balance network's shunt conductance and capacitance after the 1.5 nH series
 inductor. Both banks are binary, and each bit is a group of equal unit legs. The end points below are the
@@ -101,7 +105,7 @@ figure is the estimate of tester/noise.py, in which every fully-on switch counts
 conductance.
 
 <!-- begin ratio: written by doc/datasheet.py, do not edit -->
-| KCODE | n1 | n2 | k | Balance code (R, C) | TX to RXOUT after balance (dB) | Tx IL (dB) | Rx NF (dB) |
+| KCODE | n1 | n2 | Design k | Balance code (R, C) | TX to RXOUT after balance (dB) | Tx IL (dB) | Rx NF (dB) |
 |---|---|---|---|---|---|---|---|
 | 0 | 15 | 1 | 0.500 | 71, 0 | -22.4 | 3.99 | 8.04 |
 | 1 | 15 | 1 | 0.500 | 71, 0 | -22.4 | 3.99 | 8.04 |
@@ -176,7 +180,8 @@ AC figure at 2.45 GHz.
 With the codes held, every antenna case keeps 45 dB only from 17 to 37 C, about 10 C either side of the
 trim temperature. The needed R code moves by about 0.1 LSB per degree while the C code stays within 2 LSB,
 and one R LSB off the null costs several dB. The balance network must therefore be trimmed again when the
-die temperature moves by more than about 10 C from the temperature of the last trim.
+die temperature moves by more than about 10 C from the temperature of the last trim. MAZBAL has no on-chip
+search or tracking, so the retrim is run by the radio's own firmware through the code pins and VDET.
 
 ## Results
 
@@ -224,6 +229,8 @@ Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9744
 | Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 26.73 | 27.28 | 25.01 | 27.38 |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 26.45 | 23.33 | 27.33 | 27.76 |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 23.86 | 19.48 | 26.60 | 25.06 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge ratio C2/C1 of the series path at n2 = 1 (KCODE 1) |  |  |  |  |  | reported (stretch) | not run |  |
+| Bridge ratio C2/C1 of the series path at n2 = 15 (KCODE 15) |  |  |  |  |  | reported (stretch) | not run |  |
 <!-- end results -->
 
 Isolation is the antenna-to-RXOUT gain over the TX-to-RXOUT gain, both from 50 ohm sources. Tx insertion
