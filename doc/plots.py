@@ -99,7 +99,7 @@ def plot_ratio(record, path):
     axes.set_xticks([0.5, 0.7, 1, 1.4, 2])
     axes.set_xticklabels(["0.5", "0.7", "1", "1.4", "2"])
     axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
-    axes.set_xlabel("Bridge ratio k = C2/C1")
+    axes.set_xlabel("Design bridge ratio k = (13 + n2)/(29 - n2)")
     axes.set_ylabel("dB")
     axes.set_title("Tx insertion loss and Rx noise figure against k, balanced at each k, tt")
     axes.grid(True, linewidth=0.3)
