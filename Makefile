@@ -4,7 +4,7 @@ GMID := build/gmid
 GDS := build/gds/mazbal_bridge.gds
 MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration clean
+.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration ctrl clean
 
 all: headers sizing layout extract
 
@@ -75,6 +75,11 @@ junctions:
 # the tester's typical detector record, tester/detector_tt.csv
 calibration:
 	$(PYTHON) tester/calibrate.py
+
+# code register: icarus testbench, then the stock flow in build/ctrl_flow
+ctrl:
+	$(PYTHON) benches/ctrl_tb.py
+	$(PYTHON) benches/ctrl_flow.py
 
 clean:
 	rm -rf build
