@@ -59,7 +59,8 @@ landed circuit, which read its netlists and drove the core at +10 dBm.
      - KCODE 0 gives n1 = 16, stored as 0, so C1 + C2 drops and Tx IL rises by 0.4 dB.
      - minor
      - KCODE 0 is read as 1.
-     - ctrl_tb, which comes with mazbal_ctrl (not built yet).
+     - ctrl_tb writes every KCODE and checks n1 + n2 = 16 with both from 1 to 15 (ctrl_bench row);
+       the planted fault ``tests/faults/kcode_zero_passed.patch`` passes KCODE 0 through and is caught.
    * - DR7
      - ngspice runs the antenna source at the corner temperature, so NF reads about 0.9 dB off at
        the temperature extremes.

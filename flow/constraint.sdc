@@ -18,7 +18,7 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_input_delay -clock clk -max 3.0 $inputs
 set_input_delay -clock clk -min 0.5 $inputs
 
-# each bank bit drives one mazbal_driver input (about 9 fF of gate) over up to 500 um of wire
+# each bank bit drives one mazbal_driver input (about 10 fF of gate) over up to 500 um of wire
 # across the analog macro, and must settle at the driver within 4 ns of the edge
 set_load 0.06 [all_outputs]
 set_output_delay -clock clk -max 6.0 [all_outputs]

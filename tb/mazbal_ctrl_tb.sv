@@ -26,7 +26,7 @@ module mazbal_ctrl_tb #(
     logic [7:0] model_r;
     logic [6:0] model_c;
 
-    integer seed = 20261221;
+    integer seed = 1729;
     int checks = 0;
     int failures = 0;
     int x_outputs = 0;

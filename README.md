@@ -100,6 +100,8 @@ in `signoff/`.
 | `sizing/` | gm/ID sweeps of the kit devices and the sizing scripts |
 | `signoff/` | The sign-off configurations, the locked limits, the pending list and the crossed-corner configuration |
 | `doc/` | Design review, design notes, the recorded sweeps and the layout picture |
+| `rtl/`, `tb/` | The code register mazbal_ctrl in SystemVerilog and its self-checking Icarus testbench |
+| `flow/` | The OpenROAD flow settings, constraints and timing report of mazbal_ctrl |
 | `tests/` | pytest tests, their test inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 
 ## Trim
@@ -131,6 +133,25 @@ AC sweep.
 
 The bridge ratio comes from KCODE (n2 = KCODE, n1 = 16 - n2, KCODE 0 read as 1). The locked rows run at
 KCODE 8 (k = 1), and the project rows iso_trim_k05 and iso_trim_k2 at KCODE 1 and 15.
+
+## Code register
+
+mazbal_ctrl (`rtl/mazbal_ctrl.sv`) loads KCODE, RCODE and CCODE on a rising CLK edge with LOAD high, decodes
+KCODE into n1 and n2, and drives the 23 bank bits from flip-flops. Reset gives k = 1 and mid-scale R and C
+codes. `make ctrl` runs its Icarus testbench and the stock OpenROAD flow on sky130hd at 100 MHz, with its
+products under `build/ctrl_flow`. Design notes, section Code register, gives its ports, constraints and results.
+
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| Testbench failures, RTL and routed netlist | 0 | 0 | ctrl_tb, ctrl_flow |
+| Unknown bank bits after reset | 0 | 0 | ctrl_tb |
+| Routing violations | 0 | 0 | ctrl_flow |
+| Worst setup slack, slow and fast, 5 % derate | 1.640 ns | at least 0 | ctrl_flow |
+| Worst hold slack, slow and fast, 5 % derate | 0.247 ns | at least 0 | ctrl_flow |
+| Die and core area | 4,900 and 3,363 um2 | | ctrl_flow |
+| Cells, without fill and taps | 109 | | ctrl_flow |
+
+These figures are from `signoff sim signoff/mazbal.toml ctrl_tb` and `ctrl_flow`, not from a whole sign-off run.
 
 ## Records
 

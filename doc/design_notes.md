@@ -605,3 +605,119 @@ output noise, and it is then counted at the series resistance that gives the mos
 report; above that share the bench still fails, and now names the device. `tests/test_noise.py` covers both cases.
 `signoff sim signoff/mazbal.toml nf --corner ff_cold` (schematic blocks, extracted bridge): 5.61 dB at k = 1 and a
 0.83 dB gain at k = 2; ff_cold_rc_high: 6.09 dB and 1.05 dB.
+
+## Code register
+
+mazbal_ctrl (`rtl/mazbal_ctrl.sv`) holds the 23 bank bits of the analog core. On a rising edge of CLK with LOAD
+high it takes KCODE, RCODE and CCODE, and with LOAD low it holds. RST_N low clears it at once to k = 1 (n1 = n2 = 8),
+R code 128 and C code 64. The k decoder gives n2 = KCODE and n1 = 16 − n2, with KCODE 0 read as 1, so n1 + n2 = 16
+with both from 1 to 15. Every bank bit comes from a flip-flop through one output buffer, so the whole code reaches the
+drivers on one clock edge. RST_N must be released synchronously to CLK by the system's reset synchroniser, because its
+recovery and removal are timed against CLK.
+
+| Port | Direction | Width | Description |
+|---|---|---|---|
+| CLK | input | 1 | Register clock, 100 MHz |
+| RST_N | input | 1 | Reset, active low, asserted asynchronously and released on CLK |
+| LOAD | input | 1 | Load strobe, sampled on the rising edge of CLK |
+| KCODE | input | 4 | Bridge ratio code, n2 |
+| RCODE, CCODE | input | 8, 7 | Balance network codes |
+| C1CODE, C2CODE | output | 4, 4 | n1 and n2, to the core's c1code and c2code pins |
+| RCODE_Q, CCODE_Q | output | 8, 7 | Balance bank bits, to the core's rcode and ccode pins |
+
+Synthesis merges the flip-flops of C1CODE[0] and C2CODE[0], because 16 − n2 always has the lowest bit of n2, so
+the block has 22 flip-flops for 23 outputs.
+
+### Testbench
+
+The self-checking testbench (`tb/mazbal_ctrl_tb.sv`) runs in Icarus against a reference model of the register and
+compares all 23 bits with it before every falling edge. It powers up with every input unknown and RST_N low, releases
+reset with LOAD low and the codes still unknown, writes every KCODE from 0 to 15, holds for 64 cycles of random codes
+with LOAD low, loads the top and bottom codes, and then runs 4,000 cycles of random codes and strobes from a fixed seed.
+Every 700 cycles RST_N falls in the middle of a cycle with LOAD high. Each KCODE is checked for n1 + n2 = 16 with both
+from 1 to 15, and any bank bit that moves away from a clock or reset edge is a failure. At every reset check the
+unknown bank bits are counted, and that count is x_outputs. `benches/ctrl_tb.py` builds and runs it, prints
+failures and x_outputs, and fails on a missing tool, a compile error, a crash, or a log whose counts disagree with
+its own failure lines.
+
+| Run | Checks | failures | x_outputs | Time |
+|---|---|---|---|---|
+| `signoff sim signoff/mazbal.toml ctrl_tb`, RTL | 4,213 | 0 | 0 | 2 s |
+| The same testbench on the routed netlist, kit cell models at unit delay (ctrl_flow) | 4,213 | 0 | 0 | under 1 s |
+| RTL with the planted fault `tests/faults/kcode_zero_passed.patch` | 4,213 | 245 | 0 | 2 s |
+
+`tests/test_ctrl.py` also runs the testbench on three edited copies of the register: KCODE 0 passed through, CCODE[6]
+loaded without the strobe, and CCODE left out of reset (49 unknown bits counted, 7 bits at 7 reset checks). All three
+are caught.
+
+### Flow
+
+`benches/ctrl_flow.py` runs the stock OpenROAD flow scripts from $FLOW_HOME on sky130hd with `flow/config.mk`, in a
+run folder under $SIGNOFF_DIR (`build/ctrl_flow` when run by hand or by `make ctrl`). The flow repairs the slow
+(ss, 100 C, 1.60 V) and fast (ff, −40 C, 1.95 V) libraries together with a 0.1 ns hold and setup margin. Both lie
+outside the macro's 1.71 to 1.89 V and −40 to 85 C. The clock tree is built without repair, and `flow/post_cts.tcl`
+then reads the constraints again with propagated clocks and repairs timing. The die is fixed at 70 by 70 um and
+detailed routing stops after 20 iterations. `flow/report.tcl` then reads the routed database, both libraries, the
+extracted parasitics and `flow/constraint.sdc` in a new OpenROAD session, and the bench takes the worst slack over
+every path group at each corner, recovery and removal of RST_N included. It also runs the testbench on the routed
+netlist.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| Clock | 10 ns, uncertainty 0.2 ns setup and 0.05 ns hold | |
+| Derate | 0.95 early and 1.05 late, on cells and nets | |
+| Inputs | 0.5 to 3.0 ns after CLK, driven by sky130_fd_sc_hd__buf_2 | Codes and reset come from a register of the system on the same clock |
+| Outputs | 0 to 6.0 ns, 60 fF load | One mazbal_driver input (about 10 fF of gate) and up to 500 um of wire across the macro, settled within 4 ns of the edge |
+| Maximum transition | 0.5 ns | Sharp edges keep the level shifters' crossover current short |
+
+| Figure | Value | Limit |
+|---|---|---|
+| Routing violations after detailed route | 0 | 0 |
+| Worst setup slack, slow and fast with derate | 1.640 ns (slow, CLK to C2CODE[3] against the output budget) | at least 0 |
+| Worst hold slack, slow and fast with derate | 0.247 ns (fast, C1CODE[1] back to itself through its load multiplexer) | at least 0 |
+| Slew, capacitance and fanout violations | 0 | |
+| Die area | 4,900 um2 | |
+| Core area | 3,363 um2 | |
+| Cells, without fill and taps | 109, 1,271 um2 | |
+
+The figures are from `signoff sim signoff/mazbal.toml ctrl_flow`, which took 113 s on two cores.
+
+### Timing report on scenes
+
+Symptom: the first timing report stopped with "invalid command name sta::find_corner".
+
+Cause: the OpenROAD build on this machine times its corners as scenes, and the per-corner worst-slack helpers of
+older releases are gone.
+
+Fix: `flow/report.tcl` runs `report_checks -scenes CORNER -format slack_only` for setup and hold at each corner, and
+the bench takes the worst path group. `tests/test_ctrl.py` checks the worst in both orders of corner and group.
+
+### Violation counters crash OpenROAD
+
+Symptom: the report session ended with a segmentation fault (exit 139) after the timing sections.
+
+Cause: `sta::max_slew_violation_count` crashed in a session that reads the database with `read_db` outside the
+flow.
+
+Fix: the report prints `report_check_types -max_slew -max_capacitance -max_fanout -violators` and the bench counts
+its violated rows.
+
+### Report sections read as one
+
+Symptom: the bench's first complete run failed with "the timing report has no section check_setup", though the
+report held it.
+
+Cause: the section pattern was matched with dot-all, so the section name ran on to the end of the report.
+
+Fix: the name stops at the end of its line. The known-answer report in `tests/cases/ctrl_timing.rpt` covers it.
+
+### Bank bits off the clock edge in the netlist
+
+Symptom: the testbench on the routed netlist gave 3,931 failures, all of them bank bits that moved away from a clock
+edge.
+
+Cause: at unit delay each bit follows its flip-flop and output buffer by 0.2 ns, and the check allowed no delay at
+all.
+
+Fix: the testbench takes a parameter for how long a bit may trail its edge, 0 for the RTL and 1 ns for the netlist.
+The netlist run then gives 0 failures.
