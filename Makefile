@@ -4,7 +4,7 @@ GMID := build/gmid
 GDS := build/gds/mazbal_bridge.gds
 MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration ctrl clean
+.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration ctrl ctrl-cosim clean
 
 all: headers sizing layout extract
 
@@ -80,6 +80,10 @@ calibration:
 ctrl:
 	$(PYTHON) benches/ctrl_tb.py
 	$(PYTHON) benches/ctrl_flow.py
+
+# the register in icarus beside the core in ngspice, loading the trimmed code at tt
+ctrl-cosim:
+	signoff sim $(CONFIG) ctrl_cosim --corner tt --samples 0
 
 clean:
 	rm -rf build

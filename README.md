@@ -150,8 +150,11 @@ products under `build/ctrl_flow`. Design notes, section Code register, gives its
 | Worst hold slack, slow and fast, 5 % derate | 0.247 ns | at least 0 | ctrl_flow |
 | Die and core area | 4,900 and 3,363 um2 | | ctrl_flow |
 | Cells, without fill and taps | 109 | | ctrl_flow |
+| Time until the isolation holds 45 dB after a code load, tt, matched antenna, +10 dBm | 46.4 ns | reported | ctrl_cosim |
 
-These figures are from `signoff sim signoff/mazbal.toml ctrl_tb` and `ctrl_flow`, not from a whole sign-off run.
+These figures are from `signoff sim signoff/mazbal.toml` on ctrl_tb, ctrl_flow and ctrl_cosim (tt, schematic blocks
+with the extracted bridge), not from a whole sign-off run. `make ctrl-cosim` runs the last one, in which the register
+runs in Icarus inside ngspice beside the core.
 
 ## Records
 

@@ -644,7 +644,7 @@ its own failure lines.
 |---|---|---|---|---|
 | `signoff sim signoff/mazbal.toml ctrl_tb`, RTL | 4,213 | 0 | 0 | 2 s |
 | The same testbench on the routed netlist, kit cell models at unit delay (ctrl_flow) | 4,213 | 0 | 0 | under 1 s |
-| RTL with the planted fault `tests/faults/kcode_zero_passed.patch` | 4,213 | 245 | 0 | 2 s |
+| RTL with the planted fault `tests/faults/kcode_zero_passed.patch` | 4,213 | 253 | 0 | 2 s |
 
 `tests/test_ctrl.py` also runs the testbench on three edited copies of the register: KCODE 0 passed through, CCODE[6]
 loaded without the strobe, and CCODE left out of reset (49 unknown bits counted, 7 bits at 7 reset checks). All three
@@ -681,6 +681,55 @@ netlist.
 | Cells, without fill and taps | 109, 1,271 um2 | |
 
 The figures are from `signoff sim signoff/mazbal.toml ctrl_flow`, which took 113 s on two cores.
+
+### Code load into the core
+
+`benches/ctrl_cosim.py` runs mazbal_ctrl in Icarus inside ngspice (d_cosim) beside the whole core at tt, with the
+matched antenna and k = 1. It first finds the trimmed code with the AC balance search that the il and nf benches use.
+It then loads a second circuit in which every macro input (CLK at 100 MHz, RST_N, LOAD and the codes) comes from a
+source behind 1 kohm with 1 ns edges, and the register's 23 outputs drive the core's code pins through 1 ns edges and
+1 kohm. The bridges between the two simulators are XSPICE's ideal adc_bridge and dac_bridge, and d_cosim's 1 ns
+output delay stands in for the register's clock-to-output (0.7 ns at the fast corner to 2.2 ns at the slow one in
+the flow). The register holds the reset code until LOAD is sampled high at the clock edge at 45 ns, with the trimmed
+code on the pins. Tx is at +10 dBm at the antenna. The isolation is taken over a sliding window of four Tx cycles, and
+the bench prints the time from the clock edge until the isolation holds at least 45 dB.
+
+| Figure | Value |
+|---|---|
+| Trimmed code | R 84, C 33 |
+| Isolation at the trimmed code, AC | 58.79 dB |
+| Isolation at the reset code before the load, +10 dBm | 19.5 to 20.7 dB |
+| Least isolation after the edge | 14.4 dB, 12.8 ns after it |
+| Time from the edge until the isolation holds at least 45 dB | 46.4 ns |
+| Isolation 90 to 100 ns after the edge | 57.8 dB, still rising by 0.2 dB over that span |
+
+The figures are from `signoff sim signoff/mazbal.toml ctrl_cosim --corner tt --samples 0` (schematic blocks with the
+extracted bridge), which took 201 s. After the edge the isolation first falls while the switched legs' gate and bias
+feeds move, then rises with the banks' bias time constants. The last span is 1.0 dB below the AC figure and still
+rising, so the settled isolation at +10 dBm was not reached within 100 ns. The other corners were not run.
+
+### Co-simulated register outputs stuck at 0
+
+Symptom: in a first d_cosim probe, a small Verilog module's outputs never left 0 in ngspice, though its inputs
+toggled.
+
+Cause: the module had no timescale, so Icarus ran it in its default unit of 1 s and no event reached ngspice's
+nanosecond steps.
+
+Fix: `rtl/mazbal_ctrl.sv` and its d_cosim wrapper `tb/mazbal_ctrl_cosim.sv` set a timescale of 1 ns. The same probe
+showed that the first pin of a d_cosim vector in SPICE is the top bit of the Verilog vector.
+
+### Settling measured against a moving end value
+
+Symptom: the first co-simulation, 60 ns after the load, failed with "the isolation has not settled before the final
+span" (52.1 dB at the end against 58.8 dB in AC). With 100 ns after the load, settling within 1 dB of the last span
+came out at 80.8 ns.
+
+Cause: the isolation still rises slowly at the end, so a band around the last span's value moves with the length of
+the run.
+
+Fix: the bench reports the time until the isolation holds at least 45 dB, the specification's isolation limit, which
+the curve crosses at about 0.6 dB/ns, and prints the last span's drift (0.2 dB) beside the final isolation.
 
 ### Timing report on scenes
 
