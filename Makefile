@@ -4,7 +4,7 @@ GMID := build/gmid
 GDS := build/gds/mazbal_bridge.gds
 MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power wells calibration ratio band temperature plots touchstone datasheet clean
+.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power wells calibration ratio band temperature plots touchstone datasheet ctrl ctrl-cosim clean
 
 all: headers sizing layout extract
 
@@ -108,6 +108,15 @@ REPORT ?= build/signoff/mazbal/report.json
 BRIDGE_REPORT ?= build/signoff/mazbal_bridge/report.json
 datasheet:
 	$(PYTHON) doc/datasheet.py --report $(REPORT) --bridge-report $(BRIDGE_REPORT)
+
+# code register: icarus testbench, then the stock flow in build/ctrl_flow
+ctrl:
+	$(PYTHON) benches/ctrl_tb.py
+	$(PYTHON) benches/ctrl_flow.py
+
+# the register in icarus beside the core in ngspice, loading the trimmed code at tt
+ctrl-cosim:
+	signoff sim $(CONFIG) ctrl_cosim --corner tt --samples 0
 
 clean:
 	rm -rf build
