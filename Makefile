@@ -4,7 +4,7 @@ GMID := build/gmid
 GDS := build/gds/mazbal_bridge.gds
 MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration clean
+.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power calibration linearity spectrum clean
 
 all: headers sizing layout extract
 
@@ -71,6 +71,18 @@ level-%:
 # junction bias and device stress of every switch at +10 dBm, recorded in doc/junctions.csv
 junctions:
 	$(PYTHON) tester/junctions.py
+
+# the model fitted at tt, then its records: iip3 and isolation against tx level at k = 0.5, 1 and 2
+# (doc/linearity_tt.csv), and the antenna and rxout spectrum of two tones at +10 dbm (doc/spectrum_tt.csv)
+MODEL_RUN := build/signoff/mazbal.sim.model/spec/model/tt
+
+linearity:
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) model/records.py linearity --run $(MODEL_RUN) --out doc/linearity_tt.csv
+
+spectrum:
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) model/records.py spectrum --run $(MODEL_RUN) --out doc/spectrum_tt.csv
 
 # the tester's typical detector record, tester/detector_tt.csv
 calibration:

@@ -55,6 +55,11 @@ the row names.
 | Balance node capacitance, every leg off | 0.377 pF | | at most 0.25 pF (plan), open | banks |
 | Bridge C1 bank Q at n = 8 | 26.4 | 23.3 (ss_hot) | reported | bankq |
 | Detector offset before trim, four mismatch samples | -58.7 to 13.8 mV | -72.2 to 18.9 mV (ff_cold) | reported | trim |
+| Model against transistors, Tx insertion loss at k = 1 | 0.053 dB | 0.066 dB (ff_cold) | at most 0.3 dB | model |
+| Tx-to-antenna IIP3, from the model | +55.1 dBm | +54.2 dBm (ss_hot) | at least +40 dBm (stretch) | model |
+
+The two model rows are from `signoff sim signoff/mazbal.toml model` at each of the four corners, not yet from a
+whole sign-off run. The model is described in the design notes, section Verilog-A model.
 
 The +10 dBm isolation is taken at the code of the tester's last polish, which follows the shift that the
 balance network's residual compression leaves at +10 dBm (at most one R LSB and one C LSB at tt, ff_cold and
@@ -96,6 +101,7 @@ in `signoff/`.
 | `cells/` | One hand-written SPICE subcircuit for each block, and the top `mazbal_core` |
 | `layout/` | The gdstk script that draws mazbal_bridge from its netlist, and the script that prepares its extraction |
 | `benches/` | ngspice decks and command benches, with their fixtures (antenna network, supply pins, code pins, mixer load) |
+| `model/` | The Verilog-A model of the duplexer, its block simulations and fits, its runs and its records |
 | `tester/` | The production trim, the balance search of the il and nf benches, the noise-figure estimate, the recorded sweeps and the measurement code |
 | `sizing/` | gm/ID sweeps of the kit devices and the sizing scripts |
 | `signoff/` | The sign-off configurations, the locked limits, the pending list and the crossed-corner configuration |
@@ -135,13 +141,16 @@ KCODE 8 (k = 1), and the project rows iso_trim_k05 and iso_trim_k2 at KCODE 1 an
 ## Records
 
 Longer sweeps are make targets whose results are committed under `doc/`, each file naming the
-script that wrote it. They run on the schematic blocks with the extracted bridge.
+script that wrote it. They run on the schematic blocks with the extracted bridge, except the two records of the
+model.
 
 | Target | Record | Contents |
 |---|---|---|
 | `make ranges` | `doc/range_CORNER.csv` | Codes needed over 24 phases of the VSWR 1.5 circle at k = 1, and for the matched antenna at k = 0.5 and 2, at every corner, with the rail distances |
 | `make power` | `doc/level_CORNER.csv` | Isolation against Tx level (-10, 0, +5, +10 dBm) at the trimmed code, and a 5 x 3 transient neighbourhood at +10 dBm, at tt, ss_hot and ff_cold |
 | `make junctions` | `doc/junctions.csv` | Every switch's most forward junction and peak gate, drain and source voltages at +10 dBm, k = 2 matched and k = 1 vswr_0, at ss_hot and ff_cold |
+| `make linearity` | `doc/linearity_tt.csv` | From the model fitted at tt: IIP3, isolation and the third-order product at RXOUT against Tx level, at k = 0.5, 1 and 2 |
+| `make spectrum` | `doc/spectrum_tt.csv` | From the model fitted at tt: antenna and RXOUT lines from 2.40 to 2.50 GHz for two tones at +10 dBm, k = 1 |
 
 The crossed corners (fast and hot at low supply; slow with passives low; fast with passives high) are
 in `signoff/crossed/mazbal_crossed.toml`, outside CI, and run with `signoff sim` one bench at a time.
