@@ -120,6 +120,14 @@ def fitted(values, codes):
     total, source = values["noise"]
     log(f"transistors: lna noise figure from 68+j17 ohm {10 * math.log10(total / source):.3f} dB")
 
+    c1 = bridge["c1_fixed"] + sum(bridge[f"c1_bit{bit}"] for bit in range(4) if (n1 >> bit) & 1)
+    c2 = bridge["c2_fixed"] + sum(bridge[f"c2_bit{bit}"] for bit in range(4) if (n2 >> bit) & 1)
+    log(
+        f"fitted: C1 {1e12 * c1:.4f} pF at n1 {n1}, C2 {1e12 * c2:.4f} pF at n2 {n2}, shunt at TX "
+        f"{1e12 * (bridge['ctx_fixed'] + bridge['ctx_n1'] * n1 + bridge['ctx_n2'] * n2):.4f} pF, balance network "
+        f"{1e3 * modelled.real:.4f} mS and {1e12 * modelled.imag / (2 * math.pi * frequency):.4f} pF at R {r} C {c}"
+    )
+
     detector, residual = blocks.fit_detector(values["detector"], lna["gate"][1])
     parameters.update(detector)
     log(
@@ -173,7 +181,9 @@ def main():
         model = run.Model(osdi, parameters, folder / "model", temperature)
         model_il = model.insertion_loss_db()
         model_isolation = model.isolation_db()
-        log(f"model: IL {model_il:.4f} dB, isolation {model_isolation:.2f} dB at the transistors' codes")
+        model_nf = model.noise_figure_db()
+        log(f"model: IL {model_il:.4f} dB, isolation {model_isolation:.2f} dB, noise figure {model_nf:.3f} dB "
+            "at the transistors' codes")
 
         products = []
         for tone_dbm in TONE_DBM:
@@ -199,6 +209,7 @@ def main():
         "model_il_db": model_il,
         "transistor_il_db": result["il_db"],
         "model_isolation_db": model_isolation,
+        "model_nf_k1_db": model_nf,
         "im3_slope": slope,
         "detector_error_mv": 1e3 * detector_error,
         "k1_r_code": result["r"],

@@ -149,9 +149,13 @@ analog begin
     I(bal, gnd) <+ gbal * V(bal) + ddt(cbal * V(bal));
     I(ant, bal) <+ g_ant_bal * V(ant, bal) + ddt(c_ant_bal * V(ant, bal));
 
-    // bank conductances are thermal, a negative fit is left silent
+    // fitted conductances are thermal, a negative fit is left silent
     I(tx, ant) <+ white_noise(fourkt * max(g1, 0), "bridge_c1");
     I(tx, bal) <+ white_noise(fourkt * max(g2, 0), "bridge_c2");
+    I(tx, gnd) <+ white_noise(fourkt * max(gtx, 0), "bridge_tx");
+    I(ant, gnd) <+ white_noise(fourkt * max(gant, 0), "bridge_ant");
+    I(bal, gnd) <+ white_noise(fourkt * max(gbal, 0), "bridge_bal");
+    I(ant, bal) <+ white_noise(fourkt * max(g_ant_bal, 0), "bridge_ant_bal");
 
     // tx shunt inductor
     V(ltx) <+ ddt(l_tx * I(ltx));

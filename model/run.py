@@ -11,6 +11,7 @@ from tester import balance, measure
 SOURCE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "mazbal.va")
 FREQUENCY = balance.FREQUENCY
 INTEGER_PARAMETERS = ("n1", "n2")
+REFERENCE_KELVIN = 290.0
 
 # two tones on exact bins of a 250 ns record, sampled 26 times a cycle
 TONES = (2.448e9, 2.452e9)
@@ -170,6 +171,28 @@ class Model:
         tx = self.ac(["rxout"], tx=1.0, antenna_source=0.0, antenna=antenna, name="leakage")["rxout"]
         receive = self.ac(["rxout"], tx=0.0, antenna_source=1.0, antenna=antenna, name="receive")["rxout"]
         return float(measure.isolation_db(receive, tx))
+
+    def noise_figure_db(self, antenna="match"):
+        """Noise figure from the antenna's resistor at 290 K to RXOUT, every other part at the corner temperature."""
+        table = os.path.join(self.folder, "noise.txt")
+        if os.path.exists(table):
+            os.remove(table)
+        control = [
+            "set sqrnoise",
+            f"noise v(rxout) vant lin 1 {FREQUENCY:.6g} {FREQUENCY:.6g} 1",
+            "setplot noise1",
+            f"wrdata {table} onoise_spectrum onoise_rant",
+        ]
+        lines = self._deck("noise", ((0, FREQUENCY), (0, FREQUENCY)), control, antenna)
+        # the antenna resistor alone is held at 290 K, through dtemp from the corner temperature
+        dtemp = REFERENCE_KELVIN - 273.15 - self.temperature
+        lines = [f"{line} dtemp={dtemp:.6g}" if line.startswith("rant ") else line for line in lines]
+        self._run("noise", lines)
+        data = self._table(table, 4)
+        total, antenna_share = data[0, 1], data[0, 3]
+        if not total > antenna_share > 0:
+            raise ModelError(f"model noise run gave total {total} and antenna share {antenna_share}")
+        return float(10 * math.log10(total / antenna_share))
 
     def two_tone(self, tone_dbm, nodes=("port", "rxout"), tones=TONES, name="two_tone", antenna="match"):
         """Uniform records of the nodes over 250 ns after 20 ns of settling, for two tones of the given

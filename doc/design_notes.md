@@ -647,8 +647,10 @@ transistors' Tx insertion loss there, runs the block simulations, fits, and runs
 codes. It prints il_error_db, the difference of the two insertion losses, and iip3_dbm, Tx to antenna, from two tones
 at 2.448 and 2.452 GHz of +12 and +18 dBm each (available from the 50 ohm source), taken over an exact 250 ns record
 after 20 ns of settling. The figure is the +18 dBm reading. The products must rise between 2.7 and 3.3 dB per dB of
-input, or no IIP3 is printed and the bench fails. The fitted parameters are written to `model_parameters.json` in the
-run folder.
+input, or no IIP3 is printed and the bench fails. It also prints the model's insertion loss, isolation and noise
+figure at k = 1 (model_il_db, model_isolation_db, model_nf_k1_db) and the transistors' insertion loss
+(transistor_il_db), and logs the fits with their residuals. The fitted parameters are written to
+`model_parameters.json` in the run folder.
 
 Figures from `signoff sim signoff/mazbal.toml model --corner CORNER` (transistor figures from the schematic blocks with
 the extracted bridge, model figures from the compiled model fitted at the same corner). The bench time is its own log's,
@@ -661,7 +663,9 @@ with a second run beside it; the whole `signoff sim` took 1.5 to 2.2 minutes.
 | ff_cold | 63, 38 | 5.156 dB | 5.222 dB | 0.066 dB | +56.05 dBm | 3.12 | 92 s |
 | ss_cold | 94, 27 | 5.005 dB | 5.059 dB | 0.054 dB | +55.25 dBm | 3.08 | 74 s |
 
-The model reads 0.04 to 0.07 dB more loss than the transistors at every corner. The stretch row asks for at least
+The model reads 0.04 to 0.07 dB more loss than the transistors at every corner. Its noise figure at k = 1 is 7.00 dB
+at tt, against the nf bench's estimate of 7.03 dB at the same codes (`signoff sim signoff/mazbal.toml nf --corner tt`,
+schematic blocks, extracted bridge); the noise figure was not compared at the other corners. The stretch row asks for at least
 +40 dBm, which holds by 14 dB or more. The balance network sets the IIP3: it loses 0.23 % of its admittance at 1.5 V
 peak (tt), against 0.002 % for each bridge bank. With the planted L_TX loss slip (`tests/faults/tx_inductor_loss_slip.patch`)
 the transistors read 8.06 dB at tt against the model's 5.11 dB, an il_error_db of 2.95 dB.
