@@ -138,7 +138,7 @@ def fitted(values, codes):
 
 
 def detector_check(values, parameters):
-    """Mean VDET change of the transistor map and of the model polynomial at a sine on the gate."""
+    """Worst difference of the mean VDET change between the transistor map and the model logistic, sine on the gate."""
     detector = values["detector"]
     curve = measure.detector_sweep(detector["gate"], detector["vdet"], 0.0)
     worst = 0.0
