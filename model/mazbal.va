@@ -92,7 +92,6 @@ parameter real lna_gm_quad = 0;
 parameter real lna_g_out = 1e-3;
 parameter real lna_c_out = 1e-12 from (0:inf);
 parameter real lna_l_out = 4e-9 from (0:inf);
-parameter real lna_r_out = 0 from [0:inf);
 parameter real lna_noise = 0 from [0:inf);
 
 // detector, a logistic through its dc transfer about the bias point, behind the filter
@@ -110,6 +109,8 @@ real c1, g1, c2, g2, ctx, gtx, cant, gant, cbal, gbal, cbank, gbank;
 real v1, v2, vb, dv, shape, shape_rest, fourkt, m_balun;
 integer b10, b11, b12, b13, b20, b21, b22, b23;
 
+// every voltage-contributed branch has a node pair of its own, because OpenVAF drops a voltage
+// contribution that shares its nodes with a current contribution
 branch (tx, tx_loss) ltx;
 branch (bal, bank) lbal;
 branch (ant, primary_loss) primary;
@@ -184,7 +185,7 @@ analog begin
     I(rxout, gnd) <+ lna_gm * V(lna_in) + ddt(lna_gm_quad * V(lna_in));
     I(rxout, gnd) <+ lna_g_out * V(rxout) + ddt(lna_c_out * V(rxout));
     V(lna_load) <+ ddt(lna_l_out * I(lna_load));
-    V(lna_coil, gnd) <+ lna_r_out * I(lna_load);
+    V(lna_coil, gnd) <+ 0;
     I(rxout, gnd) <+ white_noise(lna_noise, "lna");
 
     // detector and its replica
