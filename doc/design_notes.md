@@ -668,7 +668,9 @@ at tt, against the nf bench's estimate of 7.03 dB at the same codes (`signoff si
 schematic blocks, extracted bridge); the noise figure was not compared at the other corners. The stretch row asks for at least
 +40 dBm, which holds by 14 dB or more. The balance network sets the IIP3: it loses 0.23 % of its admittance at 1.5 V
 peak (tt), against 0.002 % for each bridge bank. With the planted L_TX loss slip (`tests/faults/tx_inductor_loss_slip.patch`)
-the transistors read 8.06 dB at tt against the model's 5.11 dB, an il_error_db of 2.95 dB.
+the transistors read 8.06 dB at tt against the model's 5.11 dB. In `signoff run signoff/mazbal.toml --only faults`
+the slip failed model_il at every corner, with il_error_db from 2.85 to 3.03 dB; that run was stopped during its
+clean run of every row, which was not completed.
 
 ### Records
 
