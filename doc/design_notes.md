@@ -609,11 +609,11 @@ report; above that share the bench still fails, and now names the device. `tests
 ## Verilog-A model
 
 `model/mazbal.va` is one module, mazbal, with the pins TX, ANT, RXOUT, VDET and VDETREF. It holds the bridge, L_TX,
-the balance network with L_BAL, the balun, the LNA with its loads and the detector. The package and antenna stay
-bench parts, the same `antenna_network` fixture as the transistor benches. Every fitted quantity is a parameter that
-the model bench writes into a `.model` card. The lumped passives that the plan fixes keep their design values in
-the model: L_TX 2.0 nH with 3.08 ohm, L_BAL 1.5 nH with 2.31 ohm, and 5 nH balun windings with 6.4 ohm each and a
-coupling of 0.9. The codes n1, n2, rcode and ccode are parameters too.
+the balance network with L_BAL, the balun, the LNA with its loads and the detector. The package and antenna stay bench
+parts, the same `antenna_network` fixture as the transistor benches. Every fitted quantity is a parameter that the
+model bench writes into a `.model` card. The lumped passives that the plan fixes keep their design values in the
+model: L_TX 2.0 nH with 3.08 ohm, L_BAL 1.5 nH with 2.31 ohm, and 5 nH balun windings with 6.4 ohm each and a coupling
+of 0.9. The codes n1, n2, rcode and ccode are parameters too.
 
 | Part | Equation in the model | Fitted from |
 |---|---|---|
@@ -628,16 +628,16 @@ coupling of 0.9. The codes n1, n2, rcode and ccode are parameters too.
 | LNA noise | white current noise at RXOUT | .noise from the 68 + j17 ohm source at 290 K, less the source's share, times the output admittance squared |
 | Detector | VDET = rest + f(a V(RXOUT)) - f(0) behind a single pole, f a logistic; VDETREF its rest level | DC sweep of a current into the detector gate over 0.3 V either side of its bias, gate over RXOUT at 2.45 GHz, filter gain at 1 and 50 MHz |
 
-Every fitted conductance and every loss resistor carries its thermal noise. Each block is simulated on its own
-supply pins, with the code pins through 1 kohm and the core's drivers. The small-signal runs are AC at 2.45 GHz and
-the third-order terms come from one 32 ns transient of three copies of the bridge and the balance network. Only the
-change of each admittance with drive level is taken from the transient (see Drive-level transient of the banks too
-slow below).
+Every fitted conductance and every loss resistor carries its thermal noise. Each block is simulated on its own supply
+pins, with the code pins through 1 kohm and the core's drivers. The small-signal runs are AC at 2.45 GHz and the
+third-order terms come from one 32 ns transient of three copies of the bridge and the balance network. Only the change
+of each admittance with drive level is taken from the transient (see Drive-level transient of the banks too slow
+below).
 
-The model leaves out the LNA's reverse transfer (0.008 V/V back to its input at tt), the change of the LNA's noise with
-its source impedance, the frequency dependence of the bridge and the balance network away from 2.45 GHz, the coupling
-of the blocks through the shared VDDH pin, and the detector's offset (the fit is on the nominal sample). The cubic
-terms are those at the k = 1 code, and the model uses them at every code.
+The model leaves out the LNA's reverse transfer (0.008 V/V back to its input at tt), the change of the LNA's noise
+with its source impedance, the frequency dependence of the bridge and the balance network away from 2.45 GHz, the
+coupling of the blocks through the shared VDDH pin, and the detector's offset (the fit is on the nominal sample). The
+cubic terms are those at the k = 1 code, and the model uses them at every code.
 
 ### Model bench
 
@@ -652,9 +652,9 @@ figure at k = 1 (model_il_db, model_isolation_db, model_nf_k1_db) and the transi
 (transistor_il_db), and logs the fits with their residuals. The fitted parameters are written to
 `model_parameters.json` in the run folder.
 
-Figures from `signoff sim signoff/mazbal.toml model --corner CORNER` (transistor figures from the schematic blocks with
-the extracted bridge, model figures from the compiled model fitted at the same corner). The bench time is its own log's,
-with a second run beside it; the whole `signoff sim` took 1.5 to 2.2 minutes.
+Figures from `signoff sim signoff/mazbal.toml model --corner CORNER` (transistor figures from the schematic blocks
+with the extracted bridge, model figures from the compiled model fitted at the same corner). The bench time is its own
+log's, with a second run beside it; the whole `signoff sim` took 1.5 to 2.2 minutes.
 
 | Corner | Codes R, C | Transistor IL | Model IL | il_error_db | IIP3 (model) | Product slope | Bench time |
 |---|---|---|---|---|---|---|---|
@@ -665,34 +665,34 @@ with a second run beside it; the whole `signoff sim` took 1.5 to 2.2 minutes.
 
 The model reads 0.04 to 0.07 dB more loss than the transistors at every corner. Its noise figure at k = 1 is 7.00 dB
 at tt, against the nf bench's estimate of 7.03 dB at the same codes (`signoff sim signoff/mazbal.toml nf --corner tt`,
-schematic blocks, extracted bridge); the noise figure was not compared at the other corners. The stretch row asks for at least
-+40 dBm, which holds by 14 dB or more. The balance network sets the IIP3: it loses 0.23 % of its admittance at 1.5 V
-peak (tt), against 0.002 % for each bridge bank. With the planted L_TX loss slip (`tests/faults/tx_inductor_loss_slip.patch`)
-the transistors read 8.06 dB at tt against the model's 5.11 dB. In `signoff run signoff/mazbal.toml --only faults`
-the slip failed model_il at every corner, with il_error_db from 2.85 to 3.03 dB; that run was stopped during its
-clean run of every row, which was not completed.
+schematic blocks, extracted bridge); the noise figure was not compared at the other corners. The stretch row asks for
+at least +40 dBm, which holds by 14 dB or more. The balance network sets the IIP3: it loses 0.23 % of its admittance
+at 1.5 V peak (tt), against 0.002 % for each bridge bank. With the planted L_TX loss slip
+(`tests/faults/tx_inductor_loss_slip.patch`) the transistors read 8.06 dB at tt against the model's 5.11 dB. In
+`signoff run signoff/mazbal.toml --only faults` the slip failed model_il at every corner, with il_error_db from 2.85
+to 3.03 dB; that run was stopped during its clean run of every row, which was not completed.
 
 ### Records
 
-`make linearity` fits the model at tt and writes `doc/linearity_tt.csv`: for k = 0.5, 1 and 2, each at the codes
-that null the model's own leakage, two tones at 0, +5, +10 and +16 dBm together at the antenna port, with the
-antenna-port products, IIP3, the AC isolation and the isolation at the tones, and the third-order product at RXOUT
-referred to the antenna as the received signal that would give it. `make spectrum` writes `doc/spectrum_tt.csv`, the
-antenna-port and RXOUT lines from 2.40 to 2.50 GHz for two tones at +10 dBm together at k = 1, with the same run
-with every cubic term at zero as the floor. Both are model figures.
+`make linearity` fits the model at tt and writes `doc/linearity_tt.csv`: for k = 0.5, 1 and 2, each at the codes that
+null the model's own leakage, two tones at 0, +5, +10 and +16 dBm together at the antenna port, with the antenna-port
+products, IIP3, the AC isolation and the isolation at the tones, and the third-order product at RXOUT referred to the
+antenna as the received signal that would give it. `make spectrum` writes `doc/spectrum_tt.csv`, the antenna-port and
+RXOUT lines from 2.40 to 2.50 GHz for two tones at +10 dBm together at k = 1, with the same run with every cubic term
+at zero as the floor. Both are model figures.
 
-At +10 dBm and k = 1 the product at the antenna port is -77.8 dBm and the IIP3 +54.5 dBm (tt). The product at RXOUT
-is not nulled by the bridge, because it is made in the balance network alone: referred to the antenna it is -58.7 dBm.
-In the spectrum record it is 23 dB below the leaked tones at RXOUT, with the bridge at the transistors' codes, where
-the model nulls the tones to 47.9 dB. The isolation at the tones falls from 68.3 dB at 0 dBm to 50.3 dB at +16 dBm,
-as the compression of the balance network moves the null. The tone isolation at 0 dBm is below the AC figure
-(73.1 dB) because the tones lie 2 MHz either side of 2.45 GHz on a deep null.
+At +10 dBm and k = 1 the product at the antenna port is -77.8 dBm and the IIP3 +54.5 dBm (tt). The product at RXOUT is
+not nulled by the bridge, because it is made in the balance network alone: referred to the antenna it is -58.7 dBm. In
+the spectrum record it is 23 dB below the leaked tones at RXOUT, with the bridge at the transistors' codes, where the
+model nulls the tones to 47.9 dB. The isolation at the tones falls from 68.3 dB at 0 dBm to 50.3 dB at +16 dBm, as the
+compression of the balance network moves the null. The tone isolation at 0 dBm is below the AC figure (73.1 dB)
+because the tones lie 2 MHz either side of 2.45 GHz on a deep null.
 
 ## Model inductors dropped by OpenVAF
 
-Symptom: a first test module with an inductor written as a voltage contribution, `V(lb) <+ ddt(l*I(lb))`, on a
-named branch from a to ground, and a conductance `I(a, gnd) <+ g*V(a)` beside it, read 100 ohm at 1 GHz against
-0.39 + j6.26 ohm by hand for 1 nH in parallel with 10 mS (ngspice AC, compiled with OpenVAF).
+Symptom: a first test module with an inductor written as a voltage contribution, `V(lb) <+ ddt(l*I(lb))`, on a named
+branch from a to ground, and a conductance `I(a, gnd) <+ g*V(a)` beside it, read 100 ohm at 1 GHz against 0.39 + j6.26
+ohm by hand for 1 nH in parallel with 10 mS (ngspice AC, compiled with OpenVAF).
 
 Cause: with a named branch and an unnamed branch on the same pair of nodes, the OpenVAF build left out the voltage
 contribution without a message.
@@ -711,14 +711,15 @@ Cause: the 23 level shifters of each copy (12 devices each) are static but cost 
 
 Trials: gates and biases tied to VDDH and ground without the drivers ran in 15 s, but moved the balance network's
 small-signal admittance at R 84 C 33 from 14.41 + j12.84 mS to 15.30 + j12.62 mS. The cause was not traced, and the
-drivers stay so that the transient sees the same feed network as the AC runs. Device bypass (`bypass=1`, as the trim uses) turned the slope of the
-bank's susceptance against drive level from -0.0153 to +0.0468 mS, so it was dropped. KLU at 32 steps a cycle gave the
-same cubic terms as the sparse solver (bank g3 -3.08e-5 against -3.09e-5 A/V3) in 77 s.
+drivers stay so that the transient sees the same feed network as the AC runs. On that deck, device bypass (`bypass=1`,
+as the trim uses) turned the change of the bank's susceptance from 0.5 to 1.5 V from -0.0153 to +0.0468 mS, so it was
+dropped. KLU at 32 steps a cycle and 40 ns gave the same cubic terms as the sparse solver (bank g3 -3.08e-5 against
+-3.09e-5 A/V3) in 77 s.
 
-Fix: KLU, 24 steps a cycle and 32 ns (four feed time constants of the 8 ns R-bank feeds, then 10 cycles measured).
-The cubic terms moved by under 1 % (bank g3 -3.07e-5 A/V3, c3 -6.24e-16 C/V3 against -3.09e-5 and -6.20e-16), and the
-transient takes about 45 s at tt. The transient's own integration error shifts each admittance by about 0.5 %, so
-only the change with drive level is taken from it; the small-signal part comes from AC.
+Fix: KLU, 24 steps a cycle and 32 ns (four feed time constants of the 8 ns R-bank feeds, then 10 cycles measured). The
+cubic terms moved by under 1 % (bank g3 -3.07e-5 A/V3, c3 -6.24e-16 C/V3 against -3.09e-5 and -6.20e-16), and the
+transient takes about 45 s at tt. The transient's own integration error shifts each admittance by about 0.5 %, so only
+the change with drive level is taken from it; the small-signal part comes from AC.
 
 ## Detector transfer as a polynomial
 
@@ -726,8 +727,8 @@ Symptom: a fourth-order polynomial through the detector's DC transfer over 0.3 V
 residual of 114 mV, and its sine average read -14.9 mV at 50 mV on the gate against -32.9 mV from the transistors'
 sine-averaged transfer (-56.6 against -101.3 mV at 100 mV).
 
-Cause: the transfer is steep near the bias (about -7.5 V/V) and limits within 0.2 V on both sides, which no
-polynomial of low order follows.
+Cause: the transfer is steep near the bias (about -7.5 V/V) and limits within 0.2 V on both sides, which no polynomial
+of low order follows.
 
 Fix: a logistic with its two limits, centre and width. Its sine average is within 3.5 mV of the transistors' at 50,
 100 and 200 mV on the gate at tt (model bench, schematic blocks, extracted bridge).
@@ -737,14 +738,14 @@ Fix: a logistic with its two limits, centre and width. Its sine average is withi
 Symptom: the model's IIP3 read +54.25 and +54.88 dBm from two tones of +6 and +12 dBm each, and the products rose only
 2.79 dB per dB (tt). The same runs with every cubic term at zero still showed products 102 to 114 dB below the tones.
 
-Cause: ngspice chose its step from the truncation error, which follows the two-tone envelope, and the step pattern
-modulated at the 4 MHz beat put lines on the third-order frequencies. Halving the step ceiling alone or settling for
-60 ns instead of 20 ns moved that floor by under 2 dB.
+Cause: ngspice chose its step from the truncation error, which follows the two-tone envelope, and a step pattern that
+repeats at the 4 MHz beat puts lines on the third-order frequencies. Halving the step ceiling alone or settling for 60
+ns instead of 20 ns moved that floor by under 2 dB, while a fixed step lowered it by 20 dB (below).
 
-Fix: the step ceiling is half the record's sample step, with reltol 1e-4 so that the truncation-error step never
-falls below it, and the record is taken at every second step. The floor fell to 124 dB below the tones, and the
-tones moved to +12 and +18 dBm each, where the products stand about 40 dB above the floor. At ss_hot the slope became
-3.02 and the IIP3 +54.30 and +54.24 dBm at the two levels (model bench, schematic blocks, extracted bridge).
+Fix: the step ceiling is half the record's sample step, with reltol 1e-4 so that the truncation-error step never falls
+below it, and the record is taken at every second step. The floor fell to 124 dB below the tones, and the tones moved
+to +12 and +18 dBm each, where the products stand about 40 dB above the floor. At ss_hot the slope became 3.02 and the
+IIP3 +54.30 and +54.24 dBm at the two levels (model bench, schematic blocks, extracted bridge).
 
 ## Two-point AC sweep
 
