@@ -97,16 +97,14 @@ def fitted(values, codes):
     log(f"transistors: balance network at R {r} C {c} {1e3 * values['bank'][(r, c)]:.4f} mS, fit off by {100 * error:.3f} %")
 
     levels = values["levels"]
-    for name, prefix in (("c1", "c1"), ("c2", "c2"), ("bank", "bank")):
+    names = {"c1": ("g1_cubic", "c1_cubic"), "c2": ("g2_cubic", "c2_cubic"), "bank": ("gbank_cubic", "cbank_cubic")}
+    for name, (current, charge) in names.items():
         cubic = fit.cubic(blocks.LEVELS, levels[name], frequency)
-        if prefix == "bank":
-            parameters["gbank_cubic"], parameters["cbank_cubic"] = cubic["g3"], cubic["c3"]
-        else:
-            parameters[f"g{prefix[1]}_cubic"], parameters[f"c{prefix[1]}_cubic"] = cubic["g3"], cubic["c3"]
-        change = [100 * (value / levels[name][0] - 1) for value in levels[name]]
+        parameters[current], parameters[charge] = cubic["g3"], cubic["c3"]
+        change = [100 * (abs(value / levels[name][0]) - 1) for value in levels[name]]
         log(
             f"transistors: {name} admittance against drive {', '.join(f'{a:g}' for a in blocks.LEVELS)} V: "
-            f"{', '.join(f'{abs(1 + x / 100) * 100 - 100:+.4f}' for x in change)} % in magnitude; "
+            f"{', '.join(f'{x:+.4f}' for x in change)} % in magnitude; "
             f"cubic g3 {cubic['g3']:.4g} A/V3, c3 {cubic['c3']:.4g} C/V3, residual {1e6 * cubic['residual']:.3f} uS"
         )
 
