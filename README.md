@@ -39,13 +39,44 @@ column gives the worst over the antenna cases and mismatch samples that the row 
 (`doc/datasheet.md`) holds the pins, code map, trim procedure, area and plots.
 
 <!-- begin results: written by doc/datasheet.py, do not edit -->
-Figures from the sign-off run of mazbal (signoff 1, verdict PASS, commit unknown).
+Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9744307).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Isolation (dB) | 50.00 |  |  |  | tt | at least 45 dB | met | schematic, bridge extracted |
-| Insertion loss (dB) | 5.000 |  |  |  | tt | at most 6 dB | met | schematic, bridge extracted |
-| Offset (mV) |  |  |  |  |  | reported (stretch) | not run |  |
+| Tx-to-Rx isolation at k=1 after trim, bridge extracted (dB) | 54.93 | 52.90 | 51.25 | 51.40 | ff_cold antenna=vswr_0 sample 1 | at least 45 dB | met | schematic, bridge extracted |
+| Trimmed R code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 1 | ss_cold antenna=vswr_270 sample 3 | at most 1 LSB | met | schematic, bridge extracted |
+| Trimmed C code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 1 | 0 | ff_cold antenna=vswr_180 sample 1 | at most 1 LSB | met | schematic, bridge extracted |
+| Tx insertion loss at k=1, bridge extracted (dB) | 5.058 | 5.000 | 5.156 | 5.005 | ff_cold | at most 6 dB | met | schematic, bridge extracted |
+| Cascaded Rx noise figure at k=1, from .noise with the mixer-gate load (dB) | 7.035 | 8.268 | 5.612 | 6.501 | ss_hot | at most 10 dB | met | schematic, bridge extracted |
+| Tx insertion loss at k=0.5 below its value at k=1 (dB) | 1.071 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Rx noise figure at k=2 below its value at k=1 (dB) | 1.005 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Supply power from VDD and VDDH, Tx off (mW) | 7.909 |  |  |  | tt | at most 16 mW | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, typical (dB) | 58.41 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 54.73 | 54.56 | 54.38 | 49.40 | ss_cold antenna=vswr_0 | at least 45 dB | met | schematic, bridge extracted |
+| LNA stability factor mu, 0.1 to 20 GHz | 1.299 | 1.300 | 1.297 | 1.299 | ff_cold | at least 1 | met | schematic |
+| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) |  |  |  |  |  | at most 0.3 dB | not run, pending |  |
+| Control logic self-checking bench, failures |  |  |  |  |  | at most 0 | not run, pending |  |
+| Control logic outputs unknown after reset in Icarus |  |  |  |  |  | at most 0 | not run, pending |  |
+| Control logic routing violations after detailed route |  |  |  |  |  | at most 0 | not run, pending |  |
+| Control logic worst setup slack, slow and fast with 5% derate (ns) |  |  |  |  |  | at least 0 ns | not run, pending |  |
+| Control logic worst hold slack, slow and fast with 5% derate (ns) |  |  |  |  |  | at least 0 ns | not run, pending |  |
+| Tx-to-antenna IIP3, from the model (dBm) |  |  |  |  |  | at least 40 dBm (stretch) | not measured |  |
+| Isolation across 2.44 to 2.46 GHz, matched antenna (dB) | 55.16 | 52.05 | 53.69 | 49.17 | ss_cold antenna=match | at least 40 dB (stretch) | met | schematic, bridge extracted |
+| Detector offset before trim (mV) | -58.70 to 13.80 | -59.70 to 13.00 | -72.20 to 18.90 | -67.00 to 17.00 |  | reported (stretch) | reported | schematic, bridge extracted |
+| R bank node conductance with every leg off (mS) | 4.373 |  |  |  | tt | at most 5 mS (project) | met | schematic |
+| R bank node conductance with every leg on (mS) | 35.91 |  |  |  | tt | at least 29 mS (project) | met | schematic |
+| Balance node capacitance with every leg off (pF) | 0.3772 |  |  |  | tt | at most 0.25 pF (project) | missed, pending | schematic |
+| Balance node capacitance with every leg on (pF) | 2.144 |  |  |  | tt | at least 1.85 pF (project) | met | schematic |
+| Isolation after trim at k = 0.5 (KCODE 1), matched antenna (dB) | 30.74 | 28.01 | 35.91 | 26.97 | ss_cold antenna=match kcode=1 | at least 45 dB (project) | missed, pending | schematic, bridge extracted |
+| Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 60.41 | 65.91 | 58.63 | 63.11 | ff_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
+| Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 41 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
+| Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 2 |  |  |  | tt antenna=vswr_90 sample 1 | at least 4 LSB (project) | missed, pending | schematic, bridge extracted |
+| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) |  |  |  |  |  | reported (stretch) | not run |  |
+| Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 26.73 | 27.28 | 25.01 | 27.38 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 26.45 | 23.33 | 27.33 | 27.76 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 23.86 | 19.48 | 26.60 | 25.06 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge ratio C2/C1 of the series path at n2 = 1 (KCODE 1) |  |  |  |  |  | reported (stretch) | not run |  |
+| Bridge ratio C2/C1 of the series path at n2 = 15 (KCODE 15) |  |  |  |  |  | reported (stretch) | not run |  |
 <!-- end results -->
 
 The +10 dBm isolation is taken at the code of the tester's last polish, which follows the shift that the
@@ -88,6 +119,7 @@ in `signoff/`.
 | `cells/` | One hand-written SPICE subcircuit for each block, and the top `mazbal_core` |
 | `layout/` | The gdstk script that draws mazbal_bridge from its netlist, and the script that prepares its extraction |
 | `benches/` | ngspice decks and command benches, with their fixtures (antenna network, supply pins, code pins, mixer load) |
+| `model/` | The Verilog-A model of the duplexer, its block simulations and fits, its runs and its records |
 | `tester/` | The production trim, the balance search of the il and nf benches, the noise-figure estimate, the recorded sweeps, the S-parameter export and the measurement code |
 | `sizing/` | gm/ID sweeps of the kit devices and the sizing scripts |
 | `signoff/` | The sign-off configurations, the locked limits, the pending list and the crossed-corner configuration |
@@ -151,7 +183,8 @@ runs in Icarus inside ngspice beside the core.
 ## Records
 
 Longer sweeps are make targets whose results are committed under `doc/`, each file naming the
-script that wrote it. They run on the schematic blocks with the extracted bridge.
+script that wrote it. They run on the schematic blocks with the extracted bridge, except the two records of the
+model.
 
 | Target | Record | Contents |
 |---|---|---|
@@ -160,7 +193,10 @@ script that wrote it. They run on the schematic blocks with the extracted bridge
 | `make junctions` | `doc/junctions.csv` | Every switch's most forward junction and peak gate, drain and source voltages at +10 dBm, k = 2 matched and k = 1 vswr_0, at ss_hot and ff_cold |
 | `make ratio` | `doc/ratio_tt.csv` | Balance codes, Tx insertion loss and Rx noise figure (estimate) at every KCODE, matched antenna, tt |
 | `make band` | `doc/band_tt.csv` | Isolation over 2.40 to 2.50 GHz at the trimmed codes of the five antenna cases, tt |
+| `make wells` | `doc/wells_CORNER.csv` | Balance codes and isolation of seven cases with the bridge's well junctions at typical (the sign-off netlist) and following the corner, at every corner |
 | `make temperature` | `doc/temperature.csv` | Isolation at k = 1 with the codes trimmed at 27 C held from -40 to 85 C, and after a new trim at each temperature, tt process and supplies |
+| `make linearity` | `doc/linearity_tt.csv` | From the model fitted at tt: IIP3, isolation and the third-order product at RXOUT against Tx level, at k = 0.5, 1 and 2 |
+| `make spectrum` | `doc/spectrum_tt.csv` | From the model fitted at tt: antenna and RXOUT lines from 2.40 to 2.50 GHz for two tones at +10 dBm, k = 1 |
 
 `make plots` draws the datasheet's plots (`doc/*.png`) from these records. `make datasheet` fills the
 results, area, code and record tables of `doc/datasheet.md` from a sign-off run's report

@@ -226,6 +226,7 @@ Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9744
 | Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 60.41 | 65.91 | 58.63 | 63.11 | ff_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
 | Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 41 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
 | Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 2 |  |  |  | tt antenna=vswr_90 sample 1 | at least 4 LSB (project) | missed, pending | schematic, bridge extracted |
+| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) |  |  |  |  |  | reported (stretch) | not run |  |
 | Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 26.73 | 27.28 | 25.01 | 27.38 |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 26.45 | 23.33 | 27.33 | 27.76 |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 23.86 | 19.48 | 26.60 | 25.06 |  | reported (stretch) | reported | schematic, bridge extracted |
