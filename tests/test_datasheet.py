@@ -271,12 +271,12 @@ def test_whole_datasheet(tmp_path):
         f"{datasheet.BEGIN.format(name=name)}\n{datasheet.END.format(name=name)}\n"
         for name in ("codes", "ratio", "temperature", "results", "area")))
     readme = tmp_path / "README.md"
-    readme.write_text(f"# readme\n{datasheet.BEGIN.format(name='results')}\nold\n{datasheet.END.format(name='results')}\n")
+    readme.write_text(f"# readme\n{datasheet.BEGIN.format(name='results')}\nstale table\n{datasheet.END.format(name='results')}\n")
     status = datasheet.main(["--report", report, "--bridge-report", str(bridge), "--config", write_config(tmp_path),
                              "--temperature", str(temperature), "--ratio", write_ratio(tmp_path / "ratio.csv"),
                              "--datasheet", str(sheet), "--readme", str(readme)])
     assert status == 0
-    assert "| Isolation (dB) | 50.00 |" in readme.read_text() and "old" not in readme.read_text()
+    assert "| Isolation (dB) | 50.00 |" in readme.read_text() and "stale table" not in readme.read_text()
     text = sheet.read_text()
     assert "| Isolation (dB) | 50.00 |" in text
     assert "| mazbal_bridge | 200,000 | drawn" in text
