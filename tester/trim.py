@@ -60,7 +60,7 @@ TRAN_CYCLES = 20
 # with margin; the detector filter is 5 ns
 SETTLE_TAU = 8.5e-9
 PREWARP = os.environ.get("TRIM_PREWARP", "1") == "1"
-TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap bypass=1")
+TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap")
 
 # an extra transient at this level, compared with ac at the same code
 LINEARITY_DBM = os.environ.get("TRIM_LINEARITY_DBM")
@@ -328,8 +328,8 @@ class Bench:
         self.drive = drive
         self.session.command(f"alter @vtx[sin] = [ 0 {amplitude:.9g} {drive:.9g} ]")
         self.session.command("destroy all")
-        # device bypass halves the cost of the switch stacks at +10 dbm; gear at 20 steps a cycle
-        # was faster still but its integration error filled the null to 43 db
+        # no device bypass: it moved the +10 dbm isolation by up to 8 db either way at a null this deep;
+        # gear at 20 steps a cycle was faster but its integration error filled the null to 43 db
         self.session.command(f"option method={TRAN_METHOD}")
         self.session.run(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
         time_axis = self.session.vector("time").real

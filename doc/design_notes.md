@@ -617,10 +617,36 @@ At the AC-trimmed code the AC map reads -0.4 mV at tt, matched, and the transien
 -80.1 mV). At the polished code the map with the shift and the transient agree within 1.3 mV at tt and ss_hot, and
 within 4.0 mV at ff_cold.
 
+## Device bypass in the confirming transient
+
+Symptom: at ss_hot, vswr_0, the +10 dBm transient at the AC-trimmed code (R 55, C 22) gave 57.53 dB with device bypass
+and 49.41 dB without it, and the polish moved R by 0 and -1 LSB. The model's drive-level runs of the balance network
+had already shown bypass turning the sign of the bank's susceptance change with level.
+
+Cause: bypass keeps a device's last evaluation while its terminal voltages move less than the simulator's tolerance.
+The leakage at the null is 50 to 60 dB below the Tx swing, so the part that bypass leaves out is of the order of what
+is measured.
+
+Fix: the trim's transient runs without bypass (`option method=trap`), as the level, junction and co-simulation
+benches already did. Nominal trims without bypass (`TRIM_TRAN_METHOD=trap signoff sim signoff/mazbal.toml trim
+--corner CORNER --samples 0`, schematic blocks with the extracted bridge), isolation in the +10 dBm transient at the
+AC-trimmed code and at the polished code, and the polish's move in R and C:
+
+| Corner | match | vswr_0 | vswr_90 | vswr_180 | vswr_270 |
+|---|---|---|---|---|---|
+| tt | 58.60 to 61.13 dB (+1, 0) | 53.18 to 56.61 dB (+1, 0) | 54.45 to 55.63 dB (+1, 0) | 57.71 to 62.99 dB (+1, 0) | 55.85 dB (0, 0) |
+| ss_hot | 51.99 to 54.34 dB (+1, +1) | 49.41 to 49.62 dB (-1, 0) | 51.86 to 72.54 dB (+2, 0) | 55.71 to 63.25 dB (0, +1) | 50.03 to 52.88 dB (-3, +1) |
+| ff_cold | 52.07 to 54.91 dB (+1, 0) | 49.32 to 51.84 dB (+1, -1) | 52.48 to 63.68 dB (+1, 0) | 57.73 to 67.87 dB (+1, 0) | 64.93 dB (0, 0) |
+| ss_cold | 49.58 to 52.93 dB (+1, +1) | 54.48 dB (0, 0) | 57.74 dB (0, 0) | 61.23 dB (0, 0) | 57.10 to 59.86 dB (-1, 0) |
+
+The worst after the polish is 49.62 dB (ss_hot, vswr_0), against 49.40 dB (ss_cold, vswr_0) in the last sign-off run
+with bypass. At k = 2 (KCODE 15) the matched antenna holds 56.14 to 65.81 dB. Under the load of four such runs side by
+side the transient took 120 to 186 s, so the sign-off run's trim bench grows by about a minute on eight cores.
+
 ## Cost of the confirming transient
 
-With the well junctions' finite series resistance, the 52 ns transient at +10 dBm takes 18 to 34 s (trap, 32 steps a
-cycle, device bypass), 57 to 61 s at 64 steps a cycle and 38 to 40 s without bypass. No further change was needed for
+With the well junctions' finite series resistance, the 52 ns transient at +10 dBm took 18 to 34 s (trap, 32 steps a
+cycle, device bypass), 57 to 61 s at 64 steps a cycle and 38 to 40 s without bypass, which the trim now uses (above). No further change was needed for
 the 120 s budget. The isolation over 5-cycle windows settles within 0.1 dB by 9 ns at tt matched. At tt vswr_0 it is
 still 1.6 dB low at 5 ns and settles by about 35 ns, on the 8.5 ns R-bank feed, so the length stays at 52 ns.
 
