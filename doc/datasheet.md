@@ -257,6 +257,21 @@ figures, because its LNA gain departs from the AC figure, so the comparison hold
 
 ![Isolation against Tx level](isolation_level.png)
 
+## Behavioural model
+
+`model/mazbal.va` is a Verilog-A model of the duplexer for system simulation, compiled with OpenVAF. It holds the
+bridge banks against their codes, the balance network's admittance against RCODE and CCODE, L_TX, L_BAL and the
+balun at their design values, the LNA's input, transfer, output and noise, the detector's DC transfer behind its
+filter, and cubic terms of the bridge banks and the balance network. The model bench fits its parameters from block
+simulations at each corner and compares its Tx insertion loss at k = 1 with the transistors in the same run (row
+model_il above). The model has no LNA reverse transfer, no frequency dependence of the banks away from 2.45 GHz, and
+no detector offset.
+
+Records from the model fitted at tt (`make linearity`, doc/linearity_tt.csv) give a Tx-to-antenna IIP3 of +54 to
++57 dBm at k = 0.5, 1 and 2, set by the balance network's compression. For two tones of +10 dBm in all at the
+antenna and k = 1, the third-order products reach RXOUT at -58.7 dBm referred to the antenna, so the bridge does
+not null them. The antenna and RXOUT spectra of that case are in doc/spectrum_tt.csv (`make spectrum`).
+
 ## Area
 
 <!-- begin area: written by doc/datasheet.py, do not edit -->
@@ -302,6 +317,8 @@ balance code is found before the third port is added, with RXOUT loaded by the m
 ## Open items
 
 The rows that the results table marks as pending are listed with their figures in signoff/pending. The
-matched antenna at k = 0.5 needs less capacitance at the balance node than the C bank's floor, so it trims
-onto CCODE 0 at every corner. The area of mazbal_ctrl is filled in from its flow's printout once the flow
-is part of the sign-off run.
+matched antenna at KCODE 1 needs less capacitance at the balance node than the C bank's floor, so it trims
+onto CCODE 0 at every corner. The drawn bridge's ratio range is 0.6 to 1.7 against the design's 0.5 to 2. At
+k = 1 the C code needed by the antenna near 90 degrees keeps only 2 LSB to its rail. The drawn bridge's well
+junctions are simulated at their typical value in every corner of the sign-off run, and `make wells`
+(doc/wells_CORNER.csv) shows that junctions following the corner move no k = 1 code.
