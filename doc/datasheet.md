@@ -194,7 +194,7 @@ capacitors at their high corner in ss and low in ff. A blank cell was not run at
 project are the design's own goals beyond the specification.
 
 <!-- begin results: written by doc/datasheet.py, do not edit -->
-Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9744307).
+Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit debaf47).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -206,16 +206,16 @@ Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9744
 | Tx insertion loss at k=0.5 below its value at k=1 (dB) | 1.071 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
 | Rx noise figure at k=2 below its value at k=1 (dB) | 1.005 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
 | Supply power from VDD and VDDH, Tx off (mW) | 7.909 |  |  |  | tt | at most 16 mW | met | schematic, bridge extracted |
-| Isolation in the confirming transient at +10 dBm, typical (dB) | 58.41 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
-| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 54.73 | 54.56 | 54.38 | 49.40 | ss_cold antenna=vswr_0 | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, typical (dB) | 61.13 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 55.63 | 49.62 | 51.84 | 52.93 | ss_hot antenna=vswr_0 | at least 45 dB | met | schematic, bridge extracted |
 | LNA stability factor mu, 0.1 to 20 GHz | 1.299 | 1.300 | 1.297 | 1.299 | ff_cold | at least 1 | met | schematic |
-| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) |  |  |  |  |  | at most 0.3 dB | not run, pending |  |
-| Control logic self-checking bench, failures |  |  |  |  |  | at most 0 | not run, pending |  |
-| Control logic outputs unknown after reset in Icarus |  |  |  |  |  | at most 0 | not run, pending |  |
-| Control logic routing violations after detailed route |  |  |  |  |  | at most 0 | not run, pending |  |
-| Control logic worst setup slack, slow and fast with 5% derate (ns) |  |  |  |  |  | at least 0 ns | not run, pending |  |
-| Control logic worst hold slack, slow and fast with 5% derate (ns) |  |  |  |  |  | at least 0 ns | not run, pending |  |
-| Tx-to-antenna IIP3, from the model (dBm) |  |  |  |  |  | at least 40 dBm (stretch) | not measured |  |
+| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) | 0.05307 | 0.04236 | 0.06603 | 0.05387 | ff_cold | at most 0.3 dB | met | model against schematic |
+| Control logic self-checking bench, failures | 0 |  |  |  | tt | at most 0 | met | RTL in Icarus |
+| Control logic outputs unknown after reset in Icarus | 0 |  |  |  | tt | at most 0 | met | RTL in Icarus |
+| Control logic routing violations after detailed route | 0 |  |  |  | tt | at most 0 | met | OpenROAD flow |
+| Control logic worst setup slack, slow and fast with 5% derate (ns) | 1.639 |  |  |  | tt | at least 0 ns | met | OpenROAD flow |
+| Control logic worst hold slack, slow and fast with 5% derate (ns) | 0.2471 |  |  |  | tt | at least 0 ns | met | OpenROAD flow |
+| Tx-to-antenna IIP3, from the model (dBm) | 55.05 | 54.24 | 56.05 | 55.25 | ss_hot | at least 40 dBm (stretch) | met | model |
 | Isolation across 2.44 to 2.46 GHz, matched antenna (dB) | 55.16 | 52.05 | 53.69 | 49.17 | ss_cold antenna=match | at least 40 dB (stretch) | met | schematic, bridge extracted |
 | Detector offset before trim (mV) | -58.70 to 13.80 | -59.70 to 13.00 | -72.20 to 18.90 | -67.00 to 17.00 |  | reported (stretch) | reported | schematic, bridge extracted |
 | R bank node conductance with every leg off (mS) | 4.373 |  |  |  | tt | at most 5 mS (project) | met | schematic |
@@ -226,12 +226,12 @@ Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9744
 | Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 60.41 | 65.91 | 58.63 | 63.11 | ff_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
 | Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 41 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
 | Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 2 |  |  |  | tt antenna=vswr_90 sample 1 | at least 4 LSB (project) | missed, pending | schematic, bridge extracted |
-| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) |  |  |  |  |  | reported (stretch) | not run |  |
+| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) | 46.36 |  |  |  |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 26.73 | 27.28 | 25.01 | 27.38 |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 26.45 | 23.33 | 27.33 | 27.76 |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 23.86 | 19.48 | 26.60 | 25.06 |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge ratio C2/C1 of the series path at n2 = 1 (KCODE 1) |  |  |  |  |  | reported (stretch) | not run |  |
-| Bridge ratio C2/C1 of the series path at n2 = 15 (KCODE 15) |  |  |  |  |  | reported (stretch) | not run |  |
+| Bridge ratio C2/C1 of the series path at n2 = 1 (KCODE 1) | 0.5973 | 0.5851 | 0.6113 | 0.5830 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge ratio C2/C1 of the series path at n2 = 15 (KCODE 15) | 1.693 | 1.727 | 1.656 | 1.733 |  | reported (stretch) | reported | schematic, bridge extracted |
 <!-- end results -->
 
 Isolation is the antenna-to-RXOUT gain over the TX-to-RXOUT gain, both from 50 ohm sources. Tx insertion
@@ -278,7 +278,9 @@ not null them. The antenna and RXOUT spectra of that case are in doc/spectrum_tt
 | Block | Area (um2) | Source |
 |---|---|---|
 | mazbal_bridge | 217,950 | drawn, from the sign-off run's GDS |
-| mazbal_ctrl | not in this run | OpenROAD flow on sky130hd, not run by the sign-off run that this table comes from |
+| mazbal_ctrl (cell area) | 1,271 | OpenROAD flow on sky130hd, 109 cell count |
+| mazbal_ctrl (core area) | 3,363 | OpenROAD flow on sky130hd, 109 cell count |
+| mazbal_ctrl (design area) | 4,900 | OpenROAD flow on sky130hd, 109 cell count |
 | mazbal_rbank | 44,181 | estimate, sum of device areas |
 | mazbal_cbank | 5,953 | estimate, sum of device areas |
 | mazbal_lna | 11,540 | estimate, sum of device areas |
