@@ -111,7 +111,9 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `bash .ci/run` runs what CI runs: install, build, tests, and `signoff run` on every configuration
-in `signoff/`.
+in `signoff/`. On an 8-core machine it took 32 min 18 s, above the 30 minutes it aims at. The trim bench's 108
+runs take about 180 core-minutes of the 209 (80 mismatch samples with the AC search and sweep, and 28 nominal runs
+with their +10 dBm transients).
 
 ## Layout of the repository
 
