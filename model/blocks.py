@@ -82,6 +82,16 @@ def _bridge(suffix=""):
     return [f"xbridge{s} tx{s} ant{s} bal{s} {gates} vddh{s} 0 mazbal_bridge"] + _drivers(BRIDGE_GROUPS, s)
 
 
+def _antenna_capacitor(suffix="", core=None):
+    """The core's antenna trim capacitor (xcant), with its nodes renamed for a block run."""
+    core = core or os.path.join(ROOT, "cells", "mazbal_core.sp")
+    with open(core) as handle:
+        found = [line.split() for line in handle if line.split()[:1] == ["xcant"]]
+    if len(found) != 1 or found[0][1:3] != ["ant", "vss"]:
+        raise BlockError(f"{core} holds {len(found)} antenna trim capacitors from ant to vss, expected one")
+    return [" ".join([f"xcant{suffix}", f"ant{suffix}", "0"] + found[0][3:])]
+
+
 def _bank(suffix=""):
     s = suffix
     r = " ".join(_pins("rg", 8, s) + _pins("rb", 8, s))
@@ -96,7 +106,8 @@ def small_signal_deck(header, netlist, vdd, vddh):
     """Bridge three-port, balance network node and lna with its loads, each on its own supply pins."""
     source_l = LNA_SOURCE[1] / (2 * math.pi * FREQUENCY)
     lines = _head("mazbal model blocks, small signal", header, netlist, vdd)
-    lines += ["* bridge, ports tx ant bal"] + _supplies(vdd, vddh, "_b") + _bridge("_b")
+    # the antenna trim capacitor sits on ant in the core, so the bridge's ant shunt carries it
+    lines += ["* bridge, ports tx ant bal"] + _supplies(vdd, vddh, "_b") + _bridge("_b") + _antenna_capacitor("_b")
     lines += [f"vport{index} {node}_b 0 dc 0 ac 0" for index, node in enumerate(("tx", "ant", "bal"))]
     lines += ["* balance network"] + _supplies(vdd, vddh, "_n") + _bank("_n")
     lines += ["vbank bank_n 0 dc 0 ac 0"]

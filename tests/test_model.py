@@ -228,7 +228,7 @@ def spice_equivalent():
         f"cant ant 0 {p['cant_fixed']}", f"rant_s ant 0 {1 / p['gant_fixed']}",
         f"cbal bal 0 {p['cbal_fixed']}", f"rbal_s bal 0 {1 / p['gbal_fixed']}",
         f"cab ant bal {p['c_ant_bal']}", f"rab ant bal {1 / p['g_ant_bal']}",
-        "ltx tx txl 2.0n", "rtxl txl 0 3.08",
+        "ltx tx txl 1.7n", "rtxl txl 0 2.62",
         "lbal bal ball 1.5n", "rball ball bank 2.31",
         f"cbank bank 0 {c_bank}", f"rbank bank 0 {1 / g_bank}",
         "lp ant pl 5n", "rpl pl bal 6.4", "ls lna_in sl 5n", "rsl sl 0 6.4", "kb lp ls 0.9",
@@ -305,3 +305,15 @@ def test_records_refuse_a_missing_or_garbled_run(tmp_path):
     (tmp_path / "model_parameters.json").write_text('{"corner": "tt", "parameters": {}}')
     with pytest.raises(records.RecordError):
         records.load(str(tmp_path))
+
+
+def test_antenna_capacitor_comes_from_the_core(tmp_path):
+    core = tmp_path / "core.sp"
+    core.write_text(".subckt core tx ant vss\nxcant ant vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12\n.ends\n")
+    assert blocks._antenna_capacitor("_b", str(core)) == ["xcant_b ant_b 0 sky130_fd_pr__cap_mim_m3_1 w=12 l=12"]
+    core.write_text(".subckt core tx ant vss\nxcant vss ant sky130_fd_pr__cap_mim_m3_1 w=12 l=12\n.ends\n")
+    with pytest.raises(blocks.BlockError):
+        blocks._antenna_capacitor("_b", str(core))
+    core.write_text(".subckt core tx ant vss\n.ends\n")
+    with pytest.raises(blocks.BlockError):
+        blocks._antenna_capacitor("_b", str(core))
