@@ -10,13 +10,14 @@ square-law detector at the LNA output reads the Tx leakage so that a production 
 the balance network.
 
 ```
-  TX (50 ohm) --+-- L_TX 2.0 nH shunt, Q 10
+  TX (50 ohm) --+-- L_TX 1.7 nH shunt, Q 10
                 |
         +-------+-------+                        mazbal_bridge
         C1 (4 bit)      C2 (4 bit)
         |               |
   ANT --+--- balun ----+-- BAL -- L_BAL 1.5 nH -- R bank (8 bit) || C bank (7 bit)
    |       1:1                                    mazbal_rbank      mazbal_cbank
+   |  C_ANT 0.3 pF (antenna trim capacitor, to VSS)
   pad 250 fF, bond 0.8 nH, board 450 fF, antenna 50 ohm, VSWR <= 1.5
                  balun secondary -- mazbal_lna -- RXOUT -- mixer load
                                                     +----- mazbal_detector -- VDET, VDETREF
@@ -88,9 +89,11 @@ devices, 21 ports), and a bank Q at n = 8 of at least 20 at tt, ss_hot and ff_co
 218,000 um2. The noise figure is an estimate, because the kit's negative channel noise of every fully-on
 nfet_g5v0d10v5 is replaced by 4kT times its AC conductance.
 
-The rows still open are listed in `signoff/pending` with their figures. The matched antenna at k = 0.5 trims
-onto C code 0 at every corner, and vswr_75 to vswr_105 at k = 1 keep 2 to 3 LSB to the C rail
-(`make ranges`, doc/range_CORNER.csv).
+A 0.3 pF MIM from ANT to VSS (the antenna trim capacitor in mazbal_core) lifts every needed C code, so the whole
+k = 1 circle keeps at least 4 LSB to both rails and the matched antenna at KCODE 1 and 15 trims inside the C range at
+every corner (`make ranges`, doc/range_CORNER.csv); KCODE 1 keeps 2 LSB to the C rail at ss_cold. The rows still
+open are listed in `signoff/pending` with their figures: the balance network's floor, the drawn bridge's ratio range
+(0.6 to 1.7 against 0.5 to 2), and the bridge's well junctions, which the sign-off netlist holds at typical.
 
 ## Sign-off
 

@@ -14,20 +14,22 @@ square-law detector on RXOUT reads the Tx leakage, so a production tester can tr
 through the code pins.
 
 ```
-  TX (50 ohm) --+-- L_TX 2.0 nH shunt, Q 10
+  TX (50 ohm) --+-- L_TX 1.7 nH shunt, Q 10
                 |
         +-------+-------+                        mazbal_bridge (drawn)
         C1 (4 bit)      C2 (4 bit)
         |               |
   ANT --+--- balun ----+-- BAL -- L_BAL 1.5 nH -- R bank (8 bit) || C bank (7 bit)
    |       1:1                                    mazbal_rbank      mazbal_cbank
+   |  C_ANT 0.3 pF (antenna trim capacitor, to VSS)
   pad 250 fF, bond 0.8 nH, board 450 fF, antenna 50 ohm, VSWR <= 1.5
                  balun secondary -- mazbal_lna -- RXOUT -- mixer load
                                                     +----- mazbal_detector -- VDET, VDETREF
   KCODE, RCODE, CCODE -- mazbal_ctrl -- 23 bank bits -- mazbal_driver (x23, to VDDH) -- switches
 ```
 
-The bridge banks are drawn and extracted. The balance network, LNA, detector and drivers are schematic
+A 0.3 pF MIM from ANT to VSS, the antenna trim capacitor, lifts the balance codes that every antenna
+and bridge ratio needs above the balance network's capacitance floor. The bridge banks are drawn and extracted. The balance network, LNA, detector and drivers are schematic
 cells with estimated wire loads, and the inductors and balun are lumped models with Q 10 and 0.8 dB loss.
 
 ## Pins
@@ -107,26 +109,26 @@ conductance.
 <!-- begin ratio: written by doc/datasheet.py, do not edit -->
 | KCODE | n1 | n2 | Design k | Balance code (R, C) | TX to RXOUT after balance (dB) | Tx IL (dB) | Rx NF (dB) |
 |---|---|---|---|---|---|---|---|
-| 0 | 15 | 1 | 0.500 | 71, 0 | -22.4 | 3.99 | 8.04 |
-| 1 | 15 | 1 | 0.500 | 71, 0 | -22.4 | 3.99 | 8.04 |
-| 2 | 14 | 2 | 0.556 | 75, 0 | -35.0 | 4.09 | 7.91 |
-| 3 | 13 | 3 | 0.615 | 79, 3 | -45.7 | 4.24 | 7.76 |
-| 4 | 12 | 4 | 0.680 | 81, 8 | -49.7 | 4.37 | 7.63 |
-| 5 | 11 | 5 | 0.750 | 82, 14 | -51.0 | 4.56 | 7.47 |
-| 6 | 10 | 6 | 0.826 | 84, 19 | -43.2 | 4.71 | 7.33 |
-| 7 | 9 | 7 | 0.909 | 85, 25 | -47.8 | 4.88 | 7.20 |
-| 8 | 8 | 8 | 1.000 | 84, 33 | -49.4 | 5.06 | 7.04 |
-| 9 | 7 | 9 | 1.100 | 81, 42 | -45.5 | 5.38 | 6.85 |
-| 10 | 6 | 10 | 1.211 | 81, 47 | -51.1 | 5.55 | 6.71 |
-| 11 | 5 | 11 | 1.333 | 80, 53 | -49.6 | 5.77 | 6.57 |
-| 12 | 4 | 12 | 1.471 | 77, 60 | -61.8 | 5.98 | 6.44 |
-| 13 | 3 | 13 | 1.625 | 73, 67 | -46.9 | 6.26 | 6.30 |
-| 14 | 2 | 14 | 1.800 | 70, 74 | -47.9 | 6.50 | 6.16 |
-| 15 | 1 | 15 | 2.000 | 66, 80 | -50.0 | 6.75 | 6.03 |
+| 0 | 15 | 1 | 0.500 | 57, 4 | -50.8 | 4.15 | 8.34 |
+| 1 | 15 | 1 | 0.500 | 57, 4 | -50.8 | 4.15 | 8.34 |
+| 2 | 14 | 2 | 0.556 | 59, 9 | -43.9 | 4.26 | 8.20 |
+| 3 | 13 | 3 | 0.615 | 60, 13 | -51.1 | 4.40 | 8.07 |
+| 4 | 12 | 4 | 0.680 | 61, 19 | -44.5 | 4.52 | 7.94 |
+| 5 | 11 | 5 | 0.750 | 62, 24 | -52.4 | 4.71 | 7.80 |
+| 6 | 10 | 6 | 0.826 | 62, 29 | -44.2 | 4.85 | 7.66 |
+| 7 | 9 | 7 | 0.909 | 63, 35 | -45.6 | 5.01 | 7.54 |
+| 8 | 8 | 8 | 1.000 | 60, 42 | -68.9 | 5.18 | 7.38 |
+| 9 | 7 | 9 | 1.100 | 56, 50 | -48.4 | 5.49 | 7.20 |
+| 10 | 6 | 10 | 1.211 | 55, 56 | -46.0 | 5.66 | 7.07 |
+| 11 | 5 | 11 | 1.333 | 53, 61 | -51.8 | 5.87 | 6.93 |
+| 12 | 4 | 12 | 1.471 | 50, 67 | -42.8 | 6.07 | 6.81 |
+| 13 | 3 | 13 | 1.625 | 46, 74 | -59.8 | 6.35 | 6.67 |
+| 14 | 2 | 14 | 1.800 | 43, 80 | -48.9 | 6.58 | 6.53 |
+| 15 | 1 | 15 | 2.000 | 39, 85 | -45.7 | 6.83 | 6.41 |
 <!-- end ratio -->
 
-At low k the matched antenna needs less capacitance at the balance node than the C bank's floor, so the
-search stops at CCODE 0 and the leakage stays high. The figures at those codes are not balanced.
+Every KCODE balances inside the C range. The leakage left at each code depends on how near the null falls to the
+code lattice, which is why it varies from code to code.
 
 ![Tx insertion loss and Rx noise figure against k](ratio.png)
 
@@ -167,20 +169,20 @@ AC figure at 2.45 GHz.
 <!-- begin temperature: written by doc/datasheet.py, do not edit -->
 | Temperature | match | vswr_0 | vswr_90 | vswr_180 | vswr_270 |
 |---|---|---|---|---|---|
-| Held code (R, C) | 84, 33 | 41, 26 | 106, 2 | 143, 48 | 47, 56 |
-| -40 C | 36.1 (66.7) | 38.6 (56.5) | 33.1 (66.3) | 37.2 (67.1) | 45.2 (54.3) |
-| 7 C | 45.9 (55.9) | 51.8 (56.3) | 43.2 (62.8) | 48.3 (65.1) | 58.7 (58.7) |
-| 17 C | 50.9 (60.6) | 63.7 (63.7) | 48.7 (73.5) | 55.1 (58.6) | 65.3 (65.3) |
-| 27 C | 58.8 (58.8) | 58.0 (58.0) | 59.7 (59.7) | 65.6 (65.6) | 59.9 (59.9) |
-| 37 C | 53.2 (69.3) | 50.0 (61.1) | 49.7 (58.2) | 52.0 (70.6) | 54.4 (55.5) |
-| 47 C | 47.4 (61.7) | 46.0 (53.8) | 43.7 (56.8) | 46.7 (63.4) | 50.9 (57.6) |
-| 85 C | 38.1 (62.2) | 38.3 (51.8) | 34.3 (64.7) | 38.1 (59.8) | 43.7 (76.7) |
+| Held code (R, C) | 60, 42 | 22, 37 | 75, 16 | 113, 53 | 29, 63 |
+| -40 C | 39.2 (61.7) | 52.8 (54.1) | 35.5 (55.6) | 37.8 (58.8) | 48.2 (57.6) |
+| 7 C | 49.7 (63.3) | 57.0 (57.0) | 46.2 (64.1) | 47.3 (61.1) | 55.6 (55.6) |
+| 17 C | 56.3 (59.7) | 53.1 (53.1) | 52.0 (65.6) | 51.9 (63.3) | 59.8 (59.8) |
+| 27 C | 77.9 (77.9) | 50.6 (50.6) | 57.1 (57.1) | 60.6 (60.6) | 67.5 (67.5) |
+| 37 C | 55.4 (57.9) | 48.6 (48.6) | 49.7 (59.8) | 57.6 (71.6) | 64.4 (64.4) |
+| 47 C | 49.7 (53.4) | 46.9 (48.3) | 44.9 (53.8) | 50.4 (63.2) | 57.2 (57.2) |
+| 85 C | 40.8 (55.3) | 42.1 (56.5) | 36.4 (61.8) | 40.4 (66.7) | 45.8 (59.5) |
 <!-- end temperature -->
 
-With the codes held, every antenna case keeps 45 dB only from 17 to 37 C, about 10 C either side of the
-trim temperature. The needed R code moves by about 0.1 LSB per degree while the C code stays within 2 LSB,
-and one R LSB off the null costs several dB. The balance network must therefore be trimmed again when the
-die temperature moves by more than about 10 C from the temperature of the last trim. MAZBAL has no on-chip
+With the codes held, every antenna case keeps 45 dB only from 7 to 37 C, 20 C below and 10 C above the trim
+temperature. The needed R code moves by up to 0.1 LSB per degree (vswr_90 and vswr_180) while the C code stays
+within 2 LSB, and one R LSB off the null costs several dB. The balance network must therefore be trimmed again
+when the die temperature moves by more than about 10 C from the temperature of the last trim. MAZBAL has no on-chip
 search or tracking, so the retrim is run by the radio's own firmware through the code pins and VDET.
 
 ## Results
@@ -318,9 +320,9 @@ balance code is found before the third port is added, with RXOUT loaded by the m
 
 ## Open items
 
-The rows that the results table marks as pending are listed with their figures in signoff/pending. The
-matched antenna at KCODE 1 needs less capacitance at the balance node than the C bank's floor, so it trims
-onto CCODE 0 at every corner. The drawn bridge's ratio range is 0.6 to 1.7 against the design's 0.5 to 2. At
-k = 1 the C code needed by the antenna near 90 degrees keeps only 2 LSB to its rail. The drawn bridge's well
-junctions are simulated at their typical value in every corner of the sign-off run, and `make wells`
-(doc/wells_CORNER.csv) shows that junctions following the corner move no k = 1 code.
+The rows that the results table marks as pending are listed with their figures in signoff/pending. The balance
+network's capacitance floor is above the plan's 0.25 pF, and the antenna trim capacitor on ANT makes up for it. The
+drawn bridge's ratio range is 0.6 to 1.7 against the design's 0.5 to 2. The matched antenna at KCODE 1 keeps only
+2 LSB to the C rail at ss_cold. The drawn bridge's well junctions are simulated at their typical value in every
+corner of the sign-off run, and `make wells` (doc/wells_CORNER.csv) shows that junctions following the corner move
+one k = 1 code by one LSB.

@@ -446,13 +446,14 @@ both netlists and records `doc/wells_CORNER.csv`, schematic blocks with the extr
 | Corner | k = 1, five antenna cases: codes | k = 1: largest isolation change | k = 2, matched | k = 0.5, matched |
 |---|---|---|---|---|
 | tt | the same | 0 dB | the same | the same |
-| ss_hot | the same | +0.93 dB (vswr_90, 60.61 to 61.54 dB) | R 70 to 69, 65.91 to 66.08 dB | C 0 both, 28.06 to 27.52 dB |
-| ff_cold | the same | -1.02 dB (vswr_90, 63.71 to 62.69 dB) | R 55 to 56, 58.63 to 62.32 dB | C 0 both, 35.91 to 37.30 dB |
-| ss_cold | the same | +0.39 dB (vswr_0, 53.82 to 54.21 dB) | R 71 to 70, 63.11 to 62.48 dB | C 0 both, 26.97 to 26.54 dB |
+| ss_hot | the same | +1.19 dB (match, 65.34 to 66.53 dB) | R 29 to 27, C 77 to 78, 56.27 to 58.28 dB | R 75 to 77, C 3 to 2, 56.42 to 53.19 dB |
+| ff_cold | the same | +0.88 dB (vswr_180, 68.58 to 69.46 dB) | the same, 60.70 to 58.58 dB | R 41 to 40, C 7 to 8, 56.79 to 52.19 dB |
+| ss_cold | vswr_90 C 14 to 15 | +0.16 dB (match, 52.30 to 52.46 dB) | R 38 to 37, 54.58 to 61.58 dB | R 63 to 64, C 2 to 1, 56.06 to 52.38 dB |
 
-The junctions' change over the corners moves no k = 1 code and moves the k = 2 code by one R LSB. Isolation at a
-code one R LSB off at k = 2 fell to 53.4 dB at worst (ff_cold), still above 45 dB. The item stays in
-`signoff/pending` as a fault of the tool, with `make wells` standing in.
+The figures are with the antenna trim capacitor (Antenna trim capacitor, below). The junctions' change over the
+corners moves one k = 1 code by one C LSB, and the k = 0.5 and k = 2 codes by one or two LSB. The codes trimmed on the
+sign-off netlist, read on the corner netlist, hold at least 46.36 dB (k = 0.5, ss_hot) and 50.65 dB (k = 2, ss_hot).
+The item stays in `signoff/pending` as a fault of the tool, with `make wells` standing in.
 
 ### Extracted against schematic
 
@@ -494,6 +495,46 @@ Magic's netlist has 2328 transistors, one a finger, against 16 in the schematic:
 instead of 2 s. Merged, it runs as fast as the schematic, and every run through the project's
 netlist spends about 20 s on Magic's extraction, which signoff repeats to check the netlist.
 
+## Antenna trim capacitor
+
+Symptom: the matched antenna at k = 0.5 (KCODE 1) trimmed onto C code 0 at every corner (26.97 to 35.91 dB), and
+vswr_90 at k = 1 onto C code 2 at tt and ff_cold, against 4 LSB to the rail.
+
+Cause: both cases ask the balance network for less capacitance than its floor (Balance bank floors and Matched
+antenna at k = 0.5 out of range, above). Balance sets the admittance at BAL against the admittance at ANT, so every
+fixed shunt on ANT raises what BAL must carry by the same amount at k = 1 and by half of it at k = 0.5.
+
+Fix: a MIM from ANT to VSS in mazbal_core, top plate on ANT, and L_TX brought from 2.0 to 1.7 nH (Q 10, 2.62 ohm)
+for the Tx match. Attempts, schematic blocks with the extracted bridge, `tester/range.py --cases ...` for the codes
+and isolation and `signoff sim signoff/mazbal.toml il` or `nf` at tt:
+
+| Variant | k = 1 vswr_90, tt and ff_cold | k = 0.5 matched: tt, ss_hot, ff_cold, ss_cold | Tx IL k = 1, gain at k = 0.5, tt |
+|---|---|---|---|
+| none | C 2, 59.7 dB; C 2, 63.7 dB | C 0 each, 30.7, 28.1, 35.9, 27.0 dB | 5.06 dB, 1.07 dB |
+| 66 fF (5.6 um) | C 6, 54.7 dB; C 6, 60.4 dB | C 0, 35.0 dB at tt; C 0, 44.2 dB at ff_cold | not run |
+| 146 fF (8.4 um) | C 9, 55.5 dB at tt | C 0 each, 46.1, 39.1, not run, 35.7 dB | 5.22 dB, 1.10 dB |
+| 295 fF (12 um), L_TX 2.0 nH | C 16, 57.2 dB; C 17, 55.6 dB | C 4, 58.9 dB; C 3, 56.6 dB; C 7, 56.9 dB; C 2, 56.2 dB | 5.40 dB, 1.12 dB |
+| 295 fF, L_TX 1.8, 1.7, 1.6 nH | | | 5.24, 5.18, 5.13 dB; 1.07, 1.03, 0.98 dB |
+
+The kept design is 295 fF with 1.7 nH. At the corners it gives (nominal trims, `signoff sim signoff/mazbal.toml trim
+--corner CORNER --samples 0`) at ss_hot and ff_cold: KCODE 1 trims to C 3 with 56.42 dB and C 7 with 56.79 dB, the
++10 dBm transient after the polish holds 55.10 and 64.20 dB there, and every k = 1 case holds at least 49.97 dB at
++10 dBm (ff_cold vswr_0). The cost is Tx insertion loss (5.28 dB at ff_cold, `il`) and noise figure (7.38 dB at tt
+with 2.0 nH, 8.70 dB at ss_hot with 1.7 nH, `nf`), both inside their limits, and the R codes move down, with vswr_0 at
+ff_cold on R 17. The sign-off run's figures are in the README.
+
+### Switch junctions with the trim capacitor
+
+Symptom: after the change `make junctions` flags four on switches of the C bank at ss_hot, with peak forward
+junction voltages of 0.303 to 0.325 V against the printout's own 0.3 V limit (k = 2 matched, three switches; k = 1
+vswr_0, one). Before it the most forward junction was 0.29 V.
+
+Cause: the C code at k = 2 rose from 73 to 77 at ss_hot, so more C legs are on and carry the swing at BAL, and the
+source amplitude for +10 dBm at the antenna is 4.44 V there.
+
+Fix: none. A drain junction 0.325 V forward for a part of each cycle at 85 C passes a current many decades below the
+switch's bias feeds, and no gate or drain voltage comes near its rating. The rows stay flagged in doc/junctions.csv.
+
 ## Bridge ratio range of the drawn bridge
 
 Symptom: the drawn bridge does not reach the ratios 0.5 and 2. The bankq bench drives TX with ANT and BAL held
@@ -525,8 +566,12 @@ With attempt 3's bridge, L_TX of 1.4, 2.4 and 2.8 nH gave 5.38, 5.60 and 5.86 dB
 (vswr_90 trimmed to R 106 C 2, 61.4 dB, as the kept design). The fixed MIM sets the ratio range exactly, but a true
 k = 0.5 asks for half the antenna side's load at BAL, and the bridge's own well chain and the balance network's floor
 already exceed what k = 0.6 asks for (Matched antenna at k = 0.5 out of range, above). The IL gain row at k = 0.5 is
-met by every variant, so the kept design keeps the ratio that the balance network can come nearest to. The ratio
-range and the k = 0.5 balance stay listed in `signoff/pending`.
+met by every variant, so the kept design keeps the ratio that the balance network can come nearest to. Attempts 1 to
+3 came before the antenna trim capacitor (above), which brought the matched antenna at KCODE 1 into the C range at
+the drawn ratio. Attempt 4 put both together: the 13.2 um fixed MIM with the 295 fF capacitor and L_TX 1.7 nH gives
+0.501 to 2.027, but KCODE 1 again trims onto C 0 (27.3 dB at tt, 24.3 dB at ss_cold) while KCODE 15 already needs
+C 100 at tt (`tester/range.py`, scratch copy). A larger capacitor would lift KCODE 15 by twice what it gives KCODE 1,
+so the C range cannot hold both ends of the full ratio. The ratio range stays listed in `signoff/pending`.
 
 ## Detector current over the corners
 
@@ -695,18 +740,19 @@ report; above that share the bench still fails, and now names the device. `tests
 ## Trim held over temperature
 
 Symptom: with the codes found at 27 C held at other temperatures (k = 1, tt process and supplies), the isolation of the
-five antenna cases falls to 33.1 to 45.2 dB at -40 C and 34.3 to 43.7 dB at 85 C, against 58.0 to 65.6 dB at 27 C.
-Every case keeps 45 dB only from 17 to 37 C (48.7 dB worst, vswr_90 at 17 C). At 7 C and 47 C the worst cases are
-43.2 and 43.7 dB (vswr_90). A new trim at each temperature gives 51.8 to 76.7 dB.
+five antenna cases falls to 35.5 to 52.8 dB at -40 C and 36.4 to 45.8 dB at 85 C, against 50.6 to 77.9 dB at 27 C.
+Every case keeps 45 dB only from 7 to 37 C (vswr_90 gives 44.9 dB at 47 C). A new trim at each temperature gives
+48.3 to 71.6 dB.
 
-Cause: the needed R code moves with temperature (match from 84 at 27 C to 77 at -40 C and 90 at 85 C, vswr_90 from 106
-to 95 and 117), about 0.1 R LSB per degree, while the C code moves by at most 2 LSB. Near the null one R LSB costs
-several dB (at tt and +10 dBm, one R code off gives 54.0 and 54.2 dB in AC against 58.8 dB, doc/level_tt.csv).
+Cause: the needed R code moves with temperature (vswr_90 from 75 at 27 C to 67 at -40 C and 82 at 85 C, vswr_180
+from 113 to 105 and 120), up to 0.1 R LSB per degree, while the C code moves by at most 2 LSB. Near the null one R
+LSB costs several dB.
 
 Fix: none in the circuit at this stage. The datasheet gives the table and asks for a new trim when the die temperature
 moves by more than about 10 C. An on-chip trim search with tracking in operation, which the specification leaves to
 later work, is where this is closed. Run: `make temperature` (tester/temperature.py, AC balance search of
-tester/balance.py at 27 C, schematic blocks with the extracted bridge, 35 cases in 458 s), doc/temperature.csv.
+tester/balance.py at 27 C, schematic blocks with the extracted bridge and the antenna trim capacitor, 35 cases in
+578 s), doc/temperature.csv. Before the trim capacitor the same run gave 45 dB from 17 to 37 C.
 
 ## Code register
 
