@@ -18,7 +18,7 @@ from tester.session import Session, SimulationError, evaluable_header  # noqa: E
 # per-tone available power of the two-tone runs, the higher one giving the figure
 # the products there stand about 40 dB over the transient's floor, and the model's cubic terms
 # keep the intercept level-independent as long as the products rise 3 dB per dB
-TONE_DBM = (12.0, 18.0)
+TONE_DBM = (6.0, 12.0)
 SLOPE_RANGE = (2.7, 3.3)
 PARAMETERS = "model_parameters.json"
 

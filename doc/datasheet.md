@@ -269,10 +269,10 @@ simulations at each corner and compares its Tx insertion loss at k = 1 with the 
 model_il above). The model has no LNA reverse transfer, no frequency dependence of the banks away from 2.45 GHz, and
 no detector offset.
 
-Records from the model fitted at tt (`make linearity`, doc/linearity_tt.csv) give a Tx-to-antenna IIP3 of +54 to
-+57 dBm at k = 0.5, 1 and 2, set by the balance network's compression. For two tones of +10 dBm in all at the
-antenna and k = 1, the third-order products reach RXOUT at -58.7 dBm referred to the antenna, so the bridge does
-not null them. The antenna and RXOUT spectra of that case are in doc/spectrum_tt.csv (`make spectrum`).
+Records from the model fitted at tt (`make linearity`, doc/linearity_tt.csv) give a Tx-to-antenna IIP3 of +57 to
++59 dBm at k = 0.5, 1 and 2 up to +10 dBm at the antenna, set by the balance network's compression. For two tones of
++10 dBm in all at the antenna and k = 1, the third-order products reach RXOUT at -61.5 dBm referred to the antenna,
+so the bridge does not null them. The antenna and RXOUT spectra of that case are in doc/spectrum_tt.csv (`make spectrum`).
 
 ## Area
 

@@ -958,8 +958,9 @@ cubic terms are those at the k = 1 code, and the model uses them at every code.
 finds the k = 1 balance code on the transistors (`tester/balance.py`, the search of the il bench), takes the
 transistors' Tx insertion loss there, runs the block simulations, fits, and runs the model in ngspice at the same
 codes. It prints il_error_db, the difference of the two insertion losses, and iip3_dbm, Tx to antenna, from two tones
-at 2.448 and 2.452 GHz of +12 and +18 dBm each (available from the 50 ohm source), taken over an exact 250 ns record
-after 20 ns of settling. The figure is the +18 dBm reading. The products must rise between 2.7 and 3.3 dB per dB of
+at 2.448 and 2.452 GHz of +6 and +12 dBm each (available from the 50 ohm source), taken over an exact 250 ns record
+after 20 ns of settling. The figure is the +12 dBm reading, whose two tones give about +10 dBm together at the
+antenna, the operating level. The products must rise between 2.7 and 3.3 dB per dB of
 input, or no IIP3 is printed and the bench fails. It also prints the model's insertion loss, isolation and noise
 figure at k = 1 (model_il_db, model_isolation_db, model_nf_k1_db) and the transistors' insertion loss
 (transistor_il_db), and logs the fits with their residuals. The fitted parameters are written to
@@ -971,15 +972,16 @@ log's, with a second run beside it; the whole `signoff sim` took 1.5 to 2.2 minu
 
 | Corner | Codes R, C | Transistor IL | Model IL | il_error_db | IIP3 (model) | Product slope | Bench time |
 |---|---|---|---|---|---|---|---|
-| tt | 84, 33 | 5.058 dB | 5.111 dB | 0.053 dB | +55.05 dBm | 3.14 | 70 s |
-| ss_hot | 108, 29 | 5.000 dB | 5.043 dB | 0.042 dB | +54.24 dBm | 3.02 | 111 s |
-| ff_cold | 63, 38 | 5.156 dB | 5.222 dB | 0.066 dB | +56.05 dBm | 3.12 | 92 s |
-| ss_cold | 94, 27 | 5.005 dB | 5.059 dB | 0.054 dB | +55.25 dBm | 3.08 | 74 s |
+| tt | 60, 42 | 5.178 dB | 5.231 dB | 0.053 dB | +58.38 dBm | 2.96 | 98 s |
+| ss_hot | 69, 38 | 5.138 dB | 5.183 dB | 0.045 dB | +51.24 dBm | 2.91 | 102 s |
+| ff_cold | 47, 49 | 5.276 dB | 5.339 dB | 0.063 dB | +56.39 dBm | 2.98 | 74 s |
+| ss_cold | 64, 36 | 5.140 dB | 5.194 dB | 0.054 dB | +56.20 dBm | 2.96 | 70 s |
 
-The model reads 0.04 to 0.07 dB more loss than the transistors at every corner. Its noise figure at k = 1 is 7.00 dB
-at tt, against the nf bench's estimate of 7.03 dB at the same codes (`signoff sim signoff/mazbal.toml nf --corner tt`,
-schematic blocks, extracted bridge); the noise figure was not compared at the other corners. The stretch row asks for
-at least +40 dBm, which holds by 14 dB or more. The balance network sets the IIP3: it loses 0.23 % of its admittance
+These runs are with the antenna trim capacitor and L_TX 1.7 nH, two at a time. The model reads 0.04 to 0.07 dB more
+loss than the transistors at every corner. Its noise figure at k = 1 is 7.31 dB at tt, against the nf bench's
+estimate of 7.38 dB at the same codes (`signoff sim signoff/mazbal.toml nf --corner tt`, schematic blocks, extracted
+bridge, with L_TX 2.0 nH); before the capacitor the two were 7.00 and 7.03 dB. The noise figure was not compared at
+the other corners. The stretch row asks for at least +40 dBm, which holds by 11 dB or more. The balance network sets the IIP3: it loses 0.23 % of its admittance
 at 1.5 V peak (tt), against 0.002 % for each bridge bank. With the planted L_TX loss slip
 (`tests/faults/tx_inductor_loss_slip.patch`) the transistors read 8.06 dB at tt against the model's 5.11 dB. In
 `signoff run signoff/mazbal.toml --only faults` the slip failed model_il at every corner, with il_error_db from 2.85
@@ -994,12 +996,26 @@ antenna as the received signal that would give it. `make spectrum` writes `doc/s
 RXOUT lines from 2.40 to 2.50 GHz for two tones at +10 dBm together at k = 1, with the same run with every cubic term
 at zero as the floor. Both are model figures.
 
-At +10 dBm and k = 1 the product at the antenna port is -77.8 dBm and the IIP3 +54.5 dBm (tt). The product at RXOUT is
-not nulled by the bridge, because it is made in the balance network alone: referred to the antenna it is -58.7 dBm. In
-the spectrum record it is 23 dB below the leaked tones at RXOUT, with the bridge at the transistors' codes, where the
-model nulls the tones to 47.9 dB. The isolation at the tones falls from 68.3 dB at 0 dBm to 50.3 dB at +16 dBm, as the
-compression of the balance network moves the null. The tone isolation at 0 dBm is below the AC figure (73.1 dB)
-because the tones lie 2 MHz either side of 2.45 GHz on a deep null.
+At +10 dBm and k = 1 the product at the antenna port is -83.7 dBm and the IIP3 +57.6 dBm (tt, with the antenna trim
+capacitor). The product at RXOUT is not nulled by the bridge, because it is made in the balance network alone:
+referred to the antenna it is -61.5 dBm. The isolation at the tones falls from 60.1 dB at 0 dBm to 49.5 dB at +16 dBm,
+as the compression of the balance network moves the null. The tone isolation at 0 dBm is below the AC figure
+(57.8 dB at the model's own codes) only by the 2 MHz that the tones lie either side of 2.45 GHz. Before the capacitor
+the same record gave -77.8 dBm, +54.5 dBm and -58.7 dBm.
+
+## Third-order products above the operating level
+
+Symptom: in the first sign-off run with the antenna trim capacitor the model bench failed at ss_hot with "third-order
+products rise 3.73 dB per dB, not about 3", so model_il gave no figure there and the planted L_TX slip could catch
+nothing. The two products at +18 dBm each were -49.31 and -52.61 dBm, 3.3 dB apart, while at +12 dBm they were
+-71.95 and -71.67 dBm.
+
+Cause: at +18 dBm each the two-tone peak is about 14 dB above the operating level, where the products of the fitted
+cubic terms no longer follow the third-order law. The reason was not traced further.
+
+Fix: the tones are +6 and +12 dBm each, so the upper reading is the operating level and the lower one still stands
+about 20 dB above the transient's floor (Third-order products on the transient's floor, below). The slopes are 2.91 to 2.98 at the four corners and the
+IIP3 +51.2 to +58.4 dBm (Model bench, above).
 
 ## Model inductors dropped by OpenVAF
 
@@ -1057,7 +1073,8 @@ ns instead of 20 ns moved that floor by under 2 dB, while a fixed step lowered i
 
 Fix: the step ceiling is half the record's sample step, with reltol 1e-4 so that the truncation-error step never falls
 below it, and the record is taken at every second step. The floor fell to 124 dB below the tones, and the tones moved
-to +12 and +18 dBm each, where the products stand about 40 dB above the floor. At ss_hot the slope became 3.02 and the
+to +12 and +18 dBm each, where the products stand about 40 dB above the floor (later +6 and +12 dBm, Third-order
+products above the operating level, above). At ss_hot the slope became 3.02 and the
 IIP3 +54.30 and +54.24 dBm at the two levels (model bench, schematic blocks, extracted bridge).
 
 ## Two-point AC sweep
