@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from tester import balance, measure  # noqa: E402
 from tester.level import STEPS_PER_CYCLE, prewarped, source_amplitude  # noqa: E402
-from tester.session import Session, SimulationError, evaluable_header  # noqa: E402
+from tester.session import Session, SimulationError, command_environment, evaluable_header  # noqa: E402
 
 SOURCES = [ROOT / "tb" / "mazbal_ctrl_cosim.sv", ROOT / "rtl" / "mazbal_ctrl.sv"]
 INPUTS = (["clk", "rst_n", "load"] + [f"kcode{bit}" for bit in range(3, -1, -1)]
@@ -155,19 +155,6 @@ def cosim_deck(lines, program, vdd, r, c):
     return kept + ["* macro pins and the code register"] + pin_sources(vdd, r, c) + register_lines(program, vdd) + [".end"]
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise CosimError("environment lacks " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise CosimError(f"{name} file {os.environ[name]} not found")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
-
-
 def run(folder):
     vdd, vddh = balance.supplies()
     program = compile_register(folder)
@@ -208,7 +195,7 @@ def run(folder):
 
 def main():
     try:
-        folder = environment()
+        folder = command_environment(CosimError)
         figures = run(folder)
     except (CosimError, balance.BalanceError, SimulationError, measure.MeasureError) as error:
         print(f"ctrl_cosim: {error}", file=sys.stderr)

@@ -10,30 +10,17 @@ for _name in ("OMP_NUM_THREADS", "OPENBLAS_NUM_THREADS", "MKL_NUM_THREADS"):
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tester import balance, measure  # noqa: E402
-from tester.session import Session, SimulationError, evaluable_header  # noqa: E402
+from tester.session import Session, SimulationError, command_environment, evaluable_header  # noqa: E402
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
 
 
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise balance.BalanceError("environment lacks " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise balance.BalanceError(f"{name} file {os.environ[name]} not found")
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
-
-
 def main():
     started = time.time()
     try:
-        folder = environment()
+        folder = command_environment(balance.BalanceError)
         vdd, vddh = balance.supplies()
         header = evaluable_header(os.environ["SIGNOFF_HEADER"], folder / "header_il.spice")
         lines = balance.deck(header, os.environ["SIGNOFF_NETLIST"], vdd, vddh)

@@ -13,7 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import blocks, fit, run  # noqa: E402
 from tester import balance, measure  # noqa: E402
-from tester.session import Session, SimulationError, evaluable_header  # noqa: E402
+from tester.session import Session, SimulationError, command_environment, evaluable_header  # noqa: E402
 
 # per-tone available power of the two-tone runs, the higher one giving the figure
 # the products there stand about 40 dB over the transient's floor, and the model's cubic terms
@@ -25,23 +25,6 @@ PARAMETERS = "model_parameters.json"
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise balance.BalanceError("environment lacks " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise balance.BalanceError(f"{name} file {os.environ[name]} not found")
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise balance.BalanceError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder, temperature
 
 
 def transistor_balance(session, header, vdd, vddh, folder):
@@ -154,7 +137,7 @@ def detector_check(values, parameters):
 def main():
     started = time.time()
     try:
-        folder, temperature = environment()
+        folder, temperature = command_environment(balance.BalanceError, temperature=True)
         vdd, vddh = balance.supplies()
         osdi = run.compile_model(folder)
         log(f"model compiled to {osdi}")

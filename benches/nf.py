@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from tester import balance, measure, noise  # noqa: E402
-from tester.session import Session, SimulationError, evaluable_header  # noqa: E402
+from tester.session import Session, SimulationError, command_environment, evaluable_header  # noqa: E402
 
 DECK = Path(__file__).resolve().parent / "nf.sp"
 RATIOS = (1, 2)
@@ -18,23 +18,6 @@ FREQUENCY = 2.45e9
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise noise.NoiseError("environment lacks " + ", ".join(missing))
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(os.environ[name]).is_file():
-            raise noise.NoiseError(f"{name} file {os.environ[name]} not found")
-    try:
-        temperature = float(os.environ["SIGNOFF_TEMP"])
-    except ValueError:
-        raise noise.NoiseError(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None
-    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    return temperature, folder
 
 
 def balance_codes(header_path, folder):
@@ -67,7 +50,7 @@ def netlist(ratio, codes, temperature, header_path):
 def main():
     figures = {}
     try:
-        temperature, folder = environment()
+        folder, temperature = command_environment(noise.NoiseError, temperature=True)
         header_path = evaluable_header(os.environ["SIGNOFF_HEADER"], folder / "header_nf.spice")
         codes = balance_codes(header_path, folder)
         for ratio in RATIOS:

@@ -1,6 +1,7 @@
 import ctypes
 import os
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -283,3 +284,22 @@ def evaluable_header(source, destination):
     with open(destination, "w") as handle:
         handle.writelines(lines)
     return destination
+
+
+def command_environment(error, temperature=False):
+    """The run folder of a command bench, made, and with temperature the corner's temperature as well."""
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"] + (["SIGNOFF_TEMP"] if temperature else [])
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise error("environment lacks " + ", ".join(missing))
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.path.isfile(os.environ[name]):
+            raise error(f"{name} file {os.environ[name]} not found")
+    folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    if not temperature:
+        return folder
+    try:
+        return folder, float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise error(f"SIGNOFF_TEMP is not a number: {os.environ['SIGNOFF_TEMP']!r}") from None

@@ -232,7 +232,7 @@ def test_nf_bench_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
     monkeypatch.setenv("SIGNOFF_TEMP", "85")
-    temperature, folder = bench.environment()
+    folder, temperature = bench.command_environment(noise.NoiseError, temperature=True)
     assert temperature == 85 and folder.is_dir()
 
     header_path = bench.evaluable_header(os.environ["SIGNOFF_HEADER"], folder / "header_nf.spice")
@@ -252,4 +252,4 @@ def test_nf_bench_needs_its_environment(monkeypatch):
     bench = load_nf_bench()
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(noise.NoiseError, match="SIGNOFF_DIR"):
-        bench.environment()
+        bench.command_environment(noise.NoiseError, temperature=True)

@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from tester.session import Session, SimulationError, deck_lines
+from tester.session import Session, SimulationError, command_environment, deck_lines
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -93,3 +93,37 @@ def test_missing_deck_file():
 def test_one_session_at_a_time(session):
     with pytest.raises(SimulationError, match="already open"):
         Session()
+
+
+class BenchFault(Exception):
+    pass
+
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    return tmp_path
+
+
+def test_command_environment_makes_the_folder(signoff_environment):
+    folder = command_environment(BenchFault)
+    assert folder == (signoff_environment / "run").resolve() and folder.is_dir()
+    assert command_environment(BenchFault, temperature=True) == (folder, -40.0)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("SIGNOFF_DIR", ""),
+    ("SIGNOFF_NETLIST", "/nonexistent/cells.spice"),
+    ("SIGNOFF_TEMP", "cold"),
+])
+def test_command_environment_fails_on_a_bad_setting(signoff_environment, monkeypatch, name, value):
+    monkeypatch.setenv(name, value)
+    with pytest.raises(BenchFault):
+        command_environment(BenchFault, temperature=True)
