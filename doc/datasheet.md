@@ -196,39 +196,39 @@ capacitors at their high corner in ss and low in ff. A blank cell was not run at
 project are the design's own goals beyond the specification.
 
 <!-- begin results: written by doc/datasheet.py, do not edit -->
-Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit debaf47).
+Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 53a3ea9).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Tx-to-Rx isolation at k=1 after trim, bridge extracted (dB) | 54.93 | 52.90 | 51.25 | 51.40 | ff_cold antenna=vswr_0 sample 1 | at least 45 dB | met | schematic, bridge extracted |
-| Trimmed R code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 1 | ss_cold antenna=vswr_270 sample 3 | at most 1 LSB | met | schematic, bridge extracted |
-| Trimmed C code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 1 | 0 | ff_cold antenna=vswr_180 sample 1 | at most 1 LSB | met | schematic, bridge extracted |
-| Tx insertion loss at k=1, bridge extracted (dB) | 5.058 | 5.000 | 5.156 | 5.005 | ff_cold | at most 6 dB | met | schematic, bridge extracted |
-| Cascaded Rx noise figure at k=1, from .noise with the mixer-gate load (dB) | 7.035 | 8.268 | 5.612 | 6.501 | ss_hot | at most 10 dB | met | schematic, bridge extracted |
-| Tx insertion loss at k=0.5 below its value at k=1 (dB) | 1.071 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
-| Rx noise figure at k=2 below its value at k=1 (dB) | 1.005 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Tx-to-Rx isolation at k=1 after trim, bridge extracted (dB) | 49.40 | 52.36 | 50.48 | 49.55 | tt antenna=vswr_0 sample 1 | at least 45 dB | met | schematic, bridge extracted |
+| Trimmed R code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 1 | ss_cold antenna=vswr_0 sample 3 | at most 1 LSB | met | schematic, bridge extracted |
+| Trimmed C code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 0 | tt antenna=match sample 1 | at most 1 LSB | met | schematic, bridge extracted |
+| Tx insertion loss at k=1, bridge extracted (dB) | 5.178 | 5.138 | 5.275 | 5.140 | ff_cold | at most 6 dB | met | schematic, bridge extracted |
+| Cascaded Rx noise figure at k=1, from .noise with the mixer-gate load (dB) | 7.384 | 8.699 | 5.879 | 6.898 | ss_hot | at most 10 dB | met | schematic, bridge extracted |
+| Tx insertion loss at k=0.5 below its value at k=1 (dB) | 1.028 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Rx noise figure at k=2 below its value at k=1 (dB) | 0.9784 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
 | Supply power from VDD and VDDH, Tx off (mW) | 7.909 |  |  |  | tt | at most 16 mW | met | schematic, bridge extracted |
-| Isolation in the confirming transient at +10 dBm, typical (dB) | 61.13 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
-| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 55.63 | 49.62 | 51.84 | 52.93 | ss_hot antenna=vswr_0 | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, typical (dB) | 61.95 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 49.75 | 56.46 | 49.96 | 50.49 | tt antenna=vswr_0 | at least 45 dB | met | schematic, bridge extracted |
 | LNA stability factor mu, 0.1 to 20 GHz | 1.299 | 1.300 | 1.297 | 1.299 | ff_cold | at least 1 | met | schematic |
-| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) | 0.05307 | 0.04236 | 0.06603 | 0.05387 | ff_cold | at most 0.3 dB | met | model against schematic |
+| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) | 0.05287 | 0.04537 | 0.06308 | 0.05437 | ff_cold | at most 0.3 dB | met | model against schematic |
 | Control logic self-checking bench, failures | 0 |  |  |  | tt | at most 0 | met | RTL in Icarus |
 | Control logic outputs unknown after reset in Icarus | 0 |  |  |  | tt | at most 0 | met | RTL in Icarus |
 | Control logic routing violations after detailed route | 0 |  |  |  | tt | at most 0 | met | OpenROAD flow |
 | Control logic worst setup slack, slow and fast with 5% derate (ns) | 1.639 |  |  |  | tt | at least 0 ns | met | OpenROAD flow |
 | Control logic worst hold slack, slow and fast with 5% derate (ns) | 0.2471 |  |  |  | tt | at least 0 ns | met | OpenROAD flow |
-| Tx-to-antenna IIP3, from the model (dBm) | 55.05 | 54.24 | 56.05 | 55.25 | ss_hot | at least 40 dBm (stretch) | met | model |
-| Isolation across 2.44 to 2.46 GHz, matched antenna (dB) | 55.16 | 52.05 | 53.69 | 49.17 | ss_cold antenna=match | at least 40 dB (stretch) | met | schematic, bridge extracted |
-| Detector offset before trim (mV) | -58.70 to 13.80 | -59.70 to 13.00 | -72.20 to 18.90 | -67.00 to 17.00 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Tx-to-antenna IIP3, from the model (dBm) | 58.38 | 51.24 | 56.39 | 56.20 | ss_hot | at least 40 dBm (stretch) | met | model |
+| Isolation across 2.44 to 2.46 GHz, matched antenna (dB) | 56.62 | 53.70 | 53.51 | 48.21 | ss_cold antenna=match | at least 40 dB (stretch) | met | schematic, bridge extracted |
+| Detector offset before trim (mV) | -50.10 to 69.70 | -51.70 to 72.10 | -54.70 to 83.90 | -51.10 to 76.30 |  | reported (stretch) | reported | schematic, bridge extracted |
 | R bank node conductance with every leg off (mS) | 4.373 |  |  |  | tt | at most 5 mS (project) | met | schematic |
 | R bank node conductance with every leg on (mS) | 35.91 |  |  |  | tt | at least 29 mS (project) | met | schematic |
 | Balance node capacitance with every leg off (pF) | 0.3772 |  |  |  | tt | at most 0.25 pF (project) | missed, pending | schematic |
 | Balance node capacitance with every leg on (pF) | 2.144 |  |  |  | tt | at least 1.85 pF (project) | met | schematic |
-| Isolation after trim at k = 0.5 (KCODE 1), matched antenna (dB) | 30.74 | 28.01 | 35.91 | 26.97 | ss_cold antenna=match kcode=1 | at least 45 dB (project) | missed, pending | schematic, bridge extracted |
-| Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 60.41 | 65.91 | 58.63 | 63.11 | ff_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
-| Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 41 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
-| Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 2 |  |  |  | tt antenna=vswr_90 sample 1 | at least 4 LSB (project) | missed, pending | schematic, bridge extracted |
-| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) | 46.36 |  |  |  |  | reported (stretch) | reported | schematic, bridge extracted |
+| Isolation after trim at k = 0.5 (KCODE 1), matched antenna (dB) | 58.76 | 56.42 | 56.79 | 56.06 | ss_cold antenna=match kcode=1 | at least 45 dB (project) | met | schematic, bridge extracted |
+| Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 55.66 | 56.27 | 60.70 | 54.58 | ss_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
+| Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 22 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
+| Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 16 |  |  |  | tt antenna=vswr_90 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
+| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) | 34.89 |  |  |  |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 26.73 | 27.28 | 25.01 | 27.38 |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 26.45 | 23.33 | 27.33 | 27.76 |  | reported (stretch) | reported | schematic, bridge extracted |
 | Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 23.86 | 19.48 | 26.60 | 25.06 |  | reported (stretch) | reported | schematic, bridge extracted |

@@ -521,7 +521,9 @@ The kept design is 295 fF with 1.7 nH. At the corners it gives (nominal trims, `
 +10 dBm transient after the polish holds 55.10 and 64.20 dB there, and every k = 1 case holds at least 49.97 dB at
 +10 dBm (ff_cold vswr_0). The cost is Tx insertion loss (5.28 dB at ff_cold, `il`) and noise figure (7.38 dB at tt
 with 2.0 nH, 8.70 dB at ss_hot with 1.7 nH, `nf`), both inside their limits, and the R codes move down, with vswr_0 at
-ff_cold on R 17. The sign-off run's figures are in the README.
+ff_cold on R 17. The sign-off run's figures are in the README. The new MIM takes its own mismatch draw, so with the
+same seeds every later device draws anew: the detector offsets before trim moved from -72.2 to 18.9 mV to -54.7 to
+83.9 mV over the corners and samples.
 
 ### Switch junctions with the trim capacitor
 
