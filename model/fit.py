@@ -3,23 +3,15 @@ import math
 import numpy as np
 from scipy.optimize import curve_fit
 
+from tester import measure
+
 
 class FitError(ValueError):
     pass
 
 
 def _values(values, name, complex_ok=True):
-    if values is None:
-        raise FitError(f"{name} is missing")
-    try:
-        array = np.asarray(values, dtype=complex if complex_ok else float)
-    except (TypeError, ValueError) as error:
-        raise FitError(f"{name} is not numeric: {error}") from None
-    if array.size == 0:
-        raise FitError(f"{name} is empty")
-    if not np.all(np.isfinite(array)):
-        raise FitError(f"{name} holds nan or inf")
-    return array
+    return measure.checked_array(values, name, complex_ok, FitError)
 
 
 def _positive(value, name):

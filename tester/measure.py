@@ -18,22 +18,22 @@ class MeasureError(ValueError):
     pass
 
 
-def _array(values, name, complex_ok=True):
+def checked_array(values, name, complex_ok=True, error=MeasureError):
     if values is None:
-        raise MeasureError(f"{name} is missing")
+        raise error(f"{name} is missing")
     try:
         array = np.asarray(values, dtype=complex if complex_ok else float)
-    except (TypeError, ValueError) as error:
-        raise MeasureError(f"{name} is not numeric: {error}") from None
+    except (TypeError, ValueError) as problem:
+        raise error(f"{name} is not numeric: {problem}") from None
     if array.size == 0:
-        raise MeasureError(f"{name} is empty")
+        raise error(f"{name} is empty")
     if not np.all(np.isfinite(array)):
-        raise MeasureError(f"{name} holds nan or inf")
+        raise error(f"{name} holds nan or inf")
     return array
 
 
 def _scalar(value, name, complex_ok=False):
-    array = _array(value, name, complex_ok)
+    array = checked_array(value, name, complex_ok)
     if array.size != 1:
         raise MeasureError(f"{name} must be one value, got {array.size}")
     return array.reshape(()).item()
@@ -47,7 +47,7 @@ def _positive(value, name):
 
 
 def db20(ratio):
-    ratio = np.abs(_array(ratio, "ratio"))
+    ratio = np.abs(checked_array(ratio, "ratio"))
     if np.any(ratio == 0):
         raise MeasureError("zero magnitude has no dB value")
     return 20 * np.log10(ratio)
@@ -56,8 +56,8 @@ def db20(ratio):
 # isolation and insertion loss
 
 def isolation_db(antenna_gain, tx_gain):
-    antenna = np.abs(_array(antenna_gain, "antenna-to-RXOUT gain"))
-    tx = np.abs(_array(tx_gain, "TX-to-RXOUT gain"))
+    antenna = np.abs(checked_array(antenna_gain, "antenna-to-RXOUT gain"))
+    tx = np.abs(checked_array(tx_gain, "TX-to-RXOUT gain"))
     if antenna.shape != tx.shape:
         raise MeasureError(f"gain shapes differ: {antenna.shape} and {tx.shape}")
     if np.any(antenna == 0) or np.any(tx == 0):
@@ -67,8 +67,8 @@ def isolation_db(antenna_gain, tx_gain):
 
 
 def s21(v_port, v_source, z_source=REFERENCE_OHMS, z_load=REFERENCE_OHMS):
-    port = _array(v_port, "port voltage")
-    source = _array(v_source, "source voltage")
+    port = checked_array(v_port, "port voltage")
+    source = checked_array(v_source, "source voltage")
     if np.any(source == 0):
         raise MeasureError("source voltage is zero")
     z_source = _positive(z_source, "source resistance")
@@ -84,7 +84,7 @@ def insertion_loss_db(v_port, v_source, z_source=REFERENCE_OHMS, z_load=REFERENC
 # two-port conversion and stability
 
 def _two_port(matrix, name):
-    matrix = _array(matrix, name)
+    matrix = checked_array(matrix, name)
     if matrix.ndim == 2:
         matrix = matrix[np.newaxis]
     if matrix.ndim != 3 or matrix.shape[1:] != (2, 2):
@@ -127,8 +127,8 @@ def mu_min(s):
 # detector
 
 def _curve(vgs, vout):
-    vgs = _array(vgs, "detector sweep input", complex_ok=False)
-    vout = _array(vout, "detector sweep output", complex_ok=False)
+    vgs = checked_array(vgs, "detector sweep input", complex_ok=False)
+    vout = checked_array(vout, "detector sweep output", complex_ok=False)
     if vgs.ndim != 1 or vgs.shape != vout.shape:
         raise MeasureError(f"detector curve shapes differ: {vgs.shape} and {vout.shape}")
     if vgs.size < 3:
@@ -145,7 +145,7 @@ def detector_reading(vgs, vout, bias, amplitude, saturate=False, points=512):
     """Mean of the DC transfer over bias + amplitude*sin, for one amplitude or an array."""
     vgs, vout = _curve(vgs, vout)
     bias = _scalar(bias, "detector bias")
-    amplitudes = _array(amplitude, "amplitude", complex_ok=False)
+    amplitudes = checked_array(amplitude, "amplitude", complex_ok=False)
     if np.any(amplitudes < 0):
         raise MeasureError("amplitude must not be negative")
     if not vgs[0] <= bias <= vgs[-1]:
@@ -207,7 +207,7 @@ def quantise(value, resolution):
 
 def single_point(vector, name):
     """The one value of a one-point analysis."""
-    array = _array(vector, name)
+    array = checked_array(vector, name)
     if array.size != 1:
         raise MeasureError(f"{name} must hold one point, got {array.size}")
     return complex(array.reshape(()).item())
@@ -215,8 +215,8 @@ def single_point(vector, name):
 
 def detector_sweep(gate, vdet, reference, points=None):
     """VDET against the gate voltage of a dc sweep, less the replica's VDETREF at rest."""
-    gate = _array(gate, "detector gate sweep", complex_ok=False)
-    vdet = _array(vdet, "VDET sweep", complex_ok=False)
+    gate = checked_array(gate, "detector gate sweep", complex_ok=False)
+    vdet = checked_array(vdet, "VDET sweep", complex_ok=False)
     reference = _scalar(reference, "VDETREF at rest")
     if points is not None and (gate.size != points or vdet.size != points):
         raise MeasureError(f"detector sweep holds {gate.size} and {vdet.size} points, expected {points}")
@@ -234,8 +234,8 @@ class Calibration:
     gate amplitude, used to compare reads taken at different Tx levels."""
 
     def __init__(self, amplitude, change):
-        amplitude = _array(amplitude, "calibration amplitude", complex_ok=False)
-        change = _array(change, "calibration change", complex_ok=False)
+        amplitude = checked_array(amplitude, "calibration amplitude", complex_ok=False)
+        change = checked_array(change, "calibration change", complex_ok=False)
         if amplitude.ndim != 1 or amplitude.shape != change.shape or amplitude.size < 3:
             raise MeasureError(f"calibration columns differ or are short: {amplitude.shape} and {change.shape}")
         if amplitude[0] != 0 or change[0] != 0:
@@ -442,8 +442,8 @@ def series_reactance_part(reactance, frequency):
 
 def fundamental(time, signal, frequency, cycles):
     """Complex peak amplitude at one frequency over the last whole cycles of a transient."""
-    time = _array(time, "time", complex_ok=False)
-    signal = _array(signal, "signal", complex_ok=False)
+    time = checked_array(time, "time", complex_ok=False)
+    signal = checked_array(signal, "signal", complex_ok=False)
     if time.shape != signal.shape or time.ndim != 1:
         raise MeasureError("time and signal shapes differ")
     frequency = _positive(frequency, "frequency")
@@ -466,8 +466,8 @@ def fundamental(time, signal, frequency, cycles):
 
 
 def window_mean(time, signal, span):
-    time = _array(time, "time", complex_ok=False)
-    signal = _array(signal, "signal", complex_ok=False)
+    time = checked_array(time, "time", complex_ok=False)
+    signal = checked_array(signal, "signal", complex_ok=False)
     span = _positive(span, "span")
     if time[-1] - span < time[0]:
         raise MeasureError("transient is shorter than the averaging span")
