@@ -40,7 +40,7 @@ column gives the worst over the antenna cases and mismatch samples that the row 
 (`doc/datasheet.md`) holds the pins, code map, trim procedure, area and plots.
 
 <!-- begin results: written by doc/datasheet.py, do not edit -->
-Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 53a3ea9).
+Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9613576).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -114,8 +114,8 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `bash .ci/run` runs what CI runs: install, build, tests, and `signoff run` on every configuration
-in `signoff/`. On an 8-core machine it took 31 min 47 s, above the 30 minutes it aims at. The trim bench's 108
-runs take about 173 core-minutes of the 210 (80 mismatch samples with the AC search and sweep, and 28 nominal runs
+in `signoff/`. On an 8-core machine it took 32 min 36 s, above the 30 minutes it aims at. The trim bench's 108
+runs take about 174 core-minutes of the 212 (80 mismatch samples with the AC search and sweep, and 28 nominal runs
 with their +10 dBm transients).
 
 ## Layout of the repository
