@@ -1,11 +1,12 @@
 mazbal bridge bank q and capacitance at 2.45 ghz, one port per bank
 .include ../cells/mazbal_bridge.sp
+.include ../cells/mazbal_driver.sp
 
-.csparam high={vddh}
+.csparam low={vdd}
 
 xbridge tx ant bal g10 g11 g12 g13 b10 b11 b12 b13 g20 g21 g22 g23 b20 b21 b22 b23 vddh 0 mazbal_bridge
 vvddh vddh 0 {vddh}
-* the bridge has no 1.8 V pin; the core rail is only held so the deck carries the corner's supply
+* the drivers' input stage runs from the 1.8 V rail
 vvdd vdd 0 {vdd}
 
 * each bank is driven from its own far end with tx grounded, since tx also carries the other bank
@@ -14,23 +15,31 @@ vtx tx 0 dc 0 ac 0
 vant ant 0 dc 0 ac 1
 vbal bal 0 dc 0 ac 0
 
-* switch gates and biases from ideal sources, set per code below
-vg10 g10 0 0
-vg11 g11 0 0
-vg12 g12 0 0
-vg13 g13 0 0
-vb10 b10 0 {vddh}
-vb11 b11 0 {vddh}
-vb12 b12 0 {vddh}
-vb13 b13 0 {vddh}
-vg20 g20 0 0
-vg21 g21 0 0
-vg22 g22 0 0
-vg23 g23 0 0
-vb20 b20 0 {vddh}
-vb21 b21 0 {vddh}
-vb22 b22 0 {vddh}
-vb23 b23 0 {vddh}
+* code pins through 1 kohm and the core's drivers, every leg off to start
+vc1code0 c1code0_drive 0 0
+rc1code0 c1code0_drive c1code0 1k
+xdrv_c1_0 c1code0 g10 b10 vdd vddh 0 mazbal_driver
+vc1code1 c1code1_drive 0 0
+rc1code1 c1code1_drive c1code1 1k
+xdrv_c1_1 c1code1 g11 b11 vdd vddh 0 mazbal_driver
+vc1code2 c1code2_drive 0 0
+rc1code2 c1code2_drive c1code2 1k
+xdrv_c1_2 c1code2 g12 b12 vdd vddh 0 mazbal_driver
+vc1code3 c1code3_drive 0 0
+rc1code3 c1code3_drive c1code3 1k
+xdrv_c1_3 c1code3 g13 b13 vdd vddh 0 mazbal_driver
+vc2code0 c2code0_drive 0 0
+rc2code0 c2code0_drive c2code0 1k
+xdrv_c2_0 c2code0 g20 b20 vdd vddh 0 mazbal_driver
+vc2code1 c2code1_drive 0 0
+rc2code1 c2code1_drive c2code1 1k
+xdrv_c2_1 c2code1 g21 b21 vdd vddh 0 mazbal_driver
+vc2code2 c2code2_drive 0 0
+rc2code2 c2code2_drive c2code2 1k
+xdrv_c2_2 c2code2 g22 b22 vdd vddh 0 mazbal_driver
+vc2code3 c2code3_drive 0 0
+rc2code3 c2code3_drive c2code3 1k
+xdrv_c2_3 c2code3 g23 b23 vdd vddh 0 mazbal_driver
 
 .control
 set num_threads=1
@@ -49,12 +58,9 @@ foreach bank 1 2
     foreach bit 0 1 2 3
       let on = rest - 2*floor(rest/2)
       let rest = floor(rest/2)
-      let gate = on*high
-      let bias = (1-on)*high
-      alter vg1$bit dc = gate
-      alter vb1$bit dc = bias
-      alter vg2$bit dc = gate
-      alter vb2$bit dc = bias
+      let pin = on*low
+      alter vc1code$bit dc = pin
+      alter vc2code$bit dc = pin
     end
     ac lin 1 2.45e9 2.45e9
     if $bank = 1
@@ -91,10 +97,8 @@ foreach n2 1 8 15
     let rest1 = floor(rest1/2)
     let on2 = rest2 - 2*floor(rest2/2)
     let rest2 = floor(rest2/2)
-    alter vg1$bit dc = on1*high
-    alter vb1$bit dc = (1-on1)*high
-    alter vg2$bit dc = on2*high
-    alter vb2$bit dc = (1-on2)*high
+    alter vc1code$bit dc = on1*low
+    alter vc2code$bit dc = on2*low
   end
   ac lin 1 2.45e9 2.45e9
   let c1 = imag(i(vant))
