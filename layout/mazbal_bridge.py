@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 import gdstk
+import numpy
+from scipy.sparse import coo_matrix
+from scipy.sparse.linalg import spsolve
 
 ROOT = Path(__file__).resolve().parent.parent
 BRIDGE = ROOT / "cells" / "mazbal_bridge.sp"
@@ -18,7 +21,7 @@ LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "rpm": (86, 20), "hvi": (75, 20), "hvntm": (125, 20),
 }
 LABELS = {"met2": (69, 5), "met3": (70, 5)}
@@ -34,6 +37,21 @@ FEED_PITCH = 2.6      # resistor pitch, over the rpm spacing
 MIM_SPACE = 1.8       # capm to capm, so a neighbour's plate keeps 1.34 um from capm
 PLATE = 0.3           # metal 3 around capm
 DROP = 1.9            # capm edge to the first track, so islands keep 1.2 um from every bottom plate
+
+
+# wiring resistance from the extract section of the kit's Magic tech file (sky130A.tech, its resist and
+# contact lines in milliohm): sheet in ohm per square, cuts in ohm each
+SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+CUT_LAYERS = {"via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4"), "via4": ("met4", "met5")}
+
+# bank current shares: the kit's mim capacitance (camimc 2 fF/um2, cpmimc 0.19 fF/um at tt) and an off leg's
+# 11.3 fF per unit from the bank bench; the plate and its via3 cuts are inside the kit's mim model, so the
+# wiring starts at the plate's edge
+MIM_AREA = 2.0e-15
+MIM_EDGE = 0.19e-15
+OFF_PER_UNIT = 11.3e-15
+CODES = (1, 8, 15)
 
 
 class LayoutError(Exception):
@@ -150,6 +168,11 @@ class Drawing:
         self.pad("met3", x, y, 0.3)
         self.pad("met4", x, y, 0.19)
 
+    def via4(self, x, y):
+        self.pad("via4", x, y, 0.4)
+        self.pad("met4", x, y, 0.59)
+        self.pad("met5", x, y, 0.71)
+
     def ring(self, layer, x0, y0, x1, y1, width):
         self.box(layer, x0 - width, y0 - width, x1 + width, y0)
         self.box(layer, x0 - width, y1, x1 + width, y1 + width)
@@ -172,9 +195,103 @@ class Drawing:
                 self.pad("licon", xa + t * (xb - xa), ya + t * (yb - ya), 0.085)
 
 
-def draw_mim(d, x, y, side_w, side_l, top, bottom, lanes_below):
+class Wiring:
+    """Straps and via arrays as drawn, each kept as a resistor between two nodes (net, layer, x, y)."""
+
+    def __init__(self):
+        self.resistors = []
+
+    def strap(self, d, layer, net, points, width):
+        """A straight strap through the points, drawn as one box, with a resistor between neighbouring points."""
+        points = [(snap(x), snap(y)) for x, y in points]
+        xs, ys = {x for x, _ in points}, {y for _, y in points}
+        if len(xs) > 1 and len(ys) > 1:
+            raise LayoutError(f"{net} strap on {layer} is not straight: {points}")
+        if layer not in SHEET or width <= 0:
+            raise LayoutError(f"{net} strap on {layer} is {width} um wide")
+        half = width / 2
+        d.box(layer, min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)
+        ordered = sorted(set(points))
+        for one, two in zip(ordered, ordered[1:]):
+            length = abs(two[0] - one[0]) + abs(two[1] - one[1])
+            self.resistors.append(((net, layer, *one), (net, layer, *two), SHEET[layer] * length / width,
+                                   layer, (min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)))
+
+    def cuts(self, d, kind, net, x, y, count=1):
+        """A via from layer to layer, drawn by the Drawing's own stack, kept as its cuts in parallel."""
+        if kind not in CUT or count < 1:
+            raise LayoutError(f"{net} via {kind} with {count} cuts")
+        getattr(d, kind)(x, y)
+        lower, upper = CUT_LAYERS[kind]
+        x, y = snap(x), snap(y)
+        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / count, kind, (x - 0.1, y - 0.1, x + 0.1, y + 0.1)))
+
+    def moved(self, place, names):
+        """The same resistors under a placement and a renaming of nets."""
+        def node(item):
+            net, layer, x, y = item
+            return (names.get(net, net), layer, *(snap(v) for v in place(x, y)))
+        other = Wiring()
+        for one, two, ohms, layer, box in self.resistors:
+            corners = [place(box[0], box[1]), place(box[2], box[3])]
+            box = (min(c[0] for c in corners), min(c[1] for c in corners), max(c[0] for c in corners), max(c[1] for c in corners))
+            other.resistors.append((node(one), node(two), ohms, layer, box))
+        return other
+
+
+def net_power(resistors, currents):
+    """Power in a resistive net that takes the currents {node: amps in} from outside, which sum to zero."""
+    if abs(sum(currents.values())) > 1e-9 * max(1.0, max(abs(v) for v in currents.values())):
+        raise LayoutError("the currents into a net do not sum to zero")
+    nodes = sorted({node for r in resistors for node in r[:2]} | set(currents))
+    index = {node: n for n, node in enumerate(nodes)}
+    neighbours = {node: set() for node in nodes}
+    rows, columns, values = [], [], []
+    for one, two, ohms, *_ in resistors:
+        if ohms <= 0:
+            raise LayoutError(f"resistor of {ohms} ohm between {one} and {two}")
+        i, j = index[one], index[two]
+        rows += [i, j, i, j]
+        columns += [i, j, j, i]
+        values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
+        neighbours[one].add(two)
+        neighbours[two].add(one)
+
+    # every node that takes current must reach the reference
+    reference = next(iter(currents))
+    seen, front = {reference}, [reference]
+    while front:
+        node = front.pop()
+        for other in neighbours[node] - seen:
+            seen.add(other)
+            front.append(other)
+    stranded = [node for node in currents if node not in seen]
+    if stranded:
+        raise LayoutError(f"no drawn path from {reference} to {stranded[0]}")
+    kept = [index[node] for node in nodes if node in seen and node != reference]
+    injected = numpy.array([currents.get(nodes[n], 0.0) for n in kept])
+    if not kept:
+        return 0.0
+    conductance = coo_matrix((values, (rows, columns)), shape=(len(nodes), len(nodes))).tocsr()[kept][:, kept]
+    voltages = numpy.atleast_1d(spsolve(conductance.tocsc(), injected))
+    return float(injected @ voltages)
+
+
+def series_resistance(resistors, flows):
+    """Power-equivalent series resistance for one ampere through the bank: flows are (net, {node: amps in})."""
+    total = 0.0
+    for net, currents in flows:
+        total += net_power([r for r in resistors if r[0][0] == net], currents)
+    return total
+
+
+def mim_capacitance(w, l):
+    return MIM_AREA * w * l + MIM_EDGE * 2 * (w + l)
+
+
+def draw_mim(d, wiring, x, y, side_w, side_l, top, bottom, lanes_below):
     """One mim with capm's lower left corner at (x, y). Its plates drop in metal 3 and metal 4 to the channel
-    below, where lanes_below[net] gives each net's track height."""
+    below, where lanes_below[net] gives each net's track height. Returns the drops' x and the plates' nodes."""
     d.box("capm", x, y, x + side_w, y + side_l)
     d.box("met3", x - PLATE, y - PLATE, x + side_w + PLATE, y + side_l + PLATE)
     d.box("met4", x + 0.2, y + 0.2, x + side_w - 0.2, y + side_l - 0.2)
@@ -190,12 +307,13 @@ def draw_mim(d, x, y, side_w, side_l, top, bottom, lanes_below):
     # bottom plate drops in metal 3 at the left, top plate in metal 4 at the right
     bottom_x, top_x = x + 0.5, x + side_w - 0.5
     bottom_y, top_y = lanes_below[bottom], lanes_below[top]
-    d.box("met3", bottom_x - 0.3, y, bottom_x + 0.3, bottom_y - 0.3)
-    d.via2(bottom_x, bottom_y)
-    d.box("met4", top_x - 0.3, y + 1.0, top_x + 0.3, top_y - 0.3)
-    d.via3(top_x, top_y)
-    d.via2(top_x, top_y)
-    return bottom_x, top_x
+    wiring.strap(d, "met3", bottom, [(bottom_x, y), (bottom_x, bottom_y)], 0.6)
+    wiring.cuts(d, "via2", bottom, bottom_x, bottom_y)
+    wiring.strap(d, "met4", top, [(top_x, y + 1.0), (top_x, top_y)], 0.6)
+    wiring.cuts(d, "via3", top, top_x, top_y)
+    wiring.cuts(d, "via2", top, top_x, top_y)
+    terminals = ((top, "met4", snap(top_x), snap(y + 1.0)), (bottom, "met3", snap(bottom_x), snap(y)))
+    return bottom_x, top_x, terminals
 
 
 def centroid_plan(mims):
@@ -258,14 +376,14 @@ def grid_side(grid):
     return next(item[3] for row in grid for item in row if item)
 
 
-def draw_array(d, mims, x0, y_top):
+def draw_array(d, wiring, mims, x0, y_top):
     """The unit mims with a row of dummies round them, and the fixed mims in a last row.
-    Returns the channels' tracks as {net: [(y, x of a drop)]} and the array's box."""
+    Returns the channels' tracks as {net: [(y, x of a drop)]}, the array's box and each mim's plate nodes."""
     grid, fixed = centroid_plan(mims)
     side = grid_side(grid)
     pitch_x = side + MIM_SPACE
     rows = [[None] * (len(grid[0]) + 2)] + [[None] + row + [None] for row in grid] + [[None] * (len(grid[0]) + 2)]
-    tracks, y = {}, y_top
+    tracks, y, terminals = {}, y_top, {}
     for row in rows:
         nets = []
         for item in row:
@@ -277,7 +395,9 @@ def draw_array(d, mims, x0, y_top):
         for c, item in enumerate(row):
             x = x0 + c * pitch_x
             top, bottom = (item[1], item[2]) if item else ("vss", "vss")
-            bottom_x, top_x = draw_mim(d, x, y_capm, side, side, top, bottom, heights)
+            bottom_x, top_x, plates = draw_mim(d, wiring, x, y_capm, side, side, top, bottom, heights)
+            if item:
+                terminals[item[0]] = plates
             for net, xs in ((bottom, bottom_x), (top, top_x)):
                 tracks.setdefault(net, []).append((heights[net], xs))
         y = y_capm - DROP - len(nets) * TRACK - 1.2
@@ -294,11 +414,11 @@ def draw_array(d, mims, x0, y_top):
     width = (len(rows[0]) - 1) * pitch_x + side
     for n, item in enumerate(fixed):
         x = x0 if n % 2 == 0 else x0 + width - item[3]
-        bottom_x, top_x = draw_mim(d, x, y_capm, item[3], item[4], item[1], item[2], heights)
+        bottom_x, top_x, terminals[item[0]] = draw_mim(d, wiring, x, y_capm, item[3], item[4], item[1], item[2], heights)
         for net, xs in ((item[2], bottom_x), (item[1], top_x)):
             tracks.setdefault(net, []).append((heights[net], xs))
     y_bottom = y_capm - DROP - len(nets) * TRACK
-    return tracks, (x0, y_bottom, x0 + width, y_top)
+    return tracks, (x0, y_bottom, x0 + width, y_top), terminals
 
 
 def draw_resistor(d, x, y_top, width, length):
@@ -329,7 +449,7 @@ def split_rows(fingers):
     return [2 * (base + (1 if n < extra else 0)) for n in range(rows)]
 
 
-def draw_switch(lib, name, sizes, gate_length):
+def draw_switch(lib, name, sizes, gate_length, wiring):
     """One switch stack in its deep n-well, its feeds below it and its feed-forward mims above it.
     Lanes of metal 3 at the left carry b, a, mid, g1 and g2; the ports are metal 2 buses at the bottom."""
     cell = lib.new_cell(name)
@@ -343,13 +463,15 @@ def draw_switch(lib, name, sizes, gate_length):
 
     # device rows, shared node mid on every even strip and the bottom bus
     buses = {"mid": [], "a": [], "b": [], "g1": [], "g2": []}
+    strips = {"a": [], "b": [], "m1": [], "m2": []}
     width_core = 0
-    for k, (_, outer, gate, count) in enumerate(rows):
+    for k, (device, outer, gate, count) in enumerate(rows):
         y0 = k * row_height
         diff_bottom, diff_top = y0 + 1.0, y0 + 1.0 + finger_width
         row_width = count * pitch + STRIP
         width_core = max(width_core, row_width)
         d.box("diff", 0, diff_bottom, row_width, diff_top)
+        taps = {"mid": [], outer: []}
         for strip in range(count + 1):
             xs = strip * pitch + STRIP / 2
             licons = int((finger_width - 0.24 - 0.17) / 0.34) + 1
@@ -363,10 +485,14 @@ def draw_switch(lib, name, sizes, gate_length):
             d.box("li", xs - 0.085, first - 0.165, xs + 0.085, last + 0.165)
             if strip % 2 == 0:
                 d.box("met1", xs - 0.16, y0, xs + 0.16, last + 0.145)
-                d.pad("via1", xs, y0 + 0.25, 0.075)
+                wiring.cuts(d, "via1", "mid", xs, y0 + 0.25)
+                taps["mid"].append(xs)
+                strips[device].append(("mid", "met1", snap(xs), snap(y0 + 0.25)))
             else:
                 d.box("met1", xs - 0.16, first - 0.145, xs + 0.16, diff_top + 1.7)
-                d.pad("via1", xs, diff_top + 1.45, 0.075)
+                wiring.cuts(d, "via1", outer, xs, diff_top + 1.45)
+                taps[outer].append(xs)
+                strips[outer].append((outer, "met1", snap(xs), snap(diff_top + 1.45)))
         for finger in range(count):
             xg = finger * pitch + STRIP
             d.box("poly", xg, diff_bottom - 0.3, xg + length, diff_top + 0.85)
@@ -374,9 +500,9 @@ def draw_switch(lib, name, sizes, gate_length):
         d.pad("licon", -0.9, diff_top + 0.6, 0.085)
         d.pad("npc", -0.9, diff_top + 0.6, 0.185)
         d.mcon(-0.9, diff_top + 0.6)
-        buses["mid"].append((y0 + 0.25, row_width))
-        buses[outer].append((diff_top + 1.45, row_width))
-        buses[gate].append((diff_top + 0.6, 0))
+        buses["mid"].append((y0 + 0.25, row_width, taps["mid"]))
+        buses[outer].append((diff_top + 1.45, row_width, taps[outer]))
+        buses[gate].append((diff_top + 0.6, 0, []))
     core_top = len(rows) * row_height - 0.4
     d.box("nsdm", -0.125, 0.875, width_core + 0.125, core_top - 1.575)
     d.box("hvntm", -0.185, 0.815, width_core + 0.185, core_top - 1.515)
@@ -402,14 +528,15 @@ def draw_switch(lib, name, sizes, gate_length):
     names = ["b", "a", "mid", "g1", "g2"]
     lane_x = {net: guard_ring[0] - 1.5 - (len(names) - 1 - n) * FEED_PITCH for n, net in enumerate(names)}
     for net, items in buses.items():
-        for y, right in items:
+        for y, right, taps in items:
             if net in ("g1", "g2"):
                 d.box("met1", lane_x[net], y - 0.16, -0.9, y + 0.16)
                 d.via1(lane_x[net], y)
                 d.via2(lane_x[net], y)
             else:
                 d.box("met2", lane_x[net] - 0.3, y - 0.25, right, y + 0.25)
-                d.via2(lane_x[net], y)
+                wiring.strap(d, "met2", net, [(lane_x[net], y)] + [(x, y) for x in taps], 0.5)
+                wiring.cuts(d, "via2", net, lane_x[net], y)
 
     # ring access points at the bottom side, for the body and deep n-well feeds
     access = {"body": (inner[0] + 4.0, (inner[1] + body_ring[1]) / 2),
@@ -428,7 +555,7 @@ def draw_switch(lib, name, sizes, gate_length):
     ends = []
     for inside, outside, key in feeds:
         x = lane_x[inside] if inside in lane_x else access[inside][0]
-        y_lane_top = max(y for y, _ in buses[inside]) if inside in buses else access[inside][1]
+        y_lane_top = max(item[0] for item in buses[inside]) if inside in buses else access[inside][1]
         d.box("met3", x - 0.5, head_y, x + 0.5, y_lane_top)
         d.via2(x, head_y)
         d.via1(x, head_y)
@@ -471,11 +598,111 @@ def draw_switch(lib, name, sizes, gate_length):
             d.box("met3", lane_x[net] - 0.5, guard_ring[3], lane_x[net] + 0.5, lane_top + 0.3)
         y += max(side + 2.4, 3.0)
     # each lane runs from its lowest bus to its highest mim connection
+    ports = {"a": head_y + 1.0, "b": head_y + 2.0}
     for net in names:
-        top_here = max([yy for yy, _ in buses[net]] + [guard_ring[3]])
+        top_here = max([item[0] for item in buses[net]] + [guard_ring[3]])
         d.box("met3", lane_x[net] - 0.5, head_y, lane_x[net] + 0.5, top_here + 0.3)
+        if net in ("a", "b", "mid"):
+            heights = [item[0] for item in buses[net]] + ([ports[net]] if net in ports else [])
+            wiring.strap(d, "met3", net, [(lane_x[net], y_here) for y_here in heights], 1.0)
     box = (left, bus_y["vddh"] - 0.3, right, y)
-    return cell, {"lanes": lane_x, "buses": bus_y, "box": box, "head": head_y}
+    return cell, {"lanes": lane_x, "buses": bus_y, "box": box, "head": head_y, "strips": strips,
+                  "ports": {net: (net, "met3", snap(lane_x[net]), snap(y_here)) for net, y_here in ports.items()}}
+
+
+def moved_node(node, place, names):
+    net, layer, x, y = node
+    return (names.get(net, net), layer, *(snap(v) for v in place(x, y)))
+
+
+class Bridge:
+    """The drawn bridge: its library and top cell, the wiring as resistors, and each bank's legs."""
+
+    def __init__(self, lib, top, wiring, sources):
+        self.lib, self.top, self.wiring, self.sources = lib, top, wiring, sources
+
+    def resistance(self, bank, code):
+        return bank_resistance(self.wiring.resistors, bank_legs(*self.sources)[bank], code)
+
+
+def bank_legs(mims, placed, plates, port_nodes):
+    """Per bank: its ports' nodes, and each leg's bit, capacitance when on and off, and its current's path."""
+    legs = {}
+    for bank, far in (("c1", "ant"), ("c2", "bal")):
+        if "tx" not in port_nodes or far not in port_nodes:
+            raise LayoutError(f"bank {bank} lacks a tx or {far} port label")
+        legs[bank] = {"tx": port_nodes["tx"], "far": port_nodes[far], "legs": []}
+    for mim in mims:
+        name, top, bottom, w, l = mim
+        if {top, bottom} in ({"tx", "ant"}, {"tx", "bal"}):
+            bank = "c1" if "ant" in (top, bottom) else "c2"
+            tx_plate, far_plate = plates[name] if top == "tx" else plates[name][::-1]
+            legs[bank]["legs"].append({"bit": None, "on": mim_capacitance(w, l), "off": mim_capacitance(w, l),
+                                       "units": [(tx_plate, far_plate)], "switch": None})
+    for bank, name, nets, info in placed:
+        a, b = nets[:2]
+        sides = {}
+        for side in (a, b):
+            sides[side] = [m for m in mims if side in (m[1], m[2])]
+            if not sides[side]:
+                raise LayoutError(f"{name} has no unit mim on {side}")
+        count = len(sides[a])
+        if len(sides[b]) != count:
+            raise LayoutError(f"{name} has {count} units on {a} and {len(sides[b])} on {b}")
+        units = []
+        for one, two in zip(sides[a], sides[b]):
+            for mim in (one, two):
+                if mim[0] not in plates:
+                    raise LayoutError(f"{mim[0]} is not drawn")
+            tx_plate = plates[one[0]][0] if one[1] == "tx" else plates[one[0]][1]
+            a_plate = plates[one[0]][1] if one[1] == "tx" else plates[one[0]][0]
+            b_plate = plates[two[0]][0] if two[1] == b else plates[two[0]][1]
+            far_plate = plates[two[0]][1] if two[1] == b else plates[two[0]][0]
+            units.append((tx_plate, a_plate, b_plate, far_plate))
+        unit = mim_capacitance(sides[a][0][3], sides[a][0][4])
+        legs[bank]["legs"].append({"bit": int(name[-1]), "on": count * unit / 2, "off": count * OFF_PER_UNIT,
+                                   "units": units, "switch": info["placed"], "nets": (a, b, f"{name}_mid")})
+    return legs
+
+
+def bank_resistance(resistors, bank, code):
+    """Series wiring resistance of a bank from tx to its far port, each path weighted by its share of the
+    bank current at the code squared (the power it dissipates for one ampere through the bank)."""
+    shares = []
+    for leg in bank["legs"]:
+        on = leg["bit"] is None or (code >> leg["bit"]) & 1
+        shares.append(leg["on"] if on else leg["off"])
+    total = sum(shares)
+    tx_net, far_net = bank["tx"][0], bank["far"][0]
+    flows = {tx_net: {bank["tx"]: 1.0}, far_net: {bank["far"]: -1.0}}
+
+    def add(net, node, amps):
+        if node[0] != net:
+            raise LayoutError(f"node {node} is not on {net}")
+        flows.setdefault(net, {})
+        flows[net][node] = flows[net].get(node, 0.0) + amps
+
+    for leg, share in zip(bank["legs"], shares):
+        current = share / total
+        if leg["switch"] is None:
+            tx_plate, far_plate = leg["units"][0]
+            add(tx_net, tx_plate, -current)
+            add(far_net, far_plate, current)
+            continue
+        a, b, mid = leg["nets"]
+        per_unit = current / len(leg["units"])
+        for tx_plate, a_plate, b_plate, far_plate in leg["units"]:
+            add(tx_net, tx_plate, -per_unit)
+            add(a, a_plate, per_unit)
+            add(b, b_plate, -per_unit)
+            add(far_net, far_plate, per_unit)
+        strips = leg["switch"]
+        for net, key, sign in ((a, "a", -1), (mid, "m1", 1), (mid, "m2", -1), (b, "b", 1)):
+            if not strips[key]:
+                raise LayoutError(f"{net} has no drawn strip")
+            for node in strips[key]:
+                add(net, node, sign * current / len(strips[key]))
+    return series_resistance(resistors, flows.items())
 
 
 def build(bridge=BRIDGE, switch=SWITCH):
@@ -484,6 +711,7 @@ def build(bridge=BRIDGE, switch=SWITCH):
     lib = gdstk.Library("mazbal_bridge", unit=1e-6, precision=1e-9)
     top = lib.new_cell("mazbal_bridge")
     d = Drawing(top)
+    wiring = Wiring()
 
     # switch columns, c1 at the left and c2 mirrored at the right
     banks = {"c1": [s for s in switches if s[0].startswith("xs1")], "c2": [s for s in switches if s[0].startswith("xs2")]}
@@ -492,7 +720,9 @@ def build(bridge=BRIDGE, switch=SWITCH):
     drawn = {}
     for bank, items in banks.items():
         for name, nets, sizes in items:
-            cell, info = draw_switch(lib, f"mazbal_bridge_{name}", sizes, stack["l"])
+            inside = Wiring()
+            cell, info = draw_switch(lib, f"mazbal_bridge_{name}", sizes, stack["l"], inside)
+            info["wiring"] = inside
             drawn[name] = (cell, info, nets)
 
     lane_nets = {"c1": [], "c2": []}
@@ -507,7 +737,7 @@ def build(bridge=BRIDGE, switch=SWITCH):
 
     # mim array on top, centred between the two lane groups
     array_x = lanes_width["c1"] + 4.0
-    tracks, array_box = draw_array(d, mims, array_x, 0.0)
+    tracks, array_box, plates = draw_array(d, wiring, mims, array_x, 0.0)
     array_width = array_box[2] - array_box[0]
     span = max(array_width, widths["c1"] + widths["c2"] + 12.0)
     right_lanes = array_x + span + 4.0
@@ -536,6 +766,11 @@ def build(bridge=BRIDGE, switch=SWITCH):
             y_cursor[bank] = y_cursor[bank] - height - 9.0
             lowest = min(lowest, y_cursor[bank])
             connections.append((bank, name, nets, info, place))
+            names = {"a": nets[0], "b": nets[1], "mid": f"{name}_mid"}
+            moved = info["wiring"].moved(place, names)
+            wiring.resistors += moved.resistors
+            info["placed"] = {key: [moved_node(node, place, names) for node in items] for key, items in info["strips"].items()}
+            info["placed_ports"] = {key: moved_node(node, place, names) for key, node in info["ports"].items()}
 
     # channel tracks to the lanes of their bank; tx and vss reach both sides, so C1 and C2 see alike
     reach = {}
@@ -554,7 +789,8 @@ def build(bridge=BRIDGE, switch=SWITCH):
             for bank in banks_here:
                 xl = lane_x[bank][net]
                 d.box("met2", min(xs + [xl]) - 0.3, y - 0.25, max(xs + [xl]) + 0.3, y + 0.25)
-                d.via2(xl, y)
+                wiring.strap(d, "met2", net, [(x, y) for x in xs + [xl]], 0.5)
+                wiring.cuts(d, "via2", net, xl, y)
                 meet(bank, net, y)
 
     # switch ports: a and b to the bank lanes, vss and vddh buses to theirs, gate and bias labelled
@@ -563,9 +799,10 @@ def build(bridge=BRIDGE, switch=SWITCH):
         lanes = lane_x[bank]
         for net, inner in ((a, "a"), (b, "b")):
             xs, ys = place(info["lanes"][inner], info["head"] + (1.0 if inner == "a" else 2.0))
-            d.via2(xs, ys)
+            wiring.cuts(d, "via2", net, xs, ys)
             d.box("met2", min(xs, lanes[net]) - 0.3, ys - 0.25, max(xs, lanes[net]) + 0.3, ys + 0.25)
-            d.via2(lanes[net], ys)
+            wiring.strap(d, "met2", net, [(xs, ys), (lanes[net], ys)], 0.5)
+            wiring.cuts(d, "via2", net, lanes[net], ys)
             meet(bank, net, ys)
         for net, key in (("vss", "vss"), ("vddh", "vddh")):
             xs, ys = place(info["lanes"]["b"], info["buses"][key])
@@ -588,12 +825,16 @@ def build(bridge=BRIDGE, switch=SWITCH):
     for (bank, net), heights in reach.items():
         x = lane_x[bank][net]
         d.box("met3", x - 0.5, min(heights) - 0.5, x + 0.5, max(heights) + 0.5)
+        wiring.strap(d, "met3", net, [(x, y) for y in heights], 1.0)
     for bank, net in (("c1", "tx"), ("c1", "ant"), ("c2", "bal"), ("c1", "vss"), ("c1", "vddh")):
         d.label("met3", net, lane_x[bank][net], min(reach[bank, net]))
     missing = [port for port in ports if port not in {label.text for label in top.labels}]
     if missing:
         raise LayoutError(f"ports without a label: {missing}")
-    return lib, top
+    port_nodes = {label.text: (label.text, "met3", snap(label.origin[0]), snap(label.origin[1]))
+                  for label in top.labels if label.text in ("tx", "ant", "bal")}
+    placed = [(bank, name, nets, info) for bank, name, nets, info, _ in connections]
+    return Bridge(lib, top, wiring, (mims, placed, plates, port_nodes))
 
 
 def picture(lib, top, path):
@@ -628,18 +869,30 @@ def main():
     parser.add_argument("--switch", type=Path, default=SWITCH)
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--picture", type=Path, help="also draw a png of the layout")
+    parser.add_argument("--wiring", action="store_true", help="also print each bank's series wiring resistance")
     args = parser.parse_args()
     try:
-        lib, top = build(args.bridge, args.switch)
+        bridge = build(args.bridge, args.switch)
     except LayoutError as error:
         print(f"mazbal_bridge: {error}", file=sys.stderr)
         return 1
     args.gds.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(args.gds)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {args.gds}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    bridge.lib.write_gds(args.gds)
+    (x0, y0), (x1, y1) = bridge.top.bounding_box()
+    print(f"wrote {args.gds}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     if args.picture:
-        picture(lib, top, args.picture)
+        picture(bridge.lib, bridge.top, args.picture)
+
+    # the gds is written first, so that a drawing fault still reaches lvs
+    if not args.wiring:
+        return 0
+    try:
+        for bank in ("c1", "c2"):
+            for code in CODES:
+                print(f"{bank}_wire_ohm_n{code} = {bridge.resistance(bank, code):.4f}")
+    except LayoutError as error:
+        print(f"mazbal_bridge: wiring resistance: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -23,8 +23,8 @@ def cells(tmp_path):
 
 
 def drawn(cells):
-    lib, top = layout.build(cells / "mazbal_bridge.sp", cells / "mazbal_switch.sp")
-    return top.copy("flat").flatten()
+    bridge = layout.build(cells / "mazbal_bridge.sp", cells / "mazbal_switch.sp")
+    return bridge.top.copy("flat").flatten()
 
 
 def area(polygons):

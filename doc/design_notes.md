@@ -1086,3 +1086,66 @@ Symptom: the detector filter's gain at 1 and 50 MHz came back as one value.
 Cause: ngspice's `ac lin 2 f1 f2` gives one point.
 
 Fix: the block runs take one AC point at each frequency.
+
+## Bridge wiring resistance
+
+The sign-off extraction of mazbal_bridge is capacitance only, so `layout/mazbal_bridge.py --wiring` computes the
+series wiring resistance of each bank from the shapes that it draws. Every strap in the series path is drawn
+through `Wiring.strap`, which keeps it as a chain of resistors (sheet resistance times length over width), and
+every via through `Wiring.cuts`, which keeps the contact resistance over its cut count. The values are from the
+extract section of the kit's Magic tech file.
+
+| Layer or cut | Resistance |
+|---|---|
+| metal 1, metal 2 | 0.125 ohm/sq |
+| metal 3, metal 4 | 0.047 ohm/sq |
+| metal 5 | 0.029 ohm/sq |
+| via1 | 4.5 ohm per cut |
+| via2, via3 | 3.41 ohm per cut |
+| via4 | 0.38 ohm per cut |
+
+The wiring starts at each MIM plate's edge, because the kit's cap_mim_m3_1 model already holds one square of its
+metal-3 plate and its via3 cuts, and it ends at the via1 of every drawn device strip. Each bank's figure is the
+power that its wiring dissipates for 1 A through the bank from the TX label to the ANT (C1) or BAL (C2) label. The
+current divides between the fixed MIM and the legs in proportion to their capacitance at the code: the kit's MIM
+capacitance (2 fF/um2 and 0.19 fF/um at tt), half the unit sum for an on leg, and 11.3 fF per unit for an off leg.
+Each unit MIM takes its leg's current over its unit count, and each device strip an equal share, including the
+node between the two devices of a stack. The networks are solved with scipy's sparse solver. A node that takes
+current with no drawn path to the rest of its net, a bent or zero-width strap and an unknown via all fail.
+
+### Landed floorplan
+
+Run: `python3 layout/mazbal_bridge.py --wiring` on the landed floorplan (the one in `doc/mazbal_bridge.png`, 260.2 by
+837.6 um, 217,950 um2).
+
+| Bank | n = 1 | n = 8 | n = 15 |
+|---|---|---|---|
+| C1, TX to ANT | 21.25 ohm | 50.35 ohm | 35.55 ohm |
+| C2, TX to BAL | 26.19 ohm | 53.47 ohm | 37.74 ohm |
+
+At n = 8 the C1 figure splits into 16.3 ohm on the a13 node and 18.0 ohm on b13 (the bit-3 lanes down to the
+lowest switch and the switch's own 0.5 um metal-2 row buses and 1 um metal-3 lanes), 7.5 ohm on TX, 7.2 ohm on ANT
+and 1.2 ohm on the node between the two devices of the bit-3 stack. Inside the switch the row buses and lanes are
+in series with the stack, so the compact redraw must also give each switch wide row buses and put the two devices'
+rows next to each other.
+
+The figures were added to a copy of the merged extraction as one resistor in series with ANT (C1) and one with BAL
+(C2), each at its n = 8 value (`tests/test_wiring.py`, extracted, ngspice at ss_hot for bank Q and the tester's
+own k = 1 search at tt for IL).
+
+| Figure | Capacitance only | With the wiring |
+|---|---|---|
+| C1 bank Q at n = 8, ss_hot | 23.3 (sign-off run) | 0.46 |
+| Tx insertion loss at k = 1, tt | 5.178 dB | 9.178 dB |
+
+Both tests fail, against bank Q of at least 20 and an IL within 0.05 dB, and stay in as listed misses until the
+compact floorplan lands. Lumping the whole figure at the far port puts it in series with the port's shunt
+capacitance as well, which overstates the loss by about the ratio of that capacitance to the bank's (about 4 %).
+
+### Planted fault and the wiring figures
+
+Symptom: with the wiring computed on every run of the script, `signoff run signoff/mazbal_bridge.toml` reported
+the lost-MIM fault as not caught, because the fault's build stopped on the undrawn unit before writing the GDS.
+
+Fix: the script writes the GDS first and computes the wiring only with `--wiring`, where an undrawn unit fails. The
+fault's build writes its GDS and LVS catches it.
