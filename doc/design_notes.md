@@ -1135,10 +1135,11 @@ own k = 1 search at tt for IL).
 
 | Figure | Capacitance only | With the wiring |
 |---|---|---|
-| C1 bank Q at n = 8, ss_hot | 23.3 (sign-off run) | 0.46 |
+| C1 bank Q at n = 8, ss_hot | 24.47 | 0.46 |
 | Tx insertion loss at k = 1, tt | 5.178 dB | 9.178 dB |
 
-Both tests fail, against bank Q of at least 20 and an IL within 0.05 dB, and stay in as listed misses until the
+The capacitance-only figures are `signoff sim signoff/mazbal.toml bankq --corner ss_hot` and the tests' own search
+on the unchanged copy, which gives the sign-off run's 5.178 dB. Both tests fail, against bank Q of at least 20 and an IL within 0.05 dB, and stay in as listed misses until the
 compact floorplan lands. Lumping the whole figure at the far port puts it in series with the port's shunt
 capacitance as well, which overstates the loss by about the ratio of that capacitance to the bank's (about 4 %).
 
@@ -1149,3 +1150,18 @@ the lost-MIM fault as not caught, because the fault's build stopped on the undra
 
 Fix: the script writes the GDS first and computes the wiring only with `--wiring`, where an undrawn unit fails. The
 fault's build writes its GDS and LVS catches it.
+
+### Bank Q bench through the drivers
+
+`benches/bankq.sp` sets each code through a 1 kohm pin and the core's mazbal_driver, as the core is driven,
+instead of ideal gate and bias sources. On the project netlist (`signoff sim signoff/mazbal.toml bankq`, extracted
+bridge, landed floorplan) it gives:
+
+| Corner | C1 bank Q, n = 1, 8, 15 | k at n2 = 1, 8, 15 |
+|---|---|---|
+| tt | 28.87, 28.00, 24.86 | 0.597, 1.002, 1.693 |
+| ss_hot | 29.38, 24.47, 20.10 | 0.585, 1.001, 1.727 |
+
+With ideal sources the same netlist gave 26.73, 26.45 and 23.86 at tt. The ratio is unchanged, so the fixed MIM
+stays at 19.61 um. `signoff run signoff/mazbal_bridge.toml` passes every check, with bank Q at n = 8 of 26.85 at
+its worst corner on Magic's netlist and the lost-MIM fault caught by LVS.
