@@ -32,6 +32,8 @@ FINGERS_PER_ROW = 24  # every n diffusion within 15 um of the body ring
 TRACK = 0.9           # channel track pitch, 0.5 um metal 2
 LANE = 1.5            # lane pitch, 1 um metal 3
 FEED_PITCH = 2.6      # resistor pitch, over the rpm spacing
+STRAP = 4.0           # a and b straps of a switch, metal 3 under metal 4
+BUS = 1.0             # row buses, metal 2 under metal 3
 
 # mim array: rows of unit mims, each with a channel of tracks below it
 MIM_SPACE = 1.8       # capm to capm, so a neighbour's plate keeps 1.34 um from capm
@@ -43,6 +45,8 @@ DROP = 1.9            # capm edge to the first track, so islands keep 1.2 um fro
 # contact lines in milliohm): sheet in ohm per square, cuts in ohm each
 SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
 CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+# cut size, cut space and the metal margin round an array, in um
+CUT_RULES = {"via1": (0.15, 0.17, 0.1), "via2": (0.2, 0.2, 0.1), "via3": (0.2, 0.2, 0.1), "via4": (0.8, 0.8, 0.32)}
 CUT_LAYERS = {"via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4"), "via4": ("met4", "met5")}
 
 # bank current shares: the kit's mim capacitance (camimc 2 fF/um2, cpmimc 0.19 fF/um at tt) and an off leg's
@@ -225,6 +229,24 @@ class Wiring:
         lower, upper = CUT_LAYERS[kind]
         x, y = snap(x), snap(y)
         self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / count, kind, (x - 0.1, y - 0.1, x + 0.1, y + 0.1)))
+
+    def array(self, d, kind, net, box, at=None):
+        """A via array filling a box whose metals the caller draws, kept as its cuts in parallel at one node."""
+        size, space, margin = CUT_RULES[kind]
+        x0, y0, x1, y1 = box
+        columns = int((x1 - x0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        rows = int((y1 - y0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        if x1 - x0 < 2 * margin + size or y1 - y0 < 2 * margin + size:
+            raise LayoutError(f"{net} {kind} array does not fit {box}")
+        left = (x0 + x1) / 2 - ((columns - 1) * (size + space)) / 2
+        bottom = (y0 + y1) / 2 - ((rows - 1) * (size + space)) / 2
+        for i in range(columns):
+            for j in range(rows):
+                d.pad(kind, left + i * (size + space), bottom + j * (size + space), size / 2)
+        lower, upper = CUT_LAYERS[kind]
+        x, y = (snap(v) for v in (at or ((x0 + x1) / 2, (y0 + y1) / 2)))
+        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / (columns * rows), kind, box))
+        return columns * rows
 
     def moved(self, place, names):
         """The same resistors under a placement and a renaming of nets."""
@@ -449,67 +471,84 @@ def split_rows(fingers):
     return [2 * (base + (1 if n < extra else 0)) for n in range(rows)]
 
 
-def draw_switch(lib, name, sizes, gate_length, wiring):
-    """One switch stack in its deep n-well, its feeds below it and its feed-forward mims above it.
-    Lanes of metal 3 at the left carry b, a, mid, g1 and g2; the ports are metal 2 buses at the bottom."""
+def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
+    """One switch stack in its deep n-well: the first device's rows at the left and the second's at the right of a
+    body tap, both sharing each row's middle bus, the a strap outside the left and the b strap outside the right,
+    the feeds below and the feed-forward mims above. taps are heights where the straps meet wiring outside."""
     cell = lib.new_cell(name)
     d = Drawing(cell)
     fingers = int(round(sizes["nf"]))
     finger_width = snap(sizes["w"] / fingers)
-    rows = [("m1", "a", "g1", n) for n in split_rows(fingers)] + [("m2", "b", "g2", n) for n in split_rows(fingers)]
-    row_height = finger_width + 3.1
+    counts = split_rows(fingers)
+    row_height = snap(finger_width + 3.8)
     length = snap(gate_length)
     pitch = length + STRIP
-
-    # device rows, shared node mid on every even strip and the bottom bus
-    buses = {"mid": [], "a": [], "b": [], "g1": [], "g2": []}
+    block = max(counts) * pitch + STRIP
+    second = snap(block + 1.65)
     strips = {"a": [], "b": [], "m1": [], "m2": []}
-    width_core = 0
-    for k, (device, outer, gate, count) in enumerate(rows):
-        y0 = k * row_height
-        diff_bottom, diff_top = y0 + 1.0, y0 + 1.0 + finger_width
-        row_width = count * pitch + STRIP
-        width_core = max(width_core, row_width)
-        d.box("diff", 0, diff_bottom, row_width, diff_top)
-        taps = {"mid": [], outer: []}
-        for strip in range(count + 1):
-            xs = strip * pitch + STRIP / 2
-            licons = int((finger_width - 0.24 - 0.17) / 0.34) + 1
-            first = snap(diff_bottom + (finger_width - (licons - 1) * 0.34) / 2)
-            last = first + (licons - 1) * 0.34
-            for n in range(licons):
-                d.pad("licon", xs, first + n * 0.34, 0.085)
-            mcons = int((last - first) / 0.38) + 1
-            for n in range(mcons):
-                d.pad("mcon", xs, first + n * 0.38, 0.085)
-            d.box("li", xs - 0.085, first - 0.165, xs + 0.085, last + 0.165)
-            if strip % 2 == 0:
-                d.box("met1", xs - 0.16, y0, xs + 0.16, last + 0.145)
-                wiring.cuts(d, "via1", "mid", xs, y0 + 0.25)
-                taps["mid"].append(xs)
-                strips[device].append(("mid", "met1", snap(xs), snap(y0 + 0.25)))
-            else:
-                d.box("met1", xs - 0.16, first - 0.145, xs + 0.16, diff_top + 1.7)
-                wiring.cuts(d, "via1", outer, xs, diff_top + 1.45)
-                taps[outer].append(xs)
-                strips[outer].append((outer, "met1", snap(xs), snap(diff_top + 1.45)))
-        for finger in range(count):
-            xg = finger * pitch + STRIP
-            d.box("poly", xg, diff_bottom - 0.3, xg + length, diff_top + 0.85)
-        d.box("poly", -1.3, diff_top + 0.35, row_width - STRIP, diff_top + 0.85)
-        d.pad("licon", -0.9, diff_top + 0.6, 0.085)
-        d.pad("npc", -0.9, diff_top + 0.6, 0.185)
-        d.mcon(-0.9, diff_top + 0.6)
-        buses["mid"].append((y0 + 0.25, row_width, taps["mid"]))
-        buses[outer].append((diff_top + 1.45, row_width, taps[outer]))
-        buses[gate].append((diff_top + 0.6, 0, []))
-    core_top = len(rows) * row_height - 0.4
-    d.box("nsdm", -0.125, 0.875, width_core + 0.125, core_top - 1.575)
-    d.box("hvntm", -0.185, 0.815, width_core + 0.185, core_top - 1.515)
+    buses = {"a": [], "b": [], "mid": []}
+    gates = {"g1": [], "g2": []}
 
-    # rings: body tap, deep n-well with its n-tap, substrate guard
-    inner = (-2.0, -0.6, width_core + 0.6, core_top + 0.6)
+    # device rows: even strips to the middle bus below the row, odd strips to the outer bus above it
+    for k, count in enumerate(counts):
+        y0 = k * row_height
+        diff_bottom, diff_top = y0 + 1.5, y0 + 1.5 + finger_width
+        row_width = count * pitch + STRIP
+        middle = []
+        for device, outer, gate, x0 in (("m1", "a", "g1", 0.0), ("m2", "b", "g2", second)):
+            d.box("diff", x0, diff_bottom, x0 + row_width, diff_top)
+            outers = []
+            for strip in range(count + 1):
+                xs = x0 + strip * pitch + STRIP / 2
+                licons = int((finger_width - 0.24 - 0.17) / 0.34) + 1
+                first = snap(diff_bottom + (finger_width - (licons - 1) * 0.34) / 2)
+                last = first + (licons - 1) * 0.34
+                for n in range(licons):
+                    d.pad("licon", xs, first + n * 0.34, 0.085)
+                mcons = int((last - first) / 0.38) + 1
+                for n in range(mcons):
+                    d.pad("mcon", xs, first + n * 0.38, 0.085)
+                d.box("li", xs - 0.085, first - 0.165, xs + 0.085, last + 0.165)
+                if strip % 2 == 0:
+                    d.box("met1", xs - 0.16, y0 + 0.3, xs + 0.16, last + 0.145)
+                    wiring.cuts(d, "via1", "mid", xs, y0 + 0.5)
+                    middle.append(xs)
+                    strips[device].append(("mid", "met1", snap(xs), snap(y0 + 0.5)))
+                else:
+                    d.box("met1", xs - 0.16, first - 0.145, xs + 0.16, diff_top + 1.9)
+                    wiring.cuts(d, "via1", outer, xs, diff_top + 1.5)
+                    outers.append(xs)
+                    strips[outer].append((outer, "met1", snap(xs), snap(diff_top + 1.5)))
+            for finger in range(count):
+                xg = x0 + finger * pitch + STRIP
+                d.box("poly", xg, diff_bottom - 0.3, xg + length, diff_top + 0.85)
+            if device == "m1":
+                d.box("poly", -1.3, diff_top + 0.35, row_width - STRIP, diff_top + 0.85)
+                contact = -0.9
+            else:
+                d.box("poly", x0 + STRIP, diff_top + 0.35, x0 + row_width + 1.3, diff_top + 0.85)
+                contact = x0 + row_width + 0.9
+            d.pad("licon", contact, diff_top + 0.6, 0.085)
+            d.pad("npc", contact, diff_top + 0.6, 0.185)
+            d.mcon(contact, diff_top + 0.6)
+            gates[gate].append((diff_top + 0.6, contact))
+            buses[outer].append((diff_top + 1.5, outers))
+        buses["mid"].append((y0 + 0.5, middle))
+    rows_top = len(counts) * row_height - 0.3
+    last_top = (len(counts) - 1) * row_height + 1.5 + finger_width
+    for x0 in (0.0, second):
+        d.box("nsdm", x0 - 0.125, 1.375, x0 + block + 0.125, last_top + 0.125)
+        d.box("hvntm", x0 - 0.185, 1.315, x0 + block + 0.185, last_top + 0.185)
+
+    # rings: body tap with a tap strip between the devices, deep n-well with its n-tap, substrate guard
+    inner = (-2.0, -0.6, second + block + 2.0, rows_top + 0.6)
     d.tap_ring(*inner, "psdm")
+    tap_x = (block + 0.6, block + 1.05)
+    d.box("tap", tap_x[0], inner[1] - 0.45, tap_x[1], inner[3] + 0.45)
+    d.box("li", tap_x[0], inner[1] - 0.45, tap_x[1], inner[3] + 0.45)
+    d.box("psdm", tap_x[0] - 0.125, inner[1] - 0.575, tap_x[1] + 0.125, inner[3] + 0.575)
+    for n in range(int((inner[3] - inner[1] - 0.6) / 0.5)):
+        d.pad("licon", (tap_x[0] + tap_x[1]) / 2, inner[1] + 0.385 + n * 0.5, 0.085)
     body_ring = (inner[0] - 0.45, inner[1] - 0.45, inner[2] + 0.45, inner[3] + 0.45)
     well = tuple(v + s * 0.9 for v, s in zip(body_ring, (-1, -1, 1, 1)))
     d.ring("nwell", *well, 1.9)
@@ -524,90 +563,130 @@ def draw_switch(lib, name, sizes, gate_length, wiring):
     guard_ring = (guard[0] - 0.45, guard[1] - 0.45, guard[2] + 0.45, guard[3] + 0.45)
     d.box("hvi", guard_ring[0] - 0.3, guard_ring[1] - 0.3, guard_ring[2] + 0.3, guard_ring[3] + 0.3)
 
-    # lanes at the left, outside the guard ring
-    names = ["b", "a", "mid", "g1", "g2"]
-    lane_x = {net: guard_ring[0] - 1.5 - (len(names) - 1 - n) * FEED_PITCH for n, net in enumerate(names)}
+    # straps and lanes: a and b straps outside the guard ring, gate lanes in metal 1 inside the body ring,
+    # the middle strap over the tap strip
+    straps = {"a": (guard_ring[0] - 1.0 - STRAP, guard_ring[0] - 1.0), "b": (guard_ring[2] + 1.0, guard_ring[2] + 1.0 + STRAP)}
+    x = {"a": sum(straps["a"]) / 2, "b": sum(straps["b"]) / 2, "mid": sum(tap_x) / 2, "g1": -1.6, "g2": second + block + 1.6}
+    head_y = guard_ring[1] - 2.5
+    ff_y = guard_ring[3] + 2.0
+    side = snap(sizes["wff"])
+    ff_middle = ff_y + side / 2
+
+    # row buses in metal 2 and metal 3, cut to each other between the strips' own vias
     for net, items in buses.items():
-        for y, right, taps in items:
-            if net in ("g1", "g2"):
-                d.box("met1", lane_x[net], y - 0.16, -0.9, y + 0.16)
-                d.via1(lane_x[net], y)
-                d.via2(lane_x[net], y)
+        for y, xs in items:
+            if net == "mid":
+                ends = (min(xs) - 0.3, max(xs) + 0.3)
+            elif net == "a":
+                ends = (straps["a"][0], max(xs) + 0.3)
             else:
-                d.box("met2", lane_x[net] - 0.3, y - 0.25, right, y + 0.25)
-                wiring.strap(d, "met2", net, [(lane_x[net], y)] + [(x, y) for x in taps], 0.5)
-                wiring.cuts(d, "via2", net, lane_x[net], y)
+                ends = (min(xs) - 0.3, straps["b"][1])
+            stitch = [v + pitch / 2 for v in xs[:-1]] if net == "mid" else [v - pitch / 2 for v in xs] + [xs[-1] + pitch / 2]
+            stitch = [v for v in stitch if ends[0] + 0.3 < v < ends[1] - 0.3 and (net != "mid" or abs(v - x["mid"]) > 0.6)]
+            for layer in ("met2", "met3"):
+                d.box(layer, ends[0], y - BUS / 2, ends[1], y + BUS / 2)
+            points = [(v, y) for v in xs + stitch]
+            if net in ("a", "b"):
+                points.append((x[net], y))
+            if net == "mid":
+                points.append((x["mid"], y))
+            wiring.strap(d, "met2", net, points, BUS)
+            wiring.strap(d, "met3", net, [(v, y) for v in stitch] + ([(x[net], y)] if net in x else []), BUS)
+            for v in stitch:
+                wiring.cuts(d, "via2", net, v, y)
+            if net in ("a", "b"):
+                wiring.array(d, "via2", net, (straps[net][0], y - BUS / 2, straps[net][1], y + BUS / 2), (x[net], y))
+
+    for net in ("g1", "g2"):
+        for y, contact in gates[net]:
+            d.box("met1", min(x[net], contact), y - 0.15, max(x[net], contact), y + 0.15)
+        d.box("met1", x[net] - 0.25, head_y, x[net] + 0.25, ff_middle + 0.3)
+
+    # a and b straps, metal 3 under metal 4 with via3 at every bus and tap
+    for net in ("a", "b"):
+        heights = sorted({snap(y) for y, _ in buses[net]} | {snap(y) for y in taps})
+        for layer in ("met3", "met4"):
+            d.box(layer, straps[net][0], head_y - 0.5, straps[net][1], ff_middle + 0.3)
+            wiring.strap(d, layer, net, [(x[net], y) for y in heights], STRAP)
+        stitched = []
+        for y in heights:
+            if not stitched or y - stitched[-1] >= 1.2:
+                wiring.array(d, "via3", net, (straps[net][0], y - 0.5, straps[net][1], y + 0.5), (x[net], y))
+                stitched.append(y)
+    d.box("met3", x["mid"] - 0.5, head_y - 0.5, x["mid"] + 0.5, ff_middle + 0.3)
+    wiring.strap(d, "met3", "mid", [(x["mid"], y) for y, _ in buses["mid"]], 1.0)
 
     # ring access points at the bottom side, for the body and deep n-well feeds
     access = {"body": (inner[0] + 4.0, (inner[1] + body_ring[1]) / 2),
               "dnw": (inner[0] + 4.0 + FEED_PITCH, (ntap[1] + ntap_ring[1]) / 2),
               "vss": (inner[0] + 4.0 + 2 * FEED_PITCH, (guard[1] + guard_ring[1]) / 2)}
-    for net, (x, y) in access.items():
-        d.mcon(x, y)
-        d.via1(x, y)
-        d.via2(x, y)
+    for net, (xa, ya) in access.items():
+        d.mcon(xa, ya)
+        d.via1(xa, ya)
+        d.via2(xa, ya)
 
-    # feeds below the guard ring, each under the lane or access point it serves
-    feeds = [("b", "bias", "sd"), ("a", "bias", "sd"), ("mid", "bias", "sd"), ("g1", "gate", "g"), ("g2", "gate", "g"),
-             ("body", "vss", "b"), ("dnw", "vddh", "dn")]
-    head_y = guard_ring[1] - 2.5
+    # feeds below the guard ring, each under the strap, lane or access point it serves
+    feeds = [("a", "bias", "sd"), ("g1", "gate", "g"), ("body", "vss", "b"), ("dnw", "vddh", "dn"), ("mid", "bias", "sd"),
+             ("g2", "gate", "g"), ("b", "bias", "sd")]
     lowest = head_y
     ends = []
     for inside, outside, key in feeds:
-        x = lane_x[inside] if inside in lane_x else access[inside][0]
-        y_lane_top = max(item[0] for item in buses[inside]) if inside in buses else access[inside][1]
-        d.box("met3", x - 0.5, head_y, x + 0.5, y_lane_top)
-        d.via2(x, head_y)
-        d.via1(x, head_y)
-        bottom = draw_resistor(d, x, head_y - 0.04, sizes["w" + key], sizes["l" + key])
-        ends.append((x, bottom, outside))
+        xf = x[inside] if inside in x else access[inside][0]
+        if inside in access:
+            d.box("met3", xf - 0.5, head_y, xf + 0.5, access[inside][1])
+        if inside not in ("g1", "g2"):
+            d.via2(xf, head_y)
+            d.via1(xf, head_y)
+        bottom = draw_resistor(d, xf, head_y - 0.04, sizes["w" + key], sizes["l" + key])
+        ends.append((xf, bottom, outside))
         lowest = min(lowest, bottom)
 
     # port buses in metal 2 below the feeds
     ports = ["gate", "bias", "vss", "vddh"]
     bus_y = {net: lowest - 2.0 - n * 1.2 for n, net in enumerate(ports)}
-    left = min(lane_x.values()) - 1.0
-    right = max(guard_ring[2], max(x for x, _, _ in ends) + 1.0)
+    left, right = straps["a"][0], straps["b"][1]
     for net, y in bus_y.items():
         d.box("met2", left, y - 0.3, right, y + 0.3)
-    for x, bottom, net in ends:
-        d.box("met1", x - 0.165, bus_y[net], x + 0.165, bottom)
-        d.via1(x, bus_y[net])
+    for xf, bottom, net in ends:
+        d.box("met1", xf - 0.165, bus_y[net], xf + 0.165, bottom)
+        d.via1(xf, bus_y[net])
     x_vss = access["vss"][0]
     d.box("met3", x_vss - 0.5, bus_y["vss"], x_vss + 0.5, access["vss"][1])
     d.via2(x_vss, bus_y["vss"])
 
-    # feed-forward mims above the guard ring: a-g1, g1-mid, mid-g2, g2-b, top plate first
-    side = snap(sizes["wff"])
-    y = guard_ring[3] + 2.0
-    x_mim = guard_ring[0] + 2.0
-    for top, bottom in (("a", "g1"), ("g1", "mid"), ("mid", "g2"), ("g2", "b")):
-        d.box("capm", x_mim, y, x_mim + side, y + side)
-        d.box("met3", x_mim - PLATE, y - PLATE, x_mim + side + PLATE, y + side + PLATE)
-        d.box("met4", x_mim + 0.2, y + 0.2, x_mim + side - 0.2, y + side - 0.2)
-        d.pad("via3", x_mim + side / 2, y + side / 2, 0.1)
-        middle = y + side / 2
-        # top plate to its lane in metal 4, bottom plate down through metal 2
-        d.box("met4", lane_x[top] - 0.19, middle - 0.19, x_mim + side / 2, middle + 0.19)
-        d.via3(lane_x[top], middle)
-        d.via2(x_mim - 0.45, middle)
-        d.box("met2", lane_x[bottom] - 0.185, middle - 0.185, x_mim - 0.45, middle + 0.185)
-        d.via2(lane_x[bottom], middle)
-        lane_top = middle
-        for net in (top, bottom):
-            d.box("met3", lane_x[net] - 0.5, guard_ring[3], lane_x[net] + 0.5, lane_top + 0.3)
-        y += max(side + 2.4, 3.0)
-    # each lane runs from its lowest bus to its highest mim connection
-    ports = {"a": head_y + 1.0, "b": head_y + 2.0}
-    for net in names:
-        top_here = max([item[0] for item in buses[net]] + [guard_ring[3]])
-        d.box("met3", lane_x[net] - 0.5, head_y, lane_x[net] + 0.5, top_here + 0.3)
-        if net in ("a", "b", "mid"):
-            heights = [item[0] for item in buses[net]] + ([ports[net]] if net in ports else [])
-            wiring.strap(d, "met3", net, [(lane_x[net], y_here) for y_here in heights], 1.0)
-    box = (left, bus_y["vddh"] - 0.3, right, y)
-    return cell, {"lanes": lane_x, "buses": bus_y, "box": box, "head": head_y, "strips": strips,
-                  "ports": {net: (net, "met3", snap(lane_x[net]), snap(y_here)) for net, y_here in ports.items()}}
+    # feed-forward mims in one row above the guard ring, each between the two lanes it joins
+    places = [("a", "g1"), ("g1", "mid"), ("mid", "g2"), ("g2", "b")]
+    for top, bottom in places:
+        if top == "a":
+            x_mim = straps["a"][1] + 1.5
+        elif bottom == "b":
+            x_mim = straps["b"][0] - 1.4 - side
+        else:
+            x_mim = x[top] + 2.0
+        d.box("capm", x_mim, ff_y, x_mim + side, ff_y + side)
+        d.box("met3", x_mim - PLATE, ff_y - PLATE, x_mim + side + PLATE, ff_y + side + PLATE)
+        d.box("met4", x_mim + 0.2, ff_y + 0.2, x_mim + side - 0.2, ff_y + side - 0.2)
+        d.pad("via3", x_mim + side / 2, ff_middle, 0.1)
+        # top plate left in metal 4, bottom plate right in metal 3
+        target = straps["a"][1] - 0.5 if top == "a" else x[top]
+        d.box("met4", target - 0.3, ff_middle - 0.3, x_mim + side / 2, ff_middle + 0.3)
+        if bottom == "b":
+            # the plate meets the wide strap over its whole height, so that no narrow neck joins two wide shapes
+            d.box("met3", x_mim, ff_y - PLATE, straps["b"][1], ff_y + side + PLATE)
+        else:
+            d.box("met3", x_mim + side, ff_middle - 0.3, x[bottom] + 0.3, ff_middle + 0.3)
+        if top in ("g1", "g2", "mid"):
+            d.via3(x[top], ff_middle)
+        if bottom in ("g1", "g2"):
+            d.via2(x[bottom], ff_middle)
+            d.via1(x[bottom], ff_middle)
+    for net in ("g1", "g2"):
+        d.via2(x[net], ff_middle)
+        d.via1(x[net], ff_middle)
+
+    box = (left, bus_y["vddh"] - 0.3, right, ff_y + side + PLATE)
+    return cell, {"box": box, "buses": bus_y, "straps": straps, "x": x, "rows": (0.0, rows_top), "strips": strips,
+                  "head": head_y}
 
 
 def moved_node(node, place, names):
