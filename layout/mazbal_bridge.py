@@ -24,7 +24,7 @@ LAYERS = {
     "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "rpm": (86, 20), "hvi": (75, 20), "hvntm": (125, 20),
 }
-LABELS = {"met2": (69, 5), "met3": (70, 5)}
+LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 GRID = 0.005
 STRIP = 0.58          # contacted strip between gates, as the schematic's junction areas assume
@@ -205,8 +205,9 @@ class Wiring:
     def __init__(self):
         self.resistors = []
 
-    def strap(self, d, layer, net, points, width):
-        """A straight strap through the points, drawn as one box, with a resistor between neighbouring points."""
+    def strap(self, d, layer, net, points, width, square=True):
+        """A straight strap through the points, drawn as one box, with a resistor between neighbouring points.
+        A square strap runs half its width past its end points, a flat one stops at them."""
         points = [(snap(x), snap(y)) for x, y in points]
         xs, ys = {x for x, _ in points}, {y for _, y in points}
         if len(xs) > 1 and len(ys) > 1:
@@ -214,7 +215,12 @@ class Wiring:
         if layer not in SHEET or width <= 0:
             raise LayoutError(f"{net} strap on {layer} is {width} um wide")
         half = width / 2
-        d.box(layer, min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)
+        if square:
+            d.box(layer, min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)
+        elif len(xs) > 1:
+            d.box(layer, min(xs), min(ys) - half, max(xs), max(ys) + half)
+        else:
+            d.box(layer, min(xs) - half, min(ys), max(xs) + half, max(ys))
         ordered = sorted(set(points))
         for one, two in zip(ordered, ordered[1:]):
             length = abs(two[0] - one[0]) + abs(two[1] - one[1])
@@ -238,8 +244,8 @@ class Wiring:
         rows = int((y1 - y0 - 2 * margin - size) / (size + space) + 1e-6) + 1
         if x1 - x0 < 2 * margin + size or y1 - y0 < 2 * margin + size:
             raise LayoutError(f"{net} {kind} array does not fit {box}")
-        left = (x0 + x1) / 2 - ((columns - 1) * (size + space)) / 2
-        bottom = (y0 + y1) / 2 - ((rows - 1) * (size + space)) / 2
+        left = snap((x0 + x1) / 2 - ((columns - 1) * (size + space)) / 2)
+        bottom = snap((y0 + y1) / 2 - ((rows - 1) * (size + space)) / 2)
         for i in range(columns):
             for j in range(rows):
                 d.pad(kind, left + i * (size + space), bottom + j * (size + space), size / 2)
@@ -247,6 +253,30 @@ class Wiring:
         x, y = (snap(v) for v in (at or ((x0 + x1) / 2, (y0 + y1) / 2)))
         self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / (columns * rows), kind, box))
         return columns * rows
+
+    def column(self, d, kind, net, x, low, high, node):
+        """Vias one above another from low to high on a strip, kept as their cuts in parallel at the node."""
+        size, space, margin = CUT_RULES[kind]
+        enclosure = 0.085 if kind == "via1" else margin
+        count = int((high - low - 2 * enclosure - size) / (size + space) + 1e-6) + 1
+        if high - low < 2 * enclosure + size:
+            raise LayoutError(f"{net} {kind} column does not fit {low} to {high}")
+        bottom = snap((low + high) / 2 - (count - 1) * (size + space) / 2)
+        for n in range(count):
+            d.pad(kind, x, bottom + n * (size + space), size / 2)
+        lower, upper = CUT_LAYERS[kind]
+        x, y = snap(node[0]), snap(node[1])
+        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / count, kind,
+                               (x - size / 2, low, x + size / 2, high)))
+
+    def pair(self, d, kind, net, x, y, offset):
+        """Two vias offset above and below a node, kept as two cuts in parallel at the node."""
+        getattr(d, kind)(x, y - offset)
+        getattr(d, kind)(x, y + offset)
+        lower, upper = CUT_LAYERS[kind]
+        x, y = snap(x), snap(y)
+        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / 2, kind,
+                               (x - 0.1, y - offset - 0.1, x + 0.1, y + offset + 0.1)))
 
     def moved(self, place, names):
         """The same resistors under a placement and a renaming of nets."""
@@ -493,6 +523,7 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
     for k, count in enumerate(counts):
         y0 = k * row_height
         diff_bottom, diff_top = y0 + 1.5, y0 + 1.5 + finger_width
+        centre = (diff_bottom + diff_top) / 2
         row_width = count * pitch + STRIP
         middle = []
         for device, outer, gate, x0 in (("m1", "a", "g1", 0.0), ("m2", "b", "g2", second)):
@@ -510,13 +541,13 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
                     d.pad("mcon", xs, first + n * 0.38, 0.085)
                 d.box("li", xs - 0.085, first - 0.165, xs + 0.085, last + 0.165)
                 if strip % 2 == 0:
-                    d.box("met1", xs - 0.16, y0 + 0.3, xs + 0.16, last + 0.145)
-                    wiring.cuts(d, "via1", "mid", xs, y0 + 0.5)
+                    d.box("met1", xs - 0.16, y0 + 0.18, xs + 0.16, last + 0.145)
+                    wiring.column(d, "via1", "mid", xs, y0 + 0.18, min(last + 0.145, centre - 0.225), (xs, y0 + 0.5))
                     middle.append(xs)
                     strips[device].append(("mid", "met1", snap(xs), snap(y0 + 0.5)))
                 else:
                     d.box("met1", xs - 0.16, first - 0.145, xs + 0.16, diff_top + 1.9)
-                    wiring.cuts(d, "via1", outer, xs, diff_top + 1.5)
+                    wiring.column(d, "via1", outer, xs, max(first - 0.145, centre + 0.225), diff_top + 1.85, (xs, diff_top + 1.5))
                     outers.append(xs)
                     strips[outer].append((outer, "met1", snap(xs), snap(diff_top + 1.5)))
             for finger in range(count):
@@ -532,8 +563,8 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
             d.pad("npc", contact, diff_top + 0.6, 0.185)
             d.mcon(contact, diff_top + 0.6)
             gates[gate].append((diff_top + 0.6, contact))
-            buses[outer].append((diff_top + 1.5, outers))
-        buses["mid"].append((y0 + 0.5, middle))
+            buses[outer].append((diff_top + 1.5, centre + 0.225, diff_top + 1.85, outers))
+        buses["mid"].append((y0 + 0.5, y0, centre - 0.225, middle))
     rows_top = len(counts) * row_height - 0.3
     last_top = (len(counts) - 1) * row_height + 1.5 + finger_width
     for x0 in (0.0, second):
@@ -572,9 +603,9 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
     side = snap(sizes["wff"])
     ff_middle = ff_y + side / 2
 
-    # row buses in metal 2 and metal 3, cut to each other between the strips' own vias
+    # row buses over half of each row, in metal 2, 3 and 4, cut to each other along every strip
     for net, items in buses.items():
-        for y, xs in items:
+        for y, low, high, xs in items:
             if net == "mid":
                 ends = (min(xs) - 0.3, max(xs) + 0.3)
             elif net == "a":
@@ -583,19 +614,19 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
                 ends = (min(xs) - 0.3, straps["b"][1])
             stitch = [v + pitch / 2 for v in xs[:-1]] if net == "mid" else [v - pitch / 2 for v in xs] + [xs[-1] + pitch / 2]
             stitch = [v for v in stitch if ends[0] + 0.3 < v < ends[1] - 0.3 and (net != "mid" or abs(v - x["mid"]) > 0.6)]
-            for layer in ("met2", "met3"):
-                d.box(layer, ends[0], y - BUS / 2, ends[1], y + BUS / 2)
-            points = [(v, y) for v in xs + stitch]
-            if net in ("a", "b"):
-                points.append((x[net], y))
-            if net == "mid":
-                points.append((x["mid"], y))
-            wiring.strap(d, "met2", net, points, BUS)
-            wiring.strap(d, "met3", net, [(v, y) for v in stitch] + ([(x[net], y)] if net in x else []), BUS)
+            width = high - low
+            for layer in ("met2", "met3", "met4"):
+                d.box(layer, ends[0], low, ends[1], high)
+            outside = [(x[net], y)] if net in x else []
+            wiring.strap(d, "met2", net, [(v, y) for v in xs + stitch] + outside, width, square=False)
+            wiring.strap(d, "met3", net, [(v, y) for v in xs + stitch] + outside, width, square=False)
+            wiring.strap(d, "met4", net, [(v, y) for v in xs] + outside, width, square=False)
             for v in stitch:
-                wiring.cuts(d, "via2", net, v, y)
+                wiring.column(d, "via2", net, v, low, high, (v, y))
+            for v in xs:
+                wiring.column(d, "via3", net, v, low, high, (v, y))
             if net in ("a", "b"):
-                wiring.array(d, "via2", net, (straps[net][0], y - BUS / 2, straps[net][1], y + BUS / 2), (x[net], y))
+                wiring.array(d, "via2", net, (straps[net][0], low, straps[net][1], high), (x[net], y))
 
     for net in ("g1", "g2"):
         for y, contact in gates[net]:
@@ -604,7 +635,7 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
 
     # a and b straps, metal 3 under metal 4 with via3 at every bus and tap
     for net in ("a", "b"):
-        heights = sorted({snap(y) for y, _ in buses[net]} | {snap(y) for y in taps})
+        heights = sorted({snap(item[0]) for item in buses[net]} | {snap(y) for y in taps})
         for layer in ("met3", "met4"):
             d.box(layer, straps[net][0], head_y - 0.5, straps[net][1], ff_middle + 0.3)
             wiring.strap(d, layer, net, [(x[net], y) for y in heights], STRAP)
@@ -614,7 +645,7 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
                 wiring.array(d, "via3", net, (straps[net][0], y - 0.5, straps[net][1], y + 0.5), (x[net], y))
                 stitched.append(y)
     d.box("met3", x["mid"] - 0.5, head_y - 0.5, x["mid"] + 0.5, ff_middle + 0.3)
-    wiring.strap(d, "met3", "mid", [(x["mid"], y) for y, _ in buses["mid"]], 1.0)
+    wiring.strap(d, "met3", "mid", [(x["mid"], item[0]) for item in buses["mid"]], 1.0)
 
     # ring access points at the bottom side, for the body and deep n-well feeds
     access = {"body": (inner[0] + 4.0, (inner[1] + body_ring[1]) / 2),
@@ -784,135 +815,276 @@ def bank_resistance(resistors, bank, code):
     return series_resistance(resistors, flows.items())
 
 
+def split_mims(mims):
+    """The unit mims (the most common size) and the rest, the fixed mims."""
+    sizes = [(m[3], m[4]) for m in mims]
+    unit = max(set(sizes), key=sizes.count)
+    return [m for m in mims if (m[3], m[4]) == unit], [m for m in mims if (m[3], m[4]) != unit]
+
+
+def draw_unit(d, x, y, side, dummy=False):
+    """A unit mim with capm's lower left corner at (x, y): capm, its metal-3 plate and metal-4 top plate."""
+    d.box("capm", x, y, x + side, y + side)
+    d.box("met3", x - PLATE, y - PLATE, x + side + PLATE, y + side + PLATE)
+    d.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+    step = 0.8
+    count = max(1, int((side - 0.68) / step) + 1)
+    start = (side - (count - 1) * step) / 2
+    for i in range(count):
+        for j in range(count):
+            d.pad("via3", x + start + i * step, y + start + j * step, 0.1)
+    return snap(x + side / 2), snap(y + side / 2)
+
+
+def top_plate_box(x, y, side, left=None):
+    """The largest box on a unit's top plate, from left on, centred on one of its via3 cuts, so that via4 cuts
+    1.6 um apart stand exactly over via3 cuts."""
+    step = 0.8
+    count = max(1, int((side - 0.68) / step) + 1)
+    start = (side - (count - 1) * step) / 2
+    low, high = (x + 0.2 if left is None else left), x + side - 0.2
+    grid = [x + start + n * step for n in range(count)]
+    cx = min(grid, key=lambda v: abs(v - (low + high) / 2))
+    cy = y + start + min(range(count), key=lambda n: abs(start + n * step - side / 2)) * step
+    half_x = min(cx - low, high - cx)
+    half_y = min(cy - y - 0.2, y + side - 0.2 - cy)
+    return (cx - half_x, cy - half_y, cx + half_x, cy + half_y)
+
+
 def build(bridge=BRIDGE, switch=SWITCH):
     ports, mims, switches = read_bridge(bridge)
     stack = read_switch(switch)
+    units, fixed = split_mims(mims)
+    if len(fixed) != 2:
+        raise LayoutError(f"{len(fixed)} mims differ from the unit, the drawing places the two fixed mims")
+    unit = units[0][3]
+    pitch = unit + MIM_SPACE
     lib = gdstk.Library("mazbal_bridge", unit=1e-6, precision=1e-9)
     top = lib.new_cell("mazbal_bridge")
     d = Drawing(top)
     wiring = Wiring()
 
-    # switch columns, c1 at the left and c2 mirrored at the right
-    banks = {"c1": [s for s in switches if s[0].startswith("xs1")], "c2": [s for s in switches if s[0].startswith("xs2")]}
-    if len(banks["c1"]) + len(banks["c2"]) != len(switches):
-        raise LayoutError("every switch must belong to bank c1 (xs1*) or c2 (xs2*)")
-    drawn = {}
-    for bank, items in banks.items():
-        for name, nets, sizes in items:
-            inside = Wiring()
-            cell, info = draw_switch(lib, f"mazbal_bridge_{name}", sizes, stack["l"], inside)
-            info["wiring"] = inside
-            drawn[name] = (cell, info, nets)
+    # legs by bit: each switch with its units on the tx side (a) and on the far side (b)
+    legs = {}
+    for name, nets, sizes in switches:
+        if not re.fullmatch(r"xs[12][0-3]", name):
+            raise LayoutError(f"switch {name} is not xs1N or xs2N")
+        bank, bit = "c" + name[2], int(name[3])
+        a_side = [m for m in units if nets[0] in (m[1], m[2])]
+        b_side = [m for m in units if nets[1] in (m[1], m[2])]
+        legs[bank, bit] = {"name": name, "nets": nets, "sizes": sizes, "a": a_side, "b": b_side}
+    for bit in range(4):
+        for bank in ("c1", "c2"):
+            if (bank, bit) not in legs:
+                raise LayoutError(f"bank {bank} has no bit-{bit} switch")
+        if legs["c1", bit]["sizes"] != legs["c2", bit]["sizes"]:
+            raise LayoutError(f"the two bit-{bit} switches differ, the banks are drawn alike")
 
-    lane_nets = {"c1": [], "c2": []}
-    for bank in banks:
-        for name, nets, _ in banks[bank]:
-            lane_nets[bank] += [nets[0], nets[1]]
-    lane_nets["c1"] += ["tx", "ant", "vss", "vddh"]
-    lane_nets["c2"] += ["tx", "bal", "vss", "vddh"]
+    # switch outlines from a first drawing
+    scratch = gdstk.Library()
+    outline = {}
+    for bit in range(4):
+        _, info = draw_switch(scratch, f"outline{bit}", legs["c1", bit]["sizes"], stack["l"], Wiring())
+        outline[bit] = info
+    width = max(info["box"][2] - info["box"][0] for info in outline.values())
 
-    widths = {bank: max(drawn[name][1]["box"][2] - drawn[name][1]["box"][0] for name, _, _ in banks[bank]) for bank in banks}
-    lanes_width = {bank: len(nets) * LANE for bank, nets in lane_nets.items()}
+    # columns, left to right: ant trunk, c1 b units, c1 switches, c1 a units, vss and vddh, c2 a units,
+    # c2 switches, c2 b units, bal trunk; every gap beside a capm keeps 1.34 um from unrelated metal 3
+    trunk = 12.0
+    columns = {}
+    columns["ant"] = (0.0, trunk)
+    columns["c1b"] = trunk + 1.5
+    columns["vss1"] = (columns["c1b"] + unit + 1.5, columns["c1b"] + unit + 2.5)
+    columns["s1"] = (columns["vss1"][1] + 0.6, columns["vss1"][1] + 0.6 + width)
+    columns["c1a"] = columns["s1"][1] + 1.5
+    columns["vss"] = (columns["c1a"] + unit + 1.5, columns["c1a"] + unit + 2.5)
+    columns["vddh"] = (columns["vss"][1] + 0.6, columns["vss"][1] + 1.6)
+    columns["c2a"] = columns["vddh"][1] + 1.5
+    columns["s2"] = (columns["c2a"] + unit + 1.5, columns["c2a"] + unit + 1.5 + width)
+    columns["c2b"] = columns["s2"][1] + 1.5
+    columns["vss2"] = (columns["c2b"] + unit + 1.5, columns["c2b"] + unit + 2.5)
+    columns["bal"] = (columns["vss2"][1] + 0.6, columns["vss2"][1] + 0.6 + trunk)
+    centre = {key: (sum(value) / 2 if isinstance(value, tuple) else value + unit / 2) for key, value in columns.items()}
 
-    # mim array on top, centred between the two lane groups
-    array_x = lanes_width["c1"] + 4.0
-    tracks, array_box, plates = draw_array(d, wiring, mims, array_x, 0.0)
-    array_width = array_box[2] - array_box[0]
-    span = max(array_width, widths["c1"] + widths["c2"] + 12.0)
-    right_lanes = array_x + span + 4.0
-    lane_x = {"c1": {net: n * LANE + 0.5 for n, net in enumerate(reversed(lane_nets["c1"]))},
-              "c2": {net: right_lanes + n * LANE + 0.5 for n, net in enumerate(lane_nets["c2"])}}
+    # fixed mims in a row of their own at the top, c1's beside the ant trunk and c2's beside the bal trunk
+    plates = {}
+    side = max(m[3] for m in fixed)
+    fixed_y = -side
+    by_bank = {("c1" if "ant" in (m[1], m[2]) else "c2"): m for m in fixed}
+    if sorted(by_bank) != ["c1", "c2"]:
+        raise LayoutError("the fixed mims are not one from tx to ant and one from bal to tx")
+    tx_row = fixed_y + side / 2
+    one = by_bank["c1"]
+    x1 = columns["ant"][1] + PLATE
+    cx, cy = draw_unit(d, x1, fixed_y, one[3])
+    wiring.strap(d, "met3", "ant", [(cx, cy), (centre["ant"], cy)], one[3] + 2 * PLATE, square=False)
+    wiring.array(d, "via4", "tx", top_plate_box(x1, fixed_y, one[3], columns["ant"][1] + 2.0), (cx, cy))
+    plates[one[0]] = (("tx", "met4", cx, cy), ("ant", "met3", cx, cy))
+    tx_nodes = [("tx", "met5", cx, cy)]
+    two = by_bank["c2"]
+    x2 = columns["bal"][0] - 1.5 - two[3]
+    cx, cy = draw_unit(d, x2, fixed_y, two[3])
+    wiring.strap(d, "met4", "bal", [(cx, cy), (centre["bal"], cy)], two[3] - 0.4, square=False)
+    island = (x2 - 4.0, fixed_y + 0.2, x2 - 1.0, fixed_y + two[3] - 0.2)
+    d.box("met3", island[0] - 0.1, fixed_y - PLATE, x2, fixed_y + two[3] + PLATE)
+    d.box("met4", *island)
+    island_centre = (snap((island[0] + island[2]) / 2), cy)
+    wiring.strap(d, "met3", "tx", [(cx, cy), island_centre], two[3] + 2 * PLATE, square=False)
+    wiring.array(d, "via3", "tx", island, island_centre)
+    wiring.array(d, "via4", "tx", island, island_centre)
+    plates[two[0]] = (("bal", "met4", cx, cy), ("tx", "met3", cx, cy))
+    tx_nodes.append(("tx", "met5", *island_centre))
 
-    # switches below the array, c1 left, c2 right and mirrored
-    y_cursor = {"c1": array_box[1] - 8.0, "c2": array_box[1] - 8.0}
-    lowest = array_box[1]
-    connections = []
+    # switch bands below, bit 3 first
+    top_y = fixed_y - 3.0
+    y = top_y
+    bands = {}
+    for bit in (3, 2, 1, 0):
+        x0, y0, x1, y1 = outline[bit]["box"]
+        # origins on a 0.01 um grid, where the extraction names each deep n-well by its corner
+        oy = math.floor((y - y1) * 100 + 1e-6) / 100
+        rows = outline[bit]["rows"]
+        bands[bit] = {"oy": oy, "centre": oy + (rows[0] + rows[1]) / 2, "low": oy + y0, "high": oy + y1}
+        y = oy + y0 - 1.0
+    bottom_y = y + 1.0
+    slots = int((top_y - bottom_y + MIM_SPACE) / pitch)
+    slot_y = [top_y - unit - n * pitch for n in range(slots)]
+
+    # each bit takes the slots nearest its switch rows, the rest are dummies
+    active = {}
+    free = set(range(slots))
+    for bit in (3, 2, 1, 0):
+        count = len(legs["c1", bit]["a"])
+        near = sorted(free, key=lambda n: abs(slot_y[n] + unit / 2 - bands[bit]["centre"]))[:count]
+        if len(near) < count:
+            raise LayoutError(f"no room for the bit-{bit} units")
+        free -= set(near)
+        active[bit] = sorted(near)
+
+    # unit columns: each active unit's plate runs flat into its strap or trunk, every dummy into its supply
+    strap_x = {}
     for bank in ("c1", "c2"):
-        # the least bit nearest the array, so the longest lanes load the widest legs
-        for name, nets, sizes in sorted(banks[bank], key=lambda s: s[2]["w"]):
-            cell, info, _ = drawn[name]
-            x0, y0, x1, y1 = info["box"]
-            height = y1 - y0
-            oy = y_cursor[bank] - y1
+        ox = columns["s1"][0] if bank == "c1" else columns["s2"][0]
+        for bit in range(4):
+            x0 = outline[bit]["box"][0]
             if bank == "c1":
-                ox = array_x - x0
-                top.add(gdstk.Reference(cell, (snap(ox), snap(oy))))
-                place = lambda x, y, ox=ox, oy=oy: (x + ox, y + oy)
+                origin = round(ox + width - (width - (outline[bit]["box"][2] - x0)) / 2 + x0, 2)
+                strap_x[bank, bit] = {"a": origin - outline[bit]["x"]["a"], "b": origin - outline[bit]["x"]["b"], "origin": origin}
             else:
-                ox = array_x + span + x0
-                top.add(gdstk.Reference(cell, (snap(ox), snap(oy)), rotation=math.pi, x_reflection=True))
-                place = lambda x, y, ox=ox, oy=oy: (ox - x, y + oy)
-            y_cursor[bank] = y_cursor[bank] - height - 9.0
-            lowest = min(lowest, y_cursor[bank])
-            connections.append((bank, name, nets, info, place))
-            names = {"a": nets[0], "b": nets[1], "mid": f"{name}_mid"}
-            moved = info["wiring"].moved(place, names)
+                origin = round(ox + (width - (outline[bit]["box"][2] - x0)) / 2 - x0, 2)
+                strap_x[bank, bit] = {"a": origin + outline[bit]["x"]["a"], "b": origin + outline[bit]["x"]["b"], "origin": origin}
+    taps = {}
+    supplies = {"c1b": ("vss", "vss1"), "c1a": ("vss", "vss"), "c2a": ("vddh", "vddh"), "c2b": ("vss", "vss2")}
+    for column in ("c1b", "c1a", "c2a", "c2b"):
+        bank, side_name = "c" + column[1], column[2]
+        xc = columns[column]
+        supply, lane = supplies[column]
+        used = {}
+        for bit in range(4):
+            for n, mim in zip(active[bit], legs[bank, bit][side_name]):
+                used[n] = (bit, mim)
+        for n in range(slots):
+            ys = slot_y[n]
+            cx, cy = draw_unit(d, xc, ys, unit)
+            if n not in used:
+                # dummy: plate and top plate both to the supply lane beside it
+                lane_x = columns[lane]
+                far = lane_x[1] if lane_x[0] > xc else lane_x[0]
+                d.box("met3", min(xc, far), ys - PLATE, max(xc + unit, far), ys + unit + PLATE)
+                d.box("met4", min(cx, lane_x[0]), ys + 0.2, max(cx, lane_x[1]), ys + unit - 0.2)
+                d.box("via3", lane_x[0] + 0.4, ys + 1.0, lane_x[1] - 0.4, ys + 1.2)
+                for k in range(int((unit - 2.0) / 0.4)):
+                    d.pad("via3", sum(lane_x) / 2, ys + 1.1 + k * 0.4, 0.1)
+                continue
+            bit, mim = used[n]
+            name, top_net, bottom_net = mim[0], mim[1], mim[2]
+            plates[name] = ((top_net, "met4", cx, cy), (bottom_net, "met3", cx, cy))
+            taps.setdefault((bank, bit), []).append(cy)
+            a_net, b_net = legs[bank, bit]["nets"][:2]
+            if side_name == "a":
+                wiring.strap(d, "met3", a_net, [(cx, cy), (strap_x[bank, bit]["a"], cy)], unit + 2 * PLATE, square=False)
+                wiring.array(d, "via4", "tx", top_plate_box(xc, ys, unit), (cx, cy))
+                tx_nodes.append(("tx", "met5", cx, cy))
+            elif bank == "c1":
+                wiring.strap(d, "met4", b_net, [(cx, cy), (strap_x[bank, bit]["b"], cy)], unit - 0.4, square=False)
+                wiring.strap(d, "met3", "ant", [(cx, cy), (centre["ant"], cy)], unit + 2 * PLATE, square=False)
+            else:
+                wiring.strap(d, "met3", b_net, [(cx, cy), (strap_x[bank, bit]["b"], cy)], unit + 2 * PLATE, square=False)
+                wiring.strap(d, "met4", "bal", [(cx, cy), (centre["bal"], cy)], unit - 0.4, square=False)
+
+    # switches, c1 mirrored so that its a strap faces the middle
+    placed = []
+    for bank in ("c1", "c2"):
+        for bit in range(4):
+            leg = legs[bank, bit]
+            oy = bands[bit]["oy"]
+            inside = Wiring()
+            local = [snap(value - oy) for value in taps.get((bank, bit), [])]
+            cell, info = draw_switch(lib, f"mazbal_bridge_{leg['name']}", leg["sizes"], stack["l"], inside, local)
+            origin = strap_x[bank, bit]["origin"]
+            if bank == "c1":
+                top.add(gdstk.Reference(cell, (snap(origin), snap(oy)), rotation=math.pi, x_reflection=True))
+                place = lambda x, y, ox=origin, oy=oy: (ox - x, y + oy)
+            else:
+                top.add(gdstk.Reference(cell, (snap(origin), snap(oy))))
+                place = lambda x, y, ox=origin, oy=oy: (ox + x, y + oy)
+            names = {"a": leg["nets"][0], "b": leg["nets"][1], "mid": f"{leg['name']}_mid"}
+            moved = inside.moved(place, names)
             wiring.resistors += moved.resistors
             info["placed"] = {key: [moved_node(node, place, names) for node in items] for key, items in info["strips"].items()}
-            info["placed_ports"] = {key: moved_node(node, place, names) for key, node in info["ports"].items()}
+            placed.append((bank, leg["name"], leg["nets"], info))
 
-    # channel tracks to the lanes of their bank; tx and vss reach both sides, so C1 and C2 see alike
-    reach = {}
+            # port buses: gate and bias labelled, vss and vddh out to their lanes under the unit columns
+            gate, bias = leg["nets"][2:4]
+            for net, key in ((gate, "gate"), (bias, "bias")):
+                xs, ys = place(info["x"]["mid"], info["buses"][key])
+                d.label("met2", net, xs, ys)
+            ends = [place(info["box"][0], 0)[0], place(info["box"][2], 0)[0]]
+            for net, lanes in (("vss", ("vss1" if bank == "c1" else "vss2", "vss")), ("vddh", ("vddh",))):
+                ys = info["buses"][net] + oy
+                reach = [ends[0], ends[1]] + [centre[lane] for lane in lanes]
+                d.box("met2", min(reach), ys - 0.3, max(reach), ys + 0.3)
+                for lane in lanes:
+                    d.via2(centre[lane], ys)
 
-    def meet(bank, net, y):
-        reach.setdefault((bank, net), []).append(y)
+    # trunks and supply lanes over the whole height
+    for net in ("ant", "bal"):
+        x0, x1 = columns[net]
+        heights = sorted({snap(node[3]) for name, pair in plates.items() for node in pair if node[0] == net} | {snap(-2.0)})
+        for layer in ("met3", "met4", "met5"):
+            d.box(layer, x0, bottom_y, x1, 0.0)
+            wiring.strap(d, layer, net, [(centre[net], value) for value in heights], trunk, square=False)
+        for n, value in enumerate(heights):
+            gaps = [abs(value - other) for other in heights[max(0, n - 1):n + 2] if other != value]
+            half = min([5.0] + [gap / 2 - 0.5 for gap in gaps])
+            box = (x0, max(bottom_y + 0.1, value - half), x1, min(-0.1, value + half))
+            wiring.array(d, "via3", net, box, (centre[net], value))
+            wiring.array(d, "via4", net, box, (centre[net], value))
+        d.label("met3", net, centre[net], -2.0)
+    for lane in ("vss1", "vss", "vddh", "vss2"):
+        d.box("met3", columns[lane][0], bottom_y, columns[lane][1], top_y)
+    d.label("met3", "vss", centre["vss"], bottom_y + 1.0)
+    d.label("met3", "vddh", centre["vddh"], bottom_y + 1.0)
 
-    for net, items in tracks.items():
-        rows = {}
-        for y, x in items:
-            rows.setdefault(y, []).append(x)
-        banks_here = [bank for bank in ("c1", "c2") if net in lane_x[bank]]
-        if not banks_here:
-            raise LayoutError(f"no lane for {net}")
-        for y, xs in rows.items():
-            for bank in banks_here:
-                xl = lane_x[bank][net]
-                d.box("met2", min(xs + [xl]) - 0.3, y - 0.25, max(xs + [xl]) + 0.3, y + 0.25)
-                wiring.strap(d, "met2", net, [(x, y) for x in xs + [xl]], 0.5)
-                wiring.cuts(d, "via2", net, xl, y)
-                meet(bank, net, y)
+    # tx: one metal-5 plane over the fixed row and the a units, kept 1.6 um from the trunks
+    spine = (columns["c1a"] - 1.0, columns["c2a"] + unit + 1.0)
+    d.box("met5", columns["ant"][1] + 1.6, fixed_y - PLATE, island[2], 0.0)
+    d.box("met5", spine[0], bottom_y, spine[1], fixed_y)
+    port = (snap(sum(spine) / 2), snap(tx_row))
+    d.label("met5", "tx", *port)
+    row = [node for node in tx_nodes if node[3] == snap(tx_row)]
+    wiring.strap(d, "met5", "tx", [node[2:] for node in row] + [port], side, square=False)
+    ladder = sorted({node[3] for node in tx_nodes if node not in row} | {port[1]})
+    wiring.strap(d, "met5", "tx", [(port[0], value) for value in ladder], spine[1] - spine[0], square=False)
+    for node in tx_nodes:
+        if node not in row:
+            wiring.strap(d, "met5", "tx", [node[2:], (port[0], node[3])], pitch, square=False)
 
-    # switch ports: a and b to the bank lanes, vss and vddh buses to theirs, gate and bias labelled
-    for bank, name, nets, info, place in connections:
-        a, b, gate, bias = nets[:4]
-        lanes = lane_x[bank]
-        for net, inner in ((a, "a"), (b, "b")):
-            xs, ys = place(info["lanes"][inner], info["head"] + (1.0 if inner == "a" else 2.0))
-            wiring.cuts(d, "via2", net, xs, ys)
-            d.box("met2", min(xs, lanes[net]) - 0.3, ys - 0.25, max(xs, lanes[net]) + 0.3, ys + 0.25)
-            wiring.strap(d, "met2", net, [(xs, ys), (lanes[net], ys)], 0.5)
-            wiring.cuts(d, "via2", net, lanes[net], ys)
-            meet(bank, net, ys)
-        for net, key in (("vss", "vss"), ("vddh", "vddh")):
-            xs, ys = place(info["lanes"]["b"], info["buses"][key])
-            d.box("met2", min(xs, lanes[net]) - 0.3, ys - 0.3, max(xs, lanes[net]) + 0.3, ys + 0.3)
-            d.via2(lanes[net], ys)
-            meet(bank, net, ys)
-        for net, key in ((gate, "gate"), (bias, "bias")):
-            xs, ys = place(info["lanes"]["b"], info["buses"][key])
-            d.label("met2", net, xs, ys)
-
-    # the two sides' supply lanes meet below the lowest switch
-    for n, net in enumerate(("vss", "vddh")):
-        y = lowest + 0.5 + n * 1.2
-        d.box("met2", lane_x["c1"][net] - 0.3, y - 0.3, lane_x["c2"][net] + 0.3, y + 0.3)
-        for bank in ("c1", "c2"):
-            d.via2(lane_x[bank][net], y)
-            meet(bank, net, y)
-
-    # each lane of metal 3 runs only as far as its connections
-    for (bank, net), heights in reach.items():
-        x = lane_x[bank][net]
-        d.box("met3", x - 0.5, min(heights) - 0.5, x + 0.5, max(heights) + 0.5)
-        wiring.strap(d, "met3", net, [(x, y) for y in heights], 1.0)
-    for bank, net in (("c1", "tx"), ("c1", "ant"), ("c2", "bal"), ("c1", "vss"), ("c1", "vddh")):
-        d.label("met3", net, lane_x[bank][net], min(reach[bank, net]))
-    missing = [port for port in ports if port not in {label.text for label in top.labels}]
+    missing = [port_name for port_name in ports if port_name not in {label.text for label in top.labels}]
     if missing:
         raise LayoutError(f"ports without a label: {missing}")
-    port_nodes = {label.text: (label.text, "met3", snap(label.origin[0]), snap(label.origin[1]))
-                  for label in top.labels if label.text in ("tx", "ant", "bal")}
-    placed = [(bank, name, nets, info) for bank, name, nets, info, _ in connections]
+    port_nodes = {"tx": ("tx", "met5", *port), "ant": ("ant", "met3", snap(centre["ant"]), snap(-2.0)),
+                  "bal": ("bal", "met3", snap(centre["bal"]), snap(-2.0))}
     return Bridge(lib, top, wiring, (mims, placed, plates, port_nodes))
 
 
