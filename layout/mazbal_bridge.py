@@ -510,7 +510,7 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
     fingers = int(round(sizes["nf"]))
     finger_width = snap(sizes["w"] / fingers)
     counts = split_rows(fingers)
-    row_height = snap(finger_width + 3.8)
+    row_height = snap(finger_width + 4.8)
     length = snap(gate_length)
     pitch = length + STRIP
     block = max(counts) * pitch + STRIP
@@ -522,7 +522,7 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
     # device rows: even strips to the middle bus below the row, odd strips to the outer bus above it
     for k, count in enumerate(counts):
         y0 = k * row_height
-        diff_bottom, diff_top = y0 + 1.5, y0 + 1.5 + finger_width
+        diff_bottom, diff_top = y0 + 2.0, y0 + 2.0 + finger_width
         centre = (diff_bottom + diff_top) / 2
         row_width = count * pitch + STRIP
         middle = []
@@ -542,14 +542,14 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
                 d.box("li", xs - 0.085, first - 0.165, xs + 0.085, last + 0.165)
                 if strip % 2 == 0:
                     d.box("met1", xs - 0.16, y0 + 0.18, xs + 0.16, last + 0.145)
-                    wiring.column(d, "via1", "mid", xs, y0 + 0.18, min(last + 0.145, centre - 0.225), (xs, y0 + 0.5))
+                    wiring.column(d, "via1", "mid", xs, y0 + 0.18, y0 + 1.5, (xs, y0 + 0.75))
                     middle.append(xs)
-                    strips[device].append(("mid", "met1", snap(xs), snap(y0 + 0.5)))
+                    strips[device].append(("mid", "met1", snap(xs), snap(y0 + 0.75)))
                 else:
-                    d.box("met1", xs - 0.16, first - 0.145, xs + 0.16, diff_top + 1.9)
-                    wiring.column(d, "via1", outer, xs, max(first - 0.145, centre + 0.225), diff_top + 1.85, (xs, diff_top + 1.5))
+                    d.box("met1", xs - 0.16, first - 0.145, xs + 0.16, diff_top + 2.35)
+                    wiring.column(d, "via1", outer, xs, diff_top + 1.0, diff_top + 2.35, (xs, diff_top + 1.675))
                     outers.append(xs)
-                    strips[outer].append((outer, "met1", snap(xs), snap(diff_top + 1.5)))
+                    strips[outer].append((outer, "met1", snap(xs), snap(diff_top + 1.675)))
             for finger in range(count):
                 xg = x0 + finger * pitch + STRIP
                 d.box("poly", xg, diff_bottom - 0.3, xg + length, diff_top + 0.85)
@@ -563,13 +563,13 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
             d.pad("npc", contact, diff_top + 0.6, 0.185)
             d.mcon(contact, diff_top + 0.6)
             gates[gate].append((diff_top + 0.6, contact))
-            buses[outer].append((diff_top + 1.5, centre + 0.225, diff_top + 1.85, outers))
-        buses["mid"].append((y0 + 0.5, y0, centre - 0.225, middle))
-    rows_top = len(counts) * row_height - 0.3
-    last_top = (len(counts) - 1) * row_height + 1.5 + finger_width
+            buses[outer].append((diff_top + 1.675, diff_top + 1.0, diff_top + 2.35, outers))
+        buses["mid"].append((y0 + 0.75, y0, y0 + 1.5, middle))
+    rows_top = len(counts) * row_height - 0.45
+    last_top = (len(counts) - 1) * row_height + 2.0 + finger_width
     for x0 in (0.0, second):
-        d.box("nsdm", x0 - 0.125, 1.375, x0 + block + 0.125, last_top + 0.125)
-        d.box("hvntm", x0 - 0.185, 1.315, x0 + block + 0.185, last_top + 0.185)
+        d.box("nsdm", x0 - 0.125, 1.875, x0 + block + 0.125, last_top + 0.125)
+        d.box("hvntm", x0 - 0.185, 1.815, x0 + block + 0.185, last_top + 0.185)
 
     # rings: body tap with a tap strip between the devices, deep n-well with its n-tap, substrate guard
     inner = (-2.0, -0.6, second + block + 2.0, rows_top + 0.6)
@@ -1072,6 +1072,19 @@ def build(bridge=BRIDGE, switch=SWITCH):
     d.box("met5", spine[0], bottom_y, spine[1], fixed_y)
     port = (snap(sum(spine) / 2), snap(tx_row))
     d.label("met5", "tx", *port)
+
+    # between the fixed mims tx runs in metal 3 and 4 under the plane as well, joined at three places
+    c1_top = plates[one[0]][0]
+    cy = snap(tx_row)
+    start = c1_top[2] + one[3] / 2 + 1.4
+    wiring.strap(d, "met4", "tx", [c1_top[2:], port, island_centre], side - 0.4, square=False)
+    stops = [snap((start + port[0]) / 2), port[0], snap((port[0] + island_centre[0]) / 2)]
+    wiring.strap(d, "met3", "tx", [(start, cy)] + [(value, cy) for value in stops] + [island_centre], side + 2 * PLATE, square=False)
+    for value in stops:
+        box = (value - 6.0, fixed_y + 0.2, value + 6.0, fixed_y + side - 0.2)
+        wiring.array(d, "via3", "tx", box, (value, cy))
+        wiring.array(d, "via4", "tx", box, (value, cy))
+    wiring.strap(d, "met5", "tx", [(value, cy) for value in stops], side, square=False)
     row = [node for node in tx_nodes if node[3] == snap(tx_row)]
     wiring.strap(d, "met5", "tx", [node[2:] for node in row] + [port], side, square=False)
     ladder = sorted({node[3] for node in tx_nodes if node not in row} | {port[1]})
