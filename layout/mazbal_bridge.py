@@ -897,9 +897,9 @@ def build(bridge=BRIDGE, switch=SWITCH):
     columns["vss1"] = (columns["c1b"] + unit + 1.5, columns["c1b"] + unit + 2.5)
     columns["s1"] = (columns["vss1"][1] + 0.6, columns["vss1"][1] + 0.6 + width)
     columns["c1a"] = columns["s1"][1] + 1.5
-    columns["vss"] = (columns["c1a"] + unit + 1.5, columns["c1a"] + unit + 2.5)
+    columns["vss"] = (columns["c1a"] + unit + 2.0, columns["c1a"] + unit + 3.0)
     columns["vddh"] = (columns["vss"][1] + 0.6, columns["vss"][1] + 1.6)
-    columns["c2a"] = columns["vddh"][1] + 1.5
+    columns["c2a"] = columns["vddh"][1] + 2.0
     columns["s2"] = (columns["c2a"] + unit + 1.5, columns["c2a"] + unit + 1.5 + width)
     columns["c2b"] = columns["s2"][1] + 1.5
     columns["vss2"] = (columns["c2b"] + unit + 1.5, columns["c2b"] + unit + 2.5)
@@ -974,11 +974,11 @@ def build(bridge=BRIDGE, switch=SWITCH):
                 origin = round(ox + (width - (outline[bit]["box"][2] - x0)) / 2 - x0, 2)
                 strap_x[bank, bit] = {"a": origin + outline[bit]["x"]["a"], "b": origin + outline[bit]["x"]["b"], "origin": origin}
     taps = {}
-    supplies = {"c1b": ("vss", "vss1"), "c1a": ("vss", "vss"), "c2a": ("vddh", "vddh"), "c2b": ("vss", "vss2")}
+    supplies = {"c1b": ("vss", "vss1"), "c2b": ("vss", "vss2")}
     for column in ("c1b", "c1a", "c2a", "c2b"):
         bank, side_name = "c" + column[1], column[2]
         xc = columns[column]
-        supply, lane = supplies[column]
+        lane = supplies.get(column, (None, None))[1]
         used = {}
         for bit in range(4):
             for n, mim in zip(active[bit], legs[bank, bit][side_name]):
@@ -986,6 +986,24 @@ def build(bridge=BRIDGE, switch=SWITCH):
         for n in range(slots):
             ys = slot_y[n]
             cx, cy = draw_unit(d, xc, ys, unit)
+            if n not in used and side_name == "a":
+                # dummy under the tx plane: both plates on tx, joined on the side towards the middle, so the plane
+                # couples to no supply there
+                inward = 1 if column == "c1a" else -1
+                edge = xc + unit if inward > 0 else xc
+                d.box("met3", edge, ys - PLATE, edge + inward * 1.1, ys + unit + PLATE)
+                d.box("met4", edge - inward * 0.2, ys + 0.2, edge + inward * 1.04, ys + unit - 0.2)
+                via_x = edge + inward * 0.7
+                for k in range(int((unit - 0.9) / 0.4) + 1):
+                    d.pad("via3", via_x, snap(ys + 0.45 + k * 0.4), 0.1)
+                box = top_plate_box(xc, ys, unit)
+                size, space, margin = CUT_RULES["via4"]
+                count = int((box[2] - box[0] - 2 * margin - size) / (size + space) + 1e-6) + 1
+                first = snap((box[0] + box[2]) / 2 - (count - 1) * (size + space) / 2)
+                for i in range(count):
+                    for j in range(count):
+                        d.pad("via4", first + i * (size + space), snap((box[1] + box[3]) / 2 - (count - 1) * (size + space) / 2) + j * (size + space), size / 2)
+                continue
             if n not in used:
                 # dummy: plate and top plate both to the supply lane beside it
                 lane_x = columns[lane]
