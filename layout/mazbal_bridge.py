@@ -29,16 +29,12 @@ LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 GRID = 0.005
 STRIP = 0.58          # contacted strip between gates, as the schematic's junction areas assume
 FINGERS_PER_ROW = 24  # every n diffusion within 15 um of the body ring
-TRACK = 0.9           # channel track pitch, 0.5 um metal 2
-LANE = 1.5            # lane pitch, 1 um metal 3
 FEED_PITCH = 2.6      # resistor pitch, over the rpm spacing
 STRAP = 4.0           # a and b straps of a switch, metal 3 under metal 4
-BUS = 1.0             # row buses, metal 2 under metal 3
 
-# mim array: rows of unit mims, each with a channel of tracks below it
+# unit mim columns
 MIM_SPACE = 1.8       # capm to capm, so a neighbour's plate keeps 1.34 um from capm
 PLATE = 0.3           # metal 3 around capm
-DROP = 1.9            # capm edge to the first track, so islands keep 1.2 um from every bottom plate
 
 
 # wiring resistance from the extract section of the kit's Magic tech file (sky130A.tech, its resist and
@@ -227,14 +223,14 @@ class Wiring:
             self.resistors.append(((net, layer, *one), (net, layer, *two), SHEET[layer] * length / width,
                                    layer, (min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)))
 
-    def cuts(self, d, kind, net, x, y, count=1):
-        """A via from layer to layer, drawn by the Drawing's own stack, kept as its cuts in parallel."""
-        if kind not in CUT or count < 1:
-            raise LayoutError(f"{net} via {kind} with {count} cuts")
+    def cuts(self, d, kind, net, x, y):
+        """One via from layer to layer, drawn by the Drawing's own stack."""
+        if kind not in CUT:
+            raise LayoutError(f"{net} via {kind} is not a via")
         getattr(d, kind)(x, y)
         lower, upper = CUT_LAYERS[kind]
         x, y = snap(x), snap(y)
-        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / count, kind, (x - 0.1, y - 0.1, x + 0.1, y + 0.1)))
+        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind], kind, (x - 0.1, y - 0.1, x + 0.1, y + 0.1)))
 
     def array(self, d, kind, net, box, at=None):
         """A via array filling a box whose metals the caller draws, kept as its cuts in parallel at one node."""
@@ -268,15 +264,6 @@ class Wiring:
         x, y = snap(node[0]), snap(node[1])
         self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / count, kind,
                                (x - size / 2, low, x + size / 2, high)))
-
-    def pair(self, d, kind, net, x, y, offset):
-        """Two vias offset above and below a node, kept as two cuts in parallel at the node."""
-        getattr(d, kind)(x, y - offset)
-        getattr(d, kind)(x, y + offset)
-        lower, upper = CUT_LAYERS[kind]
-        x, y = snap(x), snap(y)
-        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / 2, kind,
-                               (x - 0.1, y - offset - 0.1, x + 0.1, y + offset + 0.1)))
 
     def moved(self, place, names):
         """The same resistors under a placement and a renaming of nets."""
@@ -339,138 +326,6 @@ def series_resistance(resistors, flows):
 
 def mim_capacitance(w, l):
     return MIM_AREA * w * l + MIM_EDGE * 2 * (w + l)
-
-
-def draw_mim(d, wiring, x, y, side_w, side_l, top, bottom, lanes_below):
-    """One mim with capm's lower left corner at (x, y). Its plates drop in metal 3 and metal 4 to the channel
-    below, where lanes_below[net] gives each net's track height. Returns the drops' x and the plates' nodes."""
-    d.box("capm", x, y, x + side_w, y + side_l)
-    d.box("met3", x - PLATE, y - PLATE, x + side_w + PLATE, y + side_l + PLATE)
-    d.box("met4", x + 0.2, y + 0.2, x + side_w - 0.2, y + side_l - 0.2)
-    step = 0.8
-    columns = max(1, int((side_w - 0.68) / step) + 1)
-    rows = max(1, int((side_l - 0.68) / step) + 1)
-    x_start = x + (side_w - (columns - 1) * step) / 2
-    y_start = y + (side_l - (rows - 1) * step) / 2
-    for i in range(columns):
-        for j in range(rows):
-            d.pad("via3", x_start + i * step, y_start + j * step, 0.1)
-
-    # bottom plate drops in metal 3 at the left, top plate in metal 4 at the right
-    bottom_x, top_x = x + 0.5, x + side_w - 0.5
-    bottom_y, top_y = lanes_below[bottom], lanes_below[top]
-    wiring.strap(d, "met3", bottom, [(bottom_x, y), (bottom_x, bottom_y)], 0.6)
-    wiring.cuts(d, "via2", bottom, bottom_x, bottom_y)
-    wiring.strap(d, "met4", top, [(top_x, y + 1.0), (top_x, top_y)], 0.6)
-    wiring.cuts(d, "via3", top, top_x, top_y)
-    wiring.cuts(d, "via2", top, top_x, top_y)
-    terminals = ((top, "met4", snap(top_x), snap(y + 1.0)), (bottom, "met3", snap(bottom_x), snap(y)))
-    return bottom_x, top_x, terminals
-
-
-def centroid_plan(mims):
-    """Rows of unit mims, common-centroid between C1 and C2: each bit's units come in pairs that are
-    point-symmetric about the array centre, and the two one-unit bits sit in mirrored places beside it."""
-    sizes = [(m[3], m[4]) for m in mims]
-    unit = max(set(sizes), key=sizes.count)
-    units = [m for m in mims if (m[3], m[4]) == unit]
-    fixed = [m for m in mims if m not in units]
-    groups = {}
-    for m in units:
-        groups.setdefault((m[1], m[2]), []).append(m)
-    rows, columns = 4, 16
-    if len(units) > rows * columns - 2:
-        raise LayoutError(f"{len(units)} unit mims do not fit a {rows} by {columns} array")
-    grid = [[None] * columns for _ in range(rows)]
-
-    def mirror(r, c):
-        return rows - 1 - r, columns - 1 - c
-
-    pairs = sorted(((key, items) for key, items in groups.items()), key=lambda item: (-len(item[1]), item[0]))
-    odd = [(key, items) for key, items in pairs if len(items) % 2]
-    # odd groups: one unit each side of the centre, C1 and C2 mirrored
-    singles = [(key, items[-1]) for key, items in odd]
-    groups_even = {key: items[:-1] if len(items) % 2 else list(items) for key, items in groups.items()}
-    centre = [(rows // 2 - 1, columns // 2 - 1), (rows // 2 - 1, columns // 2)]
-    spare = [(rows // 2 - 1, c) for c in range(columns // 2 - 2, -1, -1)] + [(rows // 2 - 1, c) for c in range(columns // 2 + 1, columns)]
-    slots = centre + spare
-    for n in range(0, len(singles), 2):
-        first, second = singles[n], singles[n + 1] if n + 1 < len(singles) else (None, None)
-        r, c = slots.pop(0)
-        grid[r][c] = first[1]
-        mr, mc = mirror(r, c)
-        grid[mr][mc] = second[1]
-
-    # even groups: alternate C1 and C2 over the first half, each unit's partner at the mirror place
-    half = [(r, c) for r in range(rows // 2) for c in range(columns) if grid[r][c] is None and grid[mirror(r, c)[0]][mirror(r, c)[1]] is None]
-    half.sort(key=lambda place: (place[0], place[1] if place[0] % 2 == 0 else -place[1]))
-    queue = []
-    by_bank = {}
-    for key, items in sorted(groups_even.items(), key=lambda item: (-len(item[1]), item[0])):
-        bank = "c1" if key[1] == "ant" or key[0] == "tx" and key[1].startswith("a1") else "c2"
-        by_bank.setdefault(bank, []).extend(items)
-    banks = [by_bank.get("c1", []), by_bank.get("c2", [])]
-    turn = 0
-    while any(banks):
-        if banks[turn]:
-            queue.append((banks[turn].pop(0), banks[turn].pop(0)))
-        turn = 1 - turn
-    if len(queue) > len(half):
-        raise LayoutError("the unit mims do not fit the array")
-    for (one, two), (r, c) in zip(queue, half):
-        grid[r][c] = one
-        mr, mc = mirror(r, c)
-        grid[mr][mc] = two
-    return grid, fixed
-
-
-def grid_side(grid):
-    return next(item[3] for row in grid for item in row if item)
-
-
-def draw_array(d, wiring, mims, x0, y_top):
-    """The unit mims with a row of dummies round them, and the fixed mims in a last row.
-    Returns the channels' tracks as {net: [(y, x of a drop)]}, the array's box and each mim's plate nodes."""
-    grid, fixed = centroid_plan(mims)
-    side = grid_side(grid)
-    pitch_x = side + MIM_SPACE
-    rows = [[None] * (len(grid[0]) + 2)] + [[None] + row + [None] for row in grid] + [[None] * (len(grid[0]) + 2)]
-    tracks, y, terminals = {}, y_top, {}
-    for row in rows:
-        nets = []
-        for item in row:
-            for net in (item[1], item[2]) if item else ("vss",):
-                if net not in nets:
-                    nets.append(net)
-        y_capm = y - side
-        heights = {net: y_capm - DROP - n * TRACK for n, net in enumerate(nets)}
-        for c, item in enumerate(row):
-            x = x0 + c * pitch_x
-            top, bottom = (item[1], item[2]) if item else ("vss", "vss")
-            bottom_x, top_x, plates = draw_mim(d, wiring, x, y_capm, side, side, top, bottom, heights)
-            if item:
-                terminals[item[0]] = plates
-            for net, xs in ((bottom, bottom_x), (top, top_x)):
-                tracks.setdefault(net, []).append((heights[net], xs))
-        y = y_capm - DROP - len(nets) * TRACK - 1.2
-
-    # fixed mims at the two ends of one more row
-    big = max(m[3] for m in fixed)
-    nets = []
-    for item in fixed:
-        for net in (item[1], item[2]):
-            if net not in nets:
-                nets.append(net)
-    y_capm = y - big
-    heights = {net: y_capm - DROP - n * TRACK for n, net in enumerate(nets)}
-    width = (len(rows[0]) - 1) * pitch_x + side
-    for n, item in enumerate(fixed):
-        x = x0 if n % 2 == 0 else x0 + width - item[3]
-        bottom_x, top_x, terminals[item[0]] = draw_mim(d, wiring, x, y_capm, item[3], item[4], item[1], item[2], heights)
-        for net, xs in ((item[2], bottom_x), (item[1], top_x)):
-            tracks.setdefault(net, []).append((heights[net], xs))
-    y_bottom = y_capm - DROP - len(nets) * TRACK
-    return tracks, (x0, y_bottom, x0 + width, y_top), terminals
 
 
 def draw_resistor(d, x, y_top, width, length):
@@ -1128,12 +983,12 @@ def picture(lib, top, path):
 
     flat = top.copy("picture").flatten()
     colours = {(64, 18): "#d9d2b6", (64, 20): "#c9b97f", (65, 20): "#4a9c4a", (66, 20): "#c0392b",
-               (70, 20): "#5b7fbf", (71, 20): "#8e6fbf", (89, 44): "#2c3e50", (69, 20): "#9fb7d9"}
+               (70, 20): "#5b7fbf", (71, 20): "#8e6fbf", (89, 44): "#2c3e50", (69, 20): "#9fb7d9", (72, 20): "#e0a040"}
     figure, axes = plt.subplots(figsize=(6, 6), dpi=100)
     for key, colour in colours.items():
         shapes = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == key]
         if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.6))
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.3 if key == (72, 20) else 0.6))
     (x0, y0), (x1, y1) = flat.bounding_box()
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)

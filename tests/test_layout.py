@@ -51,21 +51,31 @@ def edit(path, old, new):
 def test_mim_area_matches_netlist(cells):
     _, mims, switches = layout.read_bridge(cells / "mazbal_bridge.sp")
     assert len(mims) == 62 and len(switches) == 8
-    expected = sum(w * l for _, _, _, w, l in mims) + sum(4 * s["wff"] ** 2 for _, _, s in switches)
     flat = drawn(cells)
-    # dummies add one ring of unit mims round the 4 by 16 array
     unit = 10.34 ** 2
-    dummies = 6 * 18 - 60
-    assert area(layer(flat, CAPM)) == pytest.approx(expected + dummies * unit, rel=2e-3)
+    squares = [polygon.area() for polygon in layer(flat, CAPM)]
+    units = [value for value in squares if value == pytest.approx(unit, rel=1e-6)]
+    # every unit and at least one dummy beside each group; the rest are the fixed and feed-forward mims
+    assert len(units) >= 60 + 8
+    expected = sum(w * l for _, _, _, w, l in mims if w * l != pytest.approx(unit, rel=1e-6))
+    expected += sum(4 * s["wff"] ** 2 for _, _, s in switches)
+    assert sum(squares) - sum(units) == pytest.approx(expected, rel=2e-3)
 
 
 def test_gate_width_follows_a_resize(cells):
     base = gate_width(drawn(cells), (-1e4, -1e4, 1e4, 1e4))
+    for name in ("xs13 a13 b13 c1g3 c1b3", "xs23 a23 b23 c2g3 c2b3"):
+        edit(cells / "mazbal_bridge.sp", f"{name} vddh vss mazbal_switch_drawn w=1512 ", f"{name} vddh vss mazbal_switch_drawn w=3024 ")
+    wider = gate_width(drawn(cells), (-1e4, -1e4, 1e4, 1e4))
+    # every switch has two devices; xs13 and xs23 grow by 2 x 1512 um each
+    assert wider - base == pytest.approx(4 * 1512, rel=1e-2)
+
+
+def test_unequal_banks_fail(cells):
     edit(cells / "mazbal_bridge.sp", "xs13 a13 b13 c1g3 c1b3 vddh vss mazbal_switch_drawn w=1512 ",
          "xs13 a13 b13 c1g3 c1b3 vddh vss mazbal_switch_drawn w=3024 ")
-    wider = gate_width(drawn(cells), (-1e4, -1e4, 1e4, 1e4))
-    # every switch has two devices; xs13 grows by 2 x 1512 um
-    assert wider - base == pytest.approx(2 * 1512, rel=1e-2)
+    with pytest.raises(layout.LayoutError):
+        drawn(cells)
 
 
 def test_unit_side_follows_the_netlist(cells):
@@ -80,10 +90,9 @@ def test_unit_side_follows_the_netlist(cells):
 def test_unit_is_the_most_common_size(order):
     units = [(f"xu{n}", "tx", f"a{n % 2}", 10.0, 10.0) for n in range(6)]
     fixed = [("xf1", "tx", "ant", 20.0, 20.0), ("xf2", "tx", "bal", 20.0, 20.0)]
-    mims = (fixed + units)[::order]
-    grid, big = layout.centroid_plan(mims)
+    found, big = layout.split_mims((fixed + units)[::order])
     assert sorted(m[0] for m in big) == ["xf1", "xf2"]
-    assert layout.grid_side(grid) == 10.0
+    assert {m[3] for m in found} == {10.0}
 
 
 def test_rows_split_evenly():

@@ -42,9 +42,19 @@ def test_two_vias_in_parallel(sheet):
 
 def test_via_array_counts_its_cuts(sheet):
     d, wiring = sheet
-    wiring.cuts(d, "via4", "bal", 0, 0, count=10)
-    currents = {node("bal", "met4", 0, 0): 1.0, node("bal", "met5", 0, 0): -1.0}
-    assert layout.net_power(wiring.resistors, currents) == pytest.approx(0.038, rel=1e-9)
+    # 4 um square: two by two via4 cuts at 1.6 um pitch inside a 0.32 um margin
+    assert wiring.array(d, "via4", "bal", (0, 0, 4.0, 4.0)) == 4
+    currents = {node("bal", "met4", 2.0, 2.0): 1.0, node("bal", "met5", 2.0, 2.0): -1.0}
+    assert layout.net_power(wiring.resistors, currents) == pytest.approx(0.38 / 4, rel=1e-9)
+
+
+def test_via_column_counts_its_cuts(sheet):
+    d, wiring = sheet
+    # 1.5 um of strip: four via1 cuts at 0.32 um pitch
+    wiring.column(d, "via1", "a13", 0.0, 0.0, 1.5, (0.0, 0.75))
+    currents = {node("a13", "met1", 0.0, 0.75): 1.0, node("a13", "met2", 0.0, 0.75): -1.0}
+    assert layout.net_power(wiring.resistors, currents) == pytest.approx(4.5 / 4, rel=1e-9)
+    assert len([p for p in d.cell.polygons if (p.layer, p.datatype) == layout.LAYERS["via1"]]) == 4
 
 
 def test_shared_lane_carries_both_legs(sheet):
@@ -122,10 +132,12 @@ def test_every_bank_and_code_has_a_figure(bridge):
 
 
 def test_lost_strap_fails(bridge):
-    lanes = [r for r in bridge.wiring.resistors if r[0][0] == "ant" and r[3] == "met3" and r[0][2] == r[1][2]]
-    kept = [r for r in bridge.wiring.resistors if r not in lanes[:1]]
+    legs = layout.bank_legs(*bridge.sources)["c1"]
+    far_plate = next(leg for leg in legs["legs"] if leg["bit"] == 3)["units"][0][3]
+    kept = [r for r in bridge.wiring.resistors if far_plate not in r[:2]]
+    assert len(kept) < len(bridge.wiring.resistors)
     with pytest.raises(layout.LayoutError, match="no drawn path"):
-        layout.bank_resistance(kept, layout.bank_legs(*bridge.sources)["c1"], 8)
+        layout.bank_resistance(kept, legs, 8)
 
 
 # the drawn wiring added to the merged extraction
