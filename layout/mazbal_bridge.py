@@ -920,20 +920,24 @@ def build(bridge=BRIDGE, switch=SWITCH):
                 for lane in lanes:
                     d.via2(centre[lane], ys)
 
-    # trunks and supply lanes over the whole height
+    # trunks down to their last unit; bal's units meet it in metal 4, so it has no metal 3 and keeps the load
+    # at bal below the load at ant, as the balance network expects
+    layers = {"ant": ("met3", "met4", "met5"), "bal": ("met4", "met5")}
     for net in ("ant", "bal"):
         x0, x1 = columns[net]
         heights = sorted({snap(node[3]) for name, pair in plates.items() for node in pair if node[0] == net} | {snap(-2.0)})
-        for layer in ("met3", "met4", "met5"):
-            d.box(layer, x0, bottom_y, x1, 0.0)
+        low = heights[0] - unit / 2 - PLATE
+        for layer in layers[net]:
+            d.box(layer, x0, low, x1, 0.0)
             wiring.strap(d, layer, net, [(centre[net], value) for value in heights], trunk, square=False)
         for n, value in enumerate(heights):
             gaps = [abs(value - other) for other in heights[max(0, n - 1):n + 2] if other != value]
             half = min([5.0] + [gap / 2 - 0.5 for gap in gaps])
-            box = (x0, max(bottom_y + 0.1, value - half), x1, min(-0.1, value + half))
-            wiring.array(d, "via3", net, box, (centre[net], value))
+            box = (x0, max(low + 0.1, value - half), x1, min(-0.1, value + half))
+            if net == "ant":
+                wiring.array(d, "via3", net, box, (centre[net], value))
             wiring.array(d, "via4", net, box, (centre[net], value))
-        d.label("met3", net, centre[net], -2.0)
+        d.label(layers[net][0], net, centre[net], -2.0)
     for lane in ("vss1", "vss", "vddh", "vss2"):
         d.box("met3", columns[lane][0], bottom_y, columns[lane][1], top_y)
     d.label("met3", "vss", centre["vss"], bottom_y + 1.0)
@@ -970,7 +974,7 @@ def build(bridge=BRIDGE, switch=SWITCH):
     if missing:
         raise LayoutError(f"ports without a label: {missing}")
     port_nodes = {"tx": ("tx", "met5", *port), "ant": ("ant", "met3", snap(centre["ant"]), snap(-2.0)),
-                  "bal": ("bal", "met3", snap(centre["bal"]), snap(-2.0))}
+                  "bal": ("bal", "met4", snap(centre["bal"]), snap(-2.0))}
     return Bridge(lib, top, wiring, (mims, placed, plates, port_nodes))
 
 
