@@ -52,6 +52,7 @@ MIM_AREA = 2.0e-15
 MIM_EDGE = 0.19e-15
 OFF_PER_UNIT = 11.3e-15
 CODES = (1, 8, 15)
+SIDE_PORT = -20.0     # ant and bal labels, between the fixed mims and bit 3, where the trunks carry least
 
 
 class LayoutError(Exception):
@@ -925,7 +926,7 @@ def build(bridge=BRIDGE, switch=SWITCH):
     layers = {"ant": ("met3", "met4", "met5"), "bal": ("met4", "met5")}
     for net in ("ant", "bal"):
         x0, x1 = columns[net]
-        heights = sorted({snap(node[3]) for name, pair in plates.items() for node in pair if node[0] == net} | {snap(-2.0)})
+        heights = sorted({snap(node[3]) for name, pair in plates.items() for node in pair if node[0] == net} | {snap(SIDE_PORT)})
         low = heights[0] - unit / 2 - PLATE
         for layer in layers[net]:
             d.box(layer, x0, low, x1, 0.0)
@@ -937,7 +938,7 @@ def build(bridge=BRIDGE, switch=SWITCH):
             if net == "ant":
                 wiring.array(d, "via3", net, box, (centre[net], value))
             wiring.array(d, "via4", net, box, (centre[net], value))
-        d.label(layers[net][0], net, centre[net], -2.0)
+        d.label(layers[net][0], net, centre[net], SIDE_PORT)
     for lane in ("vss1", "vss", "vddh", "vss2"):
         d.box("met3", columns[lane][0], bottom_y, columns[lane][1], top_y)
     d.label("met3", "vss", centre["vss"], bottom_y + 1.0)
@@ -973,8 +974,8 @@ def build(bridge=BRIDGE, switch=SWITCH):
     missing = [port_name for port_name in ports if port_name not in {label.text for label in top.labels}]
     if missing:
         raise LayoutError(f"ports without a label: {missing}")
-    port_nodes = {"tx": ("tx", "met5", *port), "ant": ("ant", "met3", snap(centre["ant"]), snap(-2.0)),
-                  "bal": ("bal", "met4", snap(centre["bal"]), snap(-2.0))}
+    port_nodes = {"tx": ("tx", "met5", *port), "ant": ("ant", "met3", snap(centre["ant"]), snap(SIDE_PORT)),
+                  "bal": ("bal", "met4", snap(centre["bal"]), snap(SIDE_PORT))}
     return Bridge(lib, top, wiring, (mims, placed, plates, port_nodes))
 
 

@@ -222,8 +222,9 @@ def test_bank_q_with_wiring_at_ss_hot(bridge, tmp_path):
     spiceinit(tmp_path)
     result = subprocess.run(["ngspice", "-b", "bankq.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
     found = figures(result.stdout)
-    assert "c1_q_n8" in found, result.stdout[-2000:] + result.stderr[-2000:]
-    assert found["c1_q_n8"] >= 20
+    assert {"c1_q_n8", "c2_q_n8"} <= set(found), result.stdout[-2000:] + result.stderr[-2000:]
+    print({name: found[name] for name in ("c1_q_n8", "c2_q_n8")})
+    assert min(found["c1_q_n8"], found["c2_q_n8"]) >= 20
 
 
 def test_insertion_loss_with_wiring_at_tt(bridge, tmp_path):
