@@ -1087,13 +1087,63 @@ Cause: ngspice's `ac lin 2 f1 f2` gives one point.
 
 Fix: the block runs take one AC point at each frequency.
 
-## Bridge wiring resistance
+## Compact bridge floorplan
 
-The sign-off extraction of mazbal_bridge is capacitance only, so `layout/mazbal_bridge.py --wiring` computes the
-series wiring resistance of each bank from the shapes that it draws. Every strap in the series path is drawn
-through `Wiring.strap`, which keeps it as a chain of resistors (sheet resistance times length over width), and
-every via through `Wiring.cuts`, which keeps the contact resistance over its cut count. The values are from the
-extract section of the kit's Magic tech file.
+mazbal_bridge is drawn as four bands, one for each bit, under a row that holds the two fixed MIMs
+(`doc/mazbal_bridge.png`). In each band the C1 switch stands between its own b units (left) and a units (right),
+and the C2 switch, mirrored, between its a units (left) and b units (right). The a units of both banks therefore
+share a central band, which a metal-5 TX plane covers, and ANT and BAL run in trunks along the left and right edges.
+Each unit's plate runs flat into its switch strap or its trunk over the unit's full height, and the a-side and b-side
+wiring of a leg lie on opposite sides of the switch, with the guard ring between them. Every unit slot that no bit
+takes holds a dummy: in the a columns both plates sit on TX, so that the plane above couples to no supply, and in
+the b columns both plates sit on a VSS lane beside the column. The units of C1 and C2 lie at the same heights, and
+the two banks are mirror images about the centre, so a gradient across the bridge is not cancelled between C1 and
+C2, as it was in the landed array.
+
+Each switch holds the first device's rows at the left and the second device's at the right of a body tap strip, in
+one p-well with its body ring, deep n-well, n-tap ring and guard ring. Both devices share each row's middle bus,
+so the stack current crosses from one device to the other over a few microns. The a node's row buses leave to a
+4 um strap outside the left of the guard ring and the b node's to one outside the right, in metal 3 under metal 4.
+Every row bus is metal 2, 3 and 4 stacked, 1.35 um (outer node) or 1.5 um (middle node) tall, with a via column on
+every strip. The gate lanes run in metal 1 inside the body ring, the middle-node lane over the tap strip, the seven
+res_high_po feeds stay below and the four feed-forward MIMs sit in one row above.
+
+| Figure | Landed floorplan | Compact floorplan |
+|---|---|---|
+| Area | 217,950 um2 (260.2 by 837.6 um) | 107,985 um2 (246.3 by 438.5 um) |
+| Series wiring, C1 at n = 1, 8, 15 | 21.25, 50.35, 35.55 ohm | 0.1220, 0.1147, 0.1573 ohm |
+| Series wiring, C2 at n = 1, 8, 15 | 26.19, 53.47, 37.74 ohm | 0.1277, 0.1224, 0.1764 ohm |
+| Load to VSS and VDDH at TX, ANT, BAL | 126, 97, 54 fF | 309, 188, 144 fF |
+| C1 bank Q at n = 1, 8, 15, tt | 28.87, 28.00, 24.86 | 25.01, 25.90, 24.45 |
+| C1 bank Q at n = 1, 8, 15, ss_hot | 29.38, 24.47, 20.10 | 25.63, 22.90, 19.87 |
+| C2 bank Q at n = 8, ss_hot | | 22.49 |
+| k at n2 = 1 and 15, tt | 0.597, 1.693 | 0.551, 1.807 |
+| k at n2 = 1 and 15, ss_hot | 0.585, 1.727 | 0.542, 1.839 |
+| Bank Q at n = 8 with the wiring, ss_hot, C1 and C2 | 0.46 (C1) | 20.65, 20.22 |
+| Tx IL at k = 1, tt, ss_hot, ff_cold | 5.178, 5.138, 5.275 dB | 5.376, 5.323, 5.493 dB |
+| Tx IL at k = 1 with the wiring, tt | 9.178 dB | 5.387 dB |
+
+The wiring figures are printed by `python3 layout/mazbal_bridge.py --wiring`. Bank Q and k are `signoff sim
+signoff/mazbal.toml bankq --corner CORNER`, and Tx IL is `signoff sim signoff/mazbal.toml il --corner CORNER`, both on
+the project netlist (extracted bridge, schematic blocks, capacitance only, after `make extract`). The rows with the
+wiring are `tests/test_wiring.py`, which adds each bank's figure at n = 8 to a copy of the merged extraction as one
+resistor in series with ANT (C1) and one with BAL (C2), runs the bank Q bench in ngspice at ss_hot and the IL
+bench's own k = 1 code search at tt on both netlists (about 22 s in all). `signoff run signoff/mazbal_bridge.toml`
+passes every check, with bank Q at n = 8 of 25.80 (ss_hot) to 30.88 on Magic's netlist and the planted fault caught
+by LVS. The loads are the extraction's capacitances from each port to VSS and VDDH.
+
+The compact bridge costs 0.2 dB of Tx IL at k = 1, from the larger loads at TX and ANT, and every corner keeps 0.5 dB
+to the 6 dB limit. The fixed MIM stays at 19.61 um, and the ratio now spans 0.551 to 1.807 at tt because no lane
+couples across a switch. On the present balance network the IL bench's k = 0.5 search ends on C code 0 at every
+corner (27.6 dB at tt, 35.0 dB at ff_cold, 26.3 dB at ss_hot), so the matched trim at KCODE 1 is out of the C range
+(Fixed MIM and the ratio, below).
+
+### Wiring resistance
+
+Every strap in the series path is drawn through `Wiring.strap`, which keeps it as a chain of resistors (sheet
+resistance times length over width), and every via through `Wiring.array`, `Wiring.column` or `Wiring.cuts`, which
+keep the contact resistance over the cut count they draw. The values are from the extract section of the kit's Magic
+tech file.
 
 | Layer or cut | Resistance |
 |---|---|
@@ -1105,63 +1155,90 @@ extract section of the kit's Magic tech file.
 | via4 | 0.38 ohm per cut |
 
 The wiring starts at each MIM plate's edge, because the kit's cap_mim_m3_1 model already holds one square of its
-metal-3 plate and its via3 cuts, and it ends at the via1 of every drawn device strip. Each bank's figure is the
+metal-3 plate and its via3 cuts, and it ends at the via1 cuts of every drawn device strip. A bank's figure is the
 power that its wiring dissipates for 1 A through the bank from the TX label to the ANT (C1) or BAL (C2) label. The
 current divides between the fixed MIM and the legs in proportion to their capacitance at the code: the kit's MIM
 capacitance (2 fF/um2 and 0.19 fF/um at tt), half the unit sum for an on leg, and 11.3 fF per unit for an off leg.
-Each unit MIM takes its leg's current over its unit count, and each device strip an equal share, including the
-node between the two devices of a stack. The networks are solved with scipy's sparse solver. A node that takes
-current with no drawn path to the rest of its net, a bent or zero-width strap and an unknown via all fail.
+Each unit takes its leg's current over its unit count, and each device strip an equal share, including the node
+between the two devices. A plane is kept as a ladder of straps. The networks are solved with scipy's sparse solver.
+A node that takes current with no drawn path to the rest of its net, a bent or zero-width strap and an unknown via
+all fail. At n = 8 the C1 figure splits into 0.042 ohm on TX, 0.036 ohm on ANT and 0.036 ohm on the bit-3 leg's a, b and
+middle nodes, the C2 figure into 0.041 ohm on TX, 0.046 ohm on BAL and 0.035 ohm on its bit-3 leg.
 
-### Landed floorplan
+Bank Q at ss_hot and n = 8 with its wiring must stay at least 20, which leaves about 0.15 ohm to C1 and 0.14 ohm to
+C2 (X of 24.3 and 24.6 ohm, Q of 22.90 and 22.49 without wiring). The steps, each with `--wiring` (C1 and C2 at n = 8)
+and DRC and LVS through `signoff run signoff/mazbal_bridge.toml`:
 
-Run: `python3 layout/mazbal_bridge.py --wiring` on the landed floorplan (the one in `doc/mazbal_bridge.png`, 260.2 by
-837.6 um, 217,950 um2).
-
-| Bank | n = 1 | n = 8 | n = 15 |
-|---|---|---|---|
-| C1, TX to ANT | 21.25 ohm | 50.35 ohm | 35.55 ohm |
-| C2, TX to BAL | 26.19 ohm | 53.47 ohm | 37.74 ohm |
-
-At n = 8 the C1 figure splits into 16.3 ohm on the a13 node and 18.0 ohm on b13 (the bit-3 lanes down to the
-lowest switch and the switch's own 0.5 um metal-2 row buses and 1 um metal-3 lanes), 7.5 ohm on TX, 7.2 ohm on ANT
-and 1.2 ohm on the node between the two devices of the bit-3 stack. Inside the switch the row buses and lanes are
-in series with the stack, so the compact redraw must also give each switch wide row buses and put the two devices'
-rows next to each other.
-
-The figures were added to a copy of the merged extraction as one resistor in series with ANT (C1) and one with BAL
-(C2), each at its n = 8 value (`tests/test_wiring.py`, extracted, ngspice at ss_hot for bank Q and the tester's
-own k = 1 search at tt for IL).
-
-| Figure | Capacitance only | With the wiring |
+| Step | Wiring at n = 8 | Area |
 |---|---|---|
-| C1 bank Q at n = 8, ss_hot | 24.47 | 0.46 |
-| Tx insertion loss at k = 1, tt | 5.178 dB | 9.178 dB |
+| landed floorplan | 50.35, 53.47 ohm | 217,950 um2 |
+| compact floorplan, 6 um trunks, 1 um row buses in metal 2 and 3 | 0.2456, 0.2721 ohm | 96,359 um2 |
+| 12 um trunks in metal 3 to 5, two cuts on every strip | 0.1688, 0.1775 ohm | 101,562 um2 |
+| row buses over half of each row in metal 2 to 4 | 0.1166, 0.1269 ohm, LVS failed | 101,562 um2 |
+| 1 um buses in metal 2 to 4 with via columns, tx in metal 3 and 4 between the fixed MIMs | 0.1458, 0.1455 ohm | 101,317 um2 |
+| rows 1 um taller, buses 1.35 and 1.5 um | 0.1265, 0.1262 ohm | 107,547 um2 |
+| bal trunk without metal 3 | 0.1259, 0.1371 ohm | 107,985 um2 |
+| ant and bal labels between the fixed MIMs and bit 3 (kept) | 0.1147, 0.1224 ohm | 107,985 um2 |
 
-The capacitance-only figures are `signoff sim signoff/mazbal.toml bankq --corner ss_hot` and the tests' own search
-on the unchanged copy, which gives the sign-off run's 5.178 dB. Both tests fail, against bank Q of at least 20 and an IL within 0.05 dB, and stay in as listed misses until the
-compact floorplan lands. Lumping the whole figure at the far port puts it in series with the port's shunt
-capacitance as well, which overstates the loss by about the ratio of that capacitance to the bank's (about 4 %).
+### Row buses over the devices
 
-### Planted fault and the wiring figures
+Symptom: with each row's buses widened over half of the row's diffusion, DRC was clean, but LVS found every device's
+drain and source on its body net (40 res_high_po against 56, 53 nets against 77).
 
-Symptom: with the wiring computed on every run of the script, `signoff run signoff/mazbal_bridge.toml` reported
-the lost-MIM fault as not caught, because the fault's build stopped on the undrawn unit before writing the GDS.
+Cause: not found. Removing the metal 4, the via3 columns, the via1 columns and the via2 cuts over the diffusion left
+the fault, and only the narrow buses outside the diffusion cleared it.
 
-Fix: the script writes the GDS first and computes the wiring only with `--wiring`, where an undrawn unit fails. The
-fault's build writes its GDS and LVS catches it.
+Fix: the buses stay between the rows, and the rows are 1 um taller to make them 1.35 and 1.5 um tall.
+
+### Load at TX and BAL
+
+Symptom: the first compact layout raised Tx IL at k = 1 and tt from 5.18 to 5.76 dB. The extraction held 348 fF from TX
+to VSS and 216 fF to VDDH, and 222 fF from BAL to VSS.
+
+Cause: the TX plane lay over the dummies' VSS top plates and the middle supply lanes, and the BAL trunk had the same
+three metals as the ANT trunk, while the balance network was ranged for a load at BAL about half the load at ANT.
+
+Fix: the dummies under the plane sit on TX (TX load 270 fF to VSS and 39 fF to VDDH, IL 5.39 dB), and the BAL trunk is
+metal 4 and 5 only, since its units meet it in metal 4 (BAL load 144 fF, k = 0.5 search from 20.3 to 27.6 dB). The
+rest of the TX load is the dummies' own plates and the fixed row.
+
+### Deep n-well names
+
+Symptom: `make extract` stopped with "no deep n-well net well_29_49_n151_96_dw".
+
+Cause: the extraction names each deep n-well by its lower left corner, and `layout/extract.py` rounds that corner to
+0.01 um, while a switch origin on the 0.005 um grid put a corner at -151.955 um.
+
+Fix: every switch origin is placed on the 0.01 um grid.
+
+### Switch and MIM rules
+
+DRC found the feed-forward MIMs within 1.34 um of another net's metal 3 (capm.11) and a narrow metal-3 neck between
+the last MIM's plate and the wide b strap (met3.3c). The MIMs now keep 1.4 to 2.0 um from the lanes, and that plate
+meets the strap over its full height. Via4 cuts that half covered a fixed MIM's via3 cuts failed Magic's MIM contact
+width (via3.1 + 2 * via3.4), so every via4 array on a top plate is centred on a via3 cut and its 1.6 um pitch stands
+exactly over via3 cuts. Bus spacings of exactly 0.4 um read as 0.395 um after snapping (m3.3cd, met4.5b) and now
+have 0.45 um.
+
+### Fixed MIM and the ratio
+
+The production trim on the compact bridge, matched antenna at tt (`signoff sim signoff/mazbal.toml trim --corner tt
+--at antenna=match --samples 0`), gives R 60 C 42 with 57.70 dB in AC and 63.28 dB in the +10 dBm transient at k = 1,
+and R 31 C 91 with 55.85 dB at KCODE 15, but KCODE 1 trims onto C 0 with 35.59 dB against the project's 45 dB (the
+landed bridge gave 58.76 dB). The fixed MIM stays at 19.61 um. With 22.4 um (scratch, same floorplan, BAL trunk still in metal 3) the ratio was
+0.595 to 1.677 at tt, Tx IL at k = 1 5.28 dB and bank Q at n = 8 28.7, but the k = 0.5 search still ended on C code 0
+(34.3 dB), so the load at BAL and the balance network's floor, not the ratio alone, keep KCODE 1 out of the C range.
+The MIM is to be sized last, on the re-ranged balance network.
+
+### Planted fault
+
+The planted fault skips the first slot that each bit takes in the unit columns, so the last unit of every group is
+never drawn and its slot holds a dummy. LVS catches it. The script writes the GDS before it computes the wiring, and
+computes the wiring only with `--wiring`, where an undrawn unit fails, so that the fault's build still reaches LVS.
 
 ### Bank Q bench through the drivers
 
-`benches/bankq.sp` sets each code through a 1 kohm pin and the core's mazbal_driver, as the core is driven,
-instead of ideal gate and bias sources. On the project netlist (`signoff sim signoff/mazbal.toml bankq`, extracted
-bridge, landed floorplan) it gives:
-
-| Corner | C1 bank Q, n = 1, 8, 15 | k at n2 = 1, 8, 15 |
-|---|---|---|
-| tt | 28.87, 28.00, 24.86 | 0.597, 1.002, 1.693 |
-| ss_hot | 29.38, 24.47, 20.10 | 0.585, 1.001, 1.727 |
-
-With ideal sources the same netlist gave 26.73, 26.45 and 23.86 at tt. The ratio is unchanged, so the fixed MIM
-stays at 19.61 um. `signoff run signoff/mazbal_bridge.toml` passes every check, with bank Q at n = 8 of 26.85 at
-its worst corner on Magic's netlist and the lost-MIM fault caught by LVS.
+`benches/bankq.sp` sets each code through a 1 kohm pin and the core's mazbal_driver, as the core is driven, instead
+of ideal gate and bias sources. On the landed floorplan the project netlist gave 28.87, 28.00 and 24.86 at tt
+against 26.73, 26.45 and 23.86 with ideal sources, with the ratio unchanged. An AC run sees only each code's DC
+level, so the pins' edges do not enter it.
