@@ -459,7 +459,7 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
     side = snap(sizes["wff"])
     ff_middle = ff_y + side / 2
 
-    # row buses over half of each row, in metal 2, 3 and 4, cut to each other along every strip
+    # row buses between the rows, in metal 2, 3 and 4, cut to each other along every strip
     for net, items in buses.items():
         for y, low, high, xs in items:
             if net == "mid":
@@ -852,13 +852,7 @@ def build(bridge=BRIDGE, switch=SWITCH):
                 via_x = edge + inward * 0.7
                 for k in range(int((unit - 0.9) / 0.4) + 1):
                     d.pad("via3", via_x, snap(ys + 0.45 + k * 0.4), 0.1)
-                box = top_plate_box(xc, ys, unit)
-                size, space, margin = CUT_RULES["via4"]
-                count = int((box[2] - box[0] - 2 * margin - size) / (size + space) + 1e-6) + 1
-                first = snap((box[0] + box[2]) / 2 - (count - 1) * (size + space) / 2)
-                for i in range(count):
-                    for j in range(count):
-                        d.pad("via4", first + i * (size + space), snap((box[1] + box[3]) / 2 - (count - 1) * (size + space) / 2) + j * (size + space), size / 2)
+                Wiring().array(d, "via4", "tx", top_plate_box(xc, ys, unit))
                 continue
             if n not in used:
                 # dummy: plate and top plate both to the supply lane beside it
