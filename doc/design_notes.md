@@ -1120,12 +1120,13 @@ res_high_po feeds stay below and the four feed-forward MIMs sit in one row above
 | k at n2 = 1 and 15, tt | 0.597, 1.693 | 0.551, 1.807 |
 | k at n2 = 1 and 15, ss_hot | 0.585, 1.727 | 0.542, 1.839 |
 | Bank Q at n = 8 with the wiring, ss_hot, C1 and C2 | 0.46 (C1) | 20.65, 20.22 |
-| Tx IL at k = 1, tt, ss_hot, ff_cold | 5.178, 5.138, 5.275 dB | 5.376, 5.323, 5.493 dB |
+| Tx IL at k = 1, tt, ss_hot, ff_cold, ss_cold | 5.178, 5.138, 5.275, 5.140 dB | 5.376, 5.323, 5.493, 5.321 dB |
+| Rx NF at k = 1, tt and ss_hot (estimate) | 7.384, 8.699 dB | 7.277, 8.572 dB |
 | Tx IL at k = 1 with the wiring, tt | 9.178 dB | 5.387 dB |
 
 The wiring figures are printed by `python3 layout/mazbal_bridge.py --wiring`. Bank Q and k are `signoff sim
-signoff/mazbal.toml bankq --corner CORNER`, and Tx IL is `signoff sim signoff/mazbal.toml il --corner CORNER`, both on
-the project netlist (extracted bridge, schematic blocks, capacitance only, after `make extract`). The rows with the
+signoff/mazbal.toml bankq --corner CORNER`, Tx IL is `signoff sim signoff/mazbal.toml il --corner CORNER` and NF is
+`signoff sim signoff/mazbal.toml nf --corner CORNER`, all on the project netlist (extracted bridge, schematic blocks, capacitance only, after `make extract`). The rows with the
 wiring are `tests/test_wiring.py`, which adds each bank's figure at n = 8 to a copy of the merged extraction as one
 resistor in series with ANT (C1) and one with BAL (C2), runs the bank Q bench in ngspice at ss_hot and the IL
 bench's own k = 1 code search at tt on both netlists (about 22 s in all). `signoff run signoff/mazbal_bridge.toml`
@@ -1135,7 +1136,8 @@ by LVS. The loads are the extraction's capacitances from each port to VSS and VD
 The compact bridge costs 0.2 dB of Tx IL at k = 1, from the larger loads at TX and ANT, and every corner keeps 0.5 dB
 to the 6 dB limit. The fixed MIM stays at 19.61 um, and the ratio now spans 0.551 to 1.807 at tt because no lane
 couples across a switch. On the present balance network the IL bench's k = 0.5 search ends on C code 0 at every
-corner (27.6 dB at tt, 35.0 dB at ff_cold, 26.3 dB at ss_hot), so the matched trim at KCODE 1 is out of the C range
+corner (Tx leakage of -27.6 dB at tt, -26.3 dB at ss_hot, -35.0 dB at ff_cold and -24.2 dB at ss_cold), so the
+matched trim at KCODE 1 is out of the C range
 (Fixed MIM and the ratio, below).
 
 ### Wiring resistance
