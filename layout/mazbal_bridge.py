@@ -8,6 +8,9 @@ import sys
 from pathlib import Path
 
 import gdstk
+import numpy
+from scipy.sparse import coo_matrix
+from scipy.sparse.linalg import spsolve
 
 ROOT = Path(__file__).resolve().parent.parent
 BRIDGE = ROOT / "cells" / "mazbal_bridge.sp"
@@ -18,22 +21,38 @@ LAYERS = {
     "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
     "polyres": (66, 13), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
     "rpm": (86, 20), "hvi": (75, 20), "hvntm": (125, 20),
 }
-LABELS = {"met2": (69, 5), "met3": (70, 5)}
+LABELS = {"met2": (69, 5), "met3": (70, 5), "met4": (71, 5), "met5": (72, 5)}
 
 GRID = 0.005
 STRIP = 0.58          # contacted strip between gates, as the schematic's junction areas assume
 FINGERS_PER_ROW = 24  # every n diffusion within 15 um of the body ring
-TRACK = 0.9           # channel track pitch, 0.5 um metal 2
-LANE = 1.5            # lane pitch, 1 um metal 3
 FEED_PITCH = 2.6      # resistor pitch, over the rpm spacing
+STRAP = 4.0           # a and b straps of a switch, metal 3 under metal 4
 
-# mim array: rows of unit mims, each with a channel of tracks below it
+# unit mim columns
 MIM_SPACE = 1.8       # capm to capm, so a neighbour's plate keeps 1.34 um from capm
 PLATE = 0.3           # metal 3 around capm
-DROP = 1.9            # capm edge to the first track, so islands keep 1.2 um from every bottom plate
+
+
+# wiring resistance from the extract section of the kit's Magic tech file (sky130A.tech, its resist and
+# contact lines in milliohm): sheet in ohm per square, cuts in ohm each
+SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
+CUT = {"via1": 4.5, "via2": 3.41, "via3": 3.41, "via4": 0.38}
+# cut size, cut space and the metal margin round an array, in um
+CUT_RULES = {"via1": (0.15, 0.17, 0.1), "via2": (0.2, 0.2, 0.1), "via3": (0.2, 0.2, 0.1), "via4": (0.8, 0.8, 0.32)}
+CUT_LAYERS = {"via1": ("met1", "met2"), "via2": ("met2", "met3"), "via3": ("met3", "met4"), "via4": ("met4", "met5")}
+
+# bank current shares: the kit's mim capacitance (camimc 2 fF/um2, cpmimc 0.19 fF/um at tt) and an off leg's
+# 11.3 fF per unit from the bank bench; the plate and its via3 cuts are inside the kit's mim model, so the
+# wiring starts at the plate's edge
+MIM_AREA = 2.0e-15
+MIM_EDGE = 0.19e-15
+OFF_PER_UNIT = 11.3e-15
+CODES = (1, 8, 15)
+SIDE_PORT = -20.0     # ant and bal labels, between the fixed mims and bit 3, where the trunks carry least
 
 
 class LayoutError(Exception):
@@ -150,6 +169,11 @@ class Drawing:
         self.pad("met3", x, y, 0.3)
         self.pad("met4", x, y, 0.19)
 
+    def via4(self, x, y):
+        self.pad("via4", x, y, 0.4)
+        self.pad("met4", x, y, 0.59)
+        self.pad("met5", x, y, 0.71)
+
     def ring(self, layer, x0, y0, x1, y1, width):
         self.box(layer, x0 - width, y0 - width, x1 + width, y0)
         self.box(layer, x0 - width, y1, x1 + width, y1 + width)
@@ -172,133 +196,137 @@ class Drawing:
                 self.pad("licon", xa + t * (xb - xa), ya + t * (yb - ya), 0.085)
 
 
-def draw_mim(d, x, y, side_w, side_l, top, bottom, lanes_below):
-    """One mim with capm's lower left corner at (x, y). Its plates drop in metal 3 and metal 4 to the channel
-    below, where lanes_below[net] gives each net's track height."""
-    d.box("capm", x, y, x + side_w, y + side_l)
-    d.box("met3", x - PLATE, y - PLATE, x + side_w + PLATE, y + side_l + PLATE)
-    d.box("met4", x + 0.2, y + 0.2, x + side_w - 0.2, y + side_l - 0.2)
-    step = 0.8
-    columns = max(1, int((side_w - 0.68) / step) + 1)
-    rows = max(1, int((side_l - 0.68) / step) + 1)
-    x_start = x + (side_w - (columns - 1) * step) / 2
-    y_start = y + (side_l - (rows - 1) * step) / 2
-    for i in range(columns):
-        for j in range(rows):
-            d.pad("via3", x_start + i * step, y_start + j * step, 0.1)
+class Wiring:
+    """Straps and via arrays as drawn, each kept as a resistor between two nodes (net, layer, x, y)."""
 
-    # bottom plate drops in metal 3 at the left, top plate in metal 4 at the right
-    bottom_x, top_x = x + 0.5, x + side_w - 0.5
-    bottom_y, top_y = lanes_below[bottom], lanes_below[top]
-    d.box("met3", bottom_x - 0.3, y, bottom_x + 0.3, bottom_y - 0.3)
-    d.via2(bottom_x, bottom_y)
-    d.box("met4", top_x - 0.3, y + 1.0, top_x + 0.3, top_y - 0.3)
-    d.via3(top_x, top_y)
-    d.via2(top_x, top_y)
-    return bottom_x, top_x
+    def __init__(self):
+        self.resistors = []
 
+    def strap(self, d, layer, net, points, width, square=True):
+        """A straight strap through the points, drawn as one box, with a resistor between neighbouring points.
+        A square strap runs half its width past its end points, a flat one stops at them."""
+        points = [(snap(x), snap(y)) for x, y in points]
+        xs, ys = {x for x, _ in points}, {y for _, y in points}
+        if len(xs) > 1 and len(ys) > 1:
+            raise LayoutError(f"{net} strap on {layer} is not straight: {points}")
+        if layer not in SHEET or width <= 0:
+            raise LayoutError(f"{net} strap on {layer} is {width} um wide")
+        half = width / 2
+        if square:
+            d.box(layer, min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)
+        elif len(xs) > 1:
+            d.box(layer, min(xs), min(ys) - half, max(xs), max(ys) + half)
+        else:
+            d.box(layer, min(xs) - half, min(ys), max(xs) + half, max(ys))
+        ordered = sorted(set(points))
+        for one, two in zip(ordered, ordered[1:]):
+            length = abs(two[0] - one[0]) + abs(two[1] - one[1])
+            self.resistors.append(((net, layer, *one), (net, layer, *two), SHEET[layer] * length / width,
+                                   layer, (min(xs) - half, min(ys) - half, max(xs) + half, max(ys) + half)))
 
-def centroid_plan(mims):
-    """Rows of unit mims, common-centroid between C1 and C2: each bit's units come in pairs that are
-    point-symmetric about the array centre, and the two one-unit bits sit in mirrored places beside it."""
-    sizes = [(m[3], m[4]) for m in mims]
-    unit = max(set(sizes), key=sizes.count)
-    units = [m for m in mims if (m[3], m[4]) == unit]
-    fixed = [m for m in mims if m not in units]
-    groups = {}
-    for m in units:
-        groups.setdefault((m[1], m[2]), []).append(m)
-    rows, columns = 4, 16
-    if len(units) > rows * columns - 2:
-        raise LayoutError(f"{len(units)} unit mims do not fit a {rows} by {columns} array")
-    grid = [[None] * columns for _ in range(rows)]
+    def cuts(self, d, kind, net, x, y):
+        """One via from layer to layer, drawn by the Drawing's own stack."""
+        if kind not in CUT:
+            raise LayoutError(f"{net} via {kind} is not a via")
+        getattr(d, kind)(x, y)
+        lower, upper = CUT_LAYERS[kind]
+        x, y = snap(x), snap(y)
+        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind], kind, (x - 0.1, y - 0.1, x + 0.1, y + 0.1)))
 
-    def mirror(r, c):
-        return rows - 1 - r, columns - 1 - c
+    def array(self, d, kind, net, box, at=None):
+        """A via array filling a box whose metals the caller draws, kept as its cuts in parallel at one node."""
+        size, space, margin = CUT_RULES[kind]
+        x0, y0, x1, y1 = box
+        columns = int((x1 - x0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        rows = int((y1 - y0 - 2 * margin - size) / (size + space) + 1e-6) + 1
+        if x1 - x0 < 2 * margin + size or y1 - y0 < 2 * margin + size:
+            raise LayoutError(f"{net} {kind} array does not fit {box}")
+        left = snap((x0 + x1) / 2 - ((columns - 1) * (size + space)) / 2)
+        bottom = snap((y0 + y1) / 2 - ((rows - 1) * (size + space)) / 2)
+        for i in range(columns):
+            for j in range(rows):
+                d.pad(kind, left + i * (size + space), bottom + j * (size + space), size / 2)
+        lower, upper = CUT_LAYERS[kind]
+        x, y = (snap(v) for v in (at or ((x0 + x1) / 2, (y0 + y1) / 2)))
+        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / (columns * rows), kind, box))
+        return columns * rows
 
-    pairs = sorted(((key, items) for key, items in groups.items()), key=lambda item: (-len(item[1]), item[0]))
-    odd = [(key, items) for key, items in pairs if len(items) % 2]
-    # odd groups: one unit each side of the centre, C1 and C2 mirrored
-    singles = [(key, items[-1]) for key, items in odd]
-    groups_even = {key: items[:-1] if len(items) % 2 else list(items) for key, items in groups.items()}
-    centre = [(rows // 2 - 1, columns // 2 - 1), (rows // 2 - 1, columns // 2)]
-    spare = [(rows // 2 - 1, c) for c in range(columns // 2 - 2, -1, -1)] + [(rows // 2 - 1, c) for c in range(columns // 2 + 1, columns)]
-    slots = centre + spare
-    for n in range(0, len(singles), 2):
-        first, second = singles[n], singles[n + 1] if n + 1 < len(singles) else (None, None)
-        r, c = slots.pop(0)
-        grid[r][c] = first[1]
-        mr, mc = mirror(r, c)
-        grid[mr][mc] = second[1]
+    def column(self, d, kind, net, x, low, high, node):
+        """Vias one above another from low to high on a strip, kept as their cuts in parallel at the node."""
+        size, space, margin = CUT_RULES[kind]
+        enclosure = 0.085 if kind == "via1" else margin
+        count = int((high - low - 2 * enclosure - size) / (size + space) + 1e-6) + 1
+        if high - low < 2 * enclosure + size:
+            raise LayoutError(f"{net} {kind} column does not fit {low} to {high}")
+        bottom = snap((low + high) / 2 - (count - 1) * (size + space) / 2)
+        for n in range(count):
+            d.pad(kind, x, bottom + n * (size + space), size / 2)
+        lower, upper = CUT_LAYERS[kind]
+        x, y = snap(node[0]), snap(node[1])
+        self.resistors.append(((net, lower, x, y), (net, upper, x, y), CUT[kind] / count, kind,
+                               (x - size / 2, low, x + size / 2, high)))
 
-    # even groups: alternate C1 and C2 over the first half, each unit's partner at the mirror place
-    half = [(r, c) for r in range(rows // 2) for c in range(columns) if grid[r][c] is None and grid[mirror(r, c)[0]][mirror(r, c)[1]] is None]
-    half.sort(key=lambda place: (place[0], place[1] if place[0] % 2 == 0 else -place[1]))
-    queue = []
-    by_bank = {}
-    for key, items in sorted(groups_even.items(), key=lambda item: (-len(item[1]), item[0])):
-        bank = "c1" if key[1] == "ant" or key[0] == "tx" and key[1].startswith("a1") else "c2"
-        by_bank.setdefault(bank, []).extend(items)
-    banks = [by_bank.get("c1", []), by_bank.get("c2", [])]
-    turn = 0
-    while any(banks):
-        if banks[turn]:
-            queue.append((banks[turn].pop(0), banks[turn].pop(0)))
-        turn = 1 - turn
-    if len(queue) > len(half):
-        raise LayoutError("the unit mims do not fit the array")
-    for (one, two), (r, c) in zip(queue, half):
-        grid[r][c] = one
-        mr, mc = mirror(r, c)
-        grid[mr][mc] = two
-    return grid, fixed
-
-
-def grid_side(grid):
-    return next(item[3] for row in grid for item in row if item)
+    def moved(self, place, names):
+        """The same resistors under a placement and a renaming of nets."""
+        def node(item):
+            net, layer, x, y = item
+            return (names.get(net, net), layer, *(snap(v) for v in place(x, y)))
+        other = Wiring()
+        for one, two, ohms, layer, box in self.resistors:
+            corners = [place(box[0], box[1]), place(box[2], box[3])]
+            box = (min(c[0] for c in corners), min(c[1] for c in corners), max(c[0] for c in corners), max(c[1] for c in corners))
+            other.resistors.append((node(one), node(two), ohms, layer, box))
+        return other
 
 
-def draw_array(d, mims, x0, y_top):
-    """The unit mims with a row of dummies round them, and the fixed mims in a last row.
-    Returns the channels' tracks as {net: [(y, x of a drop)]} and the array's box."""
-    grid, fixed = centroid_plan(mims)
-    side = grid_side(grid)
-    pitch_x = side + MIM_SPACE
-    rows = [[None] * (len(grid[0]) + 2)] + [[None] + row + [None] for row in grid] + [[None] * (len(grid[0]) + 2)]
-    tracks, y = {}, y_top
-    for row in rows:
-        nets = []
-        for item in row:
-            for net in (item[1], item[2]) if item else ("vss",):
-                if net not in nets:
-                    nets.append(net)
-        y_capm = y - side
-        heights = {net: y_capm - DROP - n * TRACK for n, net in enumerate(nets)}
-        for c, item in enumerate(row):
-            x = x0 + c * pitch_x
-            top, bottom = (item[1], item[2]) if item else ("vss", "vss")
-            bottom_x, top_x = draw_mim(d, x, y_capm, side, side, top, bottom, heights)
-            for net, xs in ((bottom, bottom_x), (top, top_x)):
-                tracks.setdefault(net, []).append((heights[net], xs))
-        y = y_capm - DROP - len(nets) * TRACK - 1.2
+def net_power(resistors, currents):
+    """Power in a resistive net that takes the currents {node: amps in} from outside, which sum to zero."""
+    if abs(sum(currents.values())) > 1e-9 * max(1.0, max(abs(v) for v in currents.values())):
+        raise LayoutError("the currents into a net do not sum to zero")
+    nodes = sorted({node for r in resistors for node in r[:2]} | set(currents))
+    index = {node: n for n, node in enumerate(nodes)}
+    neighbours = {node: set() for node in nodes}
+    rows, columns, values = [], [], []
+    for one, two, ohms, *_ in resistors:
+        if ohms <= 0:
+            raise LayoutError(f"resistor of {ohms} ohm between {one} and {two}")
+        i, j = index[one], index[two]
+        rows += [i, j, i, j]
+        columns += [i, j, j, i]
+        values += [1 / ohms, 1 / ohms, -1 / ohms, -1 / ohms]
+        neighbours[one].add(two)
+        neighbours[two].add(one)
 
-    # fixed mims at the two ends of one more row
-    big = max(m[3] for m in fixed)
-    nets = []
-    for item in fixed:
-        for net in (item[1], item[2]):
-            if net not in nets:
-                nets.append(net)
-    y_capm = y - big
-    heights = {net: y_capm - DROP - n * TRACK for n, net in enumerate(nets)}
-    width = (len(rows[0]) - 1) * pitch_x + side
-    for n, item in enumerate(fixed):
-        x = x0 if n % 2 == 0 else x0 + width - item[3]
-        bottom_x, top_x = draw_mim(d, x, y_capm, item[3], item[4], item[1], item[2], heights)
-        for net, xs in ((item[2], bottom_x), (item[1], top_x)):
-            tracks.setdefault(net, []).append((heights[net], xs))
-    y_bottom = y_capm - DROP - len(nets) * TRACK
-    return tracks, (x0, y_bottom, x0 + width, y_top)
+    # every node that takes current must reach the reference
+    reference = next(iter(currents))
+    seen, front = {reference}, [reference]
+    while front:
+        node = front.pop()
+        for other in neighbours[node] - seen:
+            seen.add(other)
+            front.append(other)
+    stranded = [node for node in currents if node not in seen]
+    if stranded:
+        raise LayoutError(f"no drawn path from {reference} to {stranded[0]}")
+    kept = [index[node] for node in nodes if node in seen and node != reference]
+    injected = numpy.array([currents.get(nodes[n], 0.0) for n in kept])
+    if not kept:
+        return 0.0
+    conductance = coo_matrix((values, (rows, columns)), shape=(len(nodes), len(nodes))).tocsr()[kept][:, kept]
+    voltages = numpy.atleast_1d(spsolve(conductance.tocsc(), injected))
+    return float(injected @ voltages)
+
+
+def series_resistance(resistors, flows):
+    """Power-equivalent series resistance for one ampere through the bank: flows are (net, {node: amps in})."""
+    total = 0.0
+    for net, currents in flows:
+        total += net_power([r for r in resistors if r[0][0] == net], currents)
+    return total
+
+
+def mim_capacitance(w, l):
+    return MIM_AREA * w * l + MIM_EDGE * 2 * (w + l)
 
 
 def draw_resistor(d, x, y_top, width, length):
@@ -329,61 +357,85 @@ def split_rows(fingers):
     return [2 * (base + (1 if n < extra else 0)) for n in range(rows)]
 
 
-def draw_switch(lib, name, sizes, gate_length):
-    """One switch stack in its deep n-well, its feeds below it and its feed-forward mims above it.
-    Lanes of metal 3 at the left carry b, a, mid, g1 and g2; the ports are metal 2 buses at the bottom."""
+def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
+    """One switch stack in its deep n-well: the first device's rows at the left and the second's at the right of a
+    body tap, both sharing each row's middle bus, the a strap outside the left and the b strap outside the right,
+    the feeds below and the feed-forward mims above. taps are heights where the straps meet wiring outside."""
     cell = lib.new_cell(name)
     d = Drawing(cell)
     fingers = int(round(sizes["nf"]))
     finger_width = snap(sizes["w"] / fingers)
-    rows = [("m1", "a", "g1", n) for n in split_rows(fingers)] + [("m2", "b", "g2", n) for n in split_rows(fingers)]
-    row_height = finger_width + 3.1
+    counts = split_rows(fingers)
+    row_height = snap(finger_width + 4.8)
     length = snap(gate_length)
     pitch = length + STRIP
+    block = max(counts) * pitch + STRIP
+    second = snap(block + 1.65)
+    strips = {"a": [], "b": [], "m1": [], "m2": []}
+    buses = {"a": [], "b": [], "mid": []}
+    gates = {"g1": [], "g2": []}
 
-    # device rows, shared node mid on every even strip and the bottom bus
-    buses = {"mid": [], "a": [], "b": [], "g1": [], "g2": []}
-    width_core = 0
-    for k, (_, outer, gate, count) in enumerate(rows):
+    # device rows: even strips to the middle bus below the row, odd strips to the outer bus above it
+    for k, count in enumerate(counts):
         y0 = k * row_height
-        diff_bottom, diff_top = y0 + 1.0, y0 + 1.0 + finger_width
+        diff_bottom, diff_top = y0 + 2.0, y0 + 2.0 + finger_width
+        centre = (diff_bottom + diff_top) / 2
         row_width = count * pitch + STRIP
-        width_core = max(width_core, row_width)
-        d.box("diff", 0, diff_bottom, row_width, diff_top)
-        for strip in range(count + 1):
-            xs = strip * pitch + STRIP / 2
-            licons = int((finger_width - 0.24 - 0.17) / 0.34) + 1
-            first = snap(diff_bottom + (finger_width - (licons - 1) * 0.34) / 2)
-            last = first + (licons - 1) * 0.34
-            for n in range(licons):
-                d.pad("licon", xs, first + n * 0.34, 0.085)
-            mcons = int((last - first) / 0.38) + 1
-            for n in range(mcons):
-                d.pad("mcon", xs, first + n * 0.38, 0.085)
-            d.box("li", xs - 0.085, first - 0.165, xs + 0.085, last + 0.165)
-            if strip % 2 == 0:
-                d.box("met1", xs - 0.16, y0, xs + 0.16, last + 0.145)
-                d.pad("via1", xs, y0 + 0.25, 0.075)
+        middle = []
+        for device, outer, gate, x0 in (("m1", "a", "g1", 0.0), ("m2", "b", "g2", second)):
+            d.box("diff", x0, diff_bottom, x0 + row_width, diff_top)
+            outers = []
+            for strip in range(count + 1):
+                xs = x0 + strip * pitch + STRIP / 2
+                licons = int((finger_width - 0.24 - 0.17) / 0.34) + 1
+                first = snap(diff_bottom + (finger_width - (licons - 1) * 0.34) / 2)
+                last = first + (licons - 1) * 0.34
+                for n in range(licons):
+                    d.pad("licon", xs, first + n * 0.34, 0.085)
+                mcons = int((last - first) / 0.38) + 1
+                for n in range(mcons):
+                    d.pad("mcon", xs, first + n * 0.38, 0.085)
+                d.box("li", xs - 0.085, first - 0.165, xs + 0.085, last + 0.165)
+                if strip % 2 == 0:
+                    d.box("met1", xs - 0.16, y0 + 0.18, xs + 0.16, last + 0.145)
+                    wiring.column(d, "via1", "mid", xs, y0 + 0.18, y0 + 1.5, (xs, y0 + 0.75))
+                    middle.append(xs)
+                    strips[device].append(("mid", "met1", snap(xs), snap(y0 + 0.75)))
+                else:
+                    d.box("met1", xs - 0.16, first - 0.145, xs + 0.16, diff_top + 2.35)
+                    wiring.column(d, "via1", outer, xs, diff_top + 1.0, diff_top + 2.35, (xs, diff_top + 1.675))
+                    outers.append(xs)
+                    strips[outer].append((outer, "met1", snap(xs), snap(diff_top + 1.675)))
+            for finger in range(count):
+                xg = x0 + finger * pitch + STRIP
+                d.box("poly", xg, diff_bottom - 0.3, xg + length, diff_top + 0.85)
+            if device == "m1":
+                d.box("poly", -1.3, diff_top + 0.35, row_width - STRIP, diff_top + 0.85)
+                contact = -0.9
             else:
-                d.box("met1", xs - 0.16, first - 0.145, xs + 0.16, diff_top + 1.7)
-                d.pad("via1", xs, diff_top + 1.45, 0.075)
-        for finger in range(count):
-            xg = finger * pitch + STRIP
-            d.box("poly", xg, diff_bottom - 0.3, xg + length, diff_top + 0.85)
-        d.box("poly", -1.3, diff_top + 0.35, row_width - STRIP, diff_top + 0.85)
-        d.pad("licon", -0.9, diff_top + 0.6, 0.085)
-        d.pad("npc", -0.9, diff_top + 0.6, 0.185)
-        d.mcon(-0.9, diff_top + 0.6)
-        buses["mid"].append((y0 + 0.25, row_width))
-        buses[outer].append((diff_top + 1.45, row_width))
-        buses[gate].append((diff_top + 0.6, 0))
-    core_top = len(rows) * row_height - 0.4
-    d.box("nsdm", -0.125, 0.875, width_core + 0.125, core_top - 1.575)
-    d.box("hvntm", -0.185, 0.815, width_core + 0.185, core_top - 1.515)
+                d.box("poly", x0 + STRIP, diff_top + 0.35, x0 + row_width + 1.3, diff_top + 0.85)
+                contact = x0 + row_width + 0.9
+            d.pad("licon", contact, diff_top + 0.6, 0.085)
+            d.pad("npc", contact, diff_top + 0.6, 0.185)
+            d.mcon(contact, diff_top + 0.6)
+            gates[gate].append((diff_top + 0.6, contact))
+            buses[outer].append((diff_top + 1.675, diff_top + 1.0, diff_top + 2.35, outers))
+        buses["mid"].append((y0 + 0.75, y0, y0 + 1.5, middle))
+    rows_top = len(counts) * row_height - 0.45
+    last_top = (len(counts) - 1) * row_height + 2.0 + finger_width
+    for x0 in (0.0, second):
+        d.box("nsdm", x0 - 0.125, 1.875, x0 + block + 0.125, last_top + 0.125)
+        d.box("hvntm", x0 - 0.185, 1.815, x0 + block + 0.185, last_top + 0.185)
 
-    # rings: body tap, deep n-well with its n-tap, substrate guard
-    inner = (-2.0, -0.6, width_core + 0.6, core_top + 0.6)
+    # rings: body tap with a tap strip between the devices, deep n-well with its n-tap, substrate guard
+    inner = (-2.0, -0.6, second + block + 2.0, rows_top + 0.6)
     d.tap_ring(*inner, "psdm")
+    tap_x = (block + 0.6, block + 1.05)
+    d.box("tap", tap_x[0], inner[1] - 0.45, tap_x[1], inner[3] + 0.45)
+    d.box("li", tap_x[0], inner[1] - 0.45, tap_x[1], inner[3] + 0.45)
+    d.box("psdm", tap_x[0] - 0.125, inner[1] - 0.575, tap_x[1] + 0.125, inner[3] + 0.575)
+    for n in range(int((inner[3] - inner[1] - 0.6) / 0.5)):
+        d.pad("licon", (tap_x[0] + tap_x[1]) / 2, inner[1] + 0.385 + n * 0.5, 0.085)
     body_ring = (inner[0] - 0.45, inner[1] - 0.45, inner[2] + 0.45, inner[3] + 0.45)
     well = tuple(v + s * 0.9 for v, s in zip(body_ring, (-1, -1, 1, 1)))
     d.ring("nwell", *well, 1.9)
@@ -398,202 +450,527 @@ def draw_switch(lib, name, sizes, gate_length):
     guard_ring = (guard[0] - 0.45, guard[1] - 0.45, guard[2] + 0.45, guard[3] + 0.45)
     d.box("hvi", guard_ring[0] - 0.3, guard_ring[1] - 0.3, guard_ring[2] + 0.3, guard_ring[3] + 0.3)
 
-    # lanes at the left, outside the guard ring
-    names = ["b", "a", "mid", "g1", "g2"]
-    lane_x = {net: guard_ring[0] - 1.5 - (len(names) - 1 - n) * FEED_PITCH for n, net in enumerate(names)}
+    # straps and lanes: a and b straps outside the guard ring, gate lanes in metal 1 inside the body ring,
+    # the middle strap over the tap strip
+    straps = {"a": (guard_ring[0] - 1.0 - STRAP, guard_ring[0] - 1.0), "b": (guard_ring[2] + 1.0, guard_ring[2] + 1.0 + STRAP)}
+    x = {"a": sum(straps["a"]) / 2, "b": sum(straps["b"]) / 2, "mid": sum(tap_x) / 2, "g1": -1.6, "g2": second + block + 1.6}
+    head_y = guard_ring[1] - 2.5
+    ff_y = guard_ring[3] + 2.0
+    side = snap(sizes["wff"])
+    ff_middle = ff_y + side / 2
+
+    # row buses between the rows, in metal 2, 3 and 4, cut to each other along every strip
     for net, items in buses.items():
-        for y, right in items:
-            if net in ("g1", "g2"):
-                d.box("met1", lane_x[net], y - 0.16, -0.9, y + 0.16)
-                d.via1(lane_x[net], y)
-                d.via2(lane_x[net], y)
+        for y, low, high, xs in items:
+            if net == "mid":
+                ends = (min(xs) - 0.3, max(xs) + 0.3)
+            elif net == "a":
+                ends = (straps["a"][0], max(xs) + 0.3)
             else:
-                d.box("met2", lane_x[net] - 0.3, y - 0.25, right, y + 0.25)
-                d.via2(lane_x[net], y)
+                ends = (min(xs) - 0.3, straps["b"][1])
+            stitch = [v + pitch / 2 for v in xs[:-1]] if net == "mid" else [v - pitch / 2 for v in xs] + [xs[-1] + pitch / 2]
+            stitch = [v for v in stitch if ends[0] + 0.3 < v < ends[1] - 0.3 and (net != "mid" or abs(v - x["mid"]) > 0.6)]
+            width = high - low
+            for layer in ("met2", "met3", "met4"):
+                d.box(layer, ends[0], low, ends[1], high)
+            outside = [(x[net], y)] if net in x else []
+            wiring.strap(d, "met2", net, [(v, y) for v in xs + stitch] + outside, width, square=False)
+            wiring.strap(d, "met3", net, [(v, y) for v in xs + stitch] + outside, width, square=False)
+            wiring.strap(d, "met4", net, [(v, y) for v in xs] + outside, width, square=False)
+            for v in stitch:
+                wiring.column(d, "via2", net, v, low, high, (v, y))
+            for v in xs:
+                wiring.column(d, "via3", net, v, low, high, (v, y))
+            if net in ("a", "b"):
+                wiring.array(d, "via2", net, (straps[net][0], low, straps[net][1], high), (x[net], y))
+
+    for net in ("g1", "g2"):
+        for y, contact in gates[net]:
+            d.box("met1", min(x[net], contact), y - 0.15, max(x[net], contact), y + 0.15)
+        d.box("met1", x[net] - 0.25, head_y, x[net] + 0.25, ff_middle + 0.3)
+
+    # a and b straps, metal 3 under metal 4 with via3 at every bus and tap
+    for net in ("a", "b"):
+        heights = sorted({snap(item[0]) for item in buses[net]} | {snap(y) for y in taps})
+        for layer in ("met3", "met4"):
+            d.box(layer, straps[net][0], head_y - 0.5, straps[net][1], ff_middle + 0.3)
+            wiring.strap(d, layer, net, [(x[net], y) for y in heights], STRAP)
+        stitched = []
+        for y in heights:
+            if not stitched or y - stitched[-1] >= 1.2:
+                wiring.array(d, "via3", net, (straps[net][0], y - 0.5, straps[net][1], y + 0.5), (x[net], y))
+                stitched.append(y)
+    d.box("met3", x["mid"] - 0.5, head_y - 0.5, x["mid"] + 0.5, ff_middle + 0.3)
+    wiring.strap(d, "met3", "mid", [(x["mid"], item[0]) for item in buses["mid"]], 1.0)
 
     # ring access points at the bottom side, for the body and deep n-well feeds
     access = {"body": (inner[0] + 4.0, (inner[1] + body_ring[1]) / 2),
               "dnw": (inner[0] + 4.0 + FEED_PITCH, (ntap[1] + ntap_ring[1]) / 2),
               "vss": (inner[0] + 4.0 + 2 * FEED_PITCH, (guard[1] + guard_ring[1]) / 2)}
-    for net, (x, y) in access.items():
-        d.mcon(x, y)
-        d.via1(x, y)
-        d.via2(x, y)
+    for net, (xa, ya) in access.items():
+        d.mcon(xa, ya)
+        d.via1(xa, ya)
+        d.via2(xa, ya)
 
-    # feeds below the guard ring, each under the lane or access point it serves
-    feeds = [("b", "bias", "sd"), ("a", "bias", "sd"), ("mid", "bias", "sd"), ("g1", "gate", "g"), ("g2", "gate", "g"),
-             ("body", "vss", "b"), ("dnw", "vddh", "dn")]
-    head_y = guard_ring[1] - 2.5
+    # feeds below the guard ring, each under the strap, lane or access point it serves
+    feeds = [("a", "bias", "sd"), ("g1", "gate", "g"), ("body", "vss", "b"), ("dnw", "vddh", "dn"), ("mid", "bias", "sd"),
+             ("g2", "gate", "g"), ("b", "bias", "sd")]
     lowest = head_y
     ends = []
     for inside, outside, key in feeds:
-        x = lane_x[inside] if inside in lane_x else access[inside][0]
-        y_lane_top = max(y for y, _ in buses[inside]) if inside in buses else access[inside][1]
-        d.box("met3", x - 0.5, head_y, x + 0.5, y_lane_top)
-        d.via2(x, head_y)
-        d.via1(x, head_y)
-        bottom = draw_resistor(d, x, head_y - 0.04, sizes["w" + key], sizes["l" + key])
-        ends.append((x, bottom, outside))
+        xf = x[inside] if inside in x else access[inside][0]
+        if inside in access:
+            d.box("met3", xf - 0.5, head_y, xf + 0.5, access[inside][1])
+        if inside not in ("g1", "g2"):
+            d.via2(xf, head_y)
+            d.via1(xf, head_y)
+        bottom = draw_resistor(d, xf, head_y - 0.04, sizes["w" + key], sizes["l" + key])
+        ends.append((xf, bottom, outside))
         lowest = min(lowest, bottom)
 
     # port buses in metal 2 below the feeds
     ports = ["gate", "bias", "vss", "vddh"]
     bus_y = {net: lowest - 2.0 - n * 1.2 for n, net in enumerate(ports)}
-    left = min(lane_x.values()) - 1.0
-    right = max(guard_ring[2], max(x for x, _, _ in ends) + 1.0)
+    left, right = straps["a"][0], straps["b"][1]
     for net, y in bus_y.items():
         d.box("met2", left, y - 0.3, right, y + 0.3)
-    for x, bottom, net in ends:
-        d.box("met1", x - 0.165, bus_y[net], x + 0.165, bottom)
-        d.via1(x, bus_y[net])
+    for xf, bottom, net in ends:
+        d.box("met1", xf - 0.165, bus_y[net], xf + 0.165, bottom)
+        d.via1(xf, bus_y[net])
     x_vss = access["vss"][0]
     d.box("met3", x_vss - 0.5, bus_y["vss"], x_vss + 0.5, access["vss"][1])
     d.via2(x_vss, bus_y["vss"])
 
-    # feed-forward mims above the guard ring: a-g1, g1-mid, mid-g2, g2-b, top plate first
-    side = snap(sizes["wff"])
-    y = guard_ring[3] + 2.0
-    x_mim = guard_ring[0] + 2.0
-    for top, bottom in (("a", "g1"), ("g1", "mid"), ("mid", "g2"), ("g2", "b")):
-        d.box("capm", x_mim, y, x_mim + side, y + side)
-        d.box("met3", x_mim - PLATE, y - PLATE, x_mim + side + PLATE, y + side + PLATE)
-        d.box("met4", x_mim + 0.2, y + 0.2, x_mim + side - 0.2, y + side - 0.2)
-        d.pad("via3", x_mim + side / 2, y + side / 2, 0.1)
-        middle = y + side / 2
-        # top plate to its lane in metal 4, bottom plate down through metal 2
-        d.box("met4", lane_x[top] - 0.19, middle - 0.19, x_mim + side / 2, middle + 0.19)
-        d.via3(lane_x[top], middle)
-        d.via2(x_mim - 0.45, middle)
-        d.box("met2", lane_x[bottom] - 0.185, middle - 0.185, x_mim - 0.45, middle + 0.185)
-        d.via2(lane_x[bottom], middle)
-        lane_top = middle
-        for net in (top, bottom):
-            d.box("met3", lane_x[net] - 0.5, guard_ring[3], lane_x[net] + 0.5, lane_top + 0.3)
-        y += max(side + 2.4, 3.0)
-    # each lane runs from its lowest bus to its highest mim connection
-    for net in names:
-        top_here = max([yy for yy, _ in buses[net]] + [guard_ring[3]])
-        d.box("met3", lane_x[net] - 0.5, head_y, lane_x[net] + 0.5, top_here + 0.3)
-    box = (left, bus_y["vddh"] - 0.3, right, y)
-    return cell, {"lanes": lane_x, "buses": bus_y, "box": box, "head": head_y}
+    # feed-forward mims in one row above the guard ring, each between the two lanes it joins
+    places = [("a", "g1"), ("g1", "mid"), ("mid", "g2"), ("g2", "b")]
+    for top, bottom in places:
+        if top == "a":
+            x_mim = straps["a"][1] + 1.5
+        elif bottom == "b":
+            x_mim = straps["b"][0] - 1.4 - side
+        else:
+            x_mim = x[top] + 2.0
+        d.box("capm", x_mim, ff_y, x_mim + side, ff_y + side)
+        d.box("met3", x_mim - PLATE, ff_y - PLATE, x_mim + side + PLATE, ff_y + side + PLATE)
+        d.box("met4", x_mim + 0.2, ff_y + 0.2, x_mim + side - 0.2, ff_y + side - 0.2)
+        d.pad("via3", x_mim + side / 2, ff_middle, 0.1)
+        # top plate left in metal 4, bottom plate right in metal 3
+        target = straps["a"][1] - 0.5 if top == "a" else x[top]
+        d.box("met4", target - 0.3, ff_middle - 0.3, x_mim + side / 2, ff_middle + 0.3)
+        if bottom == "b":
+            # the plate meets the wide strap over its whole height, so that no narrow neck joins two wide shapes
+            d.box("met3", x_mim, ff_y - PLATE, straps["b"][1], ff_y + side + PLATE)
+        else:
+            d.box("met3", x_mim + side, ff_middle - 0.3, x[bottom] + 0.3, ff_middle + 0.3)
+        if top in ("g1", "g2", "mid"):
+            d.via3(x[top], ff_middle)
+        if bottom in ("g1", "g2"):
+            d.via2(x[bottom], ff_middle)
+            d.via1(x[bottom], ff_middle)
+    for net in ("g1", "g2"):
+        d.via2(x[net], ff_middle)
+        d.via1(x[net], ff_middle)
+
+    box = (left, bus_y["vddh"] - 0.3, right, ff_y + side + PLATE)
+    return cell, {"box": box, "buses": bus_y, "straps": straps, "x": x, "rows": (0.0, rows_top), "strips": strips,
+                  "head": head_y}
+
+
+def moved_node(node, place, names):
+    net, layer, x, y = node
+    return (names.get(net, net), layer, *(snap(v) for v in place(x, y)))
+
+
+class Bridge:
+    """The drawn bridge: its library and top cell, the wiring as resistors, and each bank's legs."""
+
+    def __init__(self, lib, top, wiring, sources):
+        self.lib, self.top, self.wiring, self.sources = lib, top, wiring, sources
+
+    def resistance(self, bank, code):
+        return bank_resistance(self.wiring.resistors, bank_legs(*self.sources)[bank], code)
+
+
+def bank_legs(mims, placed, plates, port_nodes):
+    """Per bank: its ports' nodes, and each leg's bit, capacitance when on and off, and its current's path."""
+    legs = {}
+    for bank, far in (("c1", "ant"), ("c2", "bal")):
+        if "tx" not in port_nodes or far not in port_nodes:
+            raise LayoutError(f"bank {bank} lacks a tx or {far} port label")
+        legs[bank] = {"tx": port_nodes["tx"], "far": port_nodes[far], "legs": []}
+    for mim in mims:
+        name, top, bottom, w, l = mim
+        if {top, bottom} in ({"tx", "ant"}, {"tx", "bal"}):
+            bank = "c1" if "ant" in (top, bottom) else "c2"
+            tx_plate, far_plate = plates[name] if top == "tx" else plates[name][::-1]
+            legs[bank]["legs"].append({"bit": None, "on": mim_capacitance(w, l), "off": mim_capacitance(w, l),
+                                       "units": [(tx_plate, far_plate)], "switch": None})
+    for bank, name, nets, info in placed:
+        a, b = nets[:2]
+        sides = {}
+        for side in (a, b):
+            sides[side] = [m for m in mims if side in (m[1], m[2])]
+            if not sides[side]:
+                raise LayoutError(f"{name} has no unit mim on {side}")
+        count = len(sides[a])
+        if len(sides[b]) != count:
+            raise LayoutError(f"{name} has {count} units on {a} and {len(sides[b])} on {b}")
+        units = []
+        for one, two in zip(sides[a], sides[b]):
+            for mim in (one, two):
+                if mim[0] not in plates:
+                    raise LayoutError(f"{mim[0]} is not drawn")
+            tx_plate = plates[one[0]][0] if one[1] == "tx" else plates[one[0]][1]
+            a_plate = plates[one[0]][1] if one[1] == "tx" else plates[one[0]][0]
+            b_plate = plates[two[0]][0] if two[1] == b else plates[two[0]][1]
+            far_plate = plates[two[0]][1] if two[1] == b else plates[two[0]][0]
+            units.append((tx_plate, a_plate, b_plate, far_plate))
+        unit = mim_capacitance(sides[a][0][3], sides[a][0][4])
+        legs[bank]["legs"].append({"bit": int(name[-1]), "on": count * unit / 2, "off": count * OFF_PER_UNIT,
+                                   "units": units, "switch": info["placed"], "nets": (a, b, f"{name}_mid")})
+    return legs
+
+
+def bank_resistance(resistors, bank, code):
+    """Series wiring resistance of a bank from tx to its far port, each path weighted by its share of the
+    bank current at the code squared (the power it dissipates for one ampere through the bank)."""
+    shares = []
+    for leg in bank["legs"]:
+        on = leg["bit"] is None or (code >> leg["bit"]) & 1
+        shares.append(leg["on"] if on else leg["off"])
+    total = sum(shares)
+    tx_net, far_net = bank["tx"][0], bank["far"][0]
+    flows = {tx_net: {bank["tx"]: 1.0}, far_net: {bank["far"]: -1.0}}
+
+    def add(net, node, amps):
+        if node[0] != net:
+            raise LayoutError(f"node {node} is not on {net}")
+        flows.setdefault(net, {})
+        flows[net][node] = flows[net].get(node, 0.0) + amps
+
+    for leg, share in zip(bank["legs"], shares):
+        current = share / total
+        if leg["switch"] is None:
+            tx_plate, far_plate = leg["units"][0]
+            add(tx_net, tx_plate, -current)
+            add(far_net, far_plate, current)
+            continue
+        a, b, mid = leg["nets"]
+        per_unit = current / len(leg["units"])
+        for tx_plate, a_plate, b_plate, far_plate in leg["units"]:
+            add(tx_net, tx_plate, -per_unit)
+            add(a, a_plate, per_unit)
+            add(b, b_plate, -per_unit)
+            add(far_net, far_plate, per_unit)
+        strips = leg["switch"]
+        for net, key, sign in ((a, "a", -1), (mid, "m1", 1), (mid, "m2", -1), (b, "b", 1)):
+            if not strips[key]:
+                raise LayoutError(f"{net} has no drawn strip")
+            for node in strips[key]:
+                add(net, node, sign * current / len(strips[key]))
+    return series_resistance(resistors, flows.items())
+
+
+def split_mims(mims):
+    """The unit mims (the most common size) and the rest, the fixed mims."""
+    sizes = [(m[3], m[4]) for m in mims]
+    unit = max(set(sizes), key=sizes.count)
+    return [m for m in mims if (m[3], m[4]) == unit], [m for m in mims if (m[3], m[4]) != unit]
+
+
+def draw_unit(d, x, y, side, dummy=False):
+    """A unit mim with capm's lower left corner at (x, y): capm, its metal-3 plate and metal-4 top plate."""
+    d.box("capm", x, y, x + side, y + side)
+    d.box("met3", x - PLATE, y - PLATE, x + side + PLATE, y + side + PLATE)
+    d.box("met4", x + 0.2, y + 0.2, x + side - 0.2, y + side - 0.2)
+    step = 0.8
+    count = max(1, int((side - 0.68) / step) + 1)
+    start = (side - (count - 1) * step) / 2
+    for i in range(count):
+        for j in range(count):
+            d.pad("via3", x + start + i * step, y + start + j * step, 0.1)
+    return snap(x + side / 2), snap(y + side / 2)
+
+
+def top_plate_box(x, y, side, left=None):
+    """The largest box on a unit's top plate, from left on, centred on one of its via3 cuts, so that via4 cuts
+    1.6 um apart stand exactly over via3 cuts."""
+    step = 0.8
+    count = max(1, int((side - 0.68) / step) + 1)
+    start = (side - (count - 1) * step) / 2
+    low, high = (x + 0.2 if left is None else left), x + side - 0.2
+    grid = [x + start + n * step for n in range(count)]
+    cx = min(grid, key=lambda v: abs(v - (low + high) / 2))
+    cy = y + start + min(range(count), key=lambda n: abs(start + n * step - side / 2)) * step
+    half_x = min(cx - low, high - cx)
+    half_y = min(cy - y - 0.2, y + side - 0.2 - cy)
+    return (cx - half_x, cy - half_y, cx + half_x, cy + half_y)
 
 
 def build(bridge=BRIDGE, switch=SWITCH):
     ports, mims, switches = read_bridge(bridge)
     stack = read_switch(switch)
+    units, fixed = split_mims(mims)
+    if len(fixed) != 2:
+        raise LayoutError(f"{len(fixed)} mims differ from the unit, the drawing places the two fixed mims")
+    unit = units[0][3]
+    pitch = unit + MIM_SPACE
     lib = gdstk.Library("mazbal_bridge", unit=1e-6, precision=1e-9)
     top = lib.new_cell("mazbal_bridge")
     d = Drawing(top)
+    wiring = Wiring()
 
-    # switch columns, c1 at the left and c2 mirrored at the right
-    banks = {"c1": [s for s in switches if s[0].startswith("xs1")], "c2": [s for s in switches if s[0].startswith("xs2")]}
-    if len(banks["c1"]) + len(banks["c2"]) != len(switches):
-        raise LayoutError("every switch must belong to bank c1 (xs1*) or c2 (xs2*)")
-    drawn = {}
-    for bank, items in banks.items():
-        for name, nets, sizes in items:
-            cell, info = draw_switch(lib, f"mazbal_bridge_{name}", sizes, stack["l"])
-            drawn[name] = (cell, info, nets)
-
-    lane_nets = {"c1": [], "c2": []}
-    for bank in banks:
-        for name, nets, _ in banks[bank]:
-            lane_nets[bank] += [nets[0], nets[1]]
-    lane_nets["c1"] += ["tx", "ant", "vss", "vddh"]
-    lane_nets["c2"] += ["tx", "bal", "vss", "vddh"]
-
-    widths = {bank: max(drawn[name][1]["box"][2] - drawn[name][1]["box"][0] for name, _, _ in banks[bank]) for bank in banks}
-    lanes_width = {bank: len(nets) * LANE for bank, nets in lane_nets.items()}
-
-    # mim array on top, centred between the two lane groups
-    array_x = lanes_width["c1"] + 4.0
-    tracks, array_box = draw_array(d, mims, array_x, 0.0)
-    array_width = array_box[2] - array_box[0]
-    span = max(array_width, widths["c1"] + widths["c2"] + 12.0)
-    right_lanes = array_x + span + 4.0
-    lane_x = {"c1": {net: n * LANE + 0.5 for n, net in enumerate(reversed(lane_nets["c1"]))},
-              "c2": {net: right_lanes + n * LANE + 0.5 for n, net in enumerate(lane_nets["c2"])}}
-
-    # switches below the array, c1 left, c2 right and mirrored
-    y_cursor = {"c1": array_box[1] - 8.0, "c2": array_box[1] - 8.0}
-    lowest = array_box[1]
-    connections = []
-    for bank in ("c1", "c2"):
-        # the least bit nearest the array, so the longest lanes load the widest legs
-        for name, nets, sizes in sorted(banks[bank], key=lambda s: s[2]["w"]):
-            cell, info, _ = drawn[name]
-            x0, y0, x1, y1 = info["box"]
-            height = y1 - y0
-            oy = y_cursor[bank] - y1
-            if bank == "c1":
-                ox = array_x - x0
-                top.add(gdstk.Reference(cell, (snap(ox), snap(oy))))
-                place = lambda x, y, ox=ox, oy=oy: (x + ox, y + oy)
-            else:
-                ox = array_x + span + x0
-                top.add(gdstk.Reference(cell, (snap(ox), snap(oy)), rotation=math.pi, x_reflection=True))
-                place = lambda x, y, ox=ox, oy=oy: (ox - x, y + oy)
-            y_cursor[bank] = y_cursor[bank] - height - 9.0
-            lowest = min(lowest, y_cursor[bank])
-            connections.append((bank, name, nets, info, place))
-
-    # channel tracks to the lanes of their bank; tx and vss reach both sides, so C1 and C2 see alike
-    reach = {}
-
-    def meet(bank, net, y):
-        reach.setdefault((bank, net), []).append(y)
-
-    for net, items in tracks.items():
-        rows = {}
-        for y, x in items:
-            rows.setdefault(y, []).append(x)
-        banks_here = [bank for bank in ("c1", "c2") if net in lane_x[bank]]
-        if not banks_here:
-            raise LayoutError(f"no lane for {net}")
-        for y, xs in rows.items():
-            for bank in banks_here:
-                xl = lane_x[bank][net]
-                d.box("met2", min(xs + [xl]) - 0.3, y - 0.25, max(xs + [xl]) + 0.3, y + 0.25)
-                d.via2(xl, y)
-                meet(bank, net, y)
-
-    # switch ports: a and b to the bank lanes, vss and vddh buses to theirs, gate and bias labelled
-    for bank, name, nets, info, place in connections:
-        a, b, gate, bias = nets[:4]
-        lanes = lane_x[bank]
-        for net, inner in ((a, "a"), (b, "b")):
-            xs, ys = place(info["lanes"][inner], info["head"] + (1.0 if inner == "a" else 2.0))
-            d.via2(xs, ys)
-            d.box("met2", min(xs, lanes[net]) - 0.3, ys - 0.25, max(xs, lanes[net]) + 0.3, ys + 0.25)
-            d.via2(lanes[net], ys)
-            meet(bank, net, ys)
-        for net, key in (("vss", "vss"), ("vddh", "vddh")):
-            xs, ys = place(info["lanes"]["b"], info["buses"][key])
-            d.box("met2", min(xs, lanes[net]) - 0.3, ys - 0.3, max(xs, lanes[net]) + 0.3, ys + 0.3)
-            d.via2(lanes[net], ys)
-            meet(bank, net, ys)
-        for net, key in ((gate, "gate"), (bias, "bias")):
-            xs, ys = place(info["lanes"]["b"], info["buses"][key])
-            d.label("met2", net, xs, ys)
-
-    # the two sides' supply lanes meet below the lowest switch
-    for n, net in enumerate(("vss", "vddh")):
-        y = lowest + 0.5 + n * 1.2
-        d.box("met2", lane_x["c1"][net] - 0.3, y - 0.3, lane_x["c2"][net] + 0.3, y + 0.3)
+    # legs by bit: each switch with its units on the tx side (a) and on the far side (b)
+    legs = {}
+    for name, nets, sizes in switches:
+        if not re.fullmatch(r"xs[12][0-3]", name):
+            raise LayoutError(f"switch {name} is not xs1N or xs2N")
+        bank, bit = "c" + name[2], int(name[3])
+        a_side = [m for m in units if nets[0] in (m[1], m[2])]
+        b_side = [m for m in units if nets[1] in (m[1], m[2])]
+        legs[bank, bit] = {"name": name, "nets": nets, "sizes": sizes, "a": a_side, "b": b_side}
+    for bit in range(4):
         for bank in ("c1", "c2"):
-            d.via2(lane_x[bank][net], y)
-            meet(bank, net, y)
+            if (bank, bit) not in legs:
+                raise LayoutError(f"bank {bank} has no bit-{bit} switch")
+        if legs["c1", bit]["sizes"] != legs["c2", bit]["sizes"]:
+            raise LayoutError(f"the two bit-{bit} switches differ, the banks are drawn alike")
 
-    # each lane of metal 3 runs only as far as its connections
-    for (bank, net), heights in reach.items():
-        x = lane_x[bank][net]
-        d.box("met3", x - 0.5, min(heights) - 0.5, x + 0.5, max(heights) + 0.5)
-    for bank, net in (("c1", "tx"), ("c1", "ant"), ("c2", "bal"), ("c1", "vss"), ("c1", "vddh")):
-        d.label("met3", net, lane_x[bank][net], min(reach[bank, net]))
-    missing = [port for port in ports if port not in {label.text for label in top.labels}]
+    # switch outlines from a first drawing
+    scratch = gdstk.Library()
+    outline = {}
+    for bit in range(4):
+        _, info = draw_switch(scratch, f"outline{bit}", legs["c1", bit]["sizes"], stack["l"], Wiring())
+        outline[bit] = info
+    width = max(info["box"][2] - info["box"][0] for info in outline.values())
+
+    # columns, left to right: ant trunk, c1 b units, c1 switches, c1 a units, vss and vddh, c2 a units,
+    # c2 switches, c2 b units, bal trunk; every gap beside a capm keeps 1.34 um from unrelated metal 3
+    trunk = 12.0
+    columns = {}
+    columns["ant"] = (0.0, trunk)
+    columns["c1b"] = trunk + 1.5
+    columns["vss1"] = (columns["c1b"] + unit + 1.5, columns["c1b"] + unit + 2.5)
+    columns["s1"] = (columns["vss1"][1] + 0.6, columns["vss1"][1] + 0.6 + width)
+    columns["c1a"] = columns["s1"][1] + 1.5
+    columns["vss"] = (columns["c1a"] + unit + 2.0, columns["c1a"] + unit + 3.0)
+    columns["vddh"] = (columns["vss"][1] + 0.6, columns["vss"][1] + 1.6)
+    columns["c2a"] = columns["vddh"][1] + 2.0
+    columns["s2"] = (columns["c2a"] + unit + 1.5, columns["c2a"] + unit + 1.5 + width)
+    columns["c2b"] = columns["s2"][1] + 1.5
+    columns["vss2"] = (columns["c2b"] + unit + 1.5, columns["c2b"] + unit + 2.5)
+    columns["bal"] = (columns["vss2"][1] + 0.6, columns["vss2"][1] + 0.6 + trunk)
+    centre = {key: (sum(value) / 2 if isinstance(value, tuple) else value + unit / 2) for key, value in columns.items()}
+
+    # fixed mims in a row of their own at the top, c1's beside the ant trunk and c2's beside the bal trunk
+    plates = {}
+    side = max(m[3] for m in fixed)
+    fixed_y = -side
+    by_bank = {("c1" if "ant" in (m[1], m[2]) else "c2"): m for m in fixed}
+    if sorted(by_bank) != ["c1", "c2"]:
+        raise LayoutError("the fixed mims are not one from tx to ant and one from bal to tx")
+    tx_row = fixed_y + side / 2
+    one = by_bank["c1"]
+    x1 = columns["ant"][1] + PLATE
+    cx, cy = draw_unit(d, x1, fixed_y, one[3])
+    wiring.strap(d, "met3", "ant", [(cx, cy), (centre["ant"], cy)], one[3] + 2 * PLATE, square=False)
+    wiring.array(d, "via4", "tx", top_plate_box(x1, fixed_y, one[3], columns["ant"][1] + 2.0), (cx, cy))
+    plates[one[0]] = (("tx", "met4", cx, cy), ("ant", "met3", cx, cy))
+    tx_nodes = [("tx", "met5", cx, cy)]
+    two = by_bank["c2"]
+    x2 = columns["bal"][0] - 1.5 - two[3]
+    cx, cy = draw_unit(d, x2, fixed_y, two[3])
+    wiring.strap(d, "met4", "bal", [(cx, cy), (centre["bal"], cy)], two[3] - 0.4, square=False)
+    island = (x2 - 4.0, fixed_y + 0.2, x2 - 1.0, fixed_y + two[3] - 0.2)
+    d.box("met3", island[0] - 0.1, fixed_y - PLATE, x2, fixed_y + two[3] + PLATE)
+    d.box("met4", *island)
+    island_centre = (snap((island[0] + island[2]) / 2), cy)
+    wiring.strap(d, "met3", "tx", [(cx, cy), island_centre], two[3] + 2 * PLATE, square=False)
+    wiring.array(d, "via3", "tx", island, island_centre)
+    wiring.array(d, "via4", "tx", island, island_centre)
+    plates[two[0]] = (("bal", "met4", cx, cy), ("tx", "met3", cx, cy))
+    tx_nodes.append(("tx", "met5", *island_centre))
+
+    # switch bands below, bit 3 first
+    top_y = fixed_y - 3.0
+    y = top_y
+    bands = {}
+    for bit in (3, 2, 1, 0):
+        x0, y0, x1, y1 = outline[bit]["box"]
+        # origins on a 0.01 um grid, where the extraction names each deep n-well by its corner
+        oy = math.floor((y - y1) * 100 + 1e-6) / 100
+        rows = outline[bit]["rows"]
+        bands[bit] = {"oy": oy, "centre": oy + (rows[0] + rows[1]) / 2, "low": oy + y0, "high": oy + y1}
+        y = oy + y0 - 1.0
+    bottom_y = y + 1.0
+    slots = int((top_y - bottom_y + MIM_SPACE) / pitch)
+    slot_y = [top_y - unit - n * pitch for n in range(slots)]
+
+    # each bit takes the slots nearest its switch rows, the rest are dummies
+    active = {}
+    free = set(range(slots))
+    for bit in (3, 2, 1, 0):
+        count = len(legs["c1", bit]["a"])
+        near = sorted(free, key=lambda n: abs(slot_y[n] + unit / 2 - bands[bit]["centre"]))[:count]
+        if len(near) < count:
+            raise LayoutError(f"no room for the bit-{bit} units")
+        free -= set(near)
+        active[bit] = sorted(near)
+
+    # unit columns: each active unit's plate runs flat into its strap or trunk, every dummy into its supply
+    strap_x = {}
+    for bank in ("c1", "c2"):
+        ox = columns["s1"][0] if bank == "c1" else columns["s2"][0]
+        for bit in range(4):
+            x0 = outline[bit]["box"][0]
+            if bank == "c1":
+                origin = round(ox + width - (width - (outline[bit]["box"][2] - x0)) / 2 + x0, 2)
+                strap_x[bank, bit] = {"a": origin - outline[bit]["x"]["a"], "b": origin - outline[bit]["x"]["b"], "origin": origin}
+            else:
+                origin = round(ox + (width - (outline[bit]["box"][2] - x0)) / 2 - x0, 2)
+                strap_x[bank, bit] = {"a": origin + outline[bit]["x"]["a"], "b": origin + outline[bit]["x"]["b"], "origin": origin}
+    taps = {}
+    supplies = {"c1b": ("vss", "vss1"), "c2b": ("vss", "vss2")}
+    for column in ("c1b", "c1a", "c2a", "c2b"):
+        bank, side_name = "c" + column[1], column[2]
+        xc = columns[column]
+        lane = supplies.get(column, (None, None))[1]
+        used = {}
+        for bit in range(4):
+            for n, mim in zip(active[bit], legs[bank, bit][side_name]):
+                used[n] = (bit, mim)
+        for n in range(slots):
+            ys = slot_y[n]
+            cx, cy = draw_unit(d, xc, ys, unit)
+            if n not in used and side_name == "a":
+                # dummy under the tx plane: both plates on tx, joined on the side towards the middle, so the plane
+                # couples to no supply there
+                inward = 1 if column == "c1a" else -1
+                edge = xc + unit if inward > 0 else xc
+                d.box("met3", edge, ys - PLATE, edge + inward * 1.1, ys + unit + PLATE)
+                d.box("met4", edge - inward * 0.2, ys + 0.2, edge + inward * 1.04, ys + unit - 0.2)
+                via_x = edge + inward * 0.7
+                for k in range(int((unit - 0.9) / 0.4) + 1):
+                    d.pad("via3", via_x, snap(ys + 0.45 + k * 0.4), 0.1)
+                Wiring().array(d, "via4", "tx", top_plate_box(xc, ys, unit))
+                continue
+            if n not in used:
+                # dummy: plate and top plate both to the supply lane beside it
+                lane_x = columns[lane]
+                far = lane_x[1] if lane_x[0] > xc else lane_x[0]
+                d.box("met3", min(xc, far), ys - PLATE, max(xc + unit, far), ys + unit + PLATE)
+                d.box("met4", min(cx, lane_x[0]), ys + 0.2, max(cx, lane_x[1]), ys + unit - 0.2)
+                d.box("via3", lane_x[0] + 0.4, ys + 1.0, lane_x[1] - 0.4, ys + 1.2)
+                for k in range(int((unit - 2.0) / 0.4)):
+                    d.pad("via3", sum(lane_x) / 2, ys + 1.1 + k * 0.4, 0.1)
+                continue
+            bit, mim = used[n]
+            name, top_net, bottom_net = mim[0], mim[1], mim[2]
+            plates[name] = ((top_net, "met4", cx, cy), (bottom_net, "met3", cx, cy))
+            taps.setdefault((bank, bit), []).append(cy)
+            a_net, b_net = legs[bank, bit]["nets"][:2]
+            if side_name == "a":
+                wiring.strap(d, "met3", a_net, [(cx, cy), (strap_x[bank, bit]["a"], cy)], unit + 2 * PLATE, square=False)
+                wiring.array(d, "via4", "tx", top_plate_box(xc, ys, unit), (cx, cy))
+                tx_nodes.append(("tx", "met5", cx, cy))
+            elif bank == "c1":
+                wiring.strap(d, "met4", b_net, [(cx, cy), (strap_x[bank, bit]["b"], cy)], unit - 0.4, square=False)
+                wiring.strap(d, "met3", "ant", [(cx, cy), (centre["ant"], cy)], unit + 2 * PLATE, square=False)
+            else:
+                wiring.strap(d, "met3", b_net, [(cx, cy), (strap_x[bank, bit]["b"], cy)], unit + 2 * PLATE, square=False)
+                wiring.strap(d, "met4", "bal", [(cx, cy), (centre["bal"], cy)], unit - 0.4, square=False)
+
+    # switches, c1 mirrored so that its a strap faces the middle
+    placed = []
+    for bank in ("c1", "c2"):
+        for bit in range(4):
+            leg = legs[bank, bit]
+            oy = bands[bit]["oy"]
+            inside = Wiring()
+            local = [snap(value - oy) for value in taps.get((bank, bit), [])]
+            cell, info = draw_switch(lib, f"mazbal_bridge_{leg['name']}", leg["sizes"], stack["l"], inside, local)
+            origin = strap_x[bank, bit]["origin"]
+            if bank == "c1":
+                top.add(gdstk.Reference(cell, (snap(origin), snap(oy)), rotation=math.pi, x_reflection=True))
+                place = lambda x, y, ox=origin, oy=oy: (ox - x, y + oy)
+            else:
+                top.add(gdstk.Reference(cell, (snap(origin), snap(oy))))
+                place = lambda x, y, ox=origin, oy=oy: (ox + x, y + oy)
+            names = {"a": leg["nets"][0], "b": leg["nets"][1], "mid": f"{leg['name']}_mid"}
+            moved = inside.moved(place, names)
+            wiring.resistors += moved.resistors
+            info["placed"] = {key: [moved_node(node, place, names) for node in items] for key, items in info["strips"].items()}
+            placed.append((bank, leg["name"], leg["nets"], info))
+
+            # port buses: gate and bias labelled, vss and vddh out to their lanes under the unit columns
+            gate, bias = leg["nets"][2:4]
+            for net, key in ((gate, "gate"), (bias, "bias")):
+                xs, ys = place(info["x"]["mid"], info["buses"][key])
+                d.label("met2", net, xs, ys)
+            ends = [place(info["box"][0], 0)[0], place(info["box"][2], 0)[0]]
+            for net, lanes in (("vss", ("vss1" if bank == "c1" else "vss2", "vss")), ("vddh", ("vddh",))):
+                ys = info["buses"][net] + oy
+                reach = [ends[0], ends[1]] + [centre[lane] for lane in lanes]
+                d.box("met2", min(reach), ys - 0.3, max(reach), ys + 0.3)
+                for lane in lanes:
+                    d.via2(centre[lane], ys)
+
+    # trunks down to their last unit; bal's units meet it in metal 4, so it has no metal 3 and keeps the load
+    # at bal below the load at ant, as the balance network expects
+    layers = {"ant": ("met3", "met4", "met5"), "bal": ("met4", "met5")}
+    for net in ("ant", "bal"):
+        x0, x1 = columns[net]
+        heights = sorted({snap(node[3]) for name, pair in plates.items() for node in pair if node[0] == net} | {snap(SIDE_PORT)})
+        low = heights[0] - unit / 2 - PLATE
+        for layer in layers[net]:
+            d.box(layer, x0, low, x1, 0.0)
+            wiring.strap(d, layer, net, [(centre[net], value) for value in heights], trunk, square=False)
+        for n, value in enumerate(heights):
+            gaps = [abs(value - other) for other in heights[max(0, n - 1):n + 2] if other != value]
+            half = min([5.0] + [gap / 2 - 0.5 for gap in gaps])
+            box = (x0, max(low + 0.1, value - half), x1, min(-0.1, value + half))
+            if net == "ant":
+                wiring.array(d, "via3", net, box, (centre[net], value))
+            wiring.array(d, "via4", net, box, (centre[net], value))
+        d.label(layers[net][0], net, centre[net], SIDE_PORT)
+    for lane in ("vss1", "vss", "vddh", "vss2"):
+        d.box("met3", columns[lane][0], bottom_y, columns[lane][1], top_y)
+    d.label("met3", "vss", centre["vss"], bottom_y + 1.0)
+    d.label("met3", "vddh", centre["vddh"], bottom_y + 1.0)
+
+    # tx: one metal-5 plane over the fixed row and the a units, kept 1.6 um from the trunks
+    spine = (columns["c1a"] - 1.0, columns["c2a"] + unit + 1.0)
+    d.box("met5", columns["ant"][1] + 1.6, fixed_y - PLATE, island[2], 0.0)
+    d.box("met5", spine[0], bottom_y, spine[1], fixed_y)
+    port = (snap(sum(spine) / 2), snap(tx_row))
+    d.label("met5", "tx", *port)
+
+    # between the fixed mims tx runs in metal 3 and 4 under the plane as well, joined at three places
+    c1_top = plates[one[0]][0]
+    cy = snap(tx_row)
+    start = c1_top[2] + one[3] / 2 + 1.4
+    wiring.strap(d, "met4", "tx", [c1_top[2:], port, island_centre], side - 0.4, square=False)
+    stops = [snap((start + port[0]) / 2), port[0], snap((port[0] + island_centre[0]) / 2)]
+    wiring.strap(d, "met3", "tx", [(start, cy)] + [(value, cy) for value in stops] + [island_centre], side + 2 * PLATE, square=False)
+    for value in stops:
+        box = (value - 6.0, fixed_y + 0.2, value + 6.0, fixed_y + side - 0.2)
+        wiring.array(d, "via3", "tx", box, (value, cy))
+        wiring.array(d, "via4", "tx", box, (value, cy))
+    wiring.strap(d, "met5", "tx", [(value, cy) for value in stops], side, square=False)
+    row = [node for node in tx_nodes if node[3] == snap(tx_row)]
+    wiring.strap(d, "met5", "tx", [node[2:] for node in row] + [port], side, square=False)
+    ladder = sorted({node[3] for node in tx_nodes if node not in row} | {port[1]})
+    wiring.strap(d, "met5", "tx", [(port[0], value) for value in ladder], spine[1] - spine[0], square=False)
+    for node in tx_nodes:
+        if node not in row:
+            wiring.strap(d, "met5", "tx", [node[2:], (port[0], node[3])], pitch, square=False)
+
+    missing = [port_name for port_name in ports if port_name not in {label.text for label in top.labels}]
     if missing:
         raise LayoutError(f"ports without a label: {missing}")
-    return lib, top
+    port_nodes = {"tx": ("tx", "met5", *port), "ant": ("ant", "met3", snap(centre["ant"]), snap(SIDE_PORT)),
+                  "bal": ("bal", "met4", snap(centre["bal"]), snap(SIDE_PORT))}
+    return Bridge(lib, top, wiring, (mims, placed, plates, port_nodes))
 
 
 def picture(lib, top, path):
@@ -605,12 +982,12 @@ def picture(lib, top, path):
 
     flat = top.copy("picture").flatten()
     colours = {(64, 18): "#d9d2b6", (64, 20): "#c9b97f", (65, 20): "#4a9c4a", (66, 20): "#c0392b",
-               (70, 20): "#5b7fbf", (71, 20): "#8e6fbf", (89, 44): "#2c3e50", (69, 20): "#9fb7d9"}
+               (70, 20): "#5b7fbf", (71, 20): "#8e6fbf", (89, 44): "#2c3e50", (69, 20): "#9fb7d9", (72, 20): "#e0a040"}
     figure, axes = plt.subplots(figsize=(6, 6), dpi=100)
     for key, colour in colours.items():
         shapes = [polygon.points for polygon in flat.polygons if (polygon.layer, polygon.datatype) == key]
         if shapes:
-            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.6))
+            axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.3 if key == (72, 20) else 0.6))
     (x0, y0), (x1, y1) = flat.bounding_box()
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
@@ -628,18 +1005,30 @@ def main():
     parser.add_argument("--switch", type=Path, default=SWITCH)
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--picture", type=Path, help="also draw a png of the layout")
+    parser.add_argument("--wiring", action="store_true", help="also print each bank's series wiring resistance")
     args = parser.parse_args()
     try:
-        lib, top = build(args.bridge, args.switch)
+        bridge = build(args.bridge, args.switch)
     except LayoutError as error:
         print(f"mazbal_bridge: {error}", file=sys.stderr)
         return 1
     args.gds.parent.mkdir(parents=True, exist_ok=True)
-    lib.write_gds(args.gds)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {args.gds}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    bridge.lib.write_gds(args.gds)
+    (x0, y0), (x1, y1) = bridge.top.bounding_box()
+    print(f"wrote {args.gds}: {x1 - x0:.1f} x {y1 - y0:.1f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     if args.picture:
-        picture(lib, top, args.picture)
+        picture(bridge.lib, bridge.top, args.picture)
+
+    # the gds is written first, so that a drawing fault still reaches lvs
+    if not args.wiring:
+        return 0
+    try:
+        for bank in ("c1", "c2"):
+            for code in CODES:
+                print(f"{bank}_wire_ohm_n{code} = {bridge.resistance(bank, code):.4f}")
+    except LayoutError as error:
+        print(f"mazbal_bridge: wiring resistance: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
