@@ -136,7 +136,10 @@ class Balance:
     def search(self, k):
         if k not in BRIDGES:
             raise BalanceError(f"no bridge code for k = {k}")
-        n1, n2 = BRIDGES[k]
+        return self.search_at(*BRIDGES[k])
+
+    def search_at(self, n1, n2):
+        """The AC search of the R and C codes at bridge codes n1, n2, with the leakage and Tx IL at its code."""
 
         def leakage(r, c):
             values = self.transfer(n1, n2, r, c)
@@ -153,7 +156,6 @@ class Balance:
             "il_db": float(measure.insertion_loss_db(values["v(port)"], values["v(txs)"])),
             "reads": result["reads"],
         }
-
 
 def supplies():
     values = {}

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from tester import balance, measure, range as sweep
+from tester import measure, range as sweep
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = tuple(measure.ANTENNA_CASES)
@@ -77,22 +77,7 @@ def load(session, lines):
 # balance search at any bridge code
 
 def trim(bench, n1, n2):
-    """The AC balance search of the il and nf benches (Balance.search) at bridge codes n1, n2."""
-
-    def leakage(r, c):
-        values = bench.transfer(n1, n2, r, c)
-        return float(measure.db20(values["v(rxout)"] / values["v(txs)"]))
-
-    result = measure.search_codes(leakage, balance.R_START, balance.C_START, balance.R_BITS, balance.C_BITS,
-                                  reach=balance.POLISH_REACH)
-    values = bench.transfer(n1, n2, result["r"], result["c"])
-    return {
-        "r": result["r"],
-        "c": result["c"],
-        "reads": result["reads"],
-        "leakage_db": float(measure.db20(values["v(rxout)"] / values["v(txs)"])),
-        "il_db": float(measure.insertion_loss_db(values["v(port)"], values["v(txs)"])),
-    }
+    return bench.search_at(n1, n2)
 
 
 def ac_sweep(session, start, stop, points):

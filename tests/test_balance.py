@@ -46,3 +46,45 @@ def test_supplies_refuse_missing_or_garbled(monkeypatch, value):
         monkeypatch.setenv("SIGNOFF_VDD", value)
     with pytest.raises(balance.BalanceError):
         balance.supplies()
+
+
+class ValleyBench(balance.Balance):
+    """A balance whose leakage is a complex residue around a known code, per bridge code."""
+
+    def __init__(self, minima):
+        super().__init__(session=None, vdd=1.8)
+        self.minima = minima
+        self.reads = []
+
+    def transfer(self, n1, n2, r, c):
+        self.reads.append((n1, n2, r, c))
+        r_best, c_best = self.minima[(n1, n2)]
+        residue = complex(0.094 * (r - r_best), 0.19 * (c - c_best)) + 0.03 * (c - c_best) + 1e-6
+        return {"v(rxout)": residue, "v(port)": 0.25, "v(txs)": 1.0}
+
+
+MINIMA = {(8, 8): (150.3, 22.6), (15, 1): (40.2, 101.7), (1, 15): (201.6, 9.4)}
+
+
+@pytest.mark.parametrize("k", sorted(balance.BRIDGES))
+def test_search_of_a_ratio_is_the_search_at_its_bridge_codes(k):
+    n1, n2 = balance.BRIDGES[k]
+    by_ratio = ValleyBench(MINIMA).search(k)
+    at_codes = ValleyBench(MINIMA).search_at(n1, n2)
+    assert by_ratio == at_codes
+    assert (by_ratio["n1"], by_ratio["n2"]) == (n1, n2)
+    r_best, c_best = MINIMA[(n1, n2)]
+    assert (by_ratio["r"], by_ratio["c"]) == (round(r_best), round(c_best))
+
+
+def test_search_at_reads_only_its_own_bridge_codes():
+    bench = ValleyBench(MINIMA)
+    found = bench.search_at(15, 1)
+    assert {read[:2] for read in bench.reads} == {(15, 1)}
+    assert found["il_db"] == pytest.approx(6.02, abs=0.01)
+    assert found["reads"] == len({read[2:] for read in bench.reads[:-1]})
+
+
+def test_search_refuses_an_unknown_ratio():
+    with pytest.raises(balance.BalanceError):
+        ValleyBench(MINIMA).search(1.5)
