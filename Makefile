@@ -29,10 +29,11 @@ layout: $(GDS)
 $(GDS): layout/mazbal_bridge.py cells/mazbal_bridge.sp cells/mazbal_switch.sp
 	$(PYTHON) layout/mazbal_bridge.py --gds $@
 
-# the netlist that the whole circuit simulates: magic's extraction with merged fingers and the kit's well junctions
+# the netlists that the whole circuit simulates, build/CORNER/mazbal_bridge.sp: magic's extraction with merged
+# fingers and the well junctions at each corner; the merged netlist is tt's, for the tester's records
 extract: $(MERGED)
 
-$(MERGED): $(GDS) layout/extract.py cells/mazbal_switch.sp signoff/mazbal_bridge.toml
+$(MERGED): $(GDS) layout/extract.py cells/mazbal_switch.sp signoff/mazbal_bridge.toml signoff/mazbal.limits.toml signoff/crossed/mazbal_crossed.toml
 	signoff extract signoff/mazbal_bridge.toml mazbal_bridge
 	$(PYTHON) layout/extract.py --out $@
 
@@ -72,7 +73,7 @@ level-%:
 junctions:
 	$(PYTHON) tester/junctions.py
 
-# balance codes with the bridge's well junctions at typical and at each corner, recorded in doc/wells_CORNER.csv
+# balance codes with the bridge's well junctions held at tt and following each corner, recorded in doc/wells_CORNER.csv
 wells: extract
 	$(MAKE) -j4 wells-tt wells-ss_hot wells-ff_cold wells-ss_cold
 

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
-"""The bridge's simulated netlist: Magic's extraction with each device's fingers merged and the
-well junctions at the switch's junction capacitance for the corner, VDDH and temperature."""
+"""The bridge's simulated netlists: Magic's extraction with each device's fingers merged and the
+well junctions at the switch's junction capacitance for each corner's process, VDDH and temperature."""
 
 import argparse
+import os
 import re
 import sys
+import tomllib
 from collections import defaultdict
 from pathlib import Path
 
@@ -14,8 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 MAGIC = ROOT / "build" / "extracted" / "mazbal_bridge.spice"
 GDS = ROOT / "build" / "gds" / "mazbal_bridge.gds"
 OUT = ROOT / "build" / "extracted" / "mazbal_bridge.merged.spice"
-CORNER_OUT = ROOT / "build" / "extracted" / "mazbal_bridge.corner.spice"
+CORNER_PATTERN = "build/{corner}/mazbal_bridge.sp"
 SWITCH = ROOT / "cells" / "mazbal_switch.sp"
+CONFIGURATIONS = [ROOT / "signoff" / "mazbal.limits.toml", *sorted((ROOT / "signoff" / "crossed").glob("*.toml"))]
 
 DNWELL = (64, 18)
 NWELL = (64, 20)
@@ -29,10 +32,12 @@ TNOM = 27
 # both junctions of every well stand off VDDH: body and substrate at vss, the deep n-well fed from VDDH
 REVERSE = "vddh"
 
-# signoff reads an extraction's capacitors as plain numbers, so its netlist takes the junctions at these
-# values (the kit's typical cj, 27 C, VDDH 3.3 V); the corner netlist keeps them as expressions
-TYPICAL = {"sw_pw_dnw_cj": 3.824e-4, "sw_func_pw_dnw_cj": 1.0, "sw_dnw_sub_cj": 7.743e-5, "sw_func_dnw_sub_cj": 1.0,
-           "temper": 27.0, "vddh": 3.3}
+# the kit's typical cj, which its sidewall scale factors divide by
+TYPICAL_CJ = {"sw_pw_dnw_cj": 3.824e-4, "sw_dnw_sub_cj": 7.743e-5}
+SIDEWALL = {"sw_pw_dnw_cj": "sw_func_pw_dnw_cj", "sw_dnw_sub_cj": "sw_func_dnw_sub_cj"}
+
+# the tester's tools and the typical netlist use tt's junctions
+TYPICAL_CORNER = "tt"
 
 
 class ExtractError(Exception):
@@ -77,15 +82,66 @@ def junction(card, area_um2, perimeter_um):
     return f"{{{bottom}+{side}}}"
 
 
-def typical(expression):
-    """A junction expression's value at TYPICAL."""
+def evaluate(expression, values):
+    """A junction expression's value for a corner's cj, sidewall scales, temper and vddh."""
     body = expression.strip("{}")
     if not re.fullmatch(r"[-+*/^().0-9eE_a-z ]+", body):
         raise ExtractError(f"cannot evaluate '{expression}'")
     try:
-        return float(eval(body.replace("^", "**"), {"__builtins__": {}}, dict(TYPICAL)))
+        return float(eval(body.replace("^", "**"), {"__builtins__": {}}, dict(values)))
     except (NameError, SyntaxError, ZeroDivisionError) as error:
         raise ExtractError(f"cannot evaluate '{expression}': {error}") from None
+
+
+def kit_folder():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "combined"
+
+
+def kit_junctions(text, process):
+    """The well cj of a process from the kit's parameters_fet file, at corner_factor 1 and no process sampling
+    (MC_PR_SWITCH 0, as the model header sets), with their sidewall scales."""
+    values = {}
+    for name, scale in SIDEWALL.items():
+        found = re.findall(rf"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
+                           text, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1:
+            raise ExtractError(f"the kit's {process} parameters set {name} {len(found)} times in a form not read here")
+        base, spread = (float(value) for value in found[0])
+        values[name] = base + spread
+        values[scale] = values[name] / TYPICAL_CJ[name]
+    return values
+
+
+def corner_table(paths=None):
+    """{corner name: (process, temperature, VDDH)} of the locked corners and those of the crossed configurations."""
+    table = {}
+    for path in paths or CONFIGURATIONS:
+        try:
+            with open(path, "rb") as handle:
+                corners = tomllib.load(handle).get("corner", [])
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise ExtractError(f"cannot read {path}: {error}") from None
+        for corner in corners:
+            try:
+                entry = (corner["process"], float(corner["temp"]), float(corner["params"]["vddh"]))
+            except (KeyError, TypeError, ValueError):
+                raise ExtractError(f"corner {corner.get('name')} in {path} lacks its process, temp or vddh") from None
+            if table.get(corner["name"], entry) != entry:
+                raise ExtractError(f"corner {corner['name']} differs between configurations")
+            table[corner["name"]] = entry
+    if TYPICAL_CORNER not in table:
+        raise ExtractError(f"no corner {TYPICAL_CORNER} among {', '.join(table) or 'none'}")
+    return table
+
+
+def corner_values(process, temperature, vddh, folder=None):
+    """Every name a junction expression uses, for one corner."""
+    path = (folder or kit_folder()) / "continuous" / f"parameters_fet_{process}.spice"
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise ExtractError(f"kit parameters for process {process} not found: {error}") from None
+    return dict(kit_junctions(text, process), temper=temperature, vddh=vddh)
 
 
 def wells(gds):
@@ -118,9 +174,9 @@ def _value(word):
     return float(match.group(1)) * scales[match.group(2).lower()]
 
 
-def merge(text, well_sizes, cards, follow_corner=False):
-    """Merged netlist text and a summary of what changed; with follow_corner, the junctions follow corner, VDDH and
-    temperature."""
+def merge(text, well_sizes, cards, setting=None):
+    """Merged netlist text and a summary of what changed; the junctions are numbers at a corner's setting (corner_values), or
+    expressions of the corner, VDDH and temperature without them."""
     lines = text.splitlines()
     head = [line for line in lines if line.startswith("*") or line.lower().startswith((".subckt", ".global"))]
     if not any(line.lower().startswith(".subckt mazbal_bridge ") for line in head):
@@ -179,8 +235,8 @@ def merge(text, well_sizes, cards, follow_corner=False):
         n = len(summary)
         pw = junction(cards["mazbal_pw2dn"], pwell_area, pwell_side)
         ps = junction(cards["mazbal_ps2dn"], deep_area, deep_side)
-        if not follow_corner:
-            pw, ps = f"{typical(pw):.6g}", f"{typical(ps):.6g}"
+        if setting is not None:
+            pw, ps = f"{evaluate(pw, setting):.6g}", f"{evaluate(ps, setting):.6g}"
         junctions.append(f"Cpw{n} {body} {name} {pw}")
         junctions.append(f"Csub{n} vss {name} {ps}")
         summary.append((body, before, (caps[body_pair], caps[substrate])))
@@ -201,22 +257,28 @@ def main():
     parser.add_argument("--magic", type=Path, default=MAGIC)
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--out", type=Path, default=OUT)
-    parser.add_argument("--corner-out", type=Path, default=CORNER_OUT)
     parser.add_argument("--switch", type=Path, default=SWITCH)
     args = parser.parse_args()
     try:
         cards = junction_models(args.switch.read_text())
         sizes = wells(args.gds)
         magic = args.magic.read_text()
-        text, fingers, devices, summary = merge(magic, sizes, cards)
-        corner_text = merge(magic, sizes, cards, follow_corner=True)[0]
+        written = {}
+        for corner, (process, temperature, vddh) in corner_table().items():
+            written[corner] = merge(magic, sizes, cards, corner_values(process, temperature, vddh))
     except (ExtractError, OSError) as error:
         print(f"extract: {error}", file=sys.stderr)
         return 1
+
+    for corner, (text, fingers, devices, summary) in written.items():
+        path = ROOT / CORNER_PATTERN.format(corner=corner)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        junctions = [line.split()[-1] for line in text.splitlines() if line.startswith(("Cpw", "Csub"))]
+        print(f"wrote {path.relative_to(ROOT)}: well junctions {sum(map(float, junctions)) * 1e12:.3f} pF in all")
+    text, fingers, devices, summary = written[TYPICAL_CORNER]
     args.out.write_text(text)
-    args.corner_out.write_text(corner_text)
-    print(f"wrote {args.corner_out}: the well junctions as expressions of corner, VDDH and temperature")
-    print(f"wrote {args.out}: {fingers} fingers as {devices} devices")
+    print(f"wrote {args.out}: {fingers} fingers as {devices} devices, the junctions at {TYPICAL_CORNER}")
     for body, (pw_before, ps_before), (pw, ps) in summary:
         print(f"  {body}: wiring beside the well junctions, p-well to deep n-well {pw_before * 1e15:.0f} -> "
               f"{pw * 1e15:.0f} fF, deep n-well to vss {ps_before * 1e15:.0f} -> {ps * 1e15:.0f} fF")

@@ -1,3 +1,5 @@
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -23,8 +25,7 @@ TYPICAL = {"sw_pw_dnw_cj": 3.824e-4, "sw_func_pw_dnw_cj": 1.0, "sw_dnw_sub_cj": 
 
 
 def evaluate(expression, temperature, vddh):
-    names = dict(TYPICAL, temper=temperature, vddh=vddh)
-    return eval(expression.strip("{}").replace("^", "**"), {}, names)
+    return extract.evaluate(expression, dict(TYPICAL, temper=temperature, vddh=vddh))
 
 
 # ngspice's own capacitance of a 1000 um2, 130 um junction on each card, 3.0 V reverse, typical
@@ -46,6 +47,110 @@ def test_junction_falls_with_vddh():
     assert evaluate(expression, 27, 3.6) < evaluate(expression, 27, 3.0)
 
 
+def card_lines(text):
+    """The switch's two junction cards as written, with their continuation lines."""
+    lines, taking = [], False
+    for line in text.splitlines():
+        if line.lower().startswith(".model"):
+            taking = line.split()[1] in ("mazbal_pw2dn", "mazbal_ps2dn")
+        elif not line.startswith("+"):
+            taking = False
+        if taking:
+            lines.append(line)
+    return lines
+
+
+def ngspice_junctions(corner, folder):
+    """ngspice's capacitance of a 1000 um2, 130 um junction on each card, at the corner's header and VDDH."""
+    sys.path.insert(0, str(ROOT / "sizing"))
+    import kit
+
+    header = kit.header_lines(corner)
+    vddh = kit.corners()[corner]["params"]["vddh"]
+    deck = ["well junctions", *header, *card_lines((ROOT / "cells" / "mazbal_switch.sp").read_text()),
+            f"vr dnw 0 {vddh}",
+            "dpw 0 dnw mazbal_pw2dn area=1000 pj=130",
+            "dsub 0 dnw mazbal_ps2dn area=1000 pj=130",
+            ".control", "op", "print @dpw[cd] @dsub[cd]", ".endc", ".end"]
+    (folder / "junctions.cir").write_text("\n".join(deck) + "\n")
+    kit.spiceinit(folder)
+    completed = subprocess.run(["ngspice", "-b", "junctions.cir"], cwd=folder, capture_output=True, text=True,
+                               timeout=60)
+    found = dict(re.findall(r"^@(dpw|dsub)\[cd\] = (\S+)$", completed.stdout, re.MULTILINE))
+    assert completed.returncode == 0 and sorted(found) == ["dpw", "dsub"], completed.stdout + completed.stderr
+    return {"mazbal_pw2dn": float(found["dpw"]), "mazbal_ps2dn": float(found["dsub"])}
+
+
+# the locked corners cover every process and -40, 27 and 85 C
+@pytest.mark.parametrize("corner", ["tt", "ss_hot", "ff_cold", "ss_cold"])
+def test_corner_netlist_takes_ngspice_junction_at_its_corner(corner, tmp_path):
+    process, temperature, vddh = extract.corner_table()[corner]
+    setting = extract.corner_values(process, temperature, vddh)
+    farads = ngspice_junctions(corner, tmp_path)
+    for card in ("mazbal_pw2dn", "mazbal_ps2dn"):
+        written = extract.evaluate(extract.junction(CARDS[card], 1000.0, 130.0), setting)
+        assert written == pytest.approx(farads[card], rel=1e-4), card
+
+
+def test_corner_junctions_differ_from_typical():
+    table = extract.corner_table()
+    values = {name: extract.evaluate(extract.junction(CARDS["mazbal_pw2dn"], 1000.0, 130.0),
+                                     extract.corner_values(*table[name])) for name in ("tt", "ss_hot", "ff_cold")}
+    # bottom junction by hand: cj 1.211, vddh 3.0 1.028, cta at 85 C 1.094 and pb at 85 C 0.921 for ss_hot;
+    # cj 0.788, vddh 3.6 0.975, cta at -40 C 0.892 and pb at -40 C 1.075 for ff_cold
+    assert values["ss_hot"] / values["tt"] == pytest.approx(1.254, abs=0.01)
+    assert values["ff_cold"] / values["tt"] == pytest.approx(0.737, abs=0.01)
+
+
+KIT_TEXT = """.param sw_pw_dnw_cj = {0.0003824+corner_factor*8.07e-05} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
+.param sw_dnw_sub_cj = {7.743e-05+corner_factor*-1.491e-05} + process_mc_factor*MC_PR_SWITCH*GAUSS(0,0.025,1)
+"""
+
+
+def test_kit_junctions_read_the_corner_shift():
+    values = extract.kit_junctions(KIT_TEXT, "xx")
+    assert values["sw_pw_dnw_cj"] == pytest.approx(4.631e-4)
+    assert values["sw_func_pw_dnw_cj"] == pytest.approx(1.21104, rel=1e-5)
+    assert values["sw_dnw_sub_cj"] == pytest.approx(6.252e-5)
+    assert values["sw_func_dnw_sub_cj"] == pytest.approx(0.80744, rel=1e-4)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("sw_dnw_sub_cj = {7.743e-05", "sw_dnw_cj = {7.743e-05"),
+    ("+corner_factor*8.07e-05}", "*corner_factor}"),
+    ("0.0003824+", "nine+"),
+])
+def test_kit_junctions_refuse_an_unread_form(old, new):
+    with pytest.raises(extract.ExtractError):
+        extract.kit_junctions(KIT_TEXT.replace(old, new), "xx")
+
+
+def test_kit_junctions_of_a_missing_process_fail(tmp_path):
+    with pytest.raises(extract.ExtractError):
+        extract.corner_values("nokit", 27.0, 3.3, folder=tmp_path)
+
+
+def test_corner_table_holds_the_crossed_corners():
+    table = extract.corner_table()
+    assert table["tt"] == ("tt", 27.0, 3.3)
+    assert table["ff_cold"] == ("ff", -40.0, 3.6)
+    assert table["ff_hot_low"] == ("ff", 85.0, 3.0)
+
+
+@pytest.mark.parametrize("text", [
+    '[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\n',
+    '[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 27\nparams = {vddh = 3.3}\n'
+    '[[corner]]\nname = "tt"\nprocess = "ss"\ntemp = 27\nparams = {vddh = 3.3}\n',
+    '[[corner]]\nname = "hot"\nprocess = "ss"\ntemp = 85\nparams = {vddh = 3.0}\n',
+    '[[corner]\n',
+])
+def test_corner_table_refuses_a_garbled_or_conflicting_corner(tmp_path, text):
+    path = tmp_path / "corners.toml"
+    path.write_text(text)
+    with pytest.raises(extract.ExtractError):
+        extract.corner_table([path])
+
+
 def test_fingers_merge_both_ways_round():
     text, fingers, devices, _ = extract.merge(CASE.read_text(), WELLS, CARDS)
     assert (fingers, devices) == (3, 2)
@@ -57,19 +162,20 @@ def test_fingers_merge_both_ways_round():
     assert "w=4 " in merged["b mid"] and "nf=1 " in merged["b mid"]
 
 
-def test_typical_netlist_takes_numbers():
-    text = extract.merge(CASE.read_text(), WELLS, CARDS)[0]
+def test_corner_netlist_takes_numbers():
+    setting = dict(TYPICAL, temper=27.0, vddh=3.3)
+    text = extract.merge(CASE.read_text(), WELLS, CARDS, setting)[0]
     [pw] = lines(text, "Cpw0")
     expression = extract.junction(CARDS["mazbal_pw2dn"], 900.0, 120.0)
     assert float(pw.split()[3]) == pytest.approx(evaluate(expression, 27, 3.3), rel=1e-5)
     # 900 um2 at 3.824e-4 F/m2 x (1 + 3.3/0.58758)^-0.33982 and 120 um at 3.743e-10 F/m x (1 + 3.3/0.5348)^-0.23357
     assert float(pw.split()[3]) == pytest.approx(900 * 0.2012e-15 + 120 * 0.2432e-15, rel=2e-3)
     with pytest.raises(extract.ExtractError):
-        extract.typical("{__import__('os')}")
+        extract.evaluate("{__import__('os')}", setting)
 
 
 def test_wells_take_the_switch_junctions():
-    text, _, _, summary = extract.merge(CASE.read_text(), WELLS, CARDS, follow_corner=True)
+    text, _, _, summary = extract.merge(CASE.read_text(), WELLS, CARDS)
     caps = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines(text, "Cw")}
     assert caps[("well_10_n20_5_dw", "xs10_body")] == pytest.approx(1.2e-13 - 120e-18 * 900, rel=1e-5)
     assert caps[("vss", "well_10_n20_5_dw")] == pytest.approx(1.5e-13 - 120e-18 * 1000, rel=1e-5)

@@ -28,3 +28,19 @@ def test_compare_refuses_a_missing_code():
     del broken["c_code"]
     with pytest.raises(sweep.RangeError):
         wells.compare(broken, row("vswr_0", 1, 2, "50", iso_at_typical_db="1", c_rail_lsb=2))
+
+
+def test_corner_run_reads_the_sign_off_netlist():
+    import sys
+    import tomllib
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parent.parent
+    sys.path.insert(0, str(root / "layout"))
+    import extract
+
+    with open(root / "signoff" / "mazbal.toml", "rb") as handle:
+        cells = {cell["name"]: cell for cell in tomllib.load(handle)["cell"]}
+    assert cells["mazbal_bridge"]["netlist"] == extract.CORNER_PATTERN
+    assert wells.BRIDGES["corner"] == extract.CORNER_PATTERN
+    assert wells.BRIDGES["typical"] == extract.CORNER_PATTERN.format(corner="tt")
