@@ -313,29 +313,44 @@ def _checked_reads(read):
     return cached, cache
 
 
-def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8, max_polish=64, reach=(1, 1)):
+def _start_step(move, least, top):
+    step = least
+    while step <= abs(move) and step < top:
+        step *= 2
+    return min(step, top)
+
+
+def search_codes(read, r_start=128, c_start=64, r_bits=8, c_bits=7, max_passes=8, max_polish=64, reach=(1, 1),
+                 later_steps=(4, 2)):
     """Alternating coarse-to-fine R and C search, then a neighbourhood polish (3x3 by default, reach
-    (r, c) codes each way); read(r, c) returns a figure to minimise."""
+    (r, c) codes each way); read(r, c) returns a figure to minimise. After the first pass each axis starts
+    its descent at the least power of two above its last move, and at least at later_steps."""
     r_size, c_size = 1 << r_bits, 1 << c_bits
     if not (0 <= r_start < r_size and 0 <= c_start < c_size):
         raise MeasureError(f"start code ({r_start}, {c_start}) is out of range")
     r_reach, c_reach = (int(value) for value in reach)
     if r_reach < 1 or c_reach < 1:
         raise MeasureError(f"polish reach {reach} must be at least one code each way")
+    r_later, c_later = (int(value) for value in later_steps)
+    if r_later < 1 or c_later < 1:
+        raise MeasureError(f"later steps {later_steps} must be at least one code")
     cached, cache = _checked_reads(read)
 
     # a narrow tilted valley can keep the alternating search creeping, so it ends at the
     # pass bound and the polish below finishes the walk
     r, c = r_start, c_start
+    r_step, c_step = r_size // 4, c_size // 4
     settled = False
     passes = 0
     for passes in range(1, max_passes + 1):
         previous = (r, c)
-        r = _descend(cached, r, c, 0, r_bits, r_size // 4)
-        c = _descend(cached, c, r, 1, c_bits, c_size // 4)
+        r = _descend(cached, r, c, 0, r_bits, r_step)
+        c = _descend(cached, c, r, 1, c_bits, c_step)
         if (r, c) == previous:
             settled = True
             break
+        r_step = _start_step(r - previous[0], r_later, r_size // 4)
+        c_step = _start_step(c - previous[1], c_later, c_size // 4)
     stop = (r, c)
 
     r, c, polishes = _polish(cached, r, c, r_bits, c_bits, (r_reach, c_reach), max_polish)

@@ -98,3 +98,41 @@ def test_wide_polish_walks_the_valley_to_its_minimum():
 def test_polish_reach_must_cover_a_code(reach):
     with pytest.raises(MeasureError, match="reach"):
         measure.search_codes(steep_r_valley, reach=reach)
+
+
+@pytest.mark.parametrize("move, step", [(0, 4), (3, 4), (4, 8), (-12, 16), (100, 64)])
+def test_later_pass_starts_above_its_last_move(move, step):
+    assert measure._start_step(move, 4, 64) == step
+
+
+@pytest.mark.parametrize("steps", [(0, 2), (4, 0), (-1, 2)])
+def test_later_steps_must_cover_a_code(steps):
+    with pytest.raises(MeasureError, match="later steps"):
+        measure.search_codes(tilted_valley, later_steps=steps)
+
+
+def residue_valley(r_best, c_best, tilt, r_weight):
+    # the leakage as a complex residue in G and C, with a C term that also moves the real part
+    def leakage(r, c):
+        residue = complex(r_weight * (r - r_best), 0.19 * (c - c_best)) + tilt * (c - c_best)
+        return 20 * math.log10(abs(residue) + 1e-4)
+
+    return leakage
+
+
+VALLEYS = [(r, c, tilt, weight) for r, c in ((40.3, 20.6), (150.7, 100.2), (220.4, 60.5))
+           for tilt in (-0.1, 0.0, 0.08) for weight in (0.03, 0.094)]
+
+
+def test_later_passes_save_reads_and_land_on_the_best_code():
+    restarted, narrowed = [], []
+    for r_best, c_best, tilt, weight in VALLEYS:
+        leakage = residue_valley(r_best, c_best, tilt, weight)
+        best = min(((r, c) for r in range(256) for c in range(128)), key=lambda code: leakage(*code))
+        full = measure.search_codes(leakage, reach=(4, 1), later_steps=(64, 32))
+        result = measure.search_codes(leakage, reach=(4, 1))
+        assert (result["r"], result["c"]) == (full["r"], full["c"]) == best
+        restarted.append(full["reads"])
+        narrowed.append(result["reads"])
+    assert all(new <= old for new, old in zip(narrowed, restarted))
+    assert sum(narrowed) < 0.9 * sum(restarted)
