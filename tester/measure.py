@@ -480,11 +480,19 @@ def fundamental(time, signal, frequency, cycles):
     return 2 * np.mean(values * np.exp(-2j * np.pi * frequency * grid))
 
 
-def window_mean(time, signal, span):
+def window_mean(time, signal, span, before=0.0):
+    """Mean of signal over span, ending before (seconds) ahead of the record's end."""
     time = checked_array(time, "time", complex_ok=False)
     signal = checked_array(signal, "signal", complex_ok=False)
     span = _positive(span, "span")
-    if time[-1] - span < time[0]:
+    end = time[-1] - float(before)
+    if not before >= 0 or end - span < time[0]:
         raise MeasureError("transient is shorter than the averaging span")
-    grid = np.linspace(time[-1] - span, time[-1], 257)
+    grid = np.linspace(end - span, end, 257)
     return float(np.mean(np.interp(grid, time, signal)))
+
+
+def settling_change(time, signal, span, interval):
+    """How far the mean of signal over span moved in the last interval (end value less earlier value)."""
+    interval = _positive(interval, "interval")
+    return window_mean(time, signal, span) - window_mean(time, signal, span, before=interval)

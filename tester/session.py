@@ -189,6 +189,38 @@ class Session:
     def op(self):
         return self.run("op")
 
+    def run_until(self, analysis, stop):
+        """Start a transient that pauses at its first point past stop seconds; True if it paused there, False if
+        it reached its own end first."""
+        self.clear_stops()
+        self.command(f"stop when time > {float(stop):.6g}")
+        return self._paused(analysis, self.command(analysis), stop)
+
+    def resume_until(self, stop):
+        """Resume a paused transient up to its first point past stop seconds; True if it paused again."""
+        self.clear_stops()
+        self.command(f"stop when time > {float(stop):.6g}")
+        return self._paused("resume", self.command("resume"), stop)
+
+    def clear_stops(self):
+        # delete all would drop the save list too, so each stop goes by its number
+        for line in self.command("status"):
+            match = re.match(r"(?:stdout )?\s*(\d+)\s+stop\b", line)
+            if match:
+                self.command(f"delete {match.group(1)}")
+
+    def _paused(self, analysis, output, stop):
+        # a stop met during a step that was cut is reported with the iteration limit's message, not as a
+        # pause, so the stop's own line counts, checked against the time reached
+        paused = any("condition met: stop" in line or "pause requested" in line for line in output)
+        for line in output:
+            lower = line.lower()
+            if "analysis failed" in lower or ("simulation interrupted" in lower and not paused):
+                raise SimulationError(f"'{analysis}' failed: {line.strip()}")
+        if paused and not self.vector("time")[-1] > stop:
+            raise SimulationError(f"'{analysis}' stopped at {self.vector('time')[-1]:.6g} s, before {stop:.6g} s")
+        return paused
+
     def alter(self, device, value):
         self.command(f"alter {device} {value!r}" if isinstance(value, float) else f"alter {device} {value}")
 

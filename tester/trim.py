@@ -41,9 +41,10 @@ GATE_SOURCE = "igate"
 # the tester's dc voltmeter: 16 bits over +/-3.2 V
 VOLTMETER_RESOLUTION = 100e-6
 
-# the gate current sweep covers about 0.7 V each way through the 50 kohm gate feed
+# the gate current sweep covers about 0.7 V each way through the 50 kohm gate feed; the cubic spline through
+# steps of 0.2 ua (about 11 mv) maps a sine within 6 uv of one through 0.1 ua steps, at half the sweep's time
 GATE_CURRENT = 14e-6
-GATE_CURRENT_STEP = 0.1e-6
+GATE_CURRENT_STEP = 0.2e-6
 
 # the level aims each read at half the typical full scale; a read is taken again 6 dB lower when its
 # change passes 0.8 of it, and again higher while the change is below the floor and the level can rise
@@ -53,12 +54,20 @@ READING_FLOOR = 20 * VOLTMETER_RESOLUTION
 LEVEL_RETRIES = 8
 
 TRAN_NS = float(os.environ.get("TRIM_TRAN_NS", "52"))
+TRAN_LIMIT_NS = float(os.environ.get("TRIM_TRAN_LIMIT_NS", "250"))
 TRAN_STEPS_PER_CYCLE = int(os.environ.get("TRIM_TRAN_STEPS", "32"))
 TRAN_CYCLES = 20
 
-# slowest settling in the circuit: the banks' 8 ns source-drain feeds (printed by sizing/size_banks.py),
-# with margin; the detector filter is 5 ns
+# slowest settling of the rf path: the banks' 8 ns source-drain feeds (printed by sizing/size_banks.py),
+# with margin
 SETTLE_TAU = 8.5e-9
+
+# the detector's output settles with its filter capacitor through the load and filter resistors, about
+# 10.7 ns, from the start-up burst of the tx turn-on, so the transient runs on in 10 ns steps until the
+# reading moves less than a quarter of the voltmeter's resolution over the last step
+SETTLE_CHECK = 10e-9
+SETTLED_CHANGE = 0.25 * 100e-6
+READING_SPAN_CYCLES = 4
 PREWARP = os.environ.get("TRIM_PREWARP", "1") == "1"
 TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap")
 
@@ -165,7 +174,7 @@ class Bench:
         self.bridge = bridge_codes(settings.get("SIGNOFF_KCODE", BRIDGE_CODE))
         self.pins = {}
         self.level_dbm = LEVEL_LOW_DBM
-        self.reads = 0
+        self.gains = {}
         self.retries = 0
         self.typical = None
         self.unit_amplitude = None
@@ -242,11 +251,13 @@ class Bench:
         return self.unit_amplitude * 10 ** (level_dbm / 20)
 
     def gate_gain(self, r, c):
-        self.set_codes(r, c)
-        self.excite(1.0, 0.0)
-        vectors = self.ac([DETECTOR_GATE, "rxout", "port"])
-        self.reads += 1
-        return {name: measure.single_point(vector, name) for name, vector in vectors.items()}
+        """AC gains from the Tx source to the detector gate, RXOUT and the antenna port, taken once per code."""
+        if (r, c) not in self.gains:
+            self.set_codes(r, c)
+            self.excite(1.0, 0.0)
+            vectors = self.ac([DETECTOR_GATE, "rxout", "port"])
+            self.gains[(r, c)] = {name: measure.single_point(vector, name) for name, vector in vectors.items()}
+        return self.gains[(r, c)]
 
     def reading(self, gains, level_dbm, shifted=False):
         gate = gains[DETECTOR_GATE]
@@ -307,9 +318,13 @@ class Bench:
         return leakage
 
     def isolation(self, r, c, start=FREQUENCY, stop=FREQUENCY, points=1):
+        if (start, stop, points) == (FREQUENCY, FREQUENCY, 1):
+            tx = {name: np.array([value]) for name, value in self.gate_gain(r, c).items()}
+        else:
+            self.set_codes(r, c)
+            self.excite(1.0, 0.0)
+            tx = self.ac(["rxout", "port"], start, stop, points)
         self.set_codes(r, c)
-        self.excite(1.0, 0.0)
-        tx = self.ac(["rxout", "port"], start, stop, points)
         self.excite(0.0, 1.0)
         antenna = self.ac(["rxout"], start, stop, points)
         self.excite(1.0, 0.0)
@@ -320,8 +335,11 @@ class Bench:
         period = 1 / FREQUENCY
         step = period / TRAN_STEPS_PER_CYCLE
         stop = TRAN_NS * 1e-9
+        limit = TRAN_LIMIT_NS * 1e-9
         if stop < TRAN_CYCLES * period + 5 * SETTLE_TAU:
             raise TrimError(f"transient of {TRAN_NS} ns is shorter than five settling time constants and the window")
+        if limit < stop + SETTLE_CHECK:
+            raise TrimError(f"transient limit of {TRAN_LIMIT_NS} ns leaves no settling check after {TRAN_NS} ns")
         drive = FREQUENCY
         if PREWARP:
             drive = math.atan(math.pi * FREQUENCY * step) / (math.pi * step)
@@ -331,17 +349,30 @@ class Bench:
         # no device bypass: it moved the +10 dbm isolation by up to 8 db either way at a null this deep;
         # gear at 20 steps a cycle was faster but its integration error filled the null to 43 db
         self.session.command(f"option method={TRAN_METHOD}")
-        self.session.run(f"tran {step:.4g} {stop:.4g} 0 {step:.4g}")
-        time_axis = self.session.vector("time").real
+        paused = self.session.run_until(f"tran {step:.4g} {limit:.4g} 0 {step:.4g}", stop)
+        while True:
+            time_axis = self.session.vector("time").real
+            reference = self.session.vector("v(vdetref)").real
+            difference = self.session.vector("v(vdet)").real - reference
+            change = measure.settling_change(time_axis, difference, READING_SPAN_CYCLES / FREQUENCY, SETTLE_CHECK)
+            if abs(change) < SETTLED_CHANGE:
+                break
+            if not paused:
+                self.session.clear_stops()
+                raise TrimError(f"detector reading still moved {1e6 * change:.1f} uV in the last "
+                                f"{1e9 * SETTLE_CHECK:.0f} ns at the transient's {TRAN_LIMIT_NS:.0f} ns limit")
+            stop += SETTLE_CHECK
+            paused = self.session.resume_until(stop)
+        self.session.clear_stops()
         rxout = self.session.vector("v(rxout)").real
         gate = self.session.vector(f"v({DETECTOR_GATE})").real
-        reference = self.session.vector("v(vdetref)").real
-        difference = self.session.vector("v(vdet)").real - reference
         self.session.command(f"alter @vtx[sin] = [ 0 0 {FREQUENCY:.6g} ]")
         self.session.command("destroy all")
         if not (time_axis.shape == rxout.shape == gate.shape == difference.shape):
             raise TrimError("transient vectors differ in length")
-        return Transient(time_axis, rxout, gate, difference, amplitude, drive, reference)
+        result = Transient(time_axis, rxout, gate, difference, amplitude, drive, reference)
+        result.settling_change = change
+        return result
 
 
 class Transient:
@@ -352,11 +383,12 @@ class Transient:
         # the source is amplitude * sin, a phasor of -j amplitude against the ac source's 1
         self.rxout = 1j * measure.fundamental(time_axis, rxout, drive, TRAN_CYCLES) / amplitude
         self.gate = 1j * measure.fundamental(time_axis, gate, drive, TRAN_CYCLES) / amplitude
-        self.detector = measure.window_mean(time_axis, difference, 4 / FREQUENCY)
+        self.detector = measure.window_mean(time_axis, difference, READING_SPAN_CYCLES / FREQUENCY)
         self.gate_mean = measure.window_mean(time_axis, gate, TRAN_CYCLES / drive)
         window = np.linspace(time_axis[-1] - TRAN_CYCLES / drive, time_axis[-1], TRAN_CYCLES * 64 + 1)
         self.gate_rms = float(np.std(np.interp(window, time_axis, gate)))
-        self.reference = None if reference is None else measure.window_mean(time_axis, reference, 4 / FREQUENCY)
+        self.reference = None if reference is None else measure.window_mean(time_axis, reference,
+                                                                            READING_SPAN_CYCLES / FREQUENCY)
         self.gate_harmonics = [abs(measure.fundamental(time_axis, gate, order * drive, TRAN_CYCLES)) for order in (2, 3)]
 
         # leakage over successive 5-cycle windows, to show the settling
@@ -375,8 +407,9 @@ def confirming_run(bench, r, c, amplitude, antenna_gain, label):
     seconds = time.monotonic() - started
     isolation = measure.isolation_db(abs(antenna_gain), abs(result.rxout))
     log(
-        f"transient {label} at R {r} C {c}: {seconds:.1f} s, isolation {isolation:.2f} dB, "
-        f"detector {1e3 * result.detector:.3f} mV, drive {result.drive:.7g} Hz"
+        f"transient {label} at R {r} C {c}: {1e9 * result.time[-1]:.0f} ns in {seconds:.1f} s, isolation "
+        f"{isolation:.2f} dB, detector {1e3 * result.detector:.3f} mV, moved {1e6 * result.settling_change:.1f} uV "
+        f"in the last {1e9 * SETTLE_CHECK:.0f} ns, drive {result.drive:.7g} Hz"
     )
     settling = ", ".join(
         f"{1e9 * stop:.1f} ns {measure.isolation_db(abs(antenna_gain), abs(value)):.1f}" for stop, value in result.windows
@@ -421,6 +454,9 @@ def trim(settings):
 
     with open(os.path.join(folder, "ngspice.log"), "w") as spice_log, Session(log=spice_log) as session:
         session.load(deck)
+        # klu gives the sparse solver's answers to about 1e-9 and takes 0.6 of its time per read; the trim
+        # runs no .noise, which klu breaks
+        session.command("option klu")
         session.command(f"save v(rxout) v(port) v(vdet) v(vdetref) v({DETECTOR_GATE})")
         bench = Bench(session, settings)
         bench.typical = typical
@@ -467,9 +503,10 @@ def trim(settings):
         figure("r_best_rail_lsb", measure.rail_distance(r_best, R_BITS))
         figure("c_best_rail_lsb", measure.rail_distance(c_best, C_BITS))
 
+        reads = result["reads"]
         if not confirm:
             log(f"confirming transient not run: TRIM_CONFIRM={os.environ.get('TRIM_CONFIRM')} leaves out this run")
-            log(f"trim done in {time.monotonic() - started:.1f} s")
+            finish(reads, started)
             return
 
         # +10 dbm shift at the ac-trimmed code
@@ -490,6 +527,7 @@ def trim(settings):
         polish = measure.polish_codes(bench.read_shifted, r_trim, c_trim, R_BITS, C_BITS, reach=POLISH_REACH)
         r_final, c_final = polish["r"], polish["c"]
         log(f"shifted polish R {r_final} C {c_final} after {polish['polish_rounds']} rounds, {polish['reads']} reads")
+        reads += polish["reads"]
         figure("r_polish_lsb", r_final - r_trim)
         figure("c_polish_lsb", c_final - c_trim)
         figure("iso_tran_trim_db", first_isolation)
@@ -504,6 +542,7 @@ def trim(settings):
             )
         figure("iso_polish_db", final_single[0])
         figure("iso_tran_db", confirmed_isolation)
+        figure("tran_ns", 1e9 * confirmed.time[-1])
 
         # detector: the ac map at the trimmed code, and the shifted map at the confirmed code, against
         # the transients there
@@ -553,7 +592,15 @@ def trim(settings):
             )
             figure("iso_check_db", check_isolation)
             figure("check_error_pct", 100 * abs(error))
-        log(f"trim done in {time.monotonic() - started:.1f} s")
+        finish(reads, started)
+
+
+def finish(reads, started):
+    # detector reads of the search and the shifted polish, what a tester pays for; the sweep is the bench's own
+    seconds = time.monotonic() - started
+    figure("reads", reads)
+    figure("seconds", seconds)
+    log(f"trim done in {seconds:.1f} s, {reads} reads")
 
 
 def main():

@@ -286,6 +286,40 @@ def test_fundamental_on_uneven_steps():
     assert np.angle(value) == pytest.approx(0.4, abs=5e-3)
 
 
+def test_window_mean_before_the_end():
+    time = np.linspace(0, 100e-9, 10001)
+    ramp = 1e7 * time
+    assert measure.window_mean(time, ramp, 10e-9) == pytest.approx(0.95, rel=1e-6)
+    assert measure.window_mean(time, ramp, 10e-9, before=30e-9) == pytest.approx(0.65, rel=1e-6)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, ramp, 10e-9, before=95e-9)
+    with pytest.raises(MeasureError):
+        measure.window_mean(time, ramp, 10e-9, before=-1e-9)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_settling_change_of_an_exponential(sign):
+    # a reading 1 mV off its end value, decaying with 10 ns: the mean over 1.6 ns at the end less the mean 10 ns before
+    time = np.linspace(0, 60e-9, 60001)
+    tau, span, interval = 10e-9, 1.6e-9, 10e-9
+    reading = -0.6e-3 + sign * 1e-3 * np.exp(-time / tau)
+    mean = tau / span * (1 - math.exp(-span / tau)) * 1e-3 * sign
+    expected = mean * (math.exp(-60e-9 / tau) - math.exp(-50e-9 / tau)) * math.exp(span / tau)
+    assert measure.settling_change(time, reading, span, interval) == pytest.approx(expected, rel=1e-3)
+    assert np.sign(measure.settling_change(time, reading, span, interval)) == -sign
+    assert measure.settling_change(time, np.full_like(time, -0.6e-3), span, interval) == pytest.approx(0, abs=1e-12)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: measure.settling_change(np.linspace(0, 5e-9, 11), np.zeros(11), 1.6e-9, 10e-9),
+    lambda: measure.settling_change(np.linspace(0, 50e-9, 11), np.zeros(11), 1.6e-9, 0),
+    lambda: measure.settling_change(np.linspace(0, 50e-9, 11), np.r_[np.zeros(10), np.nan], 1.6e-9, 10e-9),
+])
+def test_settling_change_refuses_short_or_garbled_records(call):
+    with pytest.raises(MeasureError):
+        call()
+
+
 def test_rail_distance():
     assert measure.rail_distance(0, 8) == 0
     assert measure.rail_distance(251, 8) == 4

@@ -127,3 +127,37 @@ def test_command_environment_fails_on_a_bad_setting(signoff_environment, monkeyp
     monkeypatch.setenv(name, value)
     with pytest.raises(BenchFault):
         command_environment(BenchFault, temperature=True)
+
+
+RC_STEP = ["* rc step, 1 ns", "v1 a 0 dc 0 pulse(0 1 0 1p 1p 1 2)", "r1 a b 1k", "c1 b 0 1p"]
+
+
+def test_paused_transient_resumes_to_the_straight_answer(session):
+    session.load(RC_STEP)
+    session.command("save v(b)")
+    assert session.run_until("tran 10p 10n 0 10p", 2e-9)
+    assert session.vector("time")[-1] == pytest.approx(2e-9, abs=2e-11)
+    assert session.resume_until(4e-9)
+    end = session.vector("time")[-1]
+    assert end == pytest.approx(4e-9, abs=2e-11)
+    assert session.vector("v(b)")[-1] == pytest.approx(1 - np.exp(-end / 1e-9), abs=2e-3)
+    assert not session.resume_until(20e-9)
+    assert session.vector("time")[-1] == pytest.approx(10e-9)
+    assert session.vector("v(b)")[-1] == pytest.approx(1 - np.exp(-10), abs=1e-3)
+
+
+def test_stops_go_and_saves_stay(session):
+    session.load(RC_STEP)
+    session.command("save v(b)")
+    session.run_until("tran 10p 3n 0 10p", 1e-9)
+    session.clear_stops()
+    status = " ".join(session.command("status"))
+    assert "save" in status and "stop" not in status
+    assert not session.resume_until(5e-9)
+    assert sorted(session.vectors()) == ["b", "time"]
+
+
+def test_failed_paused_transient_raises(session):
+    session.load(deck_lines(os.path.join(CASES, "failing_op.sp")))
+    with pytest.raises(SimulationError):
+        session.run_until("tran 10p 1n", 0.5e-9)
