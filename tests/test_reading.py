@@ -5,7 +5,7 @@ import pytest
 
 from tester import measure, trim
 from tester.measure import MeasureError
-from tester.session import SimulationError
+from tester.session import Session, SimulationError
 
 RESOLUTION = trim.VOLTMETER_RESOLUTION
 GATE_NODE = f"v({trim.DETECTOR_GATE})"
@@ -302,3 +302,66 @@ def test_bridge_codes_from_kcode():
 def test_bridge_codes_refuse_garbled(kcode):
     with pytest.raises(trim.TrimError):
         trim.bridge_codes(kcode)
+
+
+# the confirming transient's settling check, on a square-law detector of known filter time constant
+
+def detector_deck(filter_tau):
+    return [
+        "* square-law detector behind a 50 ohm divider",
+        "vtx txs 0 dc 0 ac 1 sin(0 0 2.45e9)",
+        "rtx txs rxout 50",
+        "rload rxout 0 50",
+        "xcore rxout vdet vdetref core",
+        ".subckt core rf vdet vdetref",
+        "xdet rf vdet vdetref det",
+        ".ends",
+        ".subckt det rf vdet vdetref",
+        "cc rf gate 10p",
+        "rg gate 0 1k",
+        "bsquare 0 drain i = 1e-3 * v(gate) * v(gate)",
+        "rdrain drain 0 1k",
+        "rfilter drain vdet 1k",
+        f"cfilter vdet 0 {filter_tau / 2e3:.6g}",
+        "rref vdetref 0 1k",
+        ".ends",
+    ]
+
+
+def settle_bench(filter_tau):
+    session = Session()
+    session.load(detector_deck(filter_tau))
+    session.command(f"save v(rxout) v(vdet) v(vdetref) v({trim.DETECTOR_GATE})")
+    return session, trim.Bench(session, {"SIGNOFF_VDD": "1.8", "SIGNOFF_ANTENNA": "match"})
+
+
+# 0.2 V behind 50 ohm into 50 ohm beside the 1 kohm gate feed, squared at 1 mA/V2 into 1 kohm
+LOADED = 50 * 1e3 / 1050
+SETTLED = 1e-3 * (0.2 * LOADED / (50 + LOADED)) ** 2 / 2 * 1e3
+
+
+def test_confirming_transient_ends_once_settled():
+    session, reader = settle_bench(2e-9)
+    with session:
+        result = reader.transient(0.2)
+    assert result.detector == pytest.approx(SETTLED, rel=0.01)
+    assert result.time[-1] == pytest.approx(trim.TRAN_NS * 1e-9, abs=1e-10)
+    assert abs(result.settling_change) < trim.SETTLED_CHANGE
+
+
+def test_confirming_transient_runs_on_while_the_reading_moves():
+    session, reader = settle_bench(2e-9)
+    with session:
+        fast = reader.transient(0.2).detector
+    session, reader = settle_bench(20e-9)
+    with session:
+        result = reader.transient(0.2)
+    assert result.time[-1] > trim.TRAN_NS * 1e-9 + trim.SETTLE_CHECK
+    assert result.detector == pytest.approx(fast, abs=0.5 * RESOLUTION)
+
+
+def test_confirming_transient_fails_if_never_settled(monkeypatch):
+    monkeypatch.setattr(trim, "TRAN_LIMIT_NS", 80.0)
+    session, reader = settle_bench(60e-9)
+    with session, pytest.raises(trim.TrimError, match="still moved"):
+        reader.transient(0.2)
