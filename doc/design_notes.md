@@ -1086,3 +1086,124 @@ Symptom: the detector filter's gain at 1 and 50 MHz came back as one value.
 Cause: ngspice's `ac lin 2 f1 f2` gives one point.
 
 Fix: the block runs take one AC point at each frequency.
+
+## Well junctions per corner
+
+Symptom: the sign-off netlist held every drawn well junction of the bridge at the kit's typical cj, 27 C and 3.3 V
+reverse, at every corner, and a second netlist with the junctions as expressions stood beside the sign-off run.
+
+Cause: the netlist went to signoff through the `extracted` key, which reads a capacitor's value only as a number and
+takes one file for every corner. Kind models also takes `netlist = "build/{corner}/{cell}.sp"` beside `layout`, and
+includes the file of each corner as written.
+
+Fix: `layout/extract.py` writes `build/CORNER/mazbal_bridge.sp` for every locked corner and every crossed corner, and
+`signoff/mazbal.toml` names it with the `netlist` key. Each junction is a plain number at the corner's own cj of
+sw_pw_dnw_cj and sw_dnw_sub_cj, read from the kit's parameters file of the corner's process at corner_factor 1 with
+process sampling off (as the model header sets them), with their sidewall scales as the kit defines them, the
+corner's VDDH as reverse bias and its temperature. The tt file is the former typical netlist, which the tester's
+records keep as `build/extracted/mazbal_bridge.merged.spice`. A unit test runs ngspice on each locked corner's model
+header with the switch's mazbal_pw2dn and mazbal_ps2dn cards at VDDH reverse (27, 85, -40 and -40 C) and holds the
+written values to the diodes' own capacitance within 1e-4.
+
+| Corner | sw_pw_dnw_cj (F/m2) | sw_dnw_sub_cj (F/m2) | Well junctions of the bridge | k at n2 = 1 | k at n2 = 15 | C1 bank Q at n = 8 |
+|---|---|---|---|---|---|---|
+| tt | 3.824e-4 | 7.743e-5 | 7.81 pF | 0.5973 | 1.693 | 26.45 |
+| ss_hot | 4.631e-4 | 9.221e-5 | 9.69 pF | 0.5836 (0.5851) | 1.732 (1.727) | 23.64 (23.33) |
+| ff_cold | 3.015e-4 | 6.252e-5 | 5.85 pF | 0.6130 (0.6113) | 1.651 (1.656) | 26.42 (27.33) |
+| ss_cold | 4.631e-4 | 9.221e-5 | 9.34 pF | 0.5816 (0.5830) | 1.737 (1.733) | 28.17 (27.76) |
+
+The bridge figures are from `signoff sim signoff/mazbal.toml bankq --corner CORNER` (schematic blocks, extracted
+bridge), with the earlier figures on tt's junctions in parentheses. No other bench was run at every corner.
+
+With `extracted`, every `signoff sim` through the project netlist extracted the bridge again with Magic and compared
+it in netgen before the first bench ran (about 13 s at tt, 11.4 s of it Magic). With `netlist` signoff extracts
+nothing and includes the file (bankq at ss_hot took 1.3 s in all). The drawn bridge keeps its DRC, LVS and Magic's
+extraction in its own configuration. The per-corner files hold the devices of the former netlist, which signoff's
+netgen matched to the schematic. Whether a whole `signoff run` compares each corner's file with the schematic was not
+run here.
+
+`make wells` now trims on tt's netlist and on the corner's own sign-off netlist, so `doc/wells_CORNER.csv` records
+how far the codes move because the junctions follow the corner. Both netlists hold the values of the earlier runs, so
+the records stand and were not run again.
+
+## Confirming transient settling
+
+Symptom: at tt, matched, at the trimmed code R 60 C 42, the +10 dBm transient read VDET - VDETREF -1.1 mV at its
+52 ns end, against -0.6 mV from the AC map of the same gate amplitude, while its isolation had settled within 0.1 dB
+by 6 ns.
+
+Cause: a 200 ns run of the same deck saving the detector's nodes (scratch, schematic blocks, extracted bridge)
+showed no slow part outside the detector's output. VDETREF, VDD and VDDH stay at rest, the gate's mean returns within
+0.1 mV of its bias by 10 ns, and the gate's 2.45 GHz amplitude is the same within 0.3 % from 5 to 200 ns. The Tx
+turn-on rings the Q-10 networks out of balance for about 3 ns (39 dB over the first five cycles), and the detector
+rectifies that burst into a 146 mV drop of its drain at 2 ns, 240 times the settled reading. From 10 ns on the drain
+recovers as one exponential of 10.7 ns.
+
+| Time | 10 ns | 20 ns | 40 ns | 52 ns | 100 ns | 200 ns |
+|---|---|---|---|---|---|---|
+| Detector drain less the replica's (mV) | -12.53 | -5.22 | -1.32 | -0.84 | -0.61 | -0.60 |
+| VDET - VDETREF (mV) | -25.84 | -10.67 | -2.17 | -1.12 | -0.61 | -0.60 |
+
+That time constant is the filter capacitor charging through the load and the filter resistor in series (4.3 and 5
+kohm on 1 pF, with the drain's 0.4 pF), about twice the 5 ns of the filter resistor alone that the detector's sizing
+assumes. A one-bit code step starts near its end value and settles in a few of the same time constants, while the
+start from the operating point needs about eight.
+
+Fix: the transient runs on past its 52 ns minimum in 10 ns steps (ngspice's stop and resume) until VDET - VDETREF,
+averaged over four cycles, moves less than 25 uV, a quarter of the voltmeter's step, over the last 10 ns. That leaves
+at most about 40 uV to come at 10.7 ns. A reading still moving at the 250 ns limit fails the run. The trim prints the
+length as tran_ns. Nominal trims, `signoff sim signoff/mazbal.toml trim --corner CORNER --at antenna=CASE --at
+kcode=8 --samples 0` (schematic blocks, extracted bridge):
+
+| Run | Length | VDET - VDETREF, transient | AC map at the transient's gate amplitude | Isolation in the transient |
+|---|---|---|---|---|
+| tt, matched | 92 ns | -0.618 mV (-1.116 mV at 52 ns before) | -0.6 mV | 61.96 dB (61.95 dB) |
+| tt, vswr_0 | 92 ns | -6.051 mV | -5.6 mV | 49.76 dB |
+| ss_hot, vswr_0 | 112 ns | -0.975 mV (-2.020 mV at 52 ns before) | -0.9 mV | 56.33 dB (56.80 dB) |
+| ff_cold, vswr_0 | 82 ns | -12.269 mV | -9.6 mV | 49.68 dB |
+
+The ss_hot figures in parentheses come with tt's well junctions as well as the shorter transient. At ff_cold the
+settled transient still reads 2.6 mV more than the map of its gate fundamental, the difference that the earlier
+runs already showed there. In none of these runs did the shifted polish move the code, so no second transient ran.
+
+## Trim run time
+
+The sign-off run of CI took 32 to 35 minutes on 8 cores, 174 of its 212 core-minutes in the trim bench's 108 runs.
+One nominal run and mismatch samples were profiled on this machine, shared with other work (load 3 to 5 on 8 cores),
+by the trim's own log and by timing each ngspice command of a sample.
+
+| Step, tt matched nominal run | Before | After |
+|---|---|---|
+| Magic and netgen in signoff before the bench | 13 s | none (`netlist` key) |
+| Load, detector transfer and search | 21.7 s, 95 reads | 10.6 s, 75 reads |
+| 4-LSB sweep, 81 codes | 16.1 s | 7.6 s |
+| Confirming transient | 18.4 s, 52 ns | 27.3 s, 92 ns (settled) |
+| Shifted polish and the rest | 3.2 s, 27 reads | 0.3 s, 27 reads |
+| Trim | 59.4 s | 45.8 s |
+| `signoff sim` in all | 74.4 s | 47.9 s |
+
+A mismatch sample at tt, vswr_0, seed 2 spent 14.4 s in 244 AC points, 7.2 s in the detector's DC sweep and 1.5 s
+loading. The cuts:
+
+- KLU solves each AC point in 0.058 s against 0.093 s for the default sparse solver and a 10 ns transient in 2.99 s
+  against 3.50 s, with the same node voltages within 1e-9 (four codes at tt). The trim runs no `.noise`.
+- After the first pass each axis of the search starts its descent at the least power of two above its last move,
+  at least 4 R and 2 C codes, where every pass used to start at 64 and 32. On a set of complex-residue valleys
+  (unit test) no valley takes more reads and the total falls by 13 %, with every search on the best code.
+- Each code's Tx-excited AC point is taken once and serves the search, the sweep's leakage and the shifted polish.
+- The detector's DC sweep steps 0.2 uA instead of 0.1 uA (141 points, 4.0 s). Its spline map stays within 6 uV of
+  the finer sweep's from 1 mV to 0.7 V of gate amplitude, against the voltmeter's 100 uV.
+
+The same sample then took 18.7 s. The settled transient lengthens each nominal run by about 9 s at tt and 14 s at
+ss_hot. Side by side, two at a time, at ss_hot vswr_0 the nominal run and two samples took 73.6, 43.8 and 47.3 s
+before and 59.0, 21.4 and 23.2 s after (`signoff sim ... trim --corner ss_hot --at antenna=vswr_0 --at kcode=8
+--samples 2`, 133 s and 84 s in all). The runs above read 67 to 77 codes in the search (median 72) and 94 to 102
+with the shifted polish (median 99), against 82 to 95 and 109 to 122 before.
+
+The whole sign-off run was not run. The estimate splits the former 174 trim core-minutes into 84 for the 80 samples
+(their median of 63 s) and 90 for the 28 nominal runs, and scales them by the ratios above: a sample at 0.49 and a
+nominal run at 0.95 of its former time (0.80 with one transient, and a second one of 34 s against 21 s where the
+shifted polish moves the code, taken for 15 of every 20 nominal runs as in Device bypass in the confirming
+transient). The trim bench falls to about 127 core-minutes and the run from 212 to about 165. With 4 minutes of
+install, build and tests that do not scale, the 32 min 36 s and 34 min 49 s runs become about 26.5 and 28 minutes
+on 8 cores.
