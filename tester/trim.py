@@ -71,6 +71,13 @@ READING_SPAN_CYCLES = 4
 PREWARP = os.environ.get("TRIM_PREWARP", "1") == "1"
 TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap")
 
+# klu gives the sparse solver's node voltages to about 1e-9 in 0.6 of its time per ac point and 0.85 per
+# transient step, and the trim runs no .noise, which klu breaks. At some antenna cases (vswr_90 at tt and
+# ff_cold) every operating point under klu falls back to gmin stepping and takes twice the sparse solver's
+# time, so the first ac points decide the solver for the rest, and transients keep klu
+FAST_SOLVER, SAFE_SOLVER = "klu", "sparse"
+SOLVER_TRIALS = 8
+
 # an extra transient at this level, compared with ac at the same code
 LINEARITY_DBM = os.environ.get("TRIM_LINEARITY_DBM")
 
@@ -174,6 +181,8 @@ class Bench:
         self.bridge = bridge_codes(settings.get("SIGNOFF_KCODE", BRIDGE_CODE))
         self.pins = {}
         self.level_dbm = LEVEL_LOW_DBM
+        self.solver = FAST_SOLVER
+        self.trials = []
         self.gains = {}
         self.retries = 0
         self.typical = None
@@ -198,7 +207,14 @@ class Bench:
 
     def ac(self, nodes, start=FREQUENCY, stop=FREQUENCY, points=1):
         self.session.command("destroy all")
-        self.session.run(f"ac lin {points} {start:.6g} {stop:.6g}")
+        output = self.session.run(f"ac lin {points} {start:.6g} {stop:.6g}")
+        if self.solver == FAST_SOLVER and len(self.trials) < SOLVER_TRIALS:
+            self.trials.append(any("gmin stepping" in line for line in output))
+            if len(self.trials) == SOLVER_TRIALS and any(self.trials):
+                log(f"{sum(self.trials)} of the first {SOLVER_TRIALS} ac points fell back to gmin stepping under "
+                    f"{FAST_SOLVER}, so the ac points take {SAFE_SOLVER}")
+                self.solver = SAFE_SOLVER
+                self.session.command(f"option {SAFE_SOLVER}")
         return {node: self.session.vector(f"v({node})") for node in nodes}
 
     # detector
@@ -348,7 +364,7 @@ class Bench:
         self.session.command("destroy all")
         # no device bypass: it moved the +10 dbm isolation by up to 8 db either way at a null this deep;
         # gear at 20 steps a cycle was faster but its integration error filled the null to 43 db
-        self.session.command(f"option method={TRAN_METHOD}")
+        self.session.command(f"option method={TRAN_METHOD} {FAST_SOLVER}")
         paused = self.session.run_until(f"tran {step:.4g} {limit:.4g} 0 {step:.4g}", stop)
         while True:
             time_axis = self.session.vector("time").real
@@ -364,6 +380,7 @@ class Bench:
             stop += SETTLE_CHECK
             paused = self.session.resume_until(stop)
         self.session.clear_stops()
+        self.session.command(f"option {self.solver}")
         rxout = self.session.vector("v(rxout)").real
         gate = self.session.vector(f"v({DETECTOR_GATE})").real
         self.session.command(f"alter @vtx[sin] = [ 0 0 {FREQUENCY:.6g} ]")
@@ -454,9 +471,7 @@ def trim(settings):
 
     with open(os.path.join(folder, "ngspice.log"), "w") as spice_log, Session(log=spice_log) as session:
         session.load(deck)
-        # klu gives the sparse solver's answers to about 1e-9 and takes 0.6 of its time per read; the trim
-        # runs no .noise, which klu breaks
-        session.command("option klu")
+        session.command(f"option {FAST_SOLVER}")
         session.command(f"save v(rxout) v(port) v(vdet) v(vdetref) v({DETECTOR_GATE})")
         bench = Bench(session, settings)
         bench.typical = typical

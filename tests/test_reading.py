@@ -127,8 +127,11 @@ class PlayBack:
         if sweep:
             self.plots["dc"].update(sweep)
         self.plot = None
+        self.commands = []
+        self.ac_output = []
 
     def command(self, text, check=True):
+        self.commands.append(text)
         return []
 
     def alter_dc(self, source, value):
@@ -142,6 +145,7 @@ class PlayBack:
 
     def run(self, analysis):
         self.plot = analysis.split()[0]
+        return self.ac_output if self.plot == "ac" else []
 
     def vector(self, name):
         if name not in self.plots[self.plot]:
@@ -223,6 +227,18 @@ def test_garbled_ac_read_fails(value):
         session.plots["ac"][GATE_NODE] = value
     with pytest.raises((MeasureError, SimulationError)):
         reader.read(1, 1)
+
+
+@pytest.mark.parametrize("fallback, solver", [(False, "klu"), (True, "sparse")])
+def test_ac_points_leave_klu_once_it_falls_back_to_gmin_stepping(fallback, solver):
+    session = PlayBack(0.0, 0.03)
+    if fallback:
+        session.ac_output = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
+    reader = bench(session)
+    for code in range(trim.SOLVER_TRIALS + 4):
+        reader.read(code, 1)
+    assert reader.solver == solver
+    assert ("option sparse" in session.commands) is fallback
 
 
 # shift and polish
