@@ -73,8 +73,9 @@ TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap")
 
 # klu gives the sparse solver's node voltages to about 1e-9 in 0.6 of its time per ac point and 0.85 per
 # transient step, and the trim runs no .noise, which klu breaks. At some antenna cases (vswr_90 at tt and
-# ff_cold) every operating point under klu falls back to gmin stepping and takes twice the sparse solver's
-# time, so the first ac points decide the solver for the rest, and transients keep klu
+# ff_cold) every operating point under klu falls back to gmin stepping, the detector's dc sweep too, at two to
+# three times the sparse solver's time, so the first operating points decide the solver of the dc and ac
+# analyses, and transients keep klu
 FAST_SOLVER, SAFE_SOLVER = "klu", "sparse"
 SOLVER_TRIALS = 8
 
@@ -182,7 +183,7 @@ class Bench:
         self.pins = {}
         self.level_dbm = LEVEL_LOW_DBM
         self.solver = FAST_SOLVER
-        self.trials = []
+        self.trials = 0
         self.gains = {}
         self.retries = 0
         self.typical = None
@@ -207,15 +208,20 @@ class Bench:
 
     def ac(self, nodes, start=FREQUENCY, stop=FREQUENCY, points=1):
         self.session.command("destroy all")
-        output = self.session.run(f"ac lin {points} {start:.6g} {stop:.6g}")
-        if self.solver == FAST_SOLVER and len(self.trials) < SOLVER_TRIALS:
-            self.trials.append(any("gmin stepping" in line for line in output))
-            if len(self.trials) == SOLVER_TRIALS and any(self.trials):
-                log(f"{sum(self.trials)} of the first {SOLVER_TRIALS} ac points fell back to gmin stepping under "
-                    f"{FAST_SOLVER}, so the ac points take {SAFE_SOLVER}")
-                self.solver = SAFE_SOLVER
-                self.session.command(f"option {SAFE_SOLVER}")
+        self.watch(self.session.run(f"ac lin {points} {start:.6g} {stop:.6g}"))
         return {node: self.session.vector(f"v({node})") for node in nodes}
+
+    def watch(self, output):
+        """Moves the run to the sparse solver at the first operating point that falls back to gmin stepping
+        among the first few."""
+        if self.solver != FAST_SOLVER or self.trials >= SOLVER_TRIALS:
+            return
+        self.trials += 1
+        if any("gmin stepping" in line for line in output or []):
+            log(f"operating point {self.trials} fell back to gmin stepping under {FAST_SOLVER}, so the dc and ac "
+                f"analyses take {SAFE_SOLVER}")
+            self.solver = SAFE_SOLVER
+            self.session.command(f"option {SAFE_SOLVER}")
 
     # detector
 
@@ -223,7 +229,7 @@ class Bench:
         """The sample's own detector: its Tx-off reading and the dc transfer of its gate."""
         self.session.alter_dc(GATE_SOURCE, 0.0)
         self.session.command("destroy all")
-        self.session.op()
+        self.watch(self.session.op())
         bias = measure.single_point(self.session.vector(f"v({DETECTOR_GATE})"), "detector gate").real
         vdet = measure.single_point(self.session.vector("v(vdet)"), "VDET").real
         reference = measure.single_point(self.session.vector("v(vdetref)"), "VDETREF").real

@@ -129,6 +129,7 @@ class PlayBack:
         self.plot = None
         self.commands = []
         self.ac_output = []
+        self.op_output = []
 
     def command(self, text, check=True):
         self.commands.append(text)
@@ -142,6 +143,7 @@ class PlayBack:
 
     def op(self):
         self.plot = "op"
+        return self.op_output
 
     def run(self, analysis):
         self.plot = analysis.split()[0]
@@ -229,16 +231,30 @@ def test_garbled_ac_read_fails(value):
         reader.read(1, 1)
 
 
-@pytest.mark.parametrize("fallback, solver", [(False, "klu"), (True, "sparse")])
-def test_ac_points_leave_klu_once_it_falls_back_to_gmin_stepping(fallback, solver):
+GMIN_STEPPING = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
+
+
+@pytest.mark.parametrize("where, solver", [(None, "klu"), ("op", "sparse"), ("ac", "sparse")])
+def test_analyses_leave_klu_once_it_falls_back_to_gmin_stepping(where, solver):
     session = PlayBack(0.0, 0.03)
-    if fallback:
-        session.ac_output = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
+    if where:
+        setattr(session, f"{where}_output", GMIN_STEPPING)
     reader = bench(session)
+    assert ("option sparse" in session.commands) is (where == "op")
     for code in range(trim.SOLVER_TRIALS + 4):
         reader.read(code, 1)
     assert reader.solver == solver
-    assert ("option sparse" in session.commands) is fallback
+    assert session.commands.count("option sparse") == (where is not None)
+
+
+def test_late_fallback_keeps_klu():
+    session = PlayBack(0.0, 0.03)
+    reader = bench(session)
+    for code in range(trim.SOLVER_TRIALS + 1):
+        reader.read(code, 1)
+    session.ac_output = GMIN_STEPPING
+    reader.read(200, 1)
+    assert reader.solver == "klu"
 
 
 # shift and polish

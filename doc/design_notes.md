@@ -1186,7 +1186,10 @@ A mismatch sample at tt, vswr_0, seed 2 spent 14.4 s in 244 AC points, 7.2 s in 
 loading. The cuts:
 
 - KLU solves each AC point in 0.058 s against 0.093 s for the default sparse solver and a 10 ns transient in 2.99 s
-  against 3.50 s, with the same node voltages within 1e-9 (four codes at tt). The trim runs no `.noise`.
+  against 3.50 s, with the same node voltages within 1e-9 (four codes at tt). The trim runs no `.noise`. At vswr_90
+  (tt and ff_cold) every operating point under KLU fell back to gmin stepping (0.20 s against 0.09 s), while 15
+  random codes at five other cases never did, so a run whose first eight AC points fall back takes the sparse
+  solver for its AC points. Transients keep KLU.
 - After the first pass each axis of the search starts its descent at the least power of two above its last move,
   at least 4 R and 2 C codes, where every pass used to start at 64 and 32. On a set of complex-residue valleys
   (unit test) no valley takes more reads and the total falls by 13 %, with every search on the best code.
