@@ -72,10 +72,10 @@ PREWARP = os.environ.get("TRIM_PREWARP", "1") == "1"
 TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap")
 
 # klu gives the sparse solver's node voltages to about 1e-9 in 0.6 of its time per ac point and 0.85 per
-# transient step, and the trim runs no .noise, which klu breaks. At some antenna cases (vswr_90 at tt and
-# ff_cold) every operating point under klu falls back to gmin stepping, the detector's dc sweep too, at two to
-# three times the sparse solver's time, so the first operating points decide the solver of the dc and ac
-# analyses, and transients keep klu
+# transient step, and the trim runs no .noise, which klu breaks. Where an operating point under klu falls back
+# to gmin stepping (every one at vswr_90 before its antenna reactance moved to the port side, detector sweep
+# included), it takes two to three times the sparse solver's time, so the first operating points decide the
+# solver of the dc and ac analyses, and transients keep klu
 FAST_SOLVER, SAFE_SOLVER = "klu", "sparse"
 SOLVER_TRIALS = 8
 
@@ -152,6 +152,17 @@ def antenna_lines(case):
     return [f"rant port antmid {impedance.real:.6g}", f"{kind}ant antmid antsrc {value:.6g}"]
 
 
+def port_side_reactance(lines):
+    """The antenna's series branch with its reactance on the port side of its resistor. With the inductor of
+    vswr_90 against the vant source, every operating point under klu fell back to gmin stepping."""
+    if len(lines) == 1:
+        return list(lines)
+    resistor, reactance = (line.split() for line in lines)
+    if resistor[:3] != ["rant", "port", "antmid"] or reactance[1:3] != ["antmid", "antsrc"]:
+        raise TrimError("antenna lines are not a resistor from port and a reactance to antsrc: " + " | ".join(lines))
+    return [f"{reactance[0]} port antmid {reactance[3]}", f"rant antmid antsrc {resistor[3]}"]
+
+
 def build_deck(settings):
     fields = {
         "header": os.path.abspath(
@@ -166,7 +177,7 @@ def build_deck(settings):
         "code_pins": " ".join(balance.code_pins()),
         "tx_amplitude": "0",
         "frequency": f"{FREQUENCY:.6g}",
-        "antenna_lines": "\n".join(antenna_lines(settings["SIGNOFF_ANTENNA"])),
+        "antenna_lines": "\n".join(port_side_reactance(antenna_lines(settings["SIGNOFF_ANTENNA"]))),
         "code_lines": "\n".join(balance.code_pin_lines()),
     }
     with open(TEMPLATE) as handle:

@@ -397,3 +397,34 @@ def test_confirming_transient_fails_if_never_settled(monkeypatch):
     session, reader = settle_bench(60e-9)
     with session, pytest.raises(trim.TrimError, match="still moved"):
         reader.transient(0.2)
+
+
+@pytest.mark.parametrize("case", ["vswr_90", "vswr_270"])
+def test_port_side_reactance_keeps_the_series_branch(case):
+    original = trim.antenna_lines(case)
+    moved = trim.port_side_reactance(original)
+    assert [line.split()[0] for line in moved] == [original[1].split()[0], "rant"]
+    assert [line.split()[1:3] for line in moved] == [["port", "antmid"], ["antmid", "antsrc"]]
+    assert sorted(line.split()[3] for line in moved) == sorted(line.split()[3] for line in original)
+
+
+def test_port_side_reactance_leaves_a_resistor_alone():
+    assert trim.port_side_reactance(trim.antenna_lines("vswr_0")) == trim.antenna_lines("vswr_0")
+
+
+def test_port_side_reactance_refuses_other_lines():
+    with pytest.raises(trim.TrimError):
+        trim.port_side_reactance(["rant port antsrc 50", "lant antsrc port 1n"])
+
+
+def test_port_side_reactance_gives_the_same_antenna():
+    # a 1 V source behind each branch into 10 ohm: the same current either way round
+    results = []
+    for lines in (trim.antenna_lines("vswr_90"), trim.port_side_reactance(trim.antenna_lines("vswr_90"))):
+        with Session() as session:
+            session.load(["* antenna branch", "vport port 0 dc 0 ac 1", *lines, "rload antsrc 0 10"])
+            session.run(f"ac lin 1 {trim.FREQUENCY} {trim.FREQUENCY}")
+            results.append(complex(session.vector("v(antsrc)")[0]))
+    assert results[0] == pytest.approx(results[1], rel=1e-12)
+    # the deck's six digits of each part
+    assert abs(results[0]) == pytest.approx(10 / abs(measure.antenna_impedance("vswr_90") + 10), rel=1e-5)
