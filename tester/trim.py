@@ -53,7 +53,7 @@ SATURATION_SHARE = 0.8
 READING_FLOOR = 20 * VOLTMETER_RESOLUTION
 LEVEL_RETRIES = 8
 
-TRAN_NS = float(os.environ.get("TRIM_TRAN_NS", "52"))
+TRAN_NS = float(os.environ.get("TRIM_TRAN_NS", "62"))
 TRAN_LIMIT_NS = float(os.environ.get("TRIM_TRAN_LIMIT_NS", "250"))
 TRAN_STEPS_PER_CYCLE = int(os.environ.get("TRIM_TRAN_STEPS", "32"))
 TRAN_CYCLES = 20
@@ -63,11 +63,17 @@ TRAN_CYCLES = 20
 SETTLE_TAU = 8.5e-9
 
 # the detector's output settles with its filter capacitor through the load and filter resistors, about
-# 10.7 ns, from the start-up burst of the tx turn-on, so the transient runs on in 10 ns steps until the
-# reading moves less than a quarter of the voltmeter's resolution over the last step
+# 10.7 ns, so the transient runs on in 10 ns steps until the reading moves less than a quarter of the
+# voltmeter's resolution over the last step
 SETTLE_CHECK = 10e-9
 SETTLED_CHANGE = 0.25 * 100e-6
 READING_SPAN_CYCLES = 4
+
+# the tx turns on as a raised cosine of 40 steps over 10 ns, the sine's amplitude altered at each pause. A step
+# turn-on rang the networks out of balance into a detector excursion 240 times the settled reading, which
+# took 92 ns to settle at tt matched; after this ramp the reading settles by about 70 ns
+TURN_ON = 10e-9
+TURN_ON_STEPS = 40
 PREWARP = os.environ.get("TRIM_PREWARP", "1") == "1"
 TRAN_METHOD = os.environ.get("TRIM_TRAN_METHOD", "trap")
 
@@ -369,20 +375,28 @@ class Bench:
         step = period / TRAN_STEPS_PER_CYCLE
         stop = TRAN_NS * 1e-9
         limit = TRAN_LIMIT_NS * 1e-9
-        if stop < TRAN_CYCLES * period + 5 * SETTLE_TAU:
-            raise TrimError(f"transient of {TRAN_NS} ns is shorter than five settling time constants and the window")
+        if stop < TURN_ON + TRAN_CYCLES * period + 5 * SETTLE_TAU:
+            raise TrimError(f"transient of {TRAN_NS} ns is shorter than the turn-on, five settling time constants "
+                            "and the window")
         if limit < stop + SETTLE_CHECK:
             raise TrimError(f"transient limit of {TRAN_LIMIT_NS} ns leaves no settling check after {TRAN_NS} ns")
         drive = FREQUENCY
         if PREWARP:
             drive = math.atan(math.pi * FREQUENCY * step) / (math.pi * step)
         self.drive = drive
-        self.session.command(f"alter @vtx[sin] = [ 0 {amplitude:.9g} {drive:.9g} ]")
         self.session.command("destroy all")
         # no device bypass: it moved the +10 dbm isolation by up to 8 db either way at a null this deep;
         # gear at 20 steps a cycle was faster but its integration error filled the null to 43 db
         self.session.command(f"option method={TRAN_METHOD} {FAST_SOLVER}")
-        paused = self.session.run_until(f"tran {step:.4g} {limit:.4g} 0 {step:.4g}", stop)
+        for index, level in enumerate(turn_on(amplitude)):
+            self.session.command(f"alter @vtx[sin] = [ 0 {level:.9g} {drive:.9g} ]")
+            pause = TURN_ON * (index + 1) / TURN_ON_STEPS
+            if index == 0:
+                self.session.run_until(f"tran {step:.4g} {limit:.4g} 0 {step:.4g}", pause)
+            else:
+                self.session.resume_until(pause)
+        self.session.command(f"alter @vtx[sin] = [ 0 {amplitude:.9g} {drive:.9g} ]")
+        paused = self.session.resume_until(stop)
         while True:
             time_axis = self.session.vector("time").real
             reference = self.session.vector("v(vdetref)").real
@@ -407,6 +421,12 @@ class Bench:
         result = Transient(time_axis, rxout, gate, difference, amplitude, drive, reference)
         result.settling_change = change
         return result
+
+
+def turn_on(amplitude, steps=None):
+    """The tx amplitude of each step of the raised-cosine turn-on, taken at the step's middle."""
+    steps = TURN_ON_STEPS if steps is None else steps
+    return [amplitude * 0.5 * (1 - math.cos(math.pi * (index + 0.5) / steps)) for index in range(steps)]
 
 
 class Transient:

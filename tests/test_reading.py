@@ -428,3 +428,11 @@ def test_port_side_reactance_gives_the_same_antenna():
     assert results[0] == pytest.approx(results[1], rel=1e-12)
     # the deck's six digits of each part
     assert abs(results[0]) == pytest.approx(10 / abs(measure.antenna_impedance("vswr_90") + 10), rel=1e-5)
+
+
+def test_turn_on_is_a_raised_cosine():
+    levels = trim.turn_on(2.0, steps=4)
+    assert levels == pytest.approx([2 * (1 - math.cos(math.pi * (k + 0.5) / 4)) / 2 for k in range(4)])
+    assert levels[0] < 0.2 < 1.8 < levels[-1] < 2.0
+    assert levels[1] + levels[2] == pytest.approx(2.0)
+    assert all(later > earlier for earlier, later in zip(levels, levels[1:]))
