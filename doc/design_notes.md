@@ -1149,10 +1149,14 @@ kohm on 1 pF, with the drain's 0.4 pF), about twice the 5 ns of the filter resis
 assumes. A one-bit code step starts near its end value and settles in a few of the same time constants, while the
 start from the operating point needs about eight.
 
-Fix: the transient runs on past its 52 ns minimum in 10 ns steps (ngspice's stop and resume) until VDET - VDETREF,
-averaged over four cycles, moves less than 25 uV, a quarter of the voltmeter's step, over the last 10 ns. That leaves
-at most about 40 uV to come at 10.7 ns. A reading still moving at the 250 ns limit fails the run. The trim prints the
-length as tran_ns. Nominal trims, `signoff sim signoff/mazbal.toml trim --corner CORNER --at antenna=CASE --at
+Fix: the transient runs on past its minimum in 10 ns steps (ngspice's stop and resume) until VDET - VDETREF, averaged
+over four cycles, moves less than 25 uV, a quarter of the voltmeter's step, over the last 10 ns. That leaves at most
+about 40 uV to come at 10.7 ns. A reading still moving at the 250 ns limit fails the run. The trim prints the length
+as tran_ns. With the step turn-on the first runs, below, stopped at 82 to 112 ns. The Tx now turns on as a raised
+cosine over 10 ns (40 steps of the sine's amplitude, altered at pauses), as a transmitter ramps its power, and the
+minimum became 62 ns (the turn-on, five 8.5 ns feed time constants and the 20-cycle window). A scratch run at tt,
+matched, was about 85 uV from its settled reading at 52 ns after the ramp, against about 510 uV after the step.
+Nominal trims with the step turn-on, `signoff sim signoff/mazbal.toml trim --corner CORNER --at antenna=CASE --at
 kcode=8 --samples 0` (schematic blocks, extracted bridge):
 
 | Run | Length | VDET - VDETREF, transient | AC map at the transient's gate amplitude | Isolation in the transient |
@@ -1166,18 +1170,25 @@ The ss_hot figures in parentheses come with tt's well junctions as well as the s
 settled transient still reads 2.6 mV more than the map of its gate fundamental, the difference that the earlier
 runs already showed there. In none of these runs did the shifted polish move the code, so no second transient ran.
 
+With the raised-cosine turn-on the same bench at tt gives, matched, 72 ns, -0.619 mV and 61.96 dB, and at vswr_90,
+where the shifted polish moves R 75 C 16 to R 76 C 16, 62 ns, -5.257 mV and 52.88 dB at the trimmed code and 82 ns,
+-0.975 mV and 60.20 dB at the polished one. The step turn-on gave the same figures within 8 uV and 0.01 dB there
+(92 ns each). A polished code loaded into the running transient at the trimmed code, as the tester loads it, was
+tried at vswr_90: it needed 91 ns more to settle, because three bits change, and read -0.977 mV and 60.20 dB. It
+saved no time over a fresh transient and was not kept.
+
 ## Trim run time
 
 The sign-off run of CI took 32 to 35 minutes on 8 cores, 174 of its 212 core-minutes in the trim bench's 108 runs.
-One nominal run and mismatch samples were profiled on this machine, shared with other work (load 3 to 5 on 8 cores),
-by the trim's own log and by timing each ngspice command of a sample.
+Nominal runs and mismatch samples were profiled on this machine, shared with other work (load 3 to 8 on 8 cores), by
+the trim's own log and by timing each ngspice command of a sample.
 
-| Step, tt matched nominal run | Before | After |
+| Step, tt matched nominal run, load about 3 | Before | After |
 |---|---|---|
 | Magic and netgen in signoff before the bench | 13 s | none (`netlist` key) |
 | Load, detector transfer and search | 21.7 s, 95 reads | 10.6 s, 75 reads |
 | 4-LSB sweep, 81 codes | 16.1 s | 7.6 s |
-| Confirming transient | 18.4 s, 52 ns | 27.3 s, 92 ns (settled) |
+| Confirming transient | 18.4 s, 52 ns, not settled | 27.3 s, 92 ns, settled (72 ns with the ramped turn-on) |
 | Shifted polish and the rest | 3.2 s, 27 reads | 0.3 s, 27 reads |
 | Trim | 59.4 s | 45.8 s |
 | `signoff sim` in all | 74.4 s | 47.9 s |
@@ -1187,26 +1198,35 @@ loading. The cuts:
 
 - KLU solves each AC point in 0.058 s against 0.093 s for the default sparse solver and a 10 ns transient in 2.99 s
   against 3.50 s, with the same node voltages within 1e-9 (four codes at tt). The trim runs no `.noise`. At vswr_90
-  (tt and ff_cold) every operating point under KLU fell back to gmin stepping (0.20 s against 0.09 s), while 15
-  random codes at five other cases never did, so a run whose first eight AC points fall back takes the sparse
-  solver for its AC points. Transients keep KLU.
+  (tt and ff_cold) every operating point under KLU fell back to gmin stepping (0.20 s against 0.09 s), detector
+  sweep included, while 15 random codes at five other cases never did. The cause was the antenna's series inductor
+  against the vant source. With the reactance on the port side of the resistor (the same series branch) the
+  operating point converges directly. A run whose first operating points still fall back moves its DC and AC
+  analyses to the sparse solver. Transients keep KLU.
 - After the first pass each axis of the search starts its descent at the least power of two above its last move,
   at least 4 R and 2 C codes, where every pass used to start at 64 and 32. On a set of complex-residue valleys
   (unit test) no valley takes more reads and the total falls by 13 %, with every search on the best code.
 - Each code's Tx-excited AC point is taken once and serves the search, the sweep's leakage and the shifted polish.
 - The detector's DC sweep steps 0.2 uA instead of 0.1 uA (141 points, 4.0 s). Its spline map stays within 6 uV of
   the finer sweep's from 1 mV to 0.7 V of gate amplitude, against the voltmeter's 100 uV.
+- The ramped turn-on shortens each settled transient by 20 to 30 ns (Confirming transient settling).
 
-The same sample then took 18.7 s. The settled transient lengthens each nominal run by about 9 s at tt and 14 s at
-ss_hot. Side by side, two at a time, at ss_hot vswr_0 the nominal run and two samples took 73.6, 43.8 and 47.3 s
-before and 59.0, 21.4 and 23.2 s after (`signoff sim ... trim --corner ss_hot --at antenna=vswr_0 --at kcode=8
---samples 2`, 133 s and 84 s in all). The runs above read 67 to 77 codes in the search (median 72) and 94 to 102
-with the shifted polish (median 99), against 82 to 95 and 109 to 122 before.
+The same sample then took 18.7 s. For the ratios below the former and the present trim ran side by side, one core
+each, on the same cases (`signoff sim signoff/mazbal.toml trim --corner CORNER --at antenna=CASE --at kcode=8
+--samples 2 -j 1`, schematic blocks, extracted bridge, load 5 to 8):
+
+| Case | Nominal run | Sample 1 | Sample 2 | `signoff sim` in all |
+|---|---|---|---|---|
+| ss_hot, vswr_0, no polish move | 99.7 s to 76.1 s (82 ns) | 55.9 s to 28.6 s | 60.2 s to 31.0 s | 236 s to 141 s |
+| tt, vswr_90, polish R +1 | 108.7 s to 99.1 s (62 and 82 ns) | 65.8 s to 39.0 s | 41.2 s to 23.5 s | 241 s to 168 s |
+
+The samples fall to 0.55 of their time, a nominal run to 0.76 with one transient and to 0.91 with two. The 13 runs
+made here read 60 to 77 codes in the search (median 69), and the 7 nominal ones 90 to 102 with the shifted polish
+(median 96). The same cases read 60 to 95 and 90 to 122 before.
 
 The whole sign-off run was not run. The estimate splits the former 174 trim core-minutes into 84 for the 80 samples
-(their median of 63 s) and 90 for the 28 nominal runs, and scales them by the ratios above: a sample at 0.49 and a
-nominal run at 0.95 of its former time (0.80 with one transient, and a second one of 34 s against 21 s where the
-shifted polish moves the code, taken for 15 of every 20 nominal runs as in Device bypass in the confirming
-transient). The trim bench falls to about 127 core-minutes and the run from 212 to about 165. With 4 minutes of
-install, build and tests that do not scale, the 32 min 36 s and 34 min 49 s runs become about 26.5 and 28 minutes
-on 8 cores.
+(their median of 63 s) and 90 for the 28 nominal runs, and scales them by these ratios. Two of the seven nominal
+runs made here moved the polish, and 15 of 20 did in Device bypass in the confirming transient, so a nominal run
+takes 0.80 to 0.87 of its former time. The trim bench falls to 118 to 125 core-minutes and the run from 212 to 156
+to 163. With 4 minutes of install, build and tests that do not scale, the 32 min 36 s and 34 min 49 s runs become
+about 25 to 26 and 26.5 to 27.5 minutes on 8 cores.
