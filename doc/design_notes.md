@@ -1220,9 +1220,10 @@ each, on the same cases (`signoff sim signoff/mazbal.toml trim --corner CORNER -
 | ss_hot, vswr_0, no polish move | 99.7 s to 76.1 s (82 ns) | 55.9 s to 28.6 s | 60.2 s to 31.0 s | 236 s to 141 s |
 | tt, vswr_90, polish R +1 | 108.7 s to 99.1 s (62 and 82 ns) | 65.8 s to 39.0 s | 41.2 s to 23.5 s | 241 s to 168 s |
 
-The samples fall to 0.55 of their time, a nominal run to 0.76 with one transient and to 0.91 with two. The 13 runs
-made here read 60 to 77 codes in the search (median 69), and the 7 nominal ones 90 to 102 with the shifted polish
-(median 96). The same cases read 60 to 95 and 90 to 122 before.
+The samples fall to 0.55 of their time, a nominal run to 0.76 with one transient and to 0.91 with two. The 15 runs
+made here (KCODE 1 and 15 at tt matched among them) read 60 to 89 codes in the search (median 70), and the 9
+nominal ones 90 to 116 with the shifted polish (median 97). The cases also run before read 60 to 95 and 90 to 122
+then.
 
 The whole sign-off run was not run. The estimate splits the former 174 trim core-minutes into 84 for the 80 samples
 (their median of 63 s) and 90 for the 28 nominal runs, and scales them by these ratios. Two of the seven nominal
