@@ -1221,13 +1221,13 @@ each, on the same cases (`signoff sim signoff/mazbal.toml trim --corner CORNER -
 | tt, vswr_90, polish R +1 | 108.7 s to 99.1 s (62 and 82 ns) | 65.8 s to 39.0 s | 41.2 s to 23.5 s | 241 s to 168 s |
 
 The samples fall to 0.55 of their time, a nominal run to 0.76 with one transient and to 0.91 with two. The 15 runs
-made here (KCODE 1 and 15 at tt matched among them) read 60 to 89 codes in the search (median 70), and the 9
+made here (KCODE 1 and 15 at tt matched among them) read 60 to 78 codes in the search (median 70), and the 9
 nominal ones 90 to 116 with the shifted polish (median 97). The cases also run before read 60 to 95 and 90 to 122
 then.
 
 The whole sign-off run was not run. The estimate splits the former 174 trim core-minutes into 84 for the 80 samples
-(their median of 63 s) and 90 for the 28 nominal runs, and scales them by these ratios. Two of the seven nominal
+(their median of 63 s) and 90 for the 28 nominal runs, and scales them by these ratios. Three of the nine nominal
 runs made here moved the polish, and 15 of 20 did in Device bypass in the confirming transient, so a nominal run
-takes 0.80 to 0.87 of its former time. The trim bench falls to 118 to 125 core-minutes and the run from 212 to 156
+takes 0.81 to 0.87 of its former time. The trim bench falls to 119 to 125 core-minutes and the run from 212 to 157
 to 163. With 4 minutes of install, build and tests that do not scale, the 32 min 36 s and 34 min 49 s runs become
-about 25 to 26 and 26.5 to 27.5 minutes on 8 cores.
+about 25 to 26 and 27 to 28 minutes on 8 cores.
