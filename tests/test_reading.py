@@ -5,7 +5,7 @@ import pytest
 
 from tester import measure, trim
 from tester.measure import MeasureError
-from tester.session import SimulationError
+from tester.session import Session, SimulationError
 
 RESOLUTION = trim.VOLTMETER_RESOLUTION
 GATE_NODE = f"v({trim.DETECTOR_GATE})"
@@ -127,8 +127,12 @@ class PlayBack:
         if sweep:
             self.plots["dc"].update(sweep)
         self.plot = None
+        self.commands = []
+        self.ac_output = []
+        self.op_output = []
 
     def command(self, text, check=True):
+        self.commands.append(text)
         return []
 
     def alter_dc(self, source, value):
@@ -139,9 +143,11 @@ class PlayBack:
 
     def op(self):
         self.plot = "op"
+        return self.op_output
 
     def run(self, analysis):
         self.plot = analysis.split()[0]
+        return self.ac_output if self.plot == "ac" else []
 
     def vector(self, name):
         if name not in self.plots[self.plot]:
@@ -225,6 +231,32 @@ def test_garbled_ac_read_fails(value):
         reader.read(1, 1)
 
 
+GMIN_STEPPING = ["stderr Note: Starting dynamic gmin stepping", "stderr Note: Dynamic gmin stepping completed"]
+
+
+@pytest.mark.parametrize("where, solver", [(None, "klu"), ("op", "sparse"), ("ac", "sparse")])
+def test_analyses_leave_klu_once_it_falls_back_to_gmin_stepping(where, solver):
+    session = PlayBack(0.0, 0.03)
+    if where:
+        setattr(session, f"{where}_output", GMIN_STEPPING)
+    reader = bench(session)
+    assert ("option sparse" in session.commands) is (where == "op")
+    for code in range(trim.SOLVER_TRIALS + 4):
+        reader.read(code, 1)
+    assert reader.solver == solver
+    assert session.commands.count("option sparse") == (where is not None)
+
+
+def test_late_fallback_keeps_klu():
+    session = PlayBack(0.0, 0.03)
+    reader = bench(session)
+    for code in range(trim.SOLVER_TRIALS + 1):
+        reader.read(code, 1)
+    session.ac_output = GMIN_STEPPING
+    reader.read(200, 1)
+    assert reader.solver == "klu"
+
+
 # shift and polish
 
 def test_polish_alone_reaches_the_minimum():
@@ -302,3 +334,105 @@ def test_bridge_codes_from_kcode():
 def test_bridge_codes_refuse_garbled(kcode):
     with pytest.raises(trim.TrimError):
         trim.bridge_codes(kcode)
+
+
+# the confirming transient's settling check, on a square-law detector of known filter time constant
+
+def detector_deck(filter_tau):
+    return [
+        "* square-law detector behind a 50 ohm divider",
+        "vtx txs 0 dc 0 ac 1 sin(0 0 2.45e9)",
+        "rtx txs rxout 50",
+        "rload rxout 0 50",
+        "xcore rxout vdet vdetref core",
+        ".subckt core rf vdet vdetref",
+        "xdet rf vdet vdetref det",
+        ".ends",
+        ".subckt det rf vdet vdetref",
+        "cc rf gate 10p",
+        "rg gate 0 1k",
+        "bsquare 0 drain i = 1e-3 * v(gate) * v(gate)",
+        "rdrain drain 0 1k",
+        "rfilter drain vdet 1k",
+        f"cfilter vdet 0 {filter_tau / 2e3:.6g}",
+        "rref vdetref 0 1k",
+        ".ends",
+    ]
+
+
+def settle_bench(filter_tau):
+    session = Session()
+    session.load(detector_deck(filter_tau))
+    session.command(f"save v(rxout) v(vdet) v(vdetref) v({trim.DETECTOR_GATE})")
+    return session, trim.Bench(session, {"SIGNOFF_VDD": "1.8", "SIGNOFF_ANTENNA": "match"})
+
+
+# 0.2 V behind 50 ohm into 50 ohm beside the 1 kohm gate feed, squared at 1 mA/V2 into 1 kohm
+LOADED = 50 * 1e3 / 1050
+SETTLED = 1e-3 * (0.2 * LOADED / (50 + LOADED)) ** 2 / 2 * 1e3
+
+
+def test_confirming_transient_ends_once_settled():
+    session, reader = settle_bench(2e-9)
+    with session:
+        result = reader.transient(0.2)
+    assert result.detector == pytest.approx(SETTLED, rel=0.01)
+    assert result.time[-1] == pytest.approx(trim.TRAN_NS * 1e-9, abs=1e-10)
+    assert abs(result.settling_change) < trim.SETTLED_CHANGE
+
+
+def test_confirming_transient_runs_on_while_the_reading_moves():
+    session, reader = settle_bench(2e-9)
+    with session:
+        fast = reader.transient(0.2).detector
+    session, reader = settle_bench(20e-9)
+    with session:
+        result = reader.transient(0.2)
+    assert result.time[-1] > trim.TRAN_NS * 1e-9 + trim.SETTLE_CHECK
+    assert result.detector == pytest.approx(fast, abs=0.5 * RESOLUTION)
+
+
+def test_confirming_transient_fails_if_never_settled(monkeypatch):
+    monkeypatch.setattr(trim, "TRAN_LIMIT_NS", 80.0)
+    session, reader = settle_bench(60e-9)
+    with session, pytest.raises(trim.TrimError, match="still moved"):
+        reader.transient(0.2)
+
+
+@pytest.mark.parametrize("case", ["vswr_90", "vswr_270"])
+def test_port_side_reactance_keeps_the_series_branch(case):
+    original = trim.antenna_lines(case)
+    moved = trim.port_side_reactance(original)
+    assert [line.split()[0] for line in moved] == [original[1].split()[0], "rant"]
+    assert [line.split()[1:3] for line in moved] == [["port", "antmid"], ["antmid", "antsrc"]]
+    assert sorted(line.split()[3] for line in moved) == sorted(line.split()[3] for line in original)
+
+
+def test_port_side_reactance_leaves_a_resistor_alone():
+    assert trim.port_side_reactance(trim.antenna_lines("vswr_0")) == trim.antenna_lines("vswr_0")
+
+
+def test_port_side_reactance_refuses_other_lines():
+    with pytest.raises(trim.TrimError):
+        trim.port_side_reactance(["rant port antsrc 50", "lant antsrc port 1n"])
+
+
+def test_port_side_reactance_gives_the_same_antenna():
+    # a 1 V source behind each branch into 10 ohm: the same current either way round
+    results = []
+    for lines in (trim.antenna_lines("vswr_90"), trim.port_side_reactance(trim.antenna_lines("vswr_90"))):
+        with Session() as session:
+            session.load(["* antenna branch", "vport port 0 dc 0 ac 1", *lines, "rload antsrc 0 10"])
+            session.run(f"ac lin 1 {trim.FREQUENCY} {trim.FREQUENCY}")
+            results.append(complex(session.vector("v(antsrc)")[0]))
+    assert results[0] == pytest.approx(results[1], rel=1e-12)
+    # the deck's six digits of each part
+    assert abs(results[0]) == pytest.approx(10 / abs(measure.antenna_impedance("vswr_90") + 10), rel=1e-5)
+
+
+def test_turn_on_is_a_raised_cosine():
+    levels = trim.turn_on(2.0, steps=4)
+    assert levels == pytest.approx([2 * (1 - math.cos(math.pi * (k + 0.5) / 4)) / 2 for k in range(4)])
+    assert levels[0] < 0.2 < 1.8 < levels[-1] < 2.0
+    assert levels[1] + levels[2] == pytest.approx(2.0)
+    assert all(later > earlier for earlier, later in zip(levels, levels[1:]))
