@@ -52,6 +52,7 @@ MIM_AREA = 2.0e-15
 MIM_EDGE = 0.19e-15
 OFF_PER_UNIT = 11.3e-15
 CODES = (1, 8, 15)
+MIDDLE_GAP = 4.0      # capm to capm between the two a columns, which a row of one bank crosses in metal 3
 SIDE_PORT = -20.0     # ant and bal labels, between the fixed mims and bit 3, where the trunks carry least
 
 
@@ -590,6 +591,26 @@ class Bridge:
     def resistance(self, bank, code):
         return bank_resistance(self.wiring.resistors, bank_legs(*self.sources)[bank], code)
 
+    def centres(self):
+        """Centre and area of every mim's capm as drawn, found under the centre that the drawing recorded."""
+        mims, _, plates, _ = self.sources
+        key = LAYERS["capm"]
+        shapes = [p for p in self.top.polygons if (p.layer, p.datatype) == key]
+        found = {}
+        for name, *_ in mims:
+            if name not in plates:
+                continue
+            x, y = plates[name][0][2:]
+            hits = [p for p in shapes if p.contain((x, y))]
+            if len(hits) != 1:
+                raise LayoutError(f"{len(hits)} capm shapes under {name}")
+            (x0, y0), (x1, y1) = hits[0].bounding_box()
+            found[name] = ((x0 + x1) / 2, (y0 + y1) / 2, hits[0].area())
+        return found
+
+    def centroids(self):
+        return centroid_offsets(self.sources[0], self.centres())
+
 
 def bank_legs(mims, placed, plates, port_nodes):
     """Per bank: its ports' nodes, and each leg's bit, capacitance when on and off, and its current's path."""
@@ -671,6 +692,60 @@ def bank_resistance(resistors, bank, code):
     return series_resistance(resistors, flows.items())
 
 
+def a_rows(active, units):
+    """Owner of every active slot in the two a columns, as (bank, mim) by (column, slot). A bit whose unit count is a
+    multiple of four fills whole rows of one bank in the order c1 c2 c2 c1, so both banks' a units share their
+    centroid; a smaller bit keeps c1 in the left column and c2 in the right."""
+    owners = {}
+    for bit, rows in active.items():
+        first, second = list(units["c1", bit]), list(units["c2", bit])
+        if len(first) != len(rows) or len(second) != len(rows):
+            raise LayoutError(f"bit {bit} has {len(first)} and {len(second)} a units for {len(rows)} rows")
+        if len(rows) % 4:
+            for n, one, two in zip(sorted(rows), first, second):
+                owners["c1a", n], owners["c2a", n] = ("c1", one), ("c2", two)
+            continue
+        for k, n in enumerate(sorted(rows)):
+            bank, pool = ("c1", first) if k % 4 in (0, 3) else ("c2", second)
+            owners["c1a", n], owners["c2a", n] = (bank, pool.pop(0)), (bank, pool.pop(0))
+    return owners
+
+
+def mim_groups(mims):
+    """Unit and fixed mims by bank and group, from the netlist's names (xc1f, xc13a0, xc23b7)."""
+    groups = {}
+    for mim in mims:
+        match = re.fullmatch(r"xc([12])(?:(f)|([0-3])([ab])\d+)", mim[0])
+        if not match:
+            raise LayoutError(f"{mim[0]} is not a fixed or unit mim name")
+        bank, fixed, bit, side = match.groups()
+        key = "fixed" if fixed else f"{side}{bit}"
+        groups.setdefault(key, {}).setdefault("c" + bank, []).append(mim)
+    return groups
+
+
+def centroid_offsets(mims, centres):
+    """c1's centroid less c2's, in um, for each group, from the drawn capm centres {name: (x, y, area)}."""
+    offsets = {}
+    for key, banks in sorted(mim_groups(mims).items()):
+        if sorted(banks) != ["c1", "c2"]:
+            raise LayoutError(f"group {key} is not in both banks")
+        points = {}
+        for bank, members in banks.items():
+            missing = [m[0] for m in members if m[0] not in centres]
+            if missing:
+                raise LayoutError(f"{missing[0]} is not drawn")
+            total = sum(centres[m[0]][2] for m in members)
+            points[bank] = [sum(centres[m[0]][axis] * centres[m[0]][2] for m in members) / total for axis in (0, 1)]
+        offsets[key] = (points["c1"][0] - points["c2"][0], points["c1"][1] - points["c2"][1])
+    return offsets
+
+
+def off_centre(offsets, tolerance):
+    """The groups whose two banks' centroids lie further apart than the tolerance."""
+    return sorted(key for key, (dx, dy) in offsets.items() if math.hypot(dx, dy) > tolerance)
+
+
 def split_mims(mims):
     """The unit mims (the most common size) and the rest, the fixed mims."""
     sizes = [(m[3], m[4]) for m in mims]
@@ -744,23 +819,23 @@ def build(bridge=BRIDGE, switch=SWITCH):
         outline[bit] = info
     width = max(info["box"][2] - info["box"][0] for info in outline.values())
 
-    # columns, left to right: ant trunk, c1 b units, c1 switches, c1 a units, vss and vddh, c2 a units,
-    # c2 switches, c2 b units, bal trunk; every gap beside a capm keeps 1.34 um from unrelated metal 3
+    # columns, left to right: ant trunk, c1 b units, vss and vddh, c1 switches, the a units of both banks in two
+    # columns, c2 switches, c2 b units, vss, bal trunk; every gap beside a capm keeps 1.34 um from unrelated metal 3
     trunk = 12.0
     columns = {}
     columns["ant"] = (0.0, trunk)
     columns["c1b"] = trunk + 1.5
     columns["vss1"] = (columns["c1b"] + unit + 1.5, columns["c1b"] + unit + 2.5)
-    columns["s1"] = (columns["vss1"][1] + 0.6, columns["vss1"][1] + 0.6 + width)
+    columns["vddh1"] = (columns["vss1"][1] + 0.6, columns["vss1"][1] + 1.6)
+    columns["s1"] = (columns["vddh1"][1] + 0.6, columns["vddh1"][1] + 0.6 + width)
     columns["c1a"] = columns["s1"][1] + 1.5
-    columns["vss"] = (columns["c1a"] + unit + 2.0, columns["c1a"] + unit + 3.0)
-    columns["vddh"] = (columns["vss"][1] + 0.6, columns["vss"][1] + 1.6)
-    columns["c2a"] = columns["vddh"][1] + 2.0
+    columns["c2a"] = columns["c1a"] + unit + MIDDLE_GAP
     columns["s2"] = (columns["c2a"] + unit + 1.5, columns["c2a"] + unit + 1.5 + width)
     columns["c2b"] = columns["s2"][1] + 1.5
     columns["vss2"] = (columns["c2b"] + unit + 1.5, columns["c2b"] + unit + 2.5)
     columns["bal"] = (columns["vss2"][1] + 0.6, columns["vss2"][1] + 0.6 + trunk)
     centre = {key: (sum(value) / 2 if isinstance(value, tuple) else value + unit / 2) for key, value in columns.items()}
+    middle_x = snap((centre["c1a"] + centre["c2a"]) / 2)
 
     # fixed mims in a row of their own at the top, c1's beside the ant trunk and c2's beside the bal trunk
     plates = {}
@@ -829,16 +904,21 @@ def build(bridge=BRIDGE, switch=SWITCH):
             else:
                 origin = round(ox + (width - (outline[bit]["box"][2] - x0)) / 2 - x0, 2)
                 strap_x[bank, bit] = {"a": origin + outline[bit]["x"]["a"], "b": origin + outline[bit]["x"]["b"], "origin": origin}
+    owners = a_rows(active, {key: leg["a"] for key, leg in legs.items()})
     taps = {}
     supplies = {"c1b": ("vss", "vss1"), "c2b": ("vss", "vss2")}
     for column in ("c1b", "c1a", "c2a", "c2b"):
-        bank, side_name = "c" + column[1], column[2]
+        side_name = column[2]
         xc = columns[column]
         lane = supplies.get(column, (None, None))[1]
         used = {}
         for bit in range(4):
-            for n, mim in zip(active[bit], legs[bank, bit][side_name]):
-                used[n] = (bit, mim)
+            if side_name == "a":
+                for n in active[bit]:
+                    used[n] = (owners[column, n][0], bit, owners[column, n][1])
+            else:
+                for n, mim in zip(active[bit], legs["c" + column[1], bit][side_name]):
+                    used[n] = ("c" + column[1], bit, mim)
         for n in range(slots):
             ys = slot_y[n]
             cx, cy = draw_unit(d, xc, ys, unit)
@@ -864,15 +944,23 @@ def build(bridge=BRIDGE, switch=SWITCH):
                 for k in range(int((unit - 2.0) / 0.4)):
                     d.pad("via3", sum(lane_x) / 2, ys + 1.1 + k * 0.4, 0.1)
                 continue
-            bit, mim = used[n]
+            bank, bit, mim = used[n]
             name, top_net, bottom_net = mim[0], mim[1], mim[2]
             plates[name] = ((top_net, "met4", cx, cy), (bottom_net, "met3", cx, cy))
             taps.setdefault((bank, bit), []).append(cy)
             a_net, b_net = legs[bank, bit]["nets"][:2]
             if side_name == "a":
-                wiring.strap(d, "met3", a_net, [(cx, cy), (strap_x[bank, bit]["a"], cy)], unit + 2 * PLATE, square=False)
-                wiring.array(d, "via4", "tx", top_plate_box(xc, ys, unit), (cx, cy))
-                tx_nodes.append(("tx", "met5", cx, cy))
+                # a row of one bank is joined across the middle by one strap from the far unit, through the near one
+                other = "c2a" if column == "c1a" else "c1a"
+                if owners[other, n][0] == bank and column != bank + "a":
+                    continue
+                points = [(cx, cy), (strap_x[bank, bit]["a"], cy)]
+                if owners[other, n][0] == bank:
+                    points.insert(0, (snap(centre[other]), cy))
+                wiring.strap(d, "met3", a_net, points, unit + 2 * PLATE, square=False)
+                for xu in {xc, columns[other]} if owners[other, n][0] == bank else {xc}:
+                    wiring.array(d, "via4", "tx", top_plate_box(xu, ys, unit), (snap(xu + unit / 2), cy))
+                    tx_nodes.append(("tx", "met5", snap(xu + unit / 2), cy))
             elif bank == "c1":
                 wiring.strap(d, "met4", b_net, [(cx, cy), (strap_x[bank, bit]["b"], cy)], unit - 0.4, square=False)
                 wiring.strap(d, "met3", "ant", [(cx, cy), (centre["ant"], cy)], unit + 2 * PLATE, square=False)
@@ -908,9 +996,11 @@ def build(bridge=BRIDGE, switch=SWITCH):
                 xs, ys = place(info["x"]["mid"], info["buses"][key])
                 d.label("met2", net, xs, ys)
             ends = [place(info["box"][0], 0)[0], place(info["box"][2], 0)[0]]
-            for net, lanes in (("vss", ("vss1" if bank == "c1" else "vss2", "vss")), ("vddh", ("vddh",))):
+            # both banks' buses meet in the middle, so one lane of each supply on the c1 side serves all
+            own = {"vss": ("vss1",) if bank == "c1" else ("vss2",), "vddh": ("vddh1",) if bank == "c1" else ()}
+            for net, lanes in own.items():
                 ys = info["buses"][net] + oy
-                reach = [ends[0], ends[1]] + [centre[lane] for lane in lanes]
+                reach = [ends[0], ends[1], middle_x + (0.5 if bank == "c1" else -0.5)] + [centre[lane] for lane in lanes]
                 d.box("met2", min(reach), ys - 0.3, max(reach), ys + 0.3)
                 for lane in lanes:
                     d.via2(centre[lane], ys)
@@ -933,10 +1023,10 @@ def build(bridge=BRIDGE, switch=SWITCH):
                 wiring.array(d, "via3", net, box, (centre[net], value))
             wiring.array(d, "via4", net, box, (centre[net], value))
         d.label(layers[net][0], net, centre[net], SIDE_PORT)
-    for lane in ("vss1", "vss", "vddh", "vss2"):
+    for lane in ("vss1", "vddh1", "vss2"):
         d.box("met3", columns[lane][0], bottom_y, columns[lane][1], top_y)
-    d.label("met3", "vss", centre["vss"], bottom_y + 1.0)
-    d.label("met3", "vddh", centre["vddh"], bottom_y + 1.0)
+    d.label("met3", "vss", centre["vss1"], bottom_y + 1.0)
+    d.label("met3", "vddh", centre["vddh1"], bottom_y + 1.0)
 
     # tx: one metal-5 plane over the fixed row and the a units, kept 1.6 um from the trunks
     spine = (columns["c1a"] - 1.0, columns["c2a"] + unit + 1.0)
@@ -1006,6 +1096,7 @@ def main():
     parser.add_argument("--gds", type=Path, default=GDS)
     parser.add_argument("--picture", type=Path, help="also draw a png of the layout")
     parser.add_argument("--wiring", action="store_true", help="also print each bank's series wiring resistance")
+    parser.add_argument("--centroid", action="store_true", help="also print c1's centroid less c2's for each group")
     args = parser.parse_args()
     try:
         bridge = build(args.bridge, args.switch)
@@ -1020,6 +1111,13 @@ def main():
         picture(bridge.lib, bridge.top, args.picture)
 
     # the gds is written first, so that a drawing fault still reaches lvs
+    if args.centroid:
+        try:
+            for key, (dx, dy) in bridge.centroids().items():
+                print(f"{key}_centroid_um = {dx:.3f} {dy:.3f}")
+        except LayoutError as error:
+            print(f"mazbal_bridge: centroid: {error}", file=sys.stderr)
+            return 1
     if not args.wiring:
         return 0
     try:

@@ -124,3 +124,85 @@ def test_changed_stack_fails(cells):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         layout.read_bridge(tmp_path / "mazbal_bridge.sp")
+
+
+# common centroid of the two banks
+
+def unit_row(bank, bit, side, count):
+    return [(f"xc{bank}{bit}{side}{n}", "tx", f"{side}{bank}{bit}", 10.0, 10.0) for n in range(count)]
+
+
+def test_centroid_of_known_placement():
+    mims = unit_row(1, 3, "a", 2) + unit_row(2, 3, "a", 2)
+    centres = {"xc13a0": (0.0, 0.0, 1.0), "xc13a1": (10.0, 4.0, 1.0), "xc23a0": (2.0, 0.0, 1.0), "xc23a1": (2.0, 2.0, 1.0)}
+    assert layout.centroid_offsets(mims, centres)["a3"] == pytest.approx((3.0, 1.0))
+    swapped = {**centres, "xc13a0": centres["xc23a0"], "xc23a0": centres["xc13a0"]}
+    assert layout.centroid_offsets(mims, swapped)["a3"] == pytest.approx((5.0, 1.0))
+
+
+def test_centroid_weights_by_area():
+    mims = unit_row(1, 0, "b", 2) + unit_row(2, 0, "b", 1)
+    centres = {"xc10b0": (0.0, 0.0, 3.0), "xc10b1": (4.0, 0.0, 1.0), "xc20b0": (0.0, 0.0, 1.0)}
+    assert layout.centroid_offsets(mims, centres)["b0"] == pytest.approx((1.0, 0.0))
+
+
+def test_mirrored_banks_are_off_centre():
+    mims = unit_row(1, 2, "a", 2) + unit_row(2, 2, "a", 2)
+    mirrored = {"xc12a0": (-6.0, 0.0, 1.0), "xc12a1": (-6.0, 12.0, 1.0), "xc22a0": (6.0, 0.0, 1.0), "xc22a1": (6.0, 12.0, 1.0)}
+    common = {"xc12a0": (-6.0, 0.0, 1.0), "xc12a1": (6.0, 12.0, 1.0), "xc22a0": (6.0, 0.0, 1.0), "xc22a1": (-6.0, 12.0, 1.0)}
+    assert layout.off_centre(layout.centroid_offsets(mims, mirrored), 0.01) == ["a2"]
+    assert layout.off_centre(layout.centroid_offsets(mims, common), 0.01) == []
+
+
+@pytest.mark.parametrize("fault", ["undrawn", "one bank", "name"])
+def test_centroid_of_broken_input_fails(fault):
+    mims = unit_row(1, 1, "a", 1) + unit_row(2, 1, "a", 1)
+    centres = {"xc11a0": (0.0, 0.0, 1.0), "xc21a0": (1.0, 0.0, 1.0)}
+    if fault == "undrawn":
+        del centres["xc21a0"]
+    elif fault == "one bank":
+        mims = mims[:1]
+    else:
+        mims[0] = ("xc11x0",) + mims[0][1:]
+    with pytest.raises(layout.LayoutError):
+        layout.centroid_offsets(mims, centres)
+
+
+@pytest.mark.parametrize("count", [1, 2, 4, 8])
+def test_a_rows_share_the_centroid_in_fours(count):
+    rows = list(range(10, 10 + count))
+    units = {(bank, 0): [f"{bank}u{n}" for n in range(count)] for bank in ("c1", "c2")}
+    owners = layout.a_rows({0: rows}, units)
+    for bank in ("c1", "c2"):
+        taken = sorted(owner[1] for owner in owners.values() if owner[0] == bank)
+        assert taken == sorted(units[bank, 0])
+    if count % 4:
+        assert all(owners["c1a", n][0] == "c1" and owners["c2a", n][0] == "c2" for n in rows)
+    else:
+        banks = [owners["c1a", n][0] for n in rows]
+        assert banks[:4] == ["c1", "c2", "c2", "c1"]
+        assert all(owners["c2a", n][0] == owners["c1a", n][0] for n in rows)
+
+
+def test_a_rows_need_one_unit_a_row():
+    units = {("c1", 0): ["u0", "u1"], ("c2", 0): ["v0"]}
+    with pytest.raises(layout.LayoutError):
+        layout.a_rows({0: [1, 2]}, units)
+
+
+@pytest.fixture(scope="module")
+def offsets():
+    return layout.build().centroids()
+
+
+def test_drawn_a_units_share_the_centroid(offsets):
+    assert layout.off_centre({key: offsets[key] for key in ("a2", "a3")}, 0.01) == []
+    # a single or paired unit can't be split, so bits 0 and 1 stay one column apart
+    pitch = 10.34 + layout.MIDDLE_GAP
+    for key in ("a0", "a1"):
+        assert offsets[key] == pytest.approx((-pitch, 0.0), abs=0.01)
+
+
+@pytest.mark.xfail(strict=True, reason="the b units and the fixed mims are still mirrored about the centre line")
+def test_drawn_banks_share_every_centroid(offsets):
+    assert layout.off_centre(offsets, 1.0) == []
