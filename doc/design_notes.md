@@ -1254,9 +1254,10 @@ the a columns are 4 um apart. The VSS and VDDH lanes that ran between the a colu
 (`vss1`, `vddh1`), and each band's VSS and VDDH buses of both banks meet across the middle in metal 2. Bits 0 and 1
 have one and two a units a bank, which cannot fill rows of four, so they keep C1 in the left column and C2 in the
 right. The b units and the fixed MIMs stay where the compact floorplan put them. A C1 b unit on the right would
-need ANT and its b node carried about 200 um across the bridge, which the wiring budget (below) does not allow, and
-the same holds for a fixed MIM split into halves. The kit's netgen setup merges parallel cap_mim_m3_1 devices by
-area, but halves were not drawn.
+need ANT and its b node carried about 200 um across the bridge, and a metal-3 strap of the unit's width over that
+length is 0.86 ohm, against under 0.01 ohm that C2's bank Q at n = 8 and ss_hot has left (table below). The same
+holds for a fixed MIM split into two halves on either side. LVS counts parallel MIMs as one, so the halves would
+match the schematic's one MIM, but they were not drawn.
 
 `python3 layout/mazbal_bridge.py --centroid` prints C1's centroid less C2's for each group, taken from the drawn
 capm shapes (area-weighted centres). Every y offset is zero.
