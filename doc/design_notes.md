@@ -1256,7 +1256,9 @@ have one and two a units a bank, which cannot fill rows of four, so they keep C1
 right. The b units and the fixed MIMs stay where the compact floorplan put them. A C1 b unit on the right would
 need ANT and its b node carried about 200 um across the bridge, and a metal-3 strap of the unit's width over that
 length is 0.86 ohm, against under 0.01 ohm that C2's bank Q at n = 8 and ss_hot has left (table below). The same
-holds for a fixed MIM split into two halves on either side. LVS counts parallel MIMs as one device, so the halves
+holds for a fixed MIM split into two halves on either side. Both fixed MIMs stacked on the centre line instead would
+need a 20 um lane over the 100 um from each trunk, whose metal 3 alone adds about 25 fF to the substrate at ANT
+(13 % of its load, estimate). LVS counts parallel MIMs as one device, so the halves
 may match the schematic's one MIM, which was not checked because they were not drawn.
 
 `python3 layout/mazbal_bridge.py --centroid` prints C1's centroid less C2's for each group, taken from the drawn
