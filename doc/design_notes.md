@@ -1245,6 +1245,59 @@ of ideal gate and bias sources. On the landed floorplan the project netlist gave
 against 26.73, 26.45 and 23.86 with ideal sources, with the ratio unchanged. An AC run sees only each code's DC
 level, so the pins' edges do not enter it.
 
+### Common centroid of the two banks
+
+The a units of bits 2 and 3 fill whole rows of one bank across both a columns, in the order C1, C2, C2, C1 down
+each group of four rows, so the C1 and C2 a units of those bits share one centroid in x and in y. A row of one
+bank is joined by one metal-3 strap that runs from the far unit through the near one into that bank's a strap, and
+the a columns are 4 um apart. The VSS and VDDH lanes that ran between the a columns now lie beside the C1 switches
+(`vss1`, `vddh1`), and each band's VSS and VDDH buses of both banks meet across the middle in metal 2. Bits 0 and 1
+have one and two a units a bank, which cannot fill rows of four, so they keep C1 in the left column and C2 in the
+right. The b units and the fixed MIMs stay where the compact floorplan put them. A C1 b unit on the right would
+need ANT and its b node carried about 200 um across the bridge, and a metal-3 strap of the unit's width over that
+length is 0.86 ohm, against under 0.01 ohm that C2's bank Q at n = 8 and ss_hot has left (table below). The same
+holds for a fixed MIM split into two halves on either side. Both fixed MIMs stacked on the centre line instead would
+need a 20 um lane over the 100 um from each trunk, whose metal 3 alone adds about 25 fF to the substrate at ANT
+(13 % of its load, estimate). LVS counts parallel MIMs as one device, so the halves
+may match the schematic's one MIM, which was not checked because they were not drawn.
+
+`python3 layout/mazbal_bridge.py --centroid` prints C1's centroid less C2's for each group, taken from the drawn
+capm shapes (area-weighted centres). Every y offset is zero.
+
+| Group | x offset |
+|---|---|
+| a units, bits 2 and 3 | 0 um |
+| a units, bits 0 and 1 | -14.34 um (one column) |
+| b units, every bit | -206.32 um |
+| fixed MIMs | -199.85 um |
+
+So a gradient across the bridge is cancelled for the a units of bits 2 and 3 only. The b units and the fixed MIMs
+still see the full width of the bridge between C1 and C2.
+
+| Figure | Mirrored banks | Common-centroid a rows |
+|---|---|---|
+| Area | 107,985 um2 | 107,547 um2 (245.3 by 438.5 um) |
+| Series wiring, C1 at n = 1, 8, 15 | 0.1220, 0.1147, 0.1573 ohm | 0.1234, 0.1202, 0.1649 ohm |
+| Series wiring, C2 at n = 1, 8, 15 | 0.1277, 0.1224, 0.1764 ohm | 0.1286, 0.1293, 0.1852 ohm |
+| Bank Q at n = 8 with the wiring, ss_hot, C1 and C2 | 20.65, 20.22 | 20.69, 20.10 |
+| Load to VSS and VDDH at TX, ANT, BAL | 309, 188, 144 fF | 247, 188, 144 fF |
+| Coupling between the C1 and C2 a nodes, bits 3, 2, 1, 0 | 0 | 9.4, 3.3, 0.4, 0.2 fF |
+| C1 bank Q at n = 1, 8, 15, tt | 25.01, 25.90, 24.45 | 25.38, 26.16, 24.61 |
+| k at n2 = 1 and 15, tt | 0.551, 1.807 | 0.551, 1.812 |
+| Tx IL at k = 1, tt, without and with the wiring | 5.376, 5.387 dB | 5.341, 5.353 dB |
+
+The wiring is `--wiring`, bank Q and IL with the wiring are `tests/test_wiring.py`, bank Q and k at tt are `signoff
+sim signoff/mazbal.toml bankq --corner tt` and IL without the wiring is `signoff sim signoff/mazbal.toml il --corner
+tt`, all on the extracted bridge after `make extract`. The IL bench's k = 0.5 search still ends on C code 0 at tt
+(Tx leakage -28.0 dB), and the other corners were not run. The loads and the
+coupling are the sums of the merged extraction's capacitors between the nets, and the mirrored column is the same
+sum on the previous layout's extraction. TX lost 62 fF because the supply lanes no longer run under the TX plane.
+The new coupling between the a nodes is the plate edges of C1 and C2 rows that now face each other across 1.2 um.
+C2's wiring at n = 8 leaves bank Q 0.10 above its limit of 20, so the a columns cannot move further apart.
+`signoff run signoff/mazbal_bridge.toml` passes DRC and LVS (166 devices and 21 ports), with bank Q at n = 8 of
+25.98 (ss_hot) to 31.25 on Magic's netlist. The planted fault now skips the first slot that each bit takes in the b
+columns, since the a columns are filled by rows, and LVS still catches it.
+
 ## Well junctions per corner
 
 Symptom: the sign-off netlist held every drawn well junction of the bridge at the kit's typical cj, 27 C and 3.3 V
@@ -1389,56 +1442,3 @@ runs made here moved the polish, and 15 of 20 did in Device bypass in the confir
 takes 0.81 to 0.87 of its former time. The trim bench falls to 119 to 125 core-minutes and the run from 212 to 157
 to 163. With 4 minutes of install, build and tests that do not scale, the 32 min 36 s and 34 min 49 s runs become
 about 25 to 26 and 27 to 28 minutes on 8 cores.
-
-### Common centroid of the two banks
-
-The a units of bits 2 and 3 fill whole rows of one bank across both a columns, in the order C1, C2, C2, C1 down
-each group of four rows, so the C1 and C2 a units of those bits share one centroid in x and in y. A row of one
-bank is joined by one metal-3 strap that runs from the far unit through the near one into that bank's a strap, and
-the a columns are 4 um apart. The VSS and VDDH lanes that ran between the a columns now lie beside the C1 switches
-(`vss1`, `vddh1`), and each band's VSS and VDDH buses of both banks meet across the middle in metal 2. Bits 0 and 1
-have one and two a units a bank, which cannot fill rows of four, so they keep C1 in the left column and C2 in the
-right. The b units and the fixed MIMs stay where the compact floorplan put them. A C1 b unit on the right would
-need ANT and its b node carried about 200 um across the bridge, and a metal-3 strap of the unit's width over that
-length is 0.86 ohm, against under 0.01 ohm that C2's bank Q at n = 8 and ss_hot has left (table below). The same
-holds for a fixed MIM split into two halves on either side. Both fixed MIMs stacked on the centre line instead would
-need a 20 um lane over the 100 um from each trunk, whose metal 3 alone adds about 25 fF to the substrate at ANT
-(13 % of its load, estimate). LVS counts parallel MIMs as one device, so the halves
-may match the schematic's one MIM, which was not checked because they were not drawn.
-
-`python3 layout/mazbal_bridge.py --centroid` prints C1's centroid less C2's for each group, taken from the drawn
-capm shapes (area-weighted centres). Every y offset is zero.
-
-| Group | x offset |
-|---|---|
-| a units, bits 2 and 3 | 0 um |
-| a units, bits 0 and 1 | -14.34 um (one column) |
-| b units, every bit | -206.32 um |
-| fixed MIMs | -199.85 um |
-
-So a gradient across the bridge is cancelled for the a units of bits 2 and 3 only. The b units and the fixed MIMs
-still see the full width of the bridge between C1 and C2.
-
-| Figure | Mirrored banks | Common-centroid a rows |
-|---|---|---|
-| Area | 107,985 um2 | 107,547 um2 (245.3 by 438.5 um) |
-| Series wiring, C1 at n = 1, 8, 15 | 0.1220, 0.1147, 0.1573 ohm | 0.1234, 0.1202, 0.1649 ohm |
-| Series wiring, C2 at n = 1, 8, 15 | 0.1277, 0.1224, 0.1764 ohm | 0.1286, 0.1293, 0.1852 ohm |
-| Bank Q at n = 8 with the wiring, ss_hot, C1 and C2 | 20.65, 20.22 | 20.69, 20.10 |
-| Load to VSS and VDDH at TX, ANT, BAL | 309, 188, 144 fF | 247, 188, 144 fF |
-| Coupling between the C1 and C2 a nodes, bits 3, 2, 1, 0 | 0 | 9.4, 3.3, 0.4, 0.2 fF |
-| C1 bank Q at n = 1, 8, 15, tt | 25.01, 25.90, 24.45 | 25.38, 26.16, 24.61 |
-| k at n2 = 1 and 15, tt | 0.551, 1.807 | 0.551, 1.812 |
-| Tx IL at k = 1, tt, without and with the wiring | 5.376, 5.387 dB | 5.341, 5.353 dB |
-
-The wiring is `--wiring`, bank Q and IL with the wiring are `tests/test_wiring.py`, bank Q and k at tt are `signoff
-sim signoff/mazbal.toml bankq --corner tt` and IL without the wiring is `signoff sim signoff/mazbal.toml il --corner
-tt`, all on the extracted bridge after `make extract`. The IL bench's k = 0.5 search still ends on C code 0 at tt
-(Tx leakage -28.0 dB), and the other corners were not run. The loads and the
-coupling are the sums of the merged extraction's capacitors between the nets, and the mirrored column is the same
-sum on the previous layout's extraction. TX lost 62 fF because the supply lanes no longer run under the TX plane.
-The new coupling between the a nodes is the plate edges of C1 and C2 rows that now face each other across 1.2 um.
-C2's wiring at n = 8 leaves bank Q 0.10 above its limit of 20, so the a columns cannot move further apart.
-`signoff run signoff/mazbal_bridge.toml` passes DRC and LVS (166 devices and 21 ports), with bank Q at n = 8 of
-25.98 (ss_hot) to 31.25 on Magic's netlist. The planted fault now skips the first slot that each bit takes in the b
-columns, since the a columns are filled by rows, and LVS still catches it.
