@@ -62,20 +62,22 @@ xdrv_c_6 ccode6 cg6 cb6 vdd vddh 0 mazbal_driver
 set num_threads=1
 save i(vnode)
 let omega = 2*pi*2.45e9
-* r and c code pairs: both off, r lsb, r carry below and above, c lsb, c carry below and above, both full
-compose rlist values 0 1 127 128 0 0 0 0 255
-compose clist values 0 0 0 0 1 63 64 0 127
-let gs = vector(9)
-let cs = vector(9)
-foreach k 0 1 2 3 4 5 6 7 8
-  let rest = rlist[$k]
+* r codes with c at 0, then c codes with r at 0, then both full; every major carry is the pair 2^j - 1, 2^j
+compose rlist values 0 1 2 3 4 7 8 15 16 31 32 63 64 127 128 255 0 0 0 0 0 0 0 0 0 0 0 0 0 255
+compose clist values 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 2 3 4 7 8 15 16 31 32 63 64 127 127
+let count = length(rlist)
+let gs = vector(count)
+let cs = vector(count)
+let k = 0
+while k < count
+  let rest = rlist[k]
   foreach bit 0 1 2 3 4 5 6 7
     let on = rest - 2*floor(rest/2)
     let rest = floor(rest/2)
     let pin = on*low
     alter vrcode$bit dc = pin
   end
-  let rest = clist[$k]
+  let rest = clist[k]
   foreach bit 0 1 2 3 4 5 6
     let on = rest - 2*floor(rest/2)
     let rest = floor(rest/2)
@@ -84,27 +86,50 @@ foreach k 0 1 2 3 4 5 6 7 8
   end
   ac lin 1 2.45e9 2.45e9
   let y = -i(vnode)
-  let gs[$k] = real(y)
-  let cs[$k] = imag(y)/omega
+  let gs[k] = real(y)
+  let cs[k] = imag(y)/omega
   destroy ac1
+  let k = k + 1
 end
+
+* floors and tops
 let g_off_ms = gs[0]*1e3
 let c_off_pf = cs[0]*1e12
+let g_rfull_ms = gs[15]*1e3
+let c_cfull_pf = cs[28]*1e12
+let g_full_ms = gs[29]*1e3
+let c_full_pf = cs[29]*1e12
 let r_lsb_us = (gs[1]-gs[0])*1e6
-let r_carry_lsb = (gs[3]-gs[2])/(gs[1]-gs[0])
-let c_lsb_ff = (cs[4]-cs[0])*1e15
-let c_carry_lsb = (cs[6]-cs[5])/(cs[4]-cs[0])
-let g_full_ms = gs[8]*1e3
-let c_full_pf = cs[8]*1e12
-let g_rfull_ms = gs[7]*1e3
-let c_rfull_pf = cs[7]*1e12
+let c_lsb_ff = (cs[16]-cs[0])*1e15
 echo g_off_ms = $&g_off_ms
 echo c_off_pf = $&c_off_pf
-echo r_lsb_us = $&r_lsb_us
-echo r_carry_lsb = $&r_carry_lsb
-echo c_lsb_ff = $&c_lsb_ff
-echo c_carry_lsb = $&c_carry_lsb
 echo g_full_ms = $&g_full_ms
 echo c_full_pf = $&c_full_pf
+echo r_lsb_us = $&r_lsb_us
+echo c_lsb_ff = $&c_lsb_ff
+
+* carries against the mean step of the bank, in lsb
+let r_mean = (gs[15]-gs[0])/255
+let c_mean = (cs[28]-cs[0])/127
+let r_carry_lsb = 0
+foreach bit 1 2 3 4 5 6 7
+  let below = 2*$bit - 1
+  let error = (gs[below+1]-gs[below])/r_mean - 1
+  echo r_carry_lsb_$bit = $&error
+  if abs(error) > abs(r_carry_lsb)
+    let r_carry_lsb = error
+  end
+end
+let c_carry_lsb = 0
+foreach bit 1 2 3 4 5 6
+  let below = 2*$bit + 14
+  let error = (cs[below+1]-cs[below])/c_mean - 1
+  echo c_carry_lsb_$bit = $&error
+  if abs(error) > abs(c_carry_lsb)
+    let c_carry_lsb = error
+  end
+end
+echo r_carry_lsb = $&r_carry_lsb
+echo c_carry_lsb = $&c_carry_lsb
 .endc
 .end

@@ -1,10 +1,10 @@
 .subckt mazbal_core tx ant rxout vdet vdetref iref c1code0 c1code1 c1code2 c1code3 c2code0 c2code1 c2code2 c2code3 rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 rcode6 rcode7 ccode0 ccode1 ccode2 ccode3 ccode4 ccode5 ccode6 vdd vddh vss
 
 * tx shunt inductor, q 10
-* 1.7 nh rather than the ideal-bridge 2.85 nh, because the switch and wire parasitics add
+* 1.5 nh rather than the ideal-bridge 2.85 nh, because the switch and wire parasitics add
 * capacitance at tx and the antenna trim capacitor loads ant; this keeps the k = 0.5 gain near 1 db
-ltx tx tx_loss 1.7n
-rtx_loss tx_loss vss 2.62
+ltx tx tx_loss 1.5n
+rtx_loss tx_loss vss 2.31
 
 * capacitive bridge
 xbridge tx ant bal c1g0 c1g1 c1g2 c1g3 c1b0 c1b1 c1b2 c1b3 c2g0 c2g1 c2g2 c2g3 c2b0 c2b1 c2b2 c2b3 vddh vss mazbal_bridge
@@ -16,10 +16,11 @@ rbal_loss bal_loss bank 2.31
 xrbank bank rg0 rg1 rg2 rg3 rg4 rg5 rg6 rg7 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vddh vss mazbal_rbank
 xcbank bank cg0 cg1 cg2 cg3 cg4 cg5 cg6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vddh vss mazbal_cbank
 
-* antenna trim capacitor, about 0.3 pf
+* antenna trim capacitor, about 0.81 pf
 * the balance network and the bridge's bal side carry a fixed floor that the matched antenna at
-* k = 0.5 asks to go below; loading ant lifts every needed c code instead (9 to 15 lsb at k = 1)
-xcant ant vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* k = 0.5 asks to go below; loading ant lifts every needed c code instead
+* its bottom plate is on vss, so the plate costs nothing
+xcant ant vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * balun, 1:1, k 0.9
 * 6.4 ohm in each winding gives the 0.8 dB minimum loss of the lumped model

@@ -1,5 +1,6 @@
 * mazbal_detector: square-law leakage detector on rxout with its replica
 * sizes from sizing/size_detector.py
+.include mazbal_switch.sp
 .subckt mazbal_detector rf vdet vdetref bias vdd vss
 
 * detector half
@@ -7,6 +8,8 @@
 
 * 50 ff coupling against about 12 ff at the gate, so rxout sees about 10 ff
 xcc rf gate sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* bottom plate on the gate, as in the replica, so rxout sees only the top plate
+xpc gate vss mazbal_plate w=5 l=5
 xrgd bias gate vss sky130_fd_pr__res_high_po w=0.35 l=55
 
 * the lna mirror's 4.95 um finger and count, about 110 ua near threshold (gm/id about 13)
@@ -27,6 +30,7 @@ xcfd vdet vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * replica half, the same devices with its coupling capacitor on vss
 xccr vss gater sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xpcr gater vss mazbal_plate w=5 l=5
 xrgr bias gater vss sky130_fd_pr__res_high_po w=0.35 l=55
 xmr innerr gater vss vss sky130_fd_pr__nfet_01v8 w=9.9 l=0.15 nf=2 ad=1.436 as=2.871 pd=10.48 ps=20.96
 xmcr drainr vdd innerr vss sky130_fd_pr__nfet_01v8 w=9.9 l=0.15 nf=2 ad=1.436 as=2.871 pd=10.48 ps=20.96

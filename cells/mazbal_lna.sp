@@ -1,9 +1,13 @@
 * mazbal_lna: inductively degenerated cascode for the balun secondary
 * first cut from sizing/size_lna.py --fingers 88, then lg, ls, ct and the tank shunt trimmed in benches/lna.sp
+* bottom plates on the second mim terminal, the ones on vss cost nothing
+.include mazbal_switch.sp
 .subckt mazbal_lna in out iref vdd vss rcg_l=30 ccg_w=50 cdec_w=70 rdec_w=5 crf_w=20
 
 * input coupling, 5.1 pf (-j13 ohm, absorbed in lg)
 xcin in g1 sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* bottom plate on the gate side, where lg takes up its 40 fF
+xpin g1 vss mazbal_plate w=50 l=50
 
 * gate inductor, q 10, resonates cin and cgs with the 68+j17 ohm source
 * 6.9 nh keeps the lowest nf; with the damped load s11 is -18 db, and 8 nh would restore the match at 0.1 db more nf
@@ -28,6 +32,7 @@ xccg cg vss sky130_fd_pr__cap_mim_m3_1 w={ccg_w} l={ccg_w}
 lload vdd l2 4n
 rload l2 out 6.16
 xct out ct sky130_fd_pr__cap_mim_m3_1 w=17.9 l=17.9
+xpt ct vss mazbal_plate w=17.9 l=17.9
 
 * above the band the output is mostly ct, so its series resistor sets |s22| and with it mu up to 20 ghz
 * 16 ohm keeps mu above the 0.1 ghz floor of the load inductor at the low resistor corner
@@ -47,6 +52,7 @@ xrb iref gate vss sky130_fd_pr__res_high_po w=0.35 l=11
 * 9.8 pf in series with 9.7 ohm, near sqrt(l/c) of the 2 nh supply and ground wires, so their
 * resonance near 1.1 ghz has a q below 1; the plain 0.8 pf holds vdd at rf
 xcdec vdd dec sky130_fd_pr__cap_mim_m3_1 w={cdec_w} l={cdec_w}
+xpdec dec vss mazbal_plate w={cdec_w} l={cdec_w}
 xrdec dec vss sky130_fd_pr__res_generic_po w={rdec_w} l=1
 xcrf vdd vss sky130_fd_pr__cap_mim_m3_1 w={crf_w} l={crf_w}
 .ends mazbal_lna

@@ -27,6 +27,14 @@ xrdnw vddh dnw vss sky130_fd_pr__res_high_po w={wdn} l={ldn}
 .subckt mazbal_switch a b gate bias vddh vss w=10 nf=2 wff=1 wsd=0.35 lsd=10 wg=0.35 lg=10 wb=0.35 lb=10 wdn=0.35 ldn=10
 xcore a b gate bias vddh vss body dnw mazbal_switch_core w={w} nf={nf} wff={wff} wsd={wsd} lsd={lsd} wg={wg} lg={lg} wb={wb} lb={lb} wdn={wdn} ldn={ldn}
 
+* feed-forward mim plates
+* xff1 and xff4 have their bottom plates on the channel ends; xff2 and xff3 lie wholly inside the
+* core, so their plates are split onto the ends too, exact for an on stack and a small share of an off one
+xpff1 a vss mazbal_plate w={wff} l={wff}
+xpff2 a vss mazbal_plate w={wff} l={wff}
+xpff3 b vss mazbal_plate w={wff} l={wff}
+xpff4 b vss mazbal_plate w={wff} l={wff}
+
 * well junctions, p-well over both devices with a 1 um tap ring, deep n-well 1.5 um beyond
 dpw body dnw mazbal_pw2dn area={(2*nf*1.08+3.16)*(w/nf+2)} pj={2*(2*nf*1.08+3.16+w/nf+2)}
 dsub vss dnw mazbal_ps2dn area={(2*nf*1.08+6.16)*(w/nf+5)} pj={2*(2*nf*1.08+6.16+w/nf+5)}
@@ -50,3 +58,9 @@ dsub vss dnw mazbal_ps2dn area={(2*nf*1.08+6.16)*(w/nf+5)} pj={2*(2*nf*1.08+6.16
 * a drawn bank takes its well junctions from the extracted layout
 xcore a b gate bias vddh vss body dnw mazbal_switch_core w={w} nf={nf} wff={wff} wsd={wsd} lsd={lsd} wg={wg} lg={lg} wb={wb} lb={lb} wdn={wdn} ldn={ldn}
 .ends mazbal_switch_drawn
+
+.subckt mazbal_plate plate vss w=1 l=1 area=12.37e-18 fringe=40.99e-18 margin=0.3
+* the kit's mim model has no bottom plate; metal 3 to substrate from magic's sky130A rules, area and
+* fringe of the plate as drawn, which extends margin beyond the capm
+cplate plate vss {area*(w+2*margin)*(l+2*margin)+2*fringe*(w+l+4*margin)}
+.ends mazbal_plate

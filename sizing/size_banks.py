@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from size_switch import (CELLS, FEEDS, FINGER, OMEGA, SETTLE, SWITCH_MODELS, CellError, device, feed_taus, finish,
-                         instance_values, mim, mim_side, read_cell, switch)
+                         instance_values, mim, mim_side, plate, plate_rows, read_cell, switch)
 
 BRIDGE_STEP = 79.5e-15
 BRIDGE_LEG_Q = 25.0
@@ -17,7 +17,8 @@ BRIDGE_FF = 1.5
 R_LSB = 94e-6
 R_LEG = 8.5e3
 R_RON_SHARE = 0.25
-R_REACTANCE = 0.10
+# 0.2 rather than 0.1 halves the mims and their plates; 0.3 pulls the k = 1 circle near 90 degrees onto the c rail
+R_REACTANCE = 0.20
 R_POLY_WIDTH = 0.4
 # an off leg loses about its mim over the feed time constant, so the r feeds settle slower
 R_SETTLE = 8e-9
@@ -38,6 +39,12 @@ TRIMS = {
     ("rbank", 7): (245.5, "carry into bit 7 through the drivers"),
     ("cbank", 0): (6.3, "the single finger keeps its step"),
 }
+
+# carry trims on the bank bench. A small group loses more of its step to the fixed parasitics of its off
+# switch (minimum feed-forward mims, plate fringe), so its poly is shorter or its mims larger.
+CARRY_REASON = "major carries within a quarter of an lsb at tt on the bank bench"
+POLY_TRIMS = {0: 36.3, 1: 40.4, 2: 42.9, 3: 43.95, 4: 44.6, 6: 45.3, 7: 44.8}
+MIM_TRIMS = {("cbank", 0): 3.9, ("cbank", 1): 5.47, ("cbank", 2): 7.58}
 
 # fixed parts drawn as dc paths or minimum devices, width and length
 FIXED = {
@@ -136,19 +143,35 @@ def rbank(dev):
     lines = [f"r bank unit: leg {R_LEG / 1e3:.1f} kohm ({1e6 * R_LEG / abs(leg) ** 2:.0f} us on, "
              f"lsb {R_LSB * 1e6:.0f} us after the off-leg loss), switch ron {ron:.0f} ohm = w {width:g} um, "
              f"poly {poly:.0f} ohm = w {R_POLY_WIDTH:g} l {poly_length:.2f} um, "
-             f"mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um)"]
-    groups = [group(dev, "rbank", bit, round(width * 2 ** bit, 2), mim(mim_side(side)) * 2 ** bit,
+             f"mim {side * 1e15:.1f} fF a unit"]
+    sides = group_mims("rbank", side, 8)
+    groups = [group(dev, "rbank", bit, round(width * 2 ** bit, 2), mim(sides[bit][0]) + plate(sides[bit][0], sides[bit][0]),
                     group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"], settle=R_SETTLE) for bit in range(8)]
     trim = TRIMS[("rbank", "poly")]
     fixed = FIXED["rbank"]
-    devices = [
-        ("unit mim", "mazbal_rbank_leg", r"xc[ab]$", {"w": mim_side(side), "l": mim_side(side)}, {}),
-        ("unit poly", "mazbal_rbank_leg", r"xr$", {"w": R_POLY_WIDTH, "l": trim[0]},
-         {"l": f"trimmed ({trim[1]}) to"}),
+    polys = [(f"bit {bit} poly", "mazbal_rbank", rf"xr{bit}_\d+$", {"w": R_POLY_WIDTH, "l": POLY_TRIMS.get(bit, trim[0])},
+              {"l": f"trimmed ({CARRY_REASON if bit in POLY_TRIMS else trim[1]}) to"}) for bit in range(8)]
+    devices = mim_devices("mazbal_rbank", sides) + polys + [
         ("fixed poly", "mazbal_rbank", r"xrf$", {"w": fixed[0], "l": fixed[1]},
          {"w": f"listed ({fixed[2]})", "l": f"listed ({fixed[2]})"}),
     ]
     return {"cell": "mazbal_rbank.sp", "lines": lines, "groups": groups, "devices": devices}
+
+
+def group_mims(bank, unit, bits):
+    """Side and source of each bit group's single mim, one per side of the switch."""
+    sides = []
+    for bit in range(bits):
+        if (bank, bit) in MIM_TRIMS:
+            sides.append((MIM_TRIMS[(bank, bit)], f"trimmed ({CARRY_REASON}) to"))
+        else:
+            sides.append((round(mim_side(unit * 2 ** bit), 2), "computed"))
+    return sides
+
+
+def mim_devices(subckt, sides):
+    return [(f"bit {bit} mim", subckt, rf"xc[ab]{bit}$", {"w": side, "l": side},
+             {} if source == "computed" else {"w": source, "l": source}) for bit, (side, source) in enumerate(sides)]
 
 
 def cbank(dev):
@@ -164,12 +187,12 @@ def cbank(dev):
     width = round(width, 2)
     lines = [f"c bank unit: mim {side * 1e15:.1f} fF (side {mim_side(side):.2f} um), on {on * 1e15:.1f} fF, "
              f"off {off * 1e15:.2f} fF, leg q {C_LEG_Q:g} from ron {ron:.0f} ohm = w {width:g} um"]
-    groups = [group(dev, "cbank", bit, round(width * 2 ** bit, 2), mim(mim_side(side)) * 2 ** bit,
+    sides = group_mims("cbank", side, 7)
+    groups = [group(dev, "cbank", bit, round(width * 2 ** bit, 2), mim(sides[bit][0]) + plate(sides[bit][0], sides[bit][0]),
                     group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"], cap_limit=C_FEED_CAP, settle=R_SETTLE, finger=C_FINGER)
               for bit in range(7)]
     fixed = FIXED["cbank"]
-    devices = [
-        ("unit mim", "mazbal_cbank_leg", r"xc[ab]$", {"w": mim_side(side), "l": mim_side(side)}, {}),
+    devices = mim_devices("mazbal_cbank", sides) + [
         ("fixed mim", "mazbal_cbank", r"xcf$", {"w": fixed[0], "l": fixed[1]},
          {"w": f"listed ({fixed[2]})", "l": f"listed ({fixed[2]})"}),
     ]
@@ -246,6 +269,9 @@ def main():
     if args.check:
         try:
             rows, summary = check_banks(dev, args.cells)
+            plates, plate_summary = plate_rows(args.cells)
+            rows += plates
+            summary += f", {plate_summary}"
         except CellError as error:
             print(f"size_banks check failed: {error}", file=sys.stderr)
             return 1

@@ -31,6 +31,11 @@ HIGH_PO_HEAD = 345.8
 PW2DN_PER_UM2 = 0.30e-15
 PS2DN_PER_UM2 = 0.25e-15
 
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+GROUNDS = ("vss", "0")
+# cells that stay schematic, whose mims carry their bottom plates as mazbal_plate instances
+PLATE_CELLS = ("mazbal_rbank.sp", "mazbal_cbank.sp", "mazbal_lna.sp", "mazbal_detector.sp", "mazbal_core.sp")
+
 FEEDS = {"sd": "sd", "gate": "g", "body": "b", "dnw": "dn"}
 SWITCH_PARAMS = ["w", "nf", "wff"] + [f"{prefix}{key}" for key in FEEDS.values() for prefix in ("w", "l")]
 # the bridge is drawn, so its switches leave their well junctions to the extracted layout
@@ -77,6 +82,25 @@ def mim(side):
 
 def mim_side(capacitance):
     return math.sqrt(capacitance / MIM_PER_UM2) - MIM_DW
+
+
+def plate_coefficients(path=CELLS / "mazbal_switch.sp"):
+    """Area, fringe and margin of the mim bottom plate, as mazbal_plate in the switch cell gives them."""
+    for line in Path(path).read_text().splitlines():
+        if line.lower().startswith(".subckt mazbal_plate "):
+            values = dict(re.findall(r"(\w+)=(\S+)", line))
+            try:
+                return {key: float(values[key]) for key in ("area", "fringe", "margin")}
+            except (KeyError, ValueError):
+                raise CellError(f"{path}: garbled mazbal_plate line") from None
+    raise CellError(f"{path}: no mazbal_plate subcircuit")
+
+
+def plate(w, l, coefficients=None):
+    """Bottom-plate capacitance of a w by l capm, F."""
+    c = coefficients or plate_coefficients()
+    w, l = w + 2 * c["margin"], l + 2 * c["margin"]
+    return c["area"] * w * l + c["fringe"] * 2 * (w + l)
 
 
 def high_po(resistance, width=0.35):
@@ -206,6 +230,8 @@ def read_cell(path):
         head = words[0].lower()
         if head == ".subckt":
             subckt = words[1]
+            for key, value in re.findall(r"(\w+)=(\S+)", line):
+                params[key] = _number(value, params, where)
         elif head == ".ends":
             subckt = None
         elif head == ".param":
@@ -223,8 +249,34 @@ def read_cell(path):
                     raise CellError(f"{where}: garbled mazbal_switch instance "
                                     f"({'missing ' + ', '.join(missing) if missing else 'wrong port count'})")
             instances.append({"subckt": subckt, "name": words[0], "model": model, "params": values,
-                              "where": where})
+                              "nodes": positional[1:-1], "where": where})
     return instances
+
+
+def plate_rows(cells, names=PLATE_CELLS):
+    """Every mim whose bottom plate is not on vss needs its mazbal_plate (xcNAME, xpNAME) on that node, same size."""
+    rows = []
+    count = 0
+    for name in names:
+        items = read_cell(Path(cells) / name)
+        plates = {(item["subckt"], item["name"]): item for item in items if item["model"] == "mazbal_plate"}
+        for item in items:
+            if item["model"] != MIM_MODEL or item["nodes"][1] in GROUNDS:
+                continue
+            if not item["name"].startswith("xc"):
+                raise CellError(f"{item['where']}: mim {item['name']} is not named xc..., so its plate cannot be found")
+            plate_name = "xp" + item["name"][2:]
+            found = plates.get((item["subckt"], plate_name))
+            if not found:
+                raise CellError(f"{item['where']}: mim {item['name']} has no plate {plate_name} on {item['nodes'][1]}")
+            if found["nodes"] != [item["nodes"][1], "vss"]:
+                raise CellError(f"{found['where']}: plate {plate_name} sits on {' '.join(found['nodes'])}, "
+                                f"its mim's bottom plate is {item['nodes'][1]}")
+            count += 1
+            for key in ("w", "l"):
+                rows.append((f"{found['where']} {plate_name}", f"plate {key}", found["params"][key], item["params"][key],
+                             f"mim {item['name']}"))
+    return rows, f"{count} mim plates in {len(names)} cells"
 
 
 def switches(path):
