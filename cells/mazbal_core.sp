@@ -20,7 +20,7 @@ xcbank bank cg0 cg1 cg2 cg3 cg4 cg5 cg6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vddh vss maz
 * the balance network and the bridge's bal side carry a fixed floor that the matched antenna at
 * k = 0.5 asks to go below; loading ant lifts every needed c code instead
 * its bottom plate is on vss, so the plate costs nothing
-xcant ant vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcant ant vss sky130_fd_pr__cap_mim_m3_1 w=19.4 l=19.4
 
 * balun, 1:1, k 0.9
 * 6.4 ohm in each winding gives the 0.8 dB minimum loss of the lumped model

@@ -59,8 +59,13 @@ dsub vss dnw mazbal_ps2dn area={(2*nf*1.08+6.16)*(w/nf+5)} pj={2*(2*nf*1.08+6.16
 xcore a b gate bias vddh vss body dnw mazbal_switch_core w={w} nf={nf} wff={wff} wsd={wsd} lsd={lsd} wg={wg} lg={lg} wb={wb} lb={lb} wdn={wdn} ldn={ldn}
 .ends mazbal_switch_drawn
 
+* bottom plate of a mim to the substrate, which the kit's mim models leave out
+* area and fringe of the drawn plate (margin beyond the capm) from magic's sky130A extraction rules
 .subckt mazbal_plate plate vss w=1 l=1 area=12.37e-18 fringe=40.99e-18 margin=0.3
-* the kit's mim model has no bottom plate; metal 3 to substrate from magic's sky130A rules, area and
-* fringe of the plate as drawn, which extends margin beyond the capm
 cplate plate vss {area*(w+2*margin)*(l+2*margin)+2*fringe*(w+l+4*margin)}
 .ends mazbal_plate
+
+* the same for cap_mim_m3_2, whose bottom plate is metal 4
+.subckt mazbal_plate_m4 plate vss w=1 l=1 area=8.42e-18 fringe=36.68e-18 margin=0.3
+xplate plate vss mazbal_plate w={w} l={l} area={area} fringe={fringe} margin={margin}
+.ends mazbal_plate_m4

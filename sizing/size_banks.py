@@ -17,14 +17,16 @@ BRIDGE_FF = 1.5
 R_LSB = 94e-6
 R_LEG = 8.5e3
 R_RON_SHARE = 0.25
-# 0.2 rather than 0.1 halves the mims and their plates; 0.3 pulls the k = 1 circle near 90 degrees onto the c rail
-R_REACTANCE = 0.20
+# 0.25 rather than 0.1 makes the mims and their plates smaller and the feeds longer for the same settling, which
+# lowers both floors; an on leg's susceptance grows with it and takes some of that back at the high r codes
+R_REACTANCE = 0.25
 R_POLY_WIDTH = 0.4
 # an off leg loses about its mim over the feed time constant, so the r feeds settle slower
 R_SETTLE = 8e-9
 POLY_SHEET = 48.2
 
-C_LSB = 12.6e-15
+# 11.3 rather than 12.6 fF scales the off legs and their floor down with the step, the top staying above 1.85 pF
+C_LSB = 11.3e-15
 C_LEG_Q = 5.4
 # long fingers keep the p-wells small, and 10 um keeps every group but the single finger in one model bin
 C_FINGER = 10.0
@@ -37,18 +39,18 @@ TRIMS = {
     ("rbank", 0): (3.0, "the narrow single finger loses step to its threshold shift"),
     ("rbank", 1): (4.6, "the narrow single finger loses step to its threshold shift"),
     ("rbank", 7): (245.5, "carry into bit 7 through the drivers"),
-    ("cbank", 0): (6.3, "the single finger keeps its step"),
+    ("cbank", 0): (5.67, "the single finger keeps its step"),
 }
 
 # carry trims on the bank bench. A small group loses more of its step to the fixed parasitics of its off
 # switch (minimum feed-forward mims, plate fringe), so its poly is shorter or its mims larger.
 CARRY_REASON = "major carries within a quarter of an lsb at tt on the bank bench"
-POLY_TRIMS = {0: 36.3, 1: 40.4, 2: 42.9, 3: 43.95, 4: 44.6, 6: 45.3, 7: 44.8}
-MIM_TRIMS = {("cbank", 0): 3.9, ("cbank", 1): 5.47, ("cbank", 2): 7.58}
+POLY_TRIMS = {0: 36.86, 1: 41.63, 2: 43.53, 3: 44.3, 4: 44.7, 6: 45.3, 7: 44.7}
+MIM_TRIMS = {("cbank", 0): 3.72, ("cbank", 1): 5.21, ("cbank", 2): 7.2}
 
 # fixed parts drawn as dc paths or minimum devices, width and length
 FIXED = {
-    "rbank": (0.4, 80.0, "dc path only, kept weak because the off legs' bias feeds already give about 3 ms"),
+    "rbank": (0.4, 400.0, "dc path only, kept weak because the off legs' bias feeds already give about 2 ms"),
     "cbank": (1.0, 1.0, "minimum mim, the off legs set the floor"),
 }
 

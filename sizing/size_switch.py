@@ -31,7 +31,8 @@ HIGH_PO_HEAD = 345.8
 PW2DN_PER_UM2 = 0.30e-15
 PS2DN_PER_UM2 = 0.25e-15
 
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+# each kit mim and the subcircuit that carries its bottom plate
+PLATE_MODELS = {"sky130_fd_pr__cap_mim_m3_1": "mazbal_plate", "sky130_fd_pr__cap_mim_m3_2": "mazbal_plate_m4"}
 GROUNDS = ("vss", "0")
 # cells that stay schematic, whose mims carry their bottom plates as mazbal_plate instances
 PLATE_CELLS = ("mazbal_rbank.sp", "mazbal_cbank.sp", "mazbal_lna.sp", "mazbal_detector.sp", "mazbal_core.sp")
@@ -84,16 +85,16 @@ def mim_side(capacitance):
     return math.sqrt(capacitance / MIM_PER_UM2) - MIM_DW
 
 
-def plate_coefficients(path=CELLS / "mazbal_switch.sp"):
-    """Area, fringe and margin of the mim bottom plate, as mazbal_plate in the switch cell gives them."""
+def plate_coefficients(name="mazbal_plate", path=CELLS / "mazbal_switch.sp"):
+    """Area, fringe and margin of a mim bottom plate, as the plate subcircuit in the switch cell gives them."""
     for line in Path(path).read_text().splitlines():
-        if line.lower().startswith(".subckt mazbal_plate "):
+        if line.lower().startswith(f".subckt {name} "):
             values = dict(re.findall(r"(\w+)=(\S+)", line))
             try:
                 return {key: float(values[key]) for key in ("area", "fringe", "margin")}
             except (KeyError, ValueError):
-                raise CellError(f"{path}: garbled mazbal_plate line") from None
-    raise CellError(f"{path}: no mazbal_plate subcircuit")
+                raise CellError(f"{path}: garbled {name} line") from None
+    raise CellError(f"{path}: no {name} subcircuit")
 
 
 def plate(w, l, coefficients=None):
@@ -254,14 +255,14 @@ def read_cell(path):
 
 
 def plate_rows(cells, names=PLATE_CELLS):
-    """Every mim whose bottom plate is not on vss needs its mazbal_plate (xcNAME, xpNAME) on that node, same size."""
+    """Every mim whose bottom plate is not on vss needs its plate (xcNAME, xpNAME) on that node, same size and metal."""
     rows = []
     count = 0
     for name in names:
         items = read_cell(Path(cells) / name)
-        plates = {(item["subckt"], item["name"]): item for item in items if item["model"] == "mazbal_plate"}
+        plates = {(item["subckt"], item["name"]): item for item in items if item["model"] in PLATE_MODELS.values()}
         for item in items:
-            if item["model"] != MIM_MODEL or item["nodes"][1] in GROUNDS:
+            if item["model"] not in PLATE_MODELS or item["nodes"][1] in GROUNDS:
                 continue
             if not item["name"].startswith("xc"):
                 raise CellError(f"{item['where']}: mim {item['name']} is not named xc..., so its plate cannot be found")
@@ -272,6 +273,9 @@ def plate_rows(cells, names=PLATE_CELLS):
             if found["nodes"] != [item["nodes"][1], "vss"]:
                 raise CellError(f"{found['where']}: plate {plate_name} sits on {' '.join(found['nodes'])}, "
                                 f"its mim's bottom plate is {item['nodes'][1]}")
+            if found["model"] != PLATE_MODELS[item["model"]]:
+                raise CellError(f"{found['where']}: plate {plate_name} is a {found['model']}, its mim "
+                                f"{item['model']} needs {PLATE_MODELS[item['model']]}")
             count += 1
             for key in ("w", "l"):
                 rows.append((f"{found['where']} {plate_name}", f"plate {key}", found["params"][key], item["params"][key],
