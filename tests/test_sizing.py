@@ -116,39 +116,25 @@ def test_half_width_r_switch_fails(cells):
 
 
 
-def test_missing_plate_fails(cells):
-    edit(cells / "mazbal_lna.sp", "xpin g1 vss mazbal_plate", "* xpin g1 vss mazbal_plate")
-    result = check("size_banks.py", cells)
-    assert result.returncode != 0
-    assert "mim xcin has no plate xpin on g1" in result.stderr
-
-
-def test_plate_on_top_plate_fails(cells):
-    edit(cells / "mazbal_cbank.sp", "xpa3 a3 vss", "xpa3 node vss")
-    result = check("size_banks.py", cells)
-    assert result.returncode != 0
-    assert "plate xpa3 sits on node vss, its mim's bottom plate is a3" in result.stderr
-
-
-def test_plate_left_behind_resized_mim_fails(cells):
+def resized_mim(cells):
     line = next(line for line in (cells / "mazbal_rbank.sp").read_text().splitlines() if line.startswith("xca5 "))
     side = value(line, "w")
-    edit(cells / "mazbal_rbank.sp", line, line.replace(f"w={side} l={side}", "w=50 l=50"))
-    result = check("size_banks.py", cells)
-    assert result.returncode != 0
-    assert "xpa5: plate w is " + side in result.stderr
+    return line, line.replace(f"w={side} l={side}", "w=50 l=50"), "xpa5: plate w is " + side
 
 
-def test_moved_bottom_plate_needs_its_plate(cells):
+@pytest.mark.parametrize("cell, old, new, message", [
+    ("mazbal_lna.sp", "xpin g1 vss mazbal_plate", "* xpin g1 vss mazbal_plate", "mim xcin has no plate xpin on g1"),
+    ("mazbal_cbank.sp", "xpa3 a3 vss", "xpa3 node vss", "plate xpa3 sits on node vss, its mim's bottom plate is a3"),
+    ("mazbal_rbank.sp", "xpa2 m2 vss mazbal_plate_m4", "xpa2 m2 vss mazbal_plate",
+     "plate xpa2 is a mazbal_plate, its mim sky130_fd_pr__cap_mim_m3_2 needs mazbal_plate_m4"),
     # the antenna trim capacitor's plate is free only while it sits on vss
-    edit(cells / "mazbal_core.sp", "xcant ant vss", "xcant vss ant")
+    ("mazbal_core.sp", "xcant ant vss", "xcant vss ant", "mim xcant has no plate xpant on ant"),
+    ("mazbal_rbank.sp", None, None, None),
+])
+def test_plate_faults_fail(cells, cell, old, new, message):
+    if old is None:
+        old, new, message = resized_mim(cells)
+    edit(cells / cell, old, new)
     result = check("size_banks.py", cells)
     assert result.returncode != 0
-    assert "mim xcant has no plate xpant on ant" in result.stderr
-
-
-def test_plate_of_the_wrong_metal_fails(cells):
-    edit(cells / "mazbal_rbank.sp", "xpa2 m2 vss mazbal_plate_m4", "xpa2 m2 vss mazbal_plate")
-    result = check("size_banks.py", cells)
-    assert result.returncode != 0
-    assert "plate xpa2 is a mazbal_plate, its mim sky130_fd_pr__cap_mim_m3_2 needs mazbal_plate_m4" in result.stderr
+    assert message in result.stderr
