@@ -16,7 +16,7 @@ rbal_loss bal_loss bank 2.31
 xrbank bank rg0 rg1 rg2 rg3 rg4 rg5 rg6 rg7 rb0 rb1 rb2 rb3 rb4 rb5 rb6 rb7 vddh vss mazbal_rbank
 xcbank bank cg0 cg1 cg2 cg3 cg4 cg5 cg6 cb0 cb1 cb2 cb3 cb4 cb5 cb6 vddh vss mazbal_cbank
 
-* antenna trim capacitor, about 0.81 pf
+* antenna trim capacitor, about 0.76 pf
 * the balance network and the bridge's bal side carry a fixed floor that the matched antenna at
 * k = 0.5 asks to go below; loading ant lifts every needed c code instead
 * its bottom plate is on vss, so the plate costs nothing

@@ -1086,3 +1086,94 @@ Symptom: the detector filter's gain at 1 and 50 MHz came back as one value.
 Cause: ngspice's `ac lin 2 f1 f2` gives one point.
 
 Fix: the block runs take one AC point at each frequency.
+
+## MIM bottom plates in the schematic cells
+
+The kit's MIM models have no bottom-plate capacitance, so every MIM in a cell that stays schematic carries its plate
+as a subcircuit instance beside it, named after the MIM (`xpNAME` for `xcNAME`). `mazbal_plate` (for cap_mim_m3_1,
+metal 3) and `mazbal_plate_m4` (for cap_mim_m3_2, metal 4) are defined once, in `cells/mazbal_switch.sp`, and compute
+the plate from the MIM's w and l with the area and fringe of the drawn plate, 0.3 um beyond the capm:
+
+| Plate | Area (aF/um2) | Fringe (aF/um) | Magic, fitted from 3.74, 10.34 and 30 um |
+|---|---|---|---|
+| metal 3 | 12.37 | 40.99 | 12.370, 40.990 |
+| metal 4 | 8.42 | 36.68 | 8.420, 36.680 |
+
+`tests/test_plates.py` draws isolated MIMs of the three sizes with gdstk, extracts them with Magic and the kit's tech
+file (`ext2spice cthresh 0`), fits both terms by least squares and holds each within 3 %. A fringe-only rule fitted to
+the 10.34 um unit (74.8 aF/um) fails it. `sizing/size_banks.py --check` fails on a MIM whose bottom plate is off VSS
+and has no plate of the same size and metal on that node.
+
+The bottom plate is the MIM's second terminal. Where it sits is a design choice, and a plate on VSS costs nothing:
+
+| Cell | MIM | Bottom plate on |
+|---|---|---|
+| mazbal_rbank | xcaN, node side, cap_mim_m3_2 | mN, between the MIM and the group's polys |
+| mazbal_rbank | xcbN, VSS side | VSS |
+| mazbal_cbank | xcaN, node side | aN, switch side |
+| mazbal_cbank | xcbN, xcf | VSS |
+| mazbal_switch | xff1 to xff4 | a and b, see below |
+| mazbal_lna | xcin, xct, xcdec | g1, ct, dec |
+| mazbal_lna | xccg, xcb, xcrf | VSS |
+| mazbal_detector | xcc, xccr | gate, gater |
+| mazbal_detector | xcdd, xcfd, xcdr, xcfr | VSS |
+| mazbal_core | xcant (antenna trim capacitor) | VSS |
+
+The feed-forward MIMs of a bank switch sit in `mazbal_switch_core`, which the drawn bridge shares and which must not
+change, and xff2 and xff3 run between its internal nodes (g1, mid, g2). The schematic wrapper `mazbal_switch` therefore
+puts all four plates on the channel ends a and b, two each. That is exact for an on stack, whose ends and midpoint
+move together, and an approximation for an off one. The per-unit wire-load guesses on the bank switch nodes are gone, and the 10 fF
+routing estimate on each bank node stays.
+
+## Balance network re-ranged with its plates
+
+Symptom: with a plate on every unit MIM of the landed banks, the C floor at tt rose from 0.377 to 0.94 pF and the G
+floor from 4.37 to 6.8 mS, and vswr_90 trimmed onto C 0 (figures of the design review's trial).
+
+Cause: a plate on each 3.7 um C unit and 8.6 um R unit pays the fringe 255 and 127 times, and every plate on a
+switch-side node of an off leg still loads the bank node.
+
+Fix: each bit group shares one MIM on each side of its switch (one device and one mismatch draw, as one drawn MIM per
+group would be). The VSS-side MIMs have their bottom plates on VSS. Each R unit keeps its own poly. The R legs changed
+most, in steps, each recorded below. The antenna trim capacitor and L_TX then follow. Attempts, schematic banks with
+the extracted bridge: floors from `signoff sim signoff/mazbal.toml banks --corner tt`, codes and isolation from
+`python3 tester/range.py --corner CORNER --cases match_k1,vswr_0,vswr_90,vswr_180,vswr_270,match_k0.5,match_k2`
+(scratch records, all four corners):
+
+| Variant | G floor, C floor at tt | Least rail distance of the seven cases | Where |
+|---|---|---|---|
+| A: one MIM per group and side, node-side plate on the switch side, R MIMs at 0.2 of the leg with feeds twice as long, trim capacitor 20 um (0.81 pF), L_TX 1.5 nH | 3.31 mS, 0.537 pF | ss_hot vswr_0 R 1, k = 2 on R 0 (41.7 dB) | `make ranges` |
+| B: A with the R legs' MIM ahead of the polys, its plate on the bank node through the MIM alone | 2.92 mS, 0.557 pF | k = 0.5 C 2 at tt, ff_cold and ss_cold | |
+| C: B with the C LSB at 11.3 fF instead of 12.6 fF | 2.86 mS, 0.538 pF | ss_hot k = 2 R 2 | |
+| D: C with R MIMs at 0.25 of the leg and the fixed R poly 400 um long | 2.46 mS, 0.511 pF | ff_cold k = 0.5 C 2 | |
+| E: D with the R node-side MIMs as cap_mim_m3_2 | 2.47 mS, 0.477 pF | ss_hot k = 2 R 3 | |
+| F: E with the trim capacitor at 19.4 um (0.764 pF), kept | 2.47 mS, 0.477 pF | ff_cold k = 0.5 C 4, ss_hot k = 2 R 7 | |
+| G: E with the trim capacitor at 19.6 um (0.780 pF) | | ff_cold k = 0.5 C 4, ss_hot k = 2 R 6 | |
+
+Variant A, with its plates behind the poly, lost 0.5 mS of G floor at ss_hot to them, because a plate reached through
+the poly makes loss as well as capacitance. With the MIM first it is pure capacitance. The trim capacitor's spread sets
+the corners apart: it is 11 % high with the MIM at ss, which lowers every R code there, and 11 % low at ff, which
+lowers the C codes at k = 0.5. In variant A, ss_hot put the k = 1 circle from 285 to 345 degrees on R 0.
+
+The kept design at tt on the bank bench: G floor 2.47 mS, top 33.2 mS, C floor 0.477 pF, top 2.29 pF. The project row
+cbank_floor (at most 0.25 pF) stays pending with 0.477 pF.
+
+### Major carries with one MIM per group
+
+Symptom: with one MIM per group, the R bank's carries at tt stood 0.05 to 1.14 LSB above the mean step, and the bit
+weights in mean steps were 0.75, 0.90, 0.96 and 0.99 for bits 0 to 3 (`banks`, variant A before its trim).
+
+Cause: an off group loses part of its step through the fixed parts of its switch (minimum feed-forward MIMs, the single
+finger's junctions, the plate's fringe), which do not scale with the group, so the small groups come out weak. The
+C bank's bits 0 and 1 were 10 % and 6 % weak for the same reason.
+
+Fix: each R group's polys are trimmed (36.86, 41.63, 43.53, 44.3, 44.7, 45, 45.3 and 44.7 um for bits 0 to 7) and the
+C bank's bits 0 to 2 have MIMs of 3.72, 5.21 and 7.2 um. The carries at every corner (`signoff sim
+signoff/mazbal.toml banks --corner CORNER`):
+
+| Corner | Worst R carry (LSB) | Worst C carry (LSB) | G floor (mS) | C floor (pF) |
+|---|---|---|---|---|
+| tt | +0.05 | +0.08 | 2.47 | 0.477 |
+| ss_hot | +0.61 | -0.32 | 2.25 | 0.508 |
+| ff_cold | -0.13 | +0.61 | 2.85 | 0.446 |
+| ss_cold | +0.72 | -0.40 | 2.39 | 0.507 |
