@@ -1177,3 +1177,45 @@ signoff/mazbal.toml banks --corner CORNER`):
 | ss_hot | +0.61 | -0.32 | 2.25 | 0.508 |
 | ff_cold | -0.13 | +0.61 | 2.85 | 0.446 |
 | ss_cold | +0.72 | -0.40 | 2.39 | 0.507 |
+
+### Figures of the kept design
+
+Schematic blocks with the extracted bridge, one nominal run a case with the +10 dBm confirming transient
+(`signoff sim signoff/mazbal.toml trim --corner CORNER --at antenna=CASE --samples 0`). Each entry gives the trimmed
+codes, the AC and the +10 dBm isolation and the R and C distances to the nearer rail. Every trimmed code equals the
+best code of the ±4-LSB sweep.
+
+| Case | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| match | R 52 C 49, 56.7 / 58.4 dB, 52/49 LSB | R 50 C 48, 51.6 / 63.0 dB, 50/48 LSB | R 49 C 49, 63.2 / 59.4 dB, 49/49 LSB |
+| vswr_0 | R 20 C 48, 53.3 / 56.2 dB, 20/48 LSB | R 12 C 46, 53.4 / 51.6 dB, 12/46 LSB | R 21 C 52, 50.9 / 54.0 dB, 21/52 LSB |
+| vswr_90 | R 61 C 25, 57.6 / 52.8 dB, 61/25 LSB | R 65 C 28, 51.7 / 57.7 dB, 65/28 LSB | R 55 C 21, 62.5 / 55.6 dB, 55/21 LSB |
+| vswr_180 | R 98 C 52, 69.0 / 58.1 dB, 98/52 LSB | R 105 C 53, 56.4 / 61.6 dB, 105/53 LSB | R 89 C 49, 64.9 / 65.0 dB, 89/49 LSB |
+| vswr_270 | R 28 C 71, 59.1 / 58.6 dB, 28/56 LSB | R 18 C 67, 61.4 / 56.5 dB, 18/60 LSB | R 30 C 76, 54.0 / 53.1 dB, 30/51 LSB |
+| match, KCODE 1 | R 57 C 6, 64.3 / 59.7 dB, 57/6 LSB | R 67 C 7, 58.7 / 56.0 dB, 67/7 LSB | R 48 C 4, 52.9 / 61.3 dB, 48/4 LSB |
+| match, KCODE 15 | R 27 C 96, 61.2 / 58.6 dB, 27/31 LSB | R 7 C 92, 64.0 / 60.4 dB, 7/35 LSB | R 34 C 100, 59.2 / 57.4 dB, 34/27 LSB |
+
+`make ranges` (doc/range_CORNER.csv) keeps every one of its 27 cases at least 4 LSB from both rails at all four
+corners. Its least distances are 6 LSB at tt, ss_hot and ss_cold and 4 LSB at ff_cold (C, the matched antenna at
+k = 0.5), and its lowest isolation is 46.71 dB (ss_hot, 15 degrees). ss_cold was run there only.
+
+Other rows on the same netlist (`signoff sim signoff/mazbal.toml BENCH --corner CORNER`):
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| il_tx_k1 (dB) | 5.58 | 5.56 | 5.69 | at most 6 |
+| il_tx_k05_gain (dB) | 1.02 | | | at least 0.8 |
+| nf_rx_k1 (dB) | 8.02 | 9.46 | 6.38 | at most 10 |
+| nf_rx_k2_gain (dB) | 0.93 | | | at least 0.8 |
+| model_il, model against transistors (dB) | 0.204 | | 0.142 | at most 0.3 |
+| lna_stability, mu | 1.299 | 1.300 | | at least 1 |
+| supply_power (mW) | 7.91 | | | at most 16 |
+
+The model error rose from 0.05 to 0.20 dB at tt because the Verilog-A model keeps its own L_TX of 1.7 nH and 2.62 ohm
+as parameter defaults, while the core now has 1.5 nH and 2.31 ohm. ss_cold was run only in `make ranges` and on the
+bank bench, and no mismatch samples were run.
+
+The matched antenna is the only case the specification asks at k = 0.5 and k = 2. The VSWR 1.5 cases at those ratios
+are outside the range, and `signoff sim ... --at antenna=CASE` runs them beside the matched one: at KCODE 1, vswr_90
+trims onto C 0 (21 to 24 dB at tt, ss_hot and ff_cold) and vswr_180 onto C 0 at ff_cold (36.9 dB), and at KCODE 15, vswr_0 and
+vswr_270 trim onto R 0 at tt and ss_hot (23.7 to 55.7 dB).
