@@ -1219,3 +1219,8 @@ The matched antenna is the only case the specification asks at k = 0.5 and k = 2
 are outside the range, and `signoff sim ... --at antenna=CASE` runs them beside the matched one: at KCODE 1, vswr_90
 trims onto C 0 (21 to 24 dB at tt, ss_hot and ff_cold) and vswr_180 onto C 0 at ff_cold (36.9 dB), and at KCODE 15, vswr_0 and
 vswr_270 trim onto R 0 at tt and ss_hot (23.7 to 55.7 dB).
+
+`make power` (doc/level_CORNER.csv, matched antenna at k = 1, codes from the tester's AC trim) holds the trimmed code
+at +10 dBm with 58.36 dB at tt and 59.38 dB at ff_cold, both the best of the neighbourhood. At ss_hot the AC code
+R 50 C 48 gives 51.59 dB in AC and 46.58 dB at +10 dBm, while R 49 C 49 gives 62.95 dB there. The trim's polish
+finds that code, so duplex at ss_hot reads 62.95 dB. The landed design had held 57.26 dB at its AC code there.
