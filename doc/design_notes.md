@@ -1201,19 +1201,20 @@ k = 0.5), and its lowest isolation is 46.71 dB (ss_hot, 15 degrees). ss_cold was
 
 Other rows on the same netlist (`signoff sim signoff/mazbal.toml BENCH --corner CORNER`):
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| il_tx_k1 (dB) | 5.58 | 5.56 | 5.69 | at most 6 |
-| il_tx_k05_gain (dB) | 1.02 | | | at least 0.8 |
-| nf_rx_k1 (dB) | 8.02 | 9.46 | 6.38 | at most 10 |
-| nf_rx_k2_gain (dB) | 0.93 | | | at least 0.8 |
-| model_il, model against transistors (dB) | 0.204 | | 0.142 | at most 0.3 |
-| lna_stability, mu | 1.299 | 1.300 | | at least 1 |
-| supply_power (mW) | 7.91 | | | at most 16 |
+| Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| il_tx_k1 (dB) | 5.58 | 5.56 | 5.69 | 5.55 | at most 6 |
+| il_tx_k05_gain (dB) | 1.02 | | | | at least 0.8 |
+| nf_rx_k1 (dB) | 8.02 | 9.46 | 6.38 | 7.61 | at most 10 |
+| nf_rx_k2_gain (dB) | 0.93 | | | | at least 0.8 |
+| model_il, model against transistors (dB) | 0.204 | 0.255 | 0.142 | 0.265 | at most 0.3 |
+| lna_stability, mu | 1.299 | 1.300 | | | at least 1 |
+| supply_power (mW) | 7.91 | | | | at most 16 |
 
 The model error rose from 0.05 to 0.20 dB at tt because the Verilog-A model keeps its own L_TX of 1.7 nH and 2.62 ohm
-as parameter defaults, while the core now has 1.5 nH and 2.31 ohm. ss_cold was run only in `make ranges` and on the
-bank bench, and no mismatch samples were run.
+as parameter defaults, while the core now has 1.5 nH and 2.31 ohm, and at ss_cold it leaves 0.035 dB of the row's
+margin. No trim was run at ss_cold, and no mismatch samples
+were run.
 
 The matched antenna is the only case the specification asks at k = 0.5 and k = 2. The VSWR 1.5 cases at those ratios
 are outside the range, and `signoff sim ... --at antenna=CASE` runs them beside the matched one: at KCODE 1, vswr_90
