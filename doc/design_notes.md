@@ -1225,3 +1225,9 @@ vswr_270 trim onto R 0 at tt and ss_hot (23.7 to 55.7 dB).
 at +10 dBm with 58.36 dB at tt and 59.38 dB at ff_cold, both the best of the neighbourhood. At ss_hot the AC code
 R 50 C 48 gives 51.59 dB in AC and 46.58 dB at +10 dBm, while R 49 C 49 gives 62.95 dB there. The trim's polish
 finds that code, so duplex at ss_hot reads 62.95 dB. The landed design had held 57.26 dB at its AC code there.
+
+A scratch copy of the main line with the compact bridge, which reaches k = 0.5 and 2, and these banks (`make
+ranges`, all four corners) keeps the k = 1 codes within a code or two of the table above, but puts the matched antenna
+at KCODE 1 on C 0 at every corner (32.7 to 56.4 dB) and at KCODE 15 on R 0 at ss_hot (47.8 dB). The wider ratio asks
+for more trim capacitance at k = 0.5 and less at k = 2, so the bridge's fixed MIM and the trim capacitor have to be
+chosen together on that bridge.
