@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 from size_switch import (CELLS, FEEDS, FINGER, OMEGA, SETTLE, SWITCH_MODELS, CellError, device, feed_taus, finish,
-                         instance_values, mim, mim_side, plate, plate_rows, read_cell, switch)
+                         instance_values, mim, mim_side, plate, plate_coefficients, plate_rows, read_cell,
+                         switch)
 
 BRIDGE_STEP = 79.5e-15
 BRIDGE_LEG_Q = 25.0
@@ -147,7 +148,9 @@ def rbank(dev):
              f"poly {poly:.0f} ohm = w {R_POLY_WIDTH:g} l {poly_length:.2f} um, "
              f"mim {side * 1e15:.1f} fF a unit"]
     sides = group_mims("rbank", side, 8)
-    groups = [group(dev, "rbank", bit, round(width * 2 ** bit, 2), mim(sides[bit][0]) + plate(sides[bit][0], sides[bit][0]),
+    # the node-side mim is cap_mim_m3_2, and the feeds charge its metal-4 plate through the polys
+    metal4 = plate_coefficients("mazbal_plate_m4")
+    groups = [group(dev, "rbank", bit, round(width * 2 ** bit, 2), mim(sides[bit][0]) + plate(sides[bit][0], sides[bit][0], metal4),
                     group_ff(1.0, bit, 0.1e-15 * width), [f"xs{bit}"], settle=R_SETTLE) for bit in range(8)]
     trim = TRIMS[("rbank", "poly")]
     fixed = FIXED["rbank"]
