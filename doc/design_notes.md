@@ -1442,3 +1442,148 @@ runs made here moved the polish, and 15 of 20 did in Device bypass in the confir
 takes 0.81 to 0.87 of its former time. The trim bench falls to 119 to 125 core-minutes and the run from 212 to 157
 to 163. With 4 minutes of install, build and tests that do not scale, the 32 min 36 s and 34 min 49 s runs become
 about 25 to 26 and 27 to 28 minutes on 8 cores.
+
+## MIM bottom plates in the schematic cells
+
+The kit's MIM models have no bottom-plate capacitance, so every MIM in a cell that stays schematic carries its plate
+as a subcircuit instance beside it, named after the MIM (`xpNAME` for `xcNAME`). `mazbal_plate` (for cap_mim_m3_1,
+metal 3) and `mazbal_plate_m4` (for cap_mim_m3_2, metal 4) are defined once, in `cells/mazbal_switch.sp`, and compute
+the plate from the MIM's w and l with the area and fringe of the drawn plate, 0.3 um beyond the capm:
+
+| Plate | Area (aF/um2) | Fringe (aF/um) | Magic, fitted from 3.74, 10.34 and 30 um |
+|---|---|---|---|
+| metal 3 | 12.37 | 40.99 | 12.370, 40.990 |
+| metal 4 | 8.42 | 36.68 | 8.420, 36.680 |
+
+`tests/test_plates.py` draws isolated MIMs of the three sizes with gdstk, extracts them with Magic and the kit's tech
+file (`ext2spice cthresh 0`), fits both terms by least squares and holds each within 3 %. A fringe-only rule fitted to
+the 10.34 um unit (74.8 aF/um) fails it. `sizing/size_banks.py --check` fails on a MIM whose bottom plate is off VSS
+and has no plate of the same size and metal on that node.
+
+The bottom plate is the MIM's second terminal. Where it sits is a design choice, and a plate on VSS costs nothing:
+
+| Cell | MIM | Bottom plate on |
+|---|---|---|
+| mazbal_rbank | xcaN, node side, cap_mim_m3_2 | mN, between the MIM and the group's polys |
+| mazbal_rbank | xcbN, VSS side | VSS |
+| mazbal_cbank | xcaN, node side | aN, switch side |
+| mazbal_cbank | xcbN, xcf | VSS |
+| mazbal_switch | xff1 to xff4 | a and b, see below |
+| mazbal_lna | xcin, xct, xcdec | g1, ct, dec |
+| mazbal_lna | xccg, xcb, xcrf | VSS |
+| mazbal_detector | xcc, xccr | gate, gater |
+| mazbal_detector | xcdd, xcfd, xcdr, xcfr | VSS |
+| mazbal_core | xcant (antenna trim capacitor) | VSS |
+
+The feed-forward MIMs of a bank switch sit in `mazbal_switch_core`, which the drawn bridge shares and which must not
+change, and xff2 and xff3 run between its internal nodes (g1, mid, g2). The schematic wrapper `mazbal_switch` therefore
+puts all four plates on the channel ends a and b, two each. That is exact for an on stack, whose ends and midpoint
+move together, and an approximation for an off one. The per-unit wire-load guesses on the bank switch nodes are gone, and the 10 fF
+routing estimate on each bank node stays.
+
+## Balance network re-ranged with its plates
+
+Symptom: with a plate on every unit MIM of the landed banks, the C floor at tt rose from 0.377 to 0.94 pF and the G
+floor from 4.37 to 6.8 mS, and vswr_90 trimmed onto C 0 (figures of the design review's trial).
+
+Cause: a plate on each 3.7 um C unit and 8.6 um R unit pays the fringe 255 and 127 times, and every plate on a
+switch-side node of an off leg still loads the bank node.
+
+Fix: each bit group shares one MIM on each side of its switch (one device and one mismatch draw, as one drawn MIM per
+group would be). The VSS-side MIMs have their bottom plates on VSS. Each R unit keeps its own poly. The R legs changed
+most, in steps, each recorded below. The antenna trim capacitor and L_TX then follow. Attempts, schematic banks with
+the extracted bridge: floors from `signoff sim signoff/mazbal.toml banks --corner tt`, codes and isolation from
+`python3 tester/range.py --corner CORNER --cases match_k1,vswr_0,vswr_90,vswr_180,vswr_270,match_k0.5,match_k2`
+(scratch records, all four corners):
+
+| Variant | G floor, C floor at tt | Least rail distance of the seven cases | Where |
+|---|---|---|---|
+| A: one MIM per group and side, node-side plate on the switch side, R MIMs at 0.2 of the leg with feeds twice as long, trim capacitor 20 um (0.81 pF), L_TX 1.5 nH | 3.31 mS, 0.537 pF | ss_hot vswr_0 R 1, k = 2 on R 0 (41.7 dB) | `make ranges` |
+| B: A with the R legs' MIM ahead of the polys, its plate on the bank node through the MIM alone | 2.92 mS, 0.557 pF | k = 0.5 C 2 at tt, ff_cold and ss_cold | |
+| C: B with the C LSB at 11.3 fF instead of 12.6 fF | 2.86 mS, 0.538 pF | ss_hot k = 2 R 2 | |
+| D: C with R MIMs at 0.25 of the leg and the fixed R poly 400 um long | 2.46 mS, 0.511 pF | ff_cold k = 0.5 C 2 | |
+| E: D with the R node-side MIMs as cap_mim_m3_2 | 2.47 mS, 0.477 pF | ss_hot k = 2 R 3 | |
+| F: E with the trim capacitor at 19.4 um (0.764 pF), kept | 2.47 mS, 0.477 pF | ff_cold k = 0.5 C 4, ss_hot k = 2 R 7 | |
+| G: E with the trim capacitor at 19.6 um (0.780 pF) | | ff_cold k = 0.5 C 4, ss_hot k = 2 R 6 | |
+
+Variant A, with its plates behind the poly, lost 0.5 mS of G floor at ss_hot to them, because a plate reached through
+the poly makes loss as well as capacitance. With the MIM first it is pure capacitance. The trim capacitor's spread sets
+the corners apart: it is 11 % high with the MIM at ss, which lowers every R code there, and 11 % low at ff, which
+lowers the C codes at k = 0.5. In variant A, ss_hot put the k = 1 circle from 285 to 345 degrees on R 0.
+
+The kept design at tt on the bank bench: G floor 2.47 mS, top 33.2 mS, C floor 0.477 pF, top 2.29 pF. The project row
+cbank_floor (at most 0.25 pF) stays pending with 0.477 pF.
+
+### Major carries with one MIM per group
+
+Symptom: with one MIM per group, the R bank's carries at tt stood 0.05 to 1.14 LSB above the mean step, and the bit
+weights in mean steps were 0.75, 0.90, 0.96 and 0.99 for bits 0 to 3 (`banks`, variant A before its trim).
+
+Cause: an off group loses part of its step through the fixed parts of its switch (minimum feed-forward MIMs, the single
+finger's junctions, the plate's fringe), which do not scale with the group, so the small groups come out weak. The
+C bank's bits 0 and 1 were 10 % and 6 % weak for the same reason.
+
+Fix: each R group's polys are trimmed (36.86, 41.63, 43.53, 44.3, 44.7, 45, 45.3 and 44.7 um for bits 0 to 7) and the
+C bank's bits 0 to 2 have MIMs of 3.72, 5.21 and 7.2 um. The carries at every corner (`signoff sim
+signoff/mazbal.toml banks --corner CORNER`):
+
+| Corner | Worst R carry (LSB) | Worst C carry (LSB) | G floor (mS) | C floor (pF) |
+|---|---|---|---|---|
+| tt | +0.05 | +0.08 | 2.47 | 0.477 |
+| ss_hot | +0.61 | -0.32 | 2.25 | 0.508 |
+| ff_cold | -0.13 | +0.61 | 2.85 | 0.446 |
+| ss_cold | +0.72 | -0.40 | 2.39 | 0.507 |
+
+### Figures of the kept design
+
+Schematic blocks with the extracted bridge, one nominal run a case with the +10 dBm confirming transient
+(`signoff sim signoff/mazbal.toml trim --corner CORNER --at antenna=CASE --samples 0`). Each entry gives the trimmed
+codes, the AC and the +10 dBm isolation and the R and C distances to the nearer rail. Every trimmed code equals the
+best code of the ±4-LSB sweep.
+
+| Case | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| match | R 52 C 49, 56.7 / 58.4 dB, 52/49 LSB | R 50 C 48, 51.6 / 63.0 dB, 50/48 LSB | R 49 C 49, 63.2 / 59.4 dB, 49/49 LSB |
+| vswr_0 | R 20 C 48, 53.3 / 56.2 dB, 20/48 LSB | R 12 C 46, 53.4 / 51.6 dB, 12/46 LSB | R 21 C 52, 50.9 / 54.0 dB, 21/52 LSB |
+| vswr_90 | R 61 C 25, 57.6 / 52.8 dB, 61/25 LSB | R 65 C 28, 51.7 / 57.7 dB, 65/28 LSB | R 55 C 21, 62.5 / 55.6 dB, 55/21 LSB |
+| vswr_180 | R 98 C 52, 69.0 / 58.1 dB, 98/52 LSB | R 105 C 53, 56.4 / 61.6 dB, 105/53 LSB | R 89 C 49, 64.9 / 65.0 dB, 89/49 LSB |
+| vswr_270 | R 28 C 71, 59.1 / 58.6 dB, 28/56 LSB | R 18 C 67, 61.4 / 56.5 dB, 18/60 LSB | R 30 C 76, 54.0 / 53.1 dB, 30/51 LSB |
+| match, KCODE 1 | R 57 C 6, 64.3 / 59.7 dB, 57/6 LSB | R 67 C 7, 58.7 / 56.0 dB, 67/7 LSB | R 48 C 4, 52.9 / 61.3 dB, 48/4 LSB |
+| match, KCODE 15 | R 27 C 96, 61.2 / 58.6 dB, 27/31 LSB | R 7 C 92, 64.0 / 60.4 dB, 7/35 LSB | R 34 C 100, 59.2 / 57.4 dB, 34/27 LSB |
+
+`make ranges` (doc/range_CORNER.csv) keeps every one of its 27 cases at least 4 LSB from both rails at all four
+corners. Its least distances are 6 LSB at tt, ss_hot and ss_cold and 4 LSB at ff_cold (C, the matched antenna at
+k = 0.5), and its lowest isolation is 46.71 dB (ss_hot, 15 degrees). ss_cold was run there only.
+
+Other rows on the same netlist (`signoff sim signoff/mazbal.toml BENCH --corner CORNER`):
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| il_tx_k1 (dB) | 5.58 | 5.56 | 5.69 | 5.55 | at most 6 |
+| il_tx_k05_gain (dB) | 1.02 | | | | at least 0.8 |
+| nf_rx_k1 (dB) | 8.02 | 9.46 | 6.38 | 7.61 | at most 10 |
+| nf_rx_k2_gain (dB) | 0.93 | | | | at least 0.8 |
+| model_il, model against transistors (dB) | 0.204 | 0.255 | 0.142 | 0.265 | at most 0.3 |
+| lna_stability, mu | 1.299 | 1.300 | | | at least 1 |
+| supply_power (mW) | 7.91 | | | | at most 16 |
+
+The model error rose from 0.05 to 0.20 dB at tt because the Verilog-A model keeps its own L_TX of 1.7 nH and 2.62 ohm
+as parameter defaults, while the core now has 1.5 nH and 2.31 ohm, and at ss_cold it leaves 0.035 dB of the row's
+margin. No trim was run at ss_cold, and no mismatch samples
+were run.
+
+The matched antenna is the only case the specification asks at k = 0.5 and k = 2. The VSWR 1.5 cases at those ratios
+are outside the range, and `signoff sim ... --at antenna=CASE` runs them beside the matched one: at KCODE 1, vswr_90
+trims onto C 0 (21 to 24 dB at tt, ss_hot and ff_cold) and vswr_180 onto C 0 at ff_cold (36.9 dB), and at KCODE 15, vswr_0 and
+vswr_270 trim onto R 0 at tt and ss_hot (23.7 to 55.7 dB).
+
+`make power` (doc/level_CORNER.csv, matched antenna at k = 1, codes from the tester's AC trim) holds the trimmed code
+at +10 dBm with 58.36 dB at tt and 59.38 dB at ff_cold, both the best of the neighbourhood. At ss_hot the AC code
+R 50 C 48 gives 51.59 dB in AC and 46.58 dB at +10 dBm, while R 49 C 49 gives 62.95 dB there. The trim's polish
+finds that code, so duplex at ss_hot reads 62.95 dB. The landed design had held 57.26 dB at its AC code there.
+
+A scratch copy of the main line with the compact bridge, which reaches k = 0.5 and 2, and these banks (`make
+ranges`, all four corners) keeps the k = 1 codes within a code or two of the table above, but puts the matched antenna
+at KCODE 1 on C 0 at every corner (32.7 to 56.4 dB) and at KCODE 15 on R 0 at ss_hot (47.8 dB). The wider ratio asks
+for more trim capacitance at k = 0.5 and less at k = 2, so the bridge's fixed MIM and the trim capacitor have to be
+chosen together on that bridge.
