@@ -15,8 +15,8 @@ parameter real rcode = 128 from [0:255];
 parameter real ccode = 64 from [0:127];
 
 // lumped passives at their design values
-parameter real l_tx = 1.7e-9 from (0:inf);
-parameter real r_tx = 2.62 from [0:inf);
+parameter real l_tx = 1.5e-9 from (0:inf);
+parameter real r_tx = 2.31 from [0:inf);
 parameter real l_bal = 1.5e-9 from (0:inf);
 parameter real r_bal = 2.31 from [0:inf);
 parameter real l_balun = 5e-9 from (0:inf);

@@ -20,7 +20,7 @@ COLUMNS = ("case", "r_code", "c_code", "frequency_ghz", "iso_db")
 def run(corner, folder, cases):
     n1, n2 = balance.BRIDGES[1.0]
     header, values = records.header(corner, folder)
-    cells = sweep.leaf_netlist(folder)
+    cells = sweep.leaf_netlist(folder, corner=corner)
     rows = []
     with open(os.path.join(folder, "ngspice.log"), "w") as spice_log, Session(log=spice_log) as session:
         for case in cases:

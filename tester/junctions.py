@@ -182,7 +182,7 @@ def bit_state(bank, index):
 
 def switch_list():
     # the bridge is drawn and simulated as its extraction, the banks as schematics
-    with open(os.path.join(ROOT, sweep.EXTRACTED_BRIDGE)) as handle:
+    with open(os.path.join(ROOT, sweep.EXTRACTED_BRIDGE.format(corner="tt"))) as handle:
         extracted = handle.read()
     switches = []
     for instance, cell in BANKS:
@@ -226,7 +226,7 @@ def main(argv=None):
             os.makedirs(folder, exist_ok=True)
             header = str(write_header(corner, "build/headers"))
             values = sweep.read_header(header, corner)
-            base = balance.deck(header, sweep.leaf_netlist(folder), values["vdd"], values["vddh"])
+            base = balance.deck(header, sweep.leaf_netlist(folder, corner=corner), values["vdd"], values["vddh"])
             with open(os.path.join(folder, "ngspice.log"), "w") as spice_log, Session(log=spice_log) as session:
                 for label, gamma, k in CASES:
                     started = time.monotonic()

@@ -72,7 +72,7 @@ def run_corner(corner, folder):
     os.makedirs(folder, exist_ok=True)
     header = str(write_header(corner, "build/headers"))
     values = sweep.read_header(header, corner)
-    lines = balance.deck(header, sweep.leaf_netlist(folder), values["vdd"], values["vddh"])
+    lines = balance.deck(header, sweep.leaf_netlist(folder, corner=corner), values["vdd"], values["vddh"])
     rows = []
     with open(os.path.join(folder, "ngspice.log"), "w") as spice_log, Session(log=spice_log) as session:
         session.load(lines)

@@ -37,20 +37,34 @@ class LossError(RuntimeError):
     pass
 
 
-def coil_resistances(path=CORE):
-    """{coil: its loss resistor in ohm} from the core netlist."""
+SCALES = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumkg]?)", text.strip().lower())
+    if not match:
+        raise LossError(f"cannot read the value {text!r}")
+    return float(match.group(1)) * SCALES[match.group(2)]
+
+
+def core_coils(path=CORE):
+    """{coil: (inductance in H, loss resistor in ohm)} and the balun's coupling, from the core netlist."""
     with open(path) as handle:
         lines = [line.split() for line in handle]
-    found = {}
-    for coil, resistor in COILS.items():
-        rows = [words for words in lines if words[:1] == [resistor]]
+
+    def value(name):
+        rows = [words for words in lines if words[:1] == [name]]
         if len(rows) != 1 or len(rows[0]) < 4:
-            raise LossError(f"{path} holds {len(rows)} lines of {resistor}, expected one")
-        match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)", rows[0][3], re.IGNORECASE)
-        if not match:
-            raise LossError(f"cannot read {resistor} = {rows[0][3]!r}")
-        found[coil] = float(match.group(1))
-    return found
+            raise LossError(f"{path} holds {len(rows)} lines of {name}, expected one")
+        return spice_number(rows[0][3])
+
+    coils = {coil: (value(coil), value(resistor)) for coil, resistor in COILS.items()}
+    return coils, value("kbalun")
+
+
+def coil_resistances(path=CORE):
+    """{coil: its loss resistor in ohm} from the core netlist."""
+    return {coil: ohms for coil, (_, ohms) in core_coils(path)[0].items()}
 
 
 def _power(voltage, current):
@@ -123,7 +137,7 @@ def cascade_db(available, lost, antenna):
 
 def run(corner, folder, n2):
     header, values = records.header(corner, folder)
-    cells = sweep.leaf_netlist(folder)
+    cells = sweep.leaf_netlist(folder, corner=corner)
     n1, _ = records.bridge_codes(n2)
     with open(os.path.join(folder, "ngspice.log"), "w") as spice_log, Session(log=spice_log) as session:
         records.load(session, balance.deck(header, cells, values["vdd"], values["vddh"]))

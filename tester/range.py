@@ -26,7 +26,8 @@ CORNERS = {
     "ss_cold": (-40.0, 1.71, 3.0),
 }
 CELLS = ("switch", "bridge", "rbank", "cbank", "driver", "lna", "detector")
-EXTRACTED_BRIDGE = "build/extracted/mazbal_bridge.merged.spice"
+# the sign-off netlist of the drawn bridge, its well junctions at the corner
+EXTRACTED_BRIDGE = "build/{corner}/mazbal_bridge.sp"
 HEADER_PATTERN = "build/headers/header_{corner}.spice"
 RECORD_PATTERN = "doc/range_{corner}.csv"
 FOLDER_PATTERN = "build/records/range_{corner}"
@@ -173,8 +174,9 @@ def cached(read):
 
 # circuit
 
-def leaf_netlist(folder, extracted=True, bridge=EXTRACTED_BRIDGE):
+def leaf_netlist(folder, extracted=True, bridge=EXTRACTED_BRIDGE, corner="tt"):
     # the bridge is drawn, so it comes in as the extraction that the sign-off run simulates
+    bridge = bridge.format(corner=corner)
     parts = []
     for cell in CELLS:
         path = os.path.join(ROOT, "cells", f"mazbal_{cell}.sp")
@@ -317,7 +319,7 @@ def main(argv=None):
                 raise RangeError("unknown cases " + ", ".join(sorted(unknown)))
             cases = [case for case in cases if case[0] in wanted]
 
-        netlist = leaf_netlist(folder)
+        netlist = leaf_netlist(folder, corner=corner)
         base = snapshot(balance.deck(header, netlist, values["vdd"], values["vddh"]), folder)
         with open(os.path.join(folder, "range.cir"), "w") as handle:
             handle.write("\n".join(base) + "\n")

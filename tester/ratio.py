@@ -30,7 +30,7 @@ def nf_netlist(header, cells, codes, temperature):
 
 def run(corner, folder, n2_values):
     header, values = records.header(corner, folder)
-    cells = sweep.leaf_netlist(folder)
+    cells = sweep.leaf_netlist(folder, corner=corner)
     rows = []
     with open(os.path.join(folder, "ngspice.log"), "w") as spice_log, Session(log=spice_log) as session:
         records.load(session, balance.deck(header, cells, values["vdd"], values["vddh"]))

@@ -21,7 +21,7 @@ COLUMNS = ("case", "temp_c", "r_code", "c_code", "iso_held_db", "r_best", "c_bes
 def run(corner, folder, cases):
     n1, n2 = balance.BRIDGES[1.0]
     os.makedirs(folder, exist_ok=True)
-    cells = sweep.leaf_netlist(folder)
+    cells = sweep.leaf_netlist(folder, corner=corner)
     temperatures = (TRIM_TEMPERATURE,) + HELD_TEMPERATURES
     headers = {temperature: records.header(corner, folder, temperature) for temperature in temperatures}
     found = {}

@@ -75,7 +75,7 @@ def network(frequency, s, name, z0=measure.REFERENCE_OHMS):
 
 def run(corner, folder, output):
     header, values = records.header(corner, folder)
-    cells = sweep.leaf_netlist(folder)
+    cells = sweep.leaf_netlist(folder, corner=corner)
     base = balance.deck(header, cells, values["vdd"], values["vddh"])
     with_port = base[:-1] + list(RXOUT_PORT) + [base[-1]]
     written = []

@@ -97,9 +97,26 @@ def test_coil_resistances_from_a_netlist(tmp_path):
     text = open(os.path.join(CASES, "core_coils.sp")).read()
     garbled = tmp_path / "garbled.sp"
     garbled.write_text(text.replace("2.31", "two"))
-    with pytest.raises(loss.LossError, match="rbal_loss"):
+    with pytest.raises(loss.LossError, match="'two'"):
         loss.coil_resistances(str(garbled))
     missing = tmp_path / "missing.sp"
     missing.write_text(text.replace("rtx_loss tx_loss vss 2.62\n", ""))
     with pytest.raises(loss.LossError, match="rtx_loss"):
         loss.coil_resistances(str(missing))
+
+
+def test_core_coils_read_inductance_and_coupling():
+    coils, coupling = loss.core_coils(os.path.join(CASES, "core_coils.sp"))
+    assert coils["ltx"] == pytest.approx((1.7e-9, 2.62))
+    assert coils["lprimary"] == pytest.approx((5e-9, 6.4))
+    assert coupling == pytest.approx(0.9)
+
+
+def test_spice_numbers():
+    assert loss.spice_number("1.5n") == pytest.approx(1.5e-9)
+    assert loss.spice_number("2.2MEG") == pytest.approx(2.2e6)
+    assert loss.spice_number("470f") == pytest.approx(4.7e-13)
+    assert loss.spice_number("-3e-2") == pytest.approx(-0.03)
+    for text in ("", "n", "1.5x", "{l_tx}"):
+        with pytest.raises(loss.LossError):
+            loss.spice_number(text)
