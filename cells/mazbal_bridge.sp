@@ -1,10 +1,12 @@
 .include mazbal_switch.sp
 
 .subckt mazbal_bridge tx ant bal c1g0 c1g1 c1g2 c1g3 c1b0 c1b1 c1b2 c1b3 c2g0 c2g1 c2g2 c2g3 c2b0 c2b1 c2b2 c2b3 vddh vss
-.param unit=10.34 fixed=19.61
+.param unit=10.34 fixed=23
 
 * unit mim 220 fF, two per leg give 79.5 fF on-minus-off with the switch below (set on the bank bench)
-* fixed mim fills a = 13 steps with the 15 off legs (11.3 fF each) and the wire load
+* a fixed mim of 17 um gives k 0.51 to 1.96 on the extracted bridge, but then the matched antenna at kcode 1
+* needs less than the balance network's floor; 23 um (k 0.60 to 1.66 at tt) keeps kcode 1 and 15 in range while the rx
+* noise figure at ss_hot, which rises about 0.12 dB per um, stays below 10 dB
 
 * c1 fixed part
 xc1f tx ant sky130_fd_pr__cap_mim_m3_1 w={fixed} l={fixed}

@@ -35,7 +35,7 @@ C_FEED_CAP = 67e3
 
 # carry and bench trims, drawn value and reason
 TRIMS = {
-    ("bridge", "fixed"): (19.61, "set on the bank bench with the wire load for 13 steps"),
+    ("bridge", "fixed"): (23.0, "the widest ratio whose k = 0.5 and 2 trims and rx noise figure hold at every corner"),
     ("rbank", "poly"): (45.0, "trimmed on the bank bench to the 94 us lsb"),
     ("rbank", 0): (3.0, "the narrow single finger loses step to its threshold shift"),
     ("rbank", 1): (4.6, "the narrow single finger loses step to its threshold shift"),
