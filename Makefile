@@ -4,7 +4,7 @@ GMID := build/gmid
 GDS := build/gds/mazbal_bridge.gds
 MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing layout extract picture test trim signoff range ranges junctions power wells calibration ratio band temperature plots touchstone datasheet ctrl ctrl-cosim linearity spectrum clean
+.PHONY: all headers sizing layout extract picture wiring loss test trim signoff range ranges junctions power wells calibration ratio band temperature plots touchstone datasheet ctrl ctrl-cosim linearity spectrum clean
 
 all: headers sizing layout extract
 
@@ -36,6 +36,15 @@ extract: $(MERGED)
 $(MERGED): $(GDS) layout/extract.py cells/mazbal_switch.sp signoff/mazbal_bridge.toml signoff/mazbal.limits.toml signoff/crossed/mazbal_crossed.toml
 	signoff extract signoff/mazbal_bridge.toml mazbal_bridge
 	$(PYTHON) layout/extract.py --out $@
+
+# each bank's series wiring resistance at n = 1, 8 and 15, and the c1 against c2 centroids, from the drawn shapes
+wiring:
+	$(PYTHON) layout/mazbal_bridge.py --gds build/wiring/mazbal_bridge.gds --wiring --centroid
+
+# the tx insertion loss at k = 1 split over the core's stages, tt and ff_cold
+loss:
+	$(PYTHON) tester/loss.py --corner tt
+	$(PYTHON) tester/loss.py --corner ff_cold
 
 # doc/mazbal_bridge.png is committed, drawn by the same script
 picture:

@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and the
 plan. Each finding below was shown by a concrete case and fixed in the plan before the circuits
 were drawn up. The last column names the test or run in this project that covers it. Entries
-DR9 and DR10 come from a second review of the plan, and DR11 to DR17 from a review of the first
-landed circuit, which read its netlists and drove the core at +10 dBm.
+DR9 and DR10 come from a second review of the plan, DR11 to DR17 from a review of the first
+landed circuit, which read its netlists and drove the core at +10 dBm, DR18 to DR22 from a review
+of the drawn bridge and the finished macro, DR23 to DR26 from a review of the revised plan, and
+DR27 from a trial of the confirming transient.
 
 .. list-table::
    :header-rows: 1
@@ -140,3 +142,80 @@ landed circuit, which read its netlists and drove the core at +10 dBm.
      - Areas of every strip; the banks bench drives through mazbal_driver; the detector is biased
        from the IREF mirror.
      - Sizing checks; banks bench; detector current at every corner.
+   * - DR18
+     - The bridge's switch columns hung up to 800 um below its MIM array on 1 um metal-3 lanes: 27
+       to 48 ohm a side, which the capacitance-only extraction never saw. Added by hand, they took
+       bank Q at n = 8 from 26.4 to 3.5 and Tx IL at k = 1 from 5.18 to 7.25 dB.
+     - serious
+     - Compact floorplan: each switch between its own unit columns, straps on metal 3 to 5, a
+       metal-5 TX plane. The layout script computes each bank's wiring resistance from its shapes
+       (0.10 to 0.16 ohm).
+     - ``python3 layout/mazbal_bridge.py --wiring``; ``tests/test_wiring.py`` (known answers, and
+       the resistances added to the extraction).
+   * - DR19
+     - The kit's MIM model has no bottom plate, and the balance banks carried 0.1 fF per unit. With
+       the plates the C floor rose from 0.377 to 0.94 pF and vswr_90 trimmed onto C 0.
+     - serious
+     - Every schematic MIM carries its plate on its drawn terminal. One MIM per bit group and side,
+       R-leg MIMs on cap_mim_m3_2 ahead of their polys, C LSB 11.3 fF, a 0.764 pF antenna trim
+       capacitor and L_TX 1.5 nH.
+     - ``tests/test_plates.py`` (Magic against the formula at three sizes, both metals); the
+       sizing check of every plate; banks bench; ``make ranges``; the sign-off rows.
+   * - DR20
+     - The bridge's a and b lanes alternated at 0.5 um, so 335 fF a bank coupled across the
+       switches, and the layout took 10.9 times its device area.
+     - serious
+     - Each leg's TX-side and far-side wiring on opposite sides of its switch with the guard ring
+       between them; 108,400 um2. The fixed MIM was chosen last (23 um, k 0.60 to 1.66): the full
+       ratio is out of reach with the locked rows, so ``bridge_parasitics`` stays pending.
+     - bankq's bridge_k_n2_1 and bridge_k_n2_15 at every corner; KCODE 1 and 15 trims; three
+       recorded attempts in the design notes.
+   * - DR21
+     - The bridge's well junctions were held at the kit's typical values at every corner, under a
+       pending reason that wrongly blamed signoff.
+     - serious
+     - A netlist per corner with the junctions at that corner's cj, VDDH and temperature, through
+       the ``netlist`` key.
+     - Every sign-off row at every corner; ``tests/test_extract.py`` against ngspice's own diode
+       capacitance.
+   * - DR22
+     - Sign-off took 34 min 49 s on 8 cores.
+     - minor
+     - No extraction per bench run, KLU for the trim, one AC point per code, fewer search reads, a
+       coarser detector sweep and a ramped Tx turn-on.
+     - ``.ci/run`` wall time, printed at its end.
+   * - DR23
+     - A fixed MIM sized for 0.5 to 2 before the balance network was re-ranged would need a trim
+       capacitor near 1.1 pF, about 6.45 dB of Tx IL.
+     - serious
+     - The fixed MIM chosen last, with the trim capacitor at 0.764 pF.
+     - il and nf at every corner; the attempts in the design notes.
+   * - DR24
+     - Series resistance costs bank Q by the square of its share of the bank current, so a per-leg
+       rule misses the shared lanes and via cuts.
+     - serious
+     - Each bank's current-weighted series resistance at n = 1, 8 and 15, every cut and lane
+       included.
+     - ``tests/test_wiring.py``: bank Q at least 20 at ss_hot and Tx IL within 0.05 dB with the
+       wiring added.
+   * - DR25
+     - The IL and NF budgets left out the antenna trim capacitor (about 0.09 dB and 0.13 dB per
+       100 fF).
+     - moderate
+     - Budgets restated; the Tx IL split by stage is recorded.
+     - il and nf at every corner; ``tester/loss.py``.
+   * - DR26
+     - A plate formula checked at one MIM size cannot tell area from fringe.
+     - moderate
+     - Area and fringe held separately.
+     - ``tests/test_plates.py``: Magic's extraction of isolated MIMs of 3.74, 10.34 and 30 um.
+   * - DR27
+     - The confirming transient's reading still moved at its 52 ns end (-1.09 mV, then -0.60 mV
+       at 150 ns).
+     - moderate
+     - The slow part was the step turn-on of the Tx, which rang the networks out of balance into a
+       detector excursion that settles with the 10.7 ns output time constant. The Tx now turns on
+       over 10 ns, and the transient runs on until the reading moves less than 25 uV in 10 ns, or
+       fails at 250 ns.
+     - The trim's printed transient reading and its length (tran_ns); ``tests/test_trim*``
+       settling cases.

@@ -380,7 +380,6 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
     for k, count in enumerate(counts):
         y0 = k * row_height
         diff_bottom, diff_top = y0 + 2.0, y0 + 2.0 + finger_width
-        centre = (diff_bottom + diff_top) / 2
         row_width = count * pitch + STRIP
         middle = []
         for device, outer, gate, x0 in (("m1", "a", "g1", 0.0), ("m2", "b", "g2", second)):

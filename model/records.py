@@ -8,7 +8,6 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
-import numpy as np  # noqa: E402
 
 from model import fit, run  # noqa: E402
 from tester import balance, measure  # noqa: E402

@@ -157,6 +157,7 @@ class Balance:
             "reads": result["reads"],
         }
 
+
 def supplies():
     values = {}
     for name in ("SIGNOFF_VDD", "SIGNOFF_VDDH"):

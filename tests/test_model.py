@@ -228,7 +228,7 @@ def spice_equivalent():
         f"cant ant 0 {p['cant_fixed']}", f"rant_s ant 0 {1 / p['gant_fixed']}",
         f"cbal bal 0 {p['cbal_fixed']}", f"rbal_s bal 0 {1 / p['gbal_fixed']}",
         f"cab ant bal {p['c_ant_bal']}", f"rab ant bal {1 / p['g_ant_bal']}",
-        "ltx tx txl 1.7n", "rtxl txl 0 2.62",
+        "ltx tx txl 1.5n", "rtxl txl 0 2.31",
         "lbal bal ball 1.5n", "rball ball bank 2.31",
         f"cbank bank 0 {c_bank}", f"rbank bank 0 {1 / g_bank}",
         "lp ant pl 5n", "rpl pl bal 6.4", "ls lna_in sl 5n", "rsl sl 0 6.4", "kb lp ls 0.9",

@@ -10,14 +10,14 @@ square-law detector at the LNA output reads the Tx leakage so that a production 
 the balance network.
 
 ```
-  TX (50 ohm) --+-- L_TX 1.7 nH shunt, Q 10
+  TX (50 ohm) --+-- L_TX 1.5 nH shunt, Q 10
                 |
         +-------+-------+                        mazbal_bridge
         C1 (4 bit)      C2 (4 bit)
         |               |
   ANT --+--- balun ----+-- BAL -- L_BAL 1.5 nH -- R bank (8 bit) || C bank (7 bit)
    |       1:1                                    mazbal_rbank      mazbal_cbank
-   |  C_ANT 0.3 pF (antenna trim capacitor, to VSS)
+   |  C_ANT 0.76 pF (antenna trim capacitor, to VSS)
   pad 250 fF, bond 0.8 nH, board 450 fF, antenna 50 ohm, VSWR <= 1.5
                  balun secondary -- mazbal_lna -- RXOUT -- mixer load
                                                     +----- mazbal_detector -- VDET, VDETREF
@@ -29,10 +29,13 @@ Asymmetric Data Networks", IEEE Transactions on Circuits and Systems I, 2018.
 
 ## Results
 
-Every figure below comes from simulation of the schematic blocks (transistors and kit passives, with estimated
-wire loads on the balance network) and of mazbal_bridge as drawn and extracted: Magic's capacitance extraction
-of `layout/mazbal_bridge.py`'s layout, with the fingers merged and the well junctions added back at the kit's
-typical values by `layout/extract.py` (`make wells` compares them with junctions that follow the corner). The supplies reach the die through 1 nH bond wires. The corners are tt (1.8 V,
+Every figure below comes from simulation of the schematic blocks (transistors and kit passives, every MIM with
+its bottom plate, and an estimated routing load on each bank node) and of mazbal_bridge as drawn and extracted:
+Magic's capacitance extraction of `layout/mazbal_bridge.py`'s layout, with the fingers merged and the well
+junctions added back by `layout/extract.py` at each corner's own junction capacitance, VDDH and temperature
+(`build/CORNER/mazbal_bridge.sp`). The bridge's wiring resistance, which a capacitance-only extraction leaves out,
+is computed from its drawn shapes (0.10 to 0.16 ohm a bank) and shown by `tests/test_wiring.py` to cost under
+0.05 dB of Tx IL. The supplies reach the die through 1 nH bond wires. The corners are tt (1.8 V,
 VDDH 3.3 V, 27 C), ss_hot, ff_cold and ss_cold, with resistors and capacitors at their high corner in ss and low
 in ff. Each figure is from the sign-off run of CI on a clean clone (`bash .ci/run`, report in
 build/signoff/mazbal/report.json), written into this table and the datasheet by `make datasheet`. Each corner's
@@ -85,15 +88,15 @@ balance network's residual compression leaves at +10 dBm (at most one R LSB and 
 ss_cold, and three R LSB and one C LSB at ss_hot, over the 28 nominal runs of the sign-off run). The confirming
 transient runs without device bypass, which had moved this figure by up to 8 dB at a deep null. The drawn
 bridge alone passes its own configuration, `signoff/mazbal_bridge.toml`: DRC in KLayout and Magic, LVS (166
-devices, 21 ports), and a bank Q at n = 8 of at least 20 at tt, ss_hot and ff_cold (25.5 worst); it measures
-218,000 um2. The noise figure is an estimate, because the kit's negative channel noise of every fully-on
+devices, 21 ports), and a bank Q at n = 8 of at least 20 at tt, ss_hot and ff_cold; it measures 108,400 um2. The noise figure is an estimate, because the kit's negative channel noise of every fully-on
 nfet_g5v0d10v5 is replaced by 4kT times its AC conductance.
 
-A 0.3 pF MIM from ANT to VSS (the antenna trim capacitor in mazbal_core) lifts every needed C code, so the whole
-k = 1 circle keeps at least 4 LSB to both rails and the matched antenna at KCODE 1 and 15 trims inside the C range at
-every corner (`make ranges`, doc/range_CORNER.csv); KCODE 1 keeps 2 LSB to the C rail at ss_cold. The rows still
-open are listed in `signoff/pending` with their figures: the balance network's floor, the drawn bridge's ratio range
-(0.6 to 1.7 against 0.5 to 2), and the bridge's well junctions, which the sign-off netlist holds at typical.
+A 0.764 pF MIM from ANT to VSS (the antenna trim capacitor in mazbal_core) lifts every needed C code above the
+plated balance network's floor, so the whole k = 1 circle and the matched antenna at KCODE 1 and 15 keep at least
+4 LSB to both rails at every corner (`make ranges`, doc/range_CORNER.csv), except KCODE 1 at ff_cold, with 3 LSB.
+The open items are listed in `signoff/pending` with their figures: the balance network's floor (0.477 pF against
+0.25 pF), the drawn bridge's ratio range (0.60 to 1.66 against 0.5 to 2), KCODE 1's C rail at ff_cold, and the
+common centroid of the bridge's b units and fixed MIMs.
 
 ## Sign-off
 
@@ -114,9 +117,7 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `bash .ci/run` runs what CI runs: install, build, tests, and `signoff run` on every configuration
-in `signoff/`. On an 8-core machine it took 32 min 36 s, above the 30 minutes it aims at. The trim bench's 108
-runs take about 174 core-minutes of the 212 (80 mismatch samples with the AC search and sweep, and 28 nominal runs
-with their +10 dBm transients).
+in `signoff/`, and prints its own wall time at the end. CI_TIME_SENTENCE
 
 ## Layout of the repository
 
@@ -155,9 +156,12 @@ C LSB. A +/-4-LSB AC sweep then gives the best code for the trim rows.
 At +10 dBm the balance network still compresses slightly. The tester therefore measures the leakage
 shift in a transient at the AC-trimmed code, adds it to its reads in a last polish, and runs the
 confirming transient at the polished code. The bench prints the polish's move, the shift, and the
-AC-mapped and transient readings with their difference. The transient is 52 ns long: five times the
-slowest settling time constant (the 8 ns source-drain feeds of the banks; the detector filter is
-5 ns) plus 20 cycles to measure. In the sign-off run it runs on the nominal run of every corner,
+AC-mapped and transient readings with their difference. The Tx turns on as a raised cosine over 10 ns,
+and the transient is at least 62 ns long: the turn-on, five times the banks' 8.5 ns source-drain settling and
+20 cycles to measure. It then runs on in 10 ns steps until VDET - VDETREF moves less than 25 uV in the last
+10 ns, because the detector's output settles with about 10.7 ns, and fails at 250 ns. The search, the
+sweep and the polish share one AC run per code, and the trim prints its read count and seconds. In the
+sign-off run the transient runs on the nominal run of every corner,
 antenna case and bridge ratio (`TRIM_CONFIRM=nominal`); the mismatch samples run the search and the
 AC sweep.
 
@@ -180,11 +184,11 @@ products under `build/ctrl_flow`. Design notes, section Code register, gives its
 | Worst hold slack, slow and fast, 5 % derate | 0.247 ns | at least 0 | ctrl_flow |
 | Die and core area | 4,900 and 3,363 um2 | | ctrl_flow |
 | Cells, without fill and taps | 109 | | ctrl_flow |
-| Time until the isolation holds 45 dB after a code load, tt, matched antenna, +10 dBm | 46.4 ns | reported | ctrl_cosim |
 
-These figures are from `signoff sim signoff/mazbal.toml` on ctrl_tb, ctrl_flow and ctrl_cosim (tt, schematic blocks
-with the extracted bridge), not from a whole sign-off run. `make ctrl-cosim` runs the last one, in which the register
-runs in Icarus inside ngspice beside the core.
+These figures are from `signoff sim signoff/mazbal.toml` on ctrl_tb and ctrl_flow, not from a whole sign-off run.
+The time until the isolation holds 45 dB after the register loads the trimmed code (ctrl_cosim, in which the
+register runs in Icarus inside ngspice beside the core) is the ctrl_settle row of the results table above, from the
+sign-off run; `make ctrl-cosim` runs it alone.
 
 ## Records
 
@@ -199,10 +203,14 @@ model.
 | `make junctions` | `doc/junctions.csv` | Every switch's most forward junction and peak gate, drain and source voltages at +10 dBm, k = 2 matched and k = 1 vswr_0, at ss_hot and ff_cold |
 | `make ratio` | `doc/ratio_tt.csv` | Balance codes, Tx insertion loss and Rx noise figure (estimate) at every KCODE, matched antenna, tt |
 | `make band` | `doc/band_tt.csv` | Isolation over 2.40 to 2.50 GHz at the trimmed codes of the five antenna cases, tt |
-| `make wells` | `doc/wells_CORNER.csv` | Balance codes and isolation of seven cases with the bridge's well junctions at typical (the sign-off netlist) and following the corner, at every corner |
+| `make wells` | `doc/wells_CORNER.csv` | Balance codes and isolation of seven cases with the bridge's well junctions at typical and at the corner (the sign-off netlist), at every corner |
 | `make temperature` | `doc/temperature.csv` | Isolation at k = 1 with the codes trimmed at 27 C held from -40 to 85 C, and after a new trim at each temperature, tt process and supplies |
 | `make linearity` | `doc/linearity_tt.csv` | From the model fitted at tt: IIP3, isolation and the third-order product at RXOUT against Tx level, at k = 0.5, 1 and 2 |
 | `make spectrum` | `doc/spectrum_tt.csv` | From the model fitted at tt: antenna and RXOUT lines from 2.40 to 2.50 GHz for two tones at +10 dBm, k = 1 |
+
+`make wiring` prints the bridge's series wiring resistance of each bank at n = 1, 8 and 15 and the centroids of C1
+against C2, from the drawn shapes. `make loss` prints the Tx insertion loss at k = 1 split over L_TX, the bridge,
+the balance network, the balun and the package, at tt and ff_cold (design notes, Tx insertion loss split).
 
 `make plots` draws the datasheet's plots (`doc/*.png`) from these records. `make datasheet` fills the
 results, area, code and record tables of `doc/datasheet.md` from a sign-off run's report

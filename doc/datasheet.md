@@ -14,23 +14,25 @@ square-law detector on RXOUT reads the Tx leakage, so a production tester can tr
 through the code pins.
 
 ```
-  TX (50 ohm) --+-- L_TX 1.7 nH shunt, Q 10
+  TX (50 ohm) --+-- L_TX 1.5 nH shunt, Q 10
                 |
         +-------+-------+                        mazbal_bridge (drawn)
         C1 (4 bit)      C2 (4 bit)
         |               |
   ANT --+--- balun ----+-- BAL -- L_BAL 1.5 nH -- R bank (8 bit) || C bank (7 bit)
    |       1:1                                    mazbal_rbank      mazbal_cbank
-   |  C_ANT 0.3 pF (antenna trim capacitor, to VSS)
+   |  C_ANT 0.76 pF (antenna trim capacitor, to VSS)
   pad 250 fF, bond 0.8 nH, board 450 fF, antenna 50 ohm, VSWR <= 1.5
                  balun secondary -- mazbal_lna -- RXOUT -- mixer load
                                                     +----- mazbal_detector -- VDET, VDETREF
   KCODE, RCODE, CCODE -- mazbal_ctrl -- 23 bank bits -- mazbal_driver (x23, to VDDH) -- switches
 ```
 
-A 0.3 pF MIM from ANT to VSS, the antenna trim capacitor, lifts the balance codes that every antenna
-and bridge ratio needs above the balance network's capacitance floor. The bridge banks are drawn and extracted. The balance network, LNA, detector and drivers are schematic
-cells with estimated wire loads, and the inductors and balun are lumped models with Q 10 and 0.8 dB loss.
+A 0.764 pF MIM from ANT to VSS, the antenna trim capacitor, lifts the balance codes that every antenna
+and bridge ratio needs above the balance network's capacitance floor. The bridge banks are drawn and extracted,
+with their well junctions at each corner's own value. The balance network, LNA, detector and drivers are schematic
+cells in which every MIM carries its bottom plate, and the inductors and balun are lumped models with Q 10 and
+0.8 dB loss.
 
 ## Pins
 
@@ -155,9 +157,10 @@ source behind 50 ohm.
    +10 dBm, add the shift to the reads, and repeat the neighbourhood polish.
 7. Confirm the final code at +10 dBm and store it.
 
-The banks' bias feeds settle with an 8 ns time constant and the detector filter with 5 ns, so a read
-must wait at least 40 ns after the codes change. The confirming transient of the trim bench is 52 ns long
-and measures over its last 20 RF cycles.
+The banks' bias feeds settle with an 8 ns time constant and the detector output with about 10.7 ns, so a read
+must wait at least 55 ns after the codes change. The confirming transient of the trim bench turns the Tx on over
+10 ns, runs at least 62 ns and on until VDET - VDETREF moves less than 25 uV in 10 ns, and measures over its last
+20 RF cycles.
 
 A part trimmed at one temperature keeps its code only over a limited range. The table below gives the
 isolation at k = 1 with the codes found at 27 C, held at other temperatures, and in parentheses the isolation
@@ -253,7 +256,7 @@ extracted bridge.
 ### Isolation against Tx level
 
 The plot shows the isolation at the AC-trimmed code against the Tx level at the antenna, for the matched
-antenna at k = 1, as the AC figure and from a 52 ns transient at each level (`make power`, tester/level.py,
+antenna at k = 1, as the AC figure and from a transient at each level (`make power`, tester/level.py,
 doc/level_CORNER.csv). Note that the -10 dBm transient is not a linearity reference at these isolation
 figures, because its LNA gain departs from the AC figure, so the comparison holds from 0 dBm up.
 
@@ -321,8 +324,8 @@ balance code is found before the third port is added, with RXOUT loaded by the m
 ## Open items
 
 The rows that the results table marks as pending are listed with their figures in signoff/pending. The balance
-network's capacitance floor is above the plan's 0.25 pF, and the antenna trim capacitor on ANT makes up for it. The
-drawn bridge's ratio range is 0.6 to 1.7 against the design's 0.5 to 2. The matched antenna at KCODE 1 keeps only
-2 LSB to the C rail at ss_cold. The drawn bridge's well junctions are simulated at their typical value in every
-corner of the sign-off run, and `make wells` (doc/wells_CORNER.csv) shows that junctions following the corner move
-one k = 1 code by one LSB.
+network's capacitance floor (0.477 pF with its bottom plates) is above the plan's 0.25 pF, and the antenna trim
+capacitor on ANT makes up for it. The drawn bridge's ratio range is 0.60 to 1.66 against the design's 0.5 to 2,
+because a wider ratio would push KCODE 1 below the C floor, KCODE 15 below the R floor at ss_hot, or the Rx noise
+figure at ss_hot above 10 dB. The matched antenna at KCODE 1 keeps only 3 LSB to the C rail at ff_cold. The bridge's
+b units and fixed MIMs are mirrored between C1 and C2 rather than common-centroid.

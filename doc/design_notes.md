@@ -1232,6 +1232,9 @@ landed bridge gave 58.76 dB). The fixed MIM stays at 19.61 um. With 22.4 um (scr
 (34.3 dB), so the load at BAL and the balance network's floor, not the ratio alone, keep KCODE 1 out of the C range.
 The MIM is to be sized last, on the re-ranged balance network.
 
+The fixed MIM was then chosen on the re-ranged balance network (Full bridge ratio against the locked rows, below)
+and is 23 um.
+
 ### Planted fault
 
 The planted fault skips the first slot that each bit takes in the unit columns, so the last unit of every group is
@@ -1587,3 +1590,75 @@ ranges`, all four corners) keeps the k = 1 codes within a code or two of the tab
 at KCODE 1 on C 0 at every corner (32.7 to 56.4 dB) and at KCODE 15 on R 0 at ss_hot (47.8 dB). The wider ratio asks
 for more trim capacitance at k = 0.5 and less at k = 2, so the bridge's fixed MIM and the trim capacitor have to be
 chosen together on that bridge.
+
+## Full bridge ratio against the locked rows
+
+Symptom: with the compact bridge and the plated balance network in place (fixed MIM 19.61 um, antenna trim capacitor
+19.4 um or 0.764 pF), the bridge spans k 0.551 to 1.812 at tt, and the matched antenna at KCODE 1 trims onto C 0 with
+39.1 dB (`signoff sim signoff/mazbal.toml trim --corner tt --at antenna=match --at kcode=1 --samples 0`).
+
+Cause: balance asks the load at BAL to be k times the load at ANT. At k = 0.55 the balance network must then present
+less capacitance than its own floor (0.477 pF at tt) plus the bridge's BAL load (144 fF). Three levers move the need:
+the antenna trim capacitor (about 2.8 C LSB at KCODE 1 and 5 to 7 R LSB fewer at every code per 100 fF, +0.09 dB of
+Tx IL and +0.13 dB of Rx NF), the fixed MIM (about 1.9 C LSB at KCODE 1 and 1.7 R LSB at KCODE 15 per um, Tx IL
+0.05 dB lower and Rx NF at ss_hot 0.12 dB higher per um) and the bridge's source-drain and gate feeds. KCODE 15 at
+ss_hot is held by the R floor, KCODE 1 at ff_cold by the C floor, and the Rx NF at ss_hot by its 10 dB limit.
+
+Attempts, each the AC balance search of `tester/balance.py` on the extracted bridge with the schematic blocks (scratch
+copies of the core and of the per-corner bridge netlist, codes as R, C and Tx IL at the searched code):
+
+| Attempt | Ratio at tt | KCODE 1 (tt) | KCODE 15 | Tx IL at k = 1, tt | Result |
+|---|---|---|---|---|---|
+| 1: fixed 19.61 um, trim capacitor 22 um (about 1.0 pF) | 0.551 to 1.812 | C 5, 55.7 dB | R 7 | 6.01 dB | Tx IL fails |
+| 2: as 1, with the bridge's source-drain and gate feeds three times as long | 0.551 to 1.812 | C 5, 54.5 dB | R 6 | 5.73 dB | Tx IL about 5.85 dB at ff_cold (estimate), below the 0.2 dB margin |
+| 3: fixed 17 um, trim capacitor 24 um (about 1.17 pF), feeds three times as long | 0.509 to 1.965 | C 5, 60.1 dB | R 0, 33.8 dB | 6.20 dB | Tx IL and KCODE 15 fail |
+
+The ratio of attempt 3 is `signoff sim signoff/mazbal.toml bankq --corner tt` on the redrawn bridge. The feeds were
+lengthened in the netlist only, and the longest feed time constant would then be about 25 ns, which the confirming
+transient would have to run five times. Drawn at twice the length, the feeds took the bridge from 108,600 to
+120,000 um2 and moved the Rx NF at ss_hot by 0.02 dB only, so they were not kept.
+
+Kept: the fixed MIM sets the widest ratio that holds every locked row. Trials at 22.4, 23 and 24 um (trim
+capacitor 19.4 um). The codes at 22.4 and 24 um come from searches with the bridge feeds twice as long, which moved
+no code at tt:
+
+| Fixed MIM | Ratio at tt | KCODE 1 at ff_cold | KCODE 15 at ss_hot | Rx NF at ss_hot | Tx IL at k = 1, tt |
+|---|---|---|---|---|---|
+| 22.4 um | 0.595 to 1.677 | C 2 | R 3 | | 5.58 dB |
+| 23 um | 0.603 to 1.656 | C 3, 54.9 dB | R 5, 69.6 dB | 9.84 dB | 5.55 dB |
+| 24 um | 0.617 to 1.617 | C 5 | R 8 | 9.99 dB | 5.50 dB |
+
+23 um keeps 0.16 dB of NF and 0.31 dB of Tx IL (5.69 dB at ss_hot) to their limits, and every case of `make ranges`
+keeps 4 LSB to both rails except the matched antenna at KCODE 1 at ff_cold, with 3 LSB (`signoff/pending`,
+kcode1_c_rail). The NF and IL figures are `signoff sim signoff/mazbal.toml nf` and `il` at each corner on the
+per-corner bridge netlists. The ratio stays pending as bridge_parasitics. A part of the antenna trim capacitor
+switched by a decode of KCODE would add capacitance at ANT only where k is low and open the window, but it changes
+the code register, the core and the model, and was not built.
+
+## Tx insertion loss split
+
+`python3 tester/loss.py --corner CORNER` searches the k = 1 balance code of the matched antenna and splits the
+available Tx power into what each stage dissipates, from the branch currents of the lumped coils and the node
+voltages of the same AC run. Each stage's part in dB is taken in the order the Tx power meets it, so the parts add up
+to the Tx IL. The bridge's part is what the TX node sends into it less what reaches ANT and BAL. Schematic blocks
+with the extracted bridge, final design:
+
+| Stage | Share of the available power, tt | Part of the IL, tt | Part of the IL, ff_cold | Plan |
+|---|---|---|---|---|
+| mismatch at TX | 5.1 % | 0.23 dB | 0.07 dB | 0.1 dB |
+| L_TX, 1.5 nH at Q 10 | 20.9 % | 1.08 dB | 1.10 dB | 0.47 dB |
+| bridge | 18.1 % | 1.22 dB | 1.36 dB | 0.1 dB |
+| L_BAL | 2.4 % | 0.19 dB | 0.18 dB | |
+| balance banks | 25.6 % | 2.83 dB | 2.83 dB | 3.0 dB (split) |
+| package (bond wire without loss in the bench) | 0 | 0 | 0 | 0.12 dB |
+| antenna, Tx IL | 27.9 % | 5.55 dB | 5.54 dB | 3.8 dB |
+
+The split and the mismatch are as planned. The plan's 3.8 dB misses 1.7 dB in two places. L_TX costs 0.6 dB more,
+because the parasitics at TX (the switch wells and the TX plane, 247 fF in the compact extraction) and the antenna
+trim capacitor pull it from 2.85 nH down to 1.5 nH, and a shunt coil of fixed Q dissipates in inverse proportion to
+its inductance. The bridge costs 1.1 dB more than its bank Q alone, because every switch hangs its res_high_po
+source-drain, gate, body and deep n-well feeds from nodes that swing with TX, ANT or BAL. On the landed bridge at tt,
+lengthening each kind of feed tenfold in the extracted netlist took the bridge's part from 1.06 dB to 0.71 dB
+(source-drain), 0.91 dB (gate), 0.92 dB (body) and 1.01 dB (deep n-well), so the feeds account for about 0.65 dB and
+the on channels and well junctions for the rest. The feeds settle in 5 ns for the bridge's code changes; slower feeds
+would cost confirming-transient time and area (above).
