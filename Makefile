@@ -4,7 +4,7 @@ GMID := build/gmid
 GDS := build/gds/mazbal_bridge.gds
 MERGED := build/extracted/mazbal_bridge.merged.spice
 
-.PHONY: all headers sizing layout extract picture wiring loss test trim signoff range ranges junctions power wells calibration ratio band temperature plots touchstone datasheet ctrl ctrl-cosim linearity spectrum clean
+.PHONY: all headers sizing layout extract picture wiring loss confirm test trim signoff range ranges junctions power wells calibration ratio band temperature plots touchstone datasheet ctrl ctrl-cosim linearity spectrum clean
 
 all: headers sizing layout extract
 
@@ -77,6 +77,16 @@ power:
 
 level-%:
 	$(PYTHON) tester/level.py --corner $*
+
+# the matched trim at k = 1, nominal and two mismatch samples, each with its +10 dbm confirming transient, at every
+# corner; the sign-off run confirms its nominal runs only, to fit its time
+confirm:
+	mkdir -p build/confirm
+	sed 's/TRIM_CONFIRM=nominal /TRIM_CONFIRM=always /' $(CONFIG) > build/confirm/mazbal.toml
+	$(MAKE) -j4 confirm-tt confirm-ss_hot confirm-ff_cold confirm-ss_cold
+
+confirm-%:
+	signoff sim build/confirm/mazbal.toml trim --corner $* --at antenna=match --at kcode=8 --samples 2 -j 1 --out build/confirm/$*
 
 # junction bias and device stress of every switch at +10 dBm, recorded in doc/junctions.csv
 junctions:

@@ -1662,3 +1662,20 @@ lengthening each kind of feed tenfold in the extracted netlist took the bridge's
 (source-drain), 0.91 dB (gate), 0.92 dB (body) and 1.01 dB (deep n-well), so the feeds account for about 0.65 dB and
 the on channels and well junctions for the rest. The feeds settle in 5 ns for the bridge's code changes; slower feeds
 would cost confirming-transient time and area (above).
+
+## Switch junctions with the plated banks
+
+Symptom: on the final design `make junctions` (doc/junctions.csv) flags ten on switches at ss_hot, against the
+printout's own 0.3 V limit: at k = 2 matched one R switch (0.322 V) and five C switches (0.320 to 0.403 V, the most
+forward cbank.xs1 at its a node), and at k = 1 vswr_0 four C switches (0.309 to 0.367 V). Before the plates the
+most forward junction was 0.325 V.
+
+Cause: the larger antenna trim capacitor and the narrower bridge ratio raise the Tx source amplitude for +10 dBm at
+the antenna (4.76 V at ss_hot, k = 2) and move the C codes up, so the on C legs carry more of the swing at BAL, and
+their small switches (bits 0 and 1) see it most.
+
+Fix: none yet. A junction 0.4 V forward for part of each cycle at 85 C passes a current far below the switch's feeds,
+and no gate or drain voltage reaches its rating, but the margin that the 0.3 V limit meant to keep is gone at
+ss_hot. The confirming transients show no isolation cost: KCODE 15 at ss_hot holds 60.1 dB at +10 dBm after its
+polish (`signoff sim signoff/mazbal.toml trim --corner ss_hot --at antenna=match --at kcode=15 --samples 0`), though
+the polish moved R by 4 LSB to R 1.
