@@ -718,6 +718,26 @@ the extracted bridge.
 | trim matched k = 0.5, AC | 32.5 dB (C 0) | 34.2 dB (C 0) | 28.3 dB (C 0) |
 | nf, k = 1 / gain at k = 2 | 7.62 / 1.06 dB | 7.71 / 0.93 dB | 6.09 / 1.05 dB |
 
+On the final design (plated banks, compact bridge with a 23 um fixed MIM, 0.764 pF antenna trim capacitor, L_TX
+1.5 nH) the same benches were run again, each with `signoff sim signoff/crossed/mazbal_crossed.toml BENCH --corner
+CORNER`:
+
+| Bench | ff_hot_low | ss_hot_rc_low | ff_cold_rc_high |
+|---|---|---|---|
+| stab, mu_min | 1.298 | 1.299 | 1.298 |
+| power, supply | 8.33 mW | 7.15 mW | 9.60 mW |
+| banks, G floor / C floor | 2.34 mS / 0.460 pF | 2.65 mS / 0.489 pF | 2.35 mS / 0.464 pF |
+| bankq, C1 Q at n = 8, k at n2 = 1 and 15 | 27.6, 0.602 to 1.659 | 25.9, 0.622 to 1.604 | 33.6, 0.586 to 1.705 |
+| il, k = 1 / gain at k = 0.5 | 5.43 / 1.04 dB | 5.75 / 0.97 dB | 5.37 / 1.11 dB |
+| trim matched k = 1, AC / +10 dBm | 60.0 / 55.6 dB | 58.9 / 65.8 dB | 50.9 / 53.0 dB |
+| trim matched KCODE 1, AC / +10 dBm, C rail | 59.6 / 55.0 dB, 8 LSB | 57.3 / 54.6 dB, 4 LSB | 52.5 / 57.2 dB, 7 LSB |
+| trim matched KCODE 15, AC / +10 dBm, R rail | 55.8 / 54.2 dB, 20 LSB | 64.5 / 61.2 dB, 28 LSB | 52.8 / 55.2 dB, 23 LSB |
+| nf, k = 1 / gain at k = 2 | 8.93 / 0.94 dB | 8.88 / 0.83 dB | 7.49 / 0.95 dB |
+
+Every locked row that these benches measure holds at the crossings, and KCODE 1 and 15 now trim inside the range.
+
+The earlier figures, on the design before the plates and the compact bridge, were:
+
 Every block works at the crossings, and every locked row that their benches measure holds. The matched antenna at
 k = 0.5 sits on C code 0 as at the locked corners (listed in `signoff/pending`). The nf estimate first stopped at
 ff_cold_rc_high and, in the sign-off run, at the locked ff_cold corner (next section); the figures above are after
@@ -1679,3 +1699,18 @@ and no gate or drain voltage reaches its rating, but the margin that the 0.3 V l
 ss_hot. The confirming transients show no isolation cost: KCODE 15 at ss_hot holds 60.1 dB at +10 dBm after its
 polish (`signoff sim signoff/mazbal.toml trim --corner ss_hot --at antenna=match --at kcode=15 --samples 0`), though
 the polish moved R by 4 LSB to R 1.
+
+## Confirming transient of the mismatch samples
+
+The sign-off run confirms the nominal runs only, to fit its time, so `make confirm` runs the matched trim at k = 1
+with two mismatch samples at every corner, each with its own +10 dBm confirming transient (`signoff sim` on a copy of
+`signoff/mazbal.toml` in build/confirm with TRIM_CONFIRM=always, schematic blocks with the extracted bridge):
+
+| Corner | Nominal, AC / +10 dBm | Samples, AC | Samples, +10 dBm | Transient length |
+|---|---|---|---|---|
+| tt | 56.7 / 52.4 dB | 54.7 to 56.6 dB | 52.6 to 54.5 dB | 62 to 72 ns |
+| ss_hot | 53.1 / 60.1 dB | 53.2 to 53.6 dB | 59.6 to 60.3 dB | 82 ns |
+| ff_cold | 57.5 / 53.3 dB | 54.0 to 57.3 dB | 53.5 to 53.7 dB | 72 ns |
+| ss_cold | 60.4 / 53.3 dB | 57.0 to 60.1 dB | 53.0 to 53.1 dB | 92 ns |
+
+The samples' detector offsets span -68.7 to 52.6 mV. Every sample holds at least 52.6 dB at +10 dBm.
