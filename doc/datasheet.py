@@ -169,6 +169,22 @@ def status_text(row, items, notes, has_values):
     return "not run" if not has_values else "reported"
 
 
+def included_extractions(text):
+    """Cells that a run's cells.spice includes from a configured netlist written from Magic's extraction."""
+    found = []
+    for path in re.findall(r'^\.include\s+"?([^"\s]+)"?', text, re.MULTILINE | re.IGNORECASE):
+        try:
+            with open(path) as handle:
+                first = handle.readline()
+        except OSError as error:
+            raise DatasheetError(f"cannot read the included netlist {path}: {error}") from None
+        match = re.match(r"\*\s*(\S+), Magic's extraction", first)
+        if not match:
+            raise DatasheetError(f"{path} is included as a cell netlist but does not say it is an extraction")
+        found.append(match.group(1))
+    return found
+
+
 def bench_source(folder, figure):
     """Schematic, or schematic with the cells that the run took from an extraction, read from its cells.spice."""
     bench = figure.split(".")[0]
@@ -182,7 +198,9 @@ def bench_source(folder, figure):
         path = os.path.join(base, run, "cells.spice")
         if os.path.isfile(path):
             with open(path) as handle:
-                extracted = re.findall(r"^\*\s*(\S+), extracted by the project", handle.read(), re.MULTILINE)
+                text = handle.read()
+            extracted = re.findall(r"^\*\s*(\S+), extracted by the project", text, re.MULTILINE)
+            extracted += included_extractions(text)
             if extracted:
                 return "schematic, " + ", ".join(name.replace("mazbal_", "") for name in extracted) + " extracted"
             return "schematic"

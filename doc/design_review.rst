@@ -166,7 +166,7 @@ DR27 from a trial of the confirming transient.
        switches, and the layout took 10.9 times its device area.
      - serious
      - Each leg's TX-side and far-side wiring on opposite sides of its switch with the guard ring
-       between them; 108,400 um2. The fixed MIM was chosen last (23 um, k 0.60 to 1.66): the full
+       between them; 108,378 um2. The fixed MIM was chosen last (23 um, k 0.60 to 1.66): the full
        ratio is out of reach with the locked rows, so ``bridge_parasitics`` stays pending.
      - bankq's bridge_k_n2_1 and bridge_k_n2_15 at every corner; KCODE 1 and 15 trims; three
        recorded attempts in the design notes.
@@ -217,5 +217,5 @@ DR27 from a trial of the confirming transient.
        detector excursion that settles with the 10.7 ns output time constant. The Tx now turns on
        over 10 ns, and the transient runs on until the reading moves less than 25 uV in 10 ns, or
        fails at 250 ns.
-     - The trim's printed transient reading and its length (tran_ns); ``tests/test_trim*``
-       settling cases.
+     - The trim's printed transient reading and its length (tran_ns); the settling cases of
+       ``tests/test_reading.py`` and ``tests/test_measure.py``.

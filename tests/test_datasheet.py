@@ -105,6 +105,29 @@ def test_schematic_source_without_extraction(tmp_path):
     assert table_rows(lines)["Isolation (dB)"][8] == "schematic"
 
 
+def test_included_corner_netlist_counts_as_extracted(tmp_path):
+    netlist = tmp_path / "mazbal_bridge.sp"
+    netlist.write_text("* mazbal_bridge, Magic's extraction with merged fingers\n.subckt mazbal_bridge a b\n.ends\n")
+    report = write_report(tmp_path / "run", [("iso", "tt", 50.0), ("loss", "tt", 5.0)],
+                          cells=f'* plain\n.include "{netlist}"\n')
+    lines, _ = datasheet.results_table(report, write_config(tmp_path))
+    assert table_rows(lines)["Isolation (dB)"][8] == "schematic, bridge extracted"
+
+
+@pytest.mark.parametrize("first_line, message", [
+    ("* mazbal_bridge, hand-written\n", "does not say"),
+    (None, "cannot read"),
+])
+def test_included_netlist_that_is_no_extraction_fails(tmp_path, first_line, message):
+    netlist = tmp_path / "mazbal_bridge.sp"
+    if first_line is not None:
+        netlist.write_text(first_line + ".subckt mazbal_bridge a b\n.ends\n")
+    report = write_report(tmp_path / "run", [("iso", "tt", 50.0), ("loss", "tt", 5.0)],
+                          cells=f'* plain\n.include "{netlist}"\n')
+    with pytest.raises(datasheet.DatasheetError, match=message):
+        datasheet.results_table(report, write_config(tmp_path))
+
+
 @pytest.mark.parametrize("values, message", [
     ([("iso", "tt", "abc")], "not a number"),
     ([("iso", "tt", "nan")], "nan"),

@@ -43,53 +43,54 @@ column gives the worst over the antenna cases and mismatch samples that the row 
 (`doc/datasheet.md`) holds the pins, code map, trim procedure, area and plots.
 
 <!-- begin results: written by doc/datasheet.py, do not edit -->
-Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9613576).
+Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 1385f12).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Tx-to-Rx isolation at k=1 after trim, bridge extracted (dB) | 49.40 | 52.36 | 50.48 | 49.55 | tt antenna=vswr_0 sample 1 | at least 45 dB | met | schematic, bridge extracted |
-| Trimmed R code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 1 | ss_cold antenna=vswr_0 sample 3 | at most 1 LSB | met | schematic, bridge extracted |
+| Tx-to-Rx isolation at k=1 after trim, bridge extracted (dB) | 52.00 | 47.10 | 51.62 | 52.08 | ss_hot antenna=vswr_0 sample 4 | at least 45 dB | met | schematic, bridge extracted |
+| Trimmed R code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 0 | tt antenna=match sample 1 | at most 1 LSB | met | schematic, bridge extracted |
 | Trimmed C code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 0 | tt antenna=match sample 1 | at most 1 LSB | met | schematic, bridge extracted |
-| Tx insertion loss at k=1, bridge extracted (dB) | 5.178 | 5.138 | 5.275 | 5.140 | ff_cold | at most 6 dB | met | schematic, bridge extracted |
-| Cascaded Rx noise figure at k=1, from .noise with the mixer-gate load (dB) | 7.384 | 8.699 | 5.879 | 6.898 | ss_hot | at most 10 dB | met | schematic, bridge extracted |
-| Tx insertion loss at k=0.5 below its value at k=1 (dB) | 1.028 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
-| Rx noise figure at k=2 below its value at k=1 (dB) | 0.9784 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Tx insertion loss at k=1, bridge extracted (dB) | 5.546 | 5.689 | 5.541 | 5.677 | ss_hot | at most 6 dB | met | schematic, bridge extracted |
+| Cascaded Rx noise figure at k=1, from .noise with the mixer-gate load (dB) | 8.332 | 9.838 | 6.613 | 7.967 | ss_hot | at most 10 dB | met | schematic, bridge extracted |
+| Tx insertion loss at k=0.5 below its value at k=1 (dB) | 1.043 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Rx noise figure at k=2 below its value at k=1 (dB) | 0.8986 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
 | Supply power from VDD and VDDH, Tx off (mW) | 7.909 |  |  |  | tt | at most 16 mW | met | schematic, bridge extracted |
-| Isolation in the confirming transient at +10 dBm, typical (dB) | 61.95 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
-| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 49.75 | 56.46 | 49.96 | 50.49 | tt antenna=vswr_0 | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, typical (dB) | 52.39 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 52.39 | 58.07 | 53.07 | 53.31 | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
 | LNA stability factor mu, 0.1 to 20 GHz | 1.299 | 1.300 | 1.297 | 1.299 | ff_cold | at least 1 | met | schematic |
-| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) | 0.05287 | 0.04537 | 0.06308 | 0.05437 | ff_cold | at most 0.3 dB | met | model against schematic |
+| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) | 0.04897 | 0.05259 | 0.04994 | 0.05693 | ss_cold | at most 0.3 dB | met | model against schematic |
 | Control logic self-checking bench, failures | 0 |  |  |  | tt | at most 0 | met | RTL in Icarus |
 | Control logic outputs unknown after reset in Icarus | 0 |  |  |  | tt | at most 0 | met | RTL in Icarus |
 | Control logic routing violations after detailed route | 0 |  |  |  | tt | at most 0 | met | OpenROAD flow |
 | Control logic worst setup slack, slow and fast with 5% derate (ns) | 1.639 |  |  |  | tt | at least 0 ns | met | OpenROAD flow |
 | Control logic worst hold slack, slow and fast with 5% derate (ns) | 0.2471 |  |  |  | tt | at least 0 ns | met | OpenROAD flow |
-| Tx-to-antenna IIP3, from the model (dBm) | 58.38 | 51.24 | 56.39 | 56.20 | ss_hot | at least 40 dBm (stretch) | met | model |
-| Isolation across 2.44 to 2.46 GHz, matched antenna (dB) | 56.62 | 53.70 | 53.51 | 48.21 | ss_cold antenna=match | at least 40 dB (stretch) | met | schematic, bridge extracted |
-| Detector offset before trim (mV) | -50.10 to 69.70 | -51.70 to 72.10 | -54.70 to 83.90 | -51.10 to 76.30 |  | reported (stretch) | reported | schematic, bridge extracted |
-| R bank node conductance with every leg off (mS) | 4.373 |  |  |  | tt | at most 5 mS (project) | met | schematic |
-| R bank node conductance with every leg on (mS) | 35.91 |  |  |  | tt | at least 29 mS (project) | met | schematic |
-| Balance node capacitance with every leg off (pF) | 0.3772 |  |  |  | tt | at most 0.25 pF (project) | missed, pending | schematic |
-| Balance node capacitance with every leg on (pF) | 2.144 |  |  |  | tt | at least 1.85 pF (project) | met | schematic |
-| Isolation after trim at k = 0.5 (KCODE 1), matched antenna (dB) | 58.76 | 56.42 | 56.79 | 56.06 | ss_cold antenna=match kcode=1 | at least 45 dB (project) | met | schematic, bridge extracted |
-| Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 55.66 | 56.27 | 60.70 | 54.58 | ss_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
-| Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 22 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
-| Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 16 |  |  |  | tt antenna=vswr_90 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
-| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) | 34.89 |  |  |  |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 26.73 | 27.28 | 25.01 | 27.38 |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 26.45 | 23.33 | 27.33 | 27.76 |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 23.86 | 19.48 | 26.60 | 25.06 |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge ratio C2/C1 of the series path at n2 = 1 (KCODE 1) | 0.5973 | 0.5851 | 0.6113 | 0.5830 |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge ratio C2/C1 of the series path at n2 = 15 (KCODE 15) | 1.693 | 1.727 | 1.656 | 1.733 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Tx-to-antenna IIP3, from the model (dBm) | 53.68 | 48.68 | 53.44 | 52.18 | ss_hot | at least 40 dBm (stretch) | met | model |
+| Isolation across 2.44 to 2.46 GHz, matched antenna (dB) | 50.39 | 47.58 | 50.25 | 51.19 | ss_hot antenna=match | at least 40 dB (stretch) | met | schematic, bridge extracted |
+| Detector offset before trim (mV) | -61.20 to 43.20 | -63.60 to 43.70 | -68.70 to 52.60 | -64.50 to 48.70 |  | reported (stretch) | reported | schematic, bridge extracted |
+| R bank node conductance with every leg off (mS) | 2.471 |  |  |  | tt | at most 5 mS (project) | met | schematic |
+| R bank node conductance with every leg on (mS) | 33.20 |  |  |  | tt | at least 29 mS (project) | met | schematic |
+| Balance node capacitance with every leg off (pF) | 0.4770 |  |  |  | tt | at most 0.25 pF (project) | missed, pending | schematic |
+| Balance node capacitance with every leg on (pF) | 2.294 |  |  |  | tt | at least 1.85 pF (project) | met | schematic |
+| Isolation after trim at k = 0.5 (KCODE 1), matched antenna (dB) | 50.54 | 50.85 | 54.92 | 64.92 | tt antenna=match kcode=1 | at least 45 dB (project) | met | schematic, bridge extracted |
+| Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 65.47 | 69.58 | 55.22 | 57.25 | ff_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
+| Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 19 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
+| Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 25 |  |  |  | tt antenna=vswr_90 sample 2 | at least 4 LSB (project) | met | schematic, bridge extracted |
+| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) | 48.41 |  |  |  |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 29.43 | 30.96 | 26.03 | 30.67 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 29.44 | 26.34 | 29.21 | 31.15 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 27.14 | 22.24 | 29.48 | 28.61 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge ratio C2/C1 of the series path at n2 = 1 (KCODE 1) | 0.6031 | 0.5927 | 0.6151 | 0.5910 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge ratio C2/C1 of the series path at n2 = 15 (KCODE 15) | 1.656 | 1.685 | 1.623 | 1.690 |  | reported (stretch) | reported | schematic, bridge extracted |
 <!-- end results -->
 
 The +10 dBm isolation is taken at the code of the tester's last polish, which follows the shift that the
-balance network's residual compression leaves at +10 dBm (at most one R LSB and one C LSB at tt, ff_cold and
-ss_cold, and three R LSB and one C LSB at ss_hot, over the 28 nominal runs of the sign-off run). The confirming
-transient runs without device bypass, which had moved this figure by up to 8 dB at a deep null. The drawn
-bridge alone passes its own configuration, `signoff/mazbal_bridge.toml`: DRC in KLayout and Magic, LVS (166
-devices, 21 ports), and a bank Q at n = 8 of at least 20 at tt, ss_hot and ff_cold; it measures 108,400 um2. The noise figure is an estimate, because the kit's negative channel noise of every fully-on
-nfet_g5v0d10v5 is replaced by 4kT times its AC conductance.
+balance network's residual compression leaves at +10 dBm (at most one R LSB and one C LSB at tt and ff_cold,
+two R LSB at ss_cold, and four R LSB and one C LSB at ss_hot, the largest at KCODE 15, over the 28 nominal runs of
+the sign-off run). The confirming transient runs without device bypass, which had moved this figure by up to 8 dB at
+a deep null, and lasted 62 to 112 ns in that run. The drawn bridge alone passes its own configuration,
+`signoff/mazbal_bridge.toml`: DRC in KLayout and Magic, LVS (166 devices, 21 ports), and a bank Q at n = 8 of at
+least 20 at tt, ss_hot and ff_cold; it measures 108,378 um2. The noise figure is an estimate, because the kit's
+negative channel noise of every fully-on nfet_g5v0d10v5 is replaced by 4kT times its AC conductance.
 
 A 0.764 pF MIM from ANT to VSS (the antenna trim capacitor in mazbal_core) lifts every needed C code above the
 plated balance network's floor, so the whole k = 1 circle and the matched antenna at KCODE 1 and 15 keep at least
@@ -117,7 +118,10 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `bash .ci/run` runs what CI runs: install, build, tests, and `signoff run` on every configuration
-in `signoff/`, and prints its own wall time at the end. CI_TIME_SENTENCE
+in `signoff/`, and prints its own wall time at the end. On this 8-core machine the clean-clone run at 1385f12
+took 22 min 0 s, within the 30 minutes it aims at. In that run a trim with the AC search and sweep took 74.5 reads
+and 36.9 s at the median (53 to 95 reads, 80 mismatch samples), and a nominal run with its polish and confirming
+transient 105 reads and 90.8 s (82 to 129 reads, 28 runs), each beside the +/-4-LSB sweep of 81 reads.
 
 ## Layout of the repository
 

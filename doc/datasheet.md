@@ -96,8 +96,8 @@ step between them.
 | Code | Bits | Reset | Controls | Code 0 | Full code | LSB at tt |
 |---|---|---|---|---|---|---|
 | KCODE | 4 | 8 | bridge ratio, n2 = KCODE, n1 = 16 - n2 | read as 1 (k = 0.5) | 15 (k = 2) | see the ratio table |
-| RCODE | 8 | 128 | balance node conductance | 4.373 mS | 35.91 mS | 123.7 uS |
-| CCODE | 7 | 64 | balance node capacitance | 0.3772 pF | 2.144 pF | 13.91 fF |
+| RCODE | 8 | 128 | balance node conductance | 2.471 mS | 33.2 mS | 120.5 uS |
+| CCODE | 7 | 64 | balance node capacitance | 0.477 pF | 2.294 pF | 14.31 fF |
 <!-- end codes -->
 
 The balance code that nulls the leakage depends on the antenna, the bridge ratio, the corner and the
@@ -111,22 +111,22 @@ conductance.
 <!-- begin ratio: written by doc/datasheet.py, do not edit -->
 | KCODE | n1 | n2 | Design k | Balance code (R, C) | TX to RXOUT after balance (dB) | Tx IL (dB) | Rx NF (dB) |
 |---|---|---|---|---|---|---|---|
-| 0 | 15 | 1 | 0.500 | 57, 4 | -50.8 | 4.15 | 8.34 |
-| 1 | 15 | 1 | 0.500 | 57, 4 | -50.8 | 4.15 | 8.34 |
-| 2 | 14 | 2 | 0.556 | 59, 9 | -43.9 | 4.26 | 8.20 |
-| 3 | 13 | 3 | 0.615 | 60, 13 | -51.1 | 4.40 | 8.07 |
-| 4 | 12 | 4 | 0.680 | 61, 19 | -44.5 | 4.52 | 7.94 |
-| 5 | 11 | 5 | 0.750 | 62, 24 | -52.4 | 4.71 | 7.80 |
-| 6 | 10 | 6 | 0.826 | 62, 29 | -44.2 | 4.85 | 7.66 |
-| 7 | 9 | 7 | 0.909 | 63, 35 | -45.6 | 5.01 | 7.54 |
-| 8 | 8 | 8 | 1.000 | 60, 42 | -68.9 | 5.18 | 7.38 |
-| 9 | 7 | 9 | 1.100 | 56, 50 | -48.4 | 5.49 | 7.20 |
-| 10 | 6 | 10 | 1.211 | 55, 56 | -46.0 | 5.66 | 7.07 |
-| 11 | 5 | 11 | 1.333 | 53, 61 | -51.8 | 5.87 | 6.93 |
-| 12 | 4 | 12 | 1.471 | 50, 67 | -42.8 | 6.07 | 6.81 |
-| 13 | 3 | 13 | 1.625 | 46, 74 | -59.8 | 6.35 | 6.67 |
-| 14 | 2 | 14 | 1.800 | 43, 80 | -48.9 | 6.58 | 6.53 |
-| 15 | 1 | 15 | 2.000 | 39, 85 | -45.7 | 6.83 | 6.41 |
+| 0 | 15 | 1 | 0.500 | 59, 5 | -43.6 | 4.50 | 9.17 |
+| 1 | 15 | 1 | 0.500 | 59, 5 | -43.6 | 4.50 | 9.17 |
+| 2 | 14 | 2 | 0.556 | 59, 11 | -48.1 | 4.62 | 9.05 |
+| 3 | 13 | 3 | 0.615 | 59, 17 | -52.5 | 4.77 | 8.94 |
+| 4 | 12 | 4 | 0.680 | 58, 23 | -48.6 | 4.89 | 8.82 |
+| 5 | 11 | 5 | 0.750 | 57, 30 | -45.1 | 5.08 | 8.70 |
+| 6 | 10 | 6 | 0.826 | 55, 36 | -49.4 | 5.22 | 8.59 |
+| 7 | 9 | 7 | 0.909 | 54, 42 | -56.1 | 5.40 | 8.46 |
+| 8 | 8 | 8 | 1.000 | 51, 49 | -48.9 | 5.55 | 8.33 |
+| 9 | 7 | 9 | 1.100 | 47, 57 | -60.4 | 5.81 | 8.21 |
+| 10 | 6 | 10 | 1.211 | 44, 63 | -51.7 | 5.99 | 8.08 |
+| 11 | 5 | 11 | 1.333 | 42, 69 | -50.1 | 6.21 | 7.96 |
+| 12 | 4 | 12 | 1.471 | 38, 76 | -46.5 | 6.41 | 7.83 |
+| 13 | 3 | 13 | 1.625 | 34, 82 | -47.5 | 6.69 | 7.70 |
+| 14 | 2 | 14 | 1.800 | 29, 89 | -51.7 | 6.91 | 7.57 |
+| 15 | 1 | 15 | 2.000 | 25, 95 | -56.7 | 7.19 | 7.43 |
 <!-- end ratio -->
 
 Every KCODE balances inside the C range. The leakage left at each code depends on how near the null falls to the
@@ -172,19 +172,19 @@ AC figure at 2.45 GHz.
 <!-- begin temperature: written by doc/datasheet.py, do not edit -->
 | Temperature | match | vswr_0 | vswr_90 | vswr_180 | vswr_270 |
 |---|---|---|---|---|---|
-| Held code (R, C) | 60, 42 | 22, 37 | 75, 16 | 113, 53 | 29, 63 |
-| -40 C | 39.2 (61.7) | 52.8 (54.1) | 35.5 (55.6) | 37.8 (58.8) | 48.2 (57.6) |
-| 7 C | 49.7 (63.3) | 57.0 (57.0) | 46.2 (64.1) | 47.3 (61.1) | 55.6 (55.6) |
-| 17 C | 56.3 (59.7) | 53.1 (53.1) | 52.0 (65.6) | 51.9 (63.3) | 59.8 (59.8) |
-| 27 C | 77.9 (77.9) | 50.6 (50.6) | 57.1 (57.1) | 60.6 (60.6) | 67.5 (67.5) |
-| 37 C | 55.4 (57.9) | 48.6 (48.6) | 49.7 (59.8) | 57.6 (71.6) | 64.4 (64.4) |
-| 47 C | 49.7 (53.4) | 46.9 (48.3) | 44.9 (53.8) | 50.4 (63.2) | 57.2 (57.2) |
-| 85 C | 40.8 (55.3) | 42.1 (56.5) | 36.4 (61.8) | 40.4 (66.7) | 45.8 (59.5) |
+| Held code (R, C) | 51, 49 | 19, 49 | 60, 25 | 98, 52 | 28, 71 |
+| -40 C | 40.5 (53.4) | 40.8 (48.2) | 37.9 (58.5) | 37.6 (61.0) | 41.5 (52.5) |
+| 7 C | 53.1 (54.4) | 47.6 (54.5) | 51.0 (58.6) | 47.2 (76.7) | 49.6 (54.1) |
+| 17 C | 60.4 (60.4) | 50.7 (50.7) | 59.2 (59.2) | 52.1 (58.8) | 53.1 (53.1) |
+| 27 C | 56.7 (56.7) | 56.0 (56.0) | 53.8 (53.8) | 62.8 (62.8) | 56.8 (56.8) |
+| 37 C | 50.6 (54.6) | 68.1 (68.1) | 47.8 (56.4) | 56.4 (57.5) | 55.1 (55.1) |
+| 47 C | 46.9 (65.3) | 56.9 (56.9) | 44.1 (63.3) | 49.4 (71.2) | 50.7 (57.8) |
+| 85 C | 39.3 (58.2) | 42.3 (52.2) | 36.7 (56.8) | 39.5 (61.5) | 41.0 (58.5) |
 <!-- end temperature -->
 
 With the codes held, every antenna case keeps 45 dB only from 7 to 37 C, 20 C below and 10 C above the trim
 temperature. The needed R code moves by up to 0.1 LSB per degree (vswr_90 and vswr_180) while the C code stays
-within 2 LSB, and one R LSB off the null costs several dB. The balance network must therefore be trimmed again
+within 3 LSB, and one R LSB off the null costs several dB. The balance network must therefore be trimmed again
 when the die temperature moves by more than about 10 C from the temperature of the last trim. MAZBAL has no on-chip
 search or tracking, so the retrim is run by the radio's own firmware through the code pins and VDET.
 
@@ -199,44 +199,44 @@ capacitors at their high corner in ss and low in ff. A blank cell was not run at
 project are the design's own goals beyond the specification.
 
 <!-- begin results: written by doc/datasheet.py, do not edit -->
-Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 9613576).
+Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 1385f12).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Tx-to-Rx isolation at k=1 after trim, bridge extracted (dB) | 49.40 | 52.36 | 50.48 | 49.55 | tt antenna=vswr_0 sample 1 | at least 45 dB | met | schematic, bridge extracted |
-| Trimmed R code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 1 | ss_cold antenna=vswr_0 sample 3 | at most 1 LSB | met | schematic, bridge extracted |
+| Tx-to-Rx isolation at k=1 after trim, bridge extracted (dB) | 52.00 | 47.10 | 51.62 | 52.08 | ss_hot antenna=vswr_0 sample 4 | at least 45 dB | met | schematic, bridge extracted |
+| Trimmed R code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 0 | tt antenna=match sample 1 | at most 1 LSB | met | schematic, bridge extracted |
 | Trimmed C code against the best of a 4-LSB AC sweep (LSB) | 0 | 0 | 0 | 0 | tt antenna=match sample 1 | at most 1 LSB | met | schematic, bridge extracted |
-| Tx insertion loss at k=1, bridge extracted (dB) | 5.178 | 5.138 | 5.275 | 5.140 | ff_cold | at most 6 dB | met | schematic, bridge extracted |
-| Cascaded Rx noise figure at k=1, from .noise with the mixer-gate load (dB) | 7.384 | 8.699 | 5.879 | 6.898 | ss_hot | at most 10 dB | met | schematic, bridge extracted |
-| Tx insertion loss at k=0.5 below its value at k=1 (dB) | 1.028 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
-| Rx noise figure at k=2 below its value at k=1 (dB) | 0.9784 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Tx insertion loss at k=1, bridge extracted (dB) | 5.546 | 5.689 | 5.541 | 5.677 | ss_hot | at most 6 dB | met | schematic, bridge extracted |
+| Cascaded Rx noise figure at k=1, from .noise with the mixer-gate load (dB) | 8.332 | 9.838 | 6.613 | 7.967 | ss_hot | at most 10 dB | met | schematic, bridge extracted |
+| Tx insertion loss at k=0.5 below its value at k=1 (dB) | 1.043 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
+| Rx noise figure at k=2 below its value at k=1 (dB) | 0.8986 |  |  |  | tt | at least 0.8 dB | met | schematic, bridge extracted |
 | Supply power from VDD and VDDH, Tx off (mW) | 7.909 |  |  |  | tt | at most 16 mW | met | schematic, bridge extracted |
-| Isolation in the confirming transient at +10 dBm, typical (dB) | 61.95 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
-| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 49.75 | 56.46 | 49.96 | 50.49 | tt antenna=vswr_0 | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, typical (dB) | 52.39 |  |  |  | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
+| Isolation in the confirming transient at +10 dBm, every antenna case (dB) | 52.39 | 58.07 | 53.07 | 53.31 | tt antenna=match | at least 45 dB | met | schematic, bridge extracted |
 | LNA stability factor mu, 0.1 to 20 GHz | 1.299 | 1.300 | 1.297 | 1.299 | ff_cold | at least 1 | met | schematic |
-| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) | 0.05287 | 0.04537 | 0.06308 | 0.05437 | ff_cold | at most 0.3 dB | met | model against schematic |
+| Verilog-A model against transistors, Tx insertion loss at k=1 (dB) | 0.04897 | 0.05259 | 0.04994 | 0.05693 | ss_cold | at most 0.3 dB | met | model against schematic |
 | Control logic self-checking bench, failures | 0 |  |  |  | tt | at most 0 | met | RTL in Icarus |
 | Control logic outputs unknown after reset in Icarus | 0 |  |  |  | tt | at most 0 | met | RTL in Icarus |
 | Control logic routing violations after detailed route | 0 |  |  |  | tt | at most 0 | met | OpenROAD flow |
 | Control logic worst setup slack, slow and fast with 5% derate (ns) | 1.639 |  |  |  | tt | at least 0 ns | met | OpenROAD flow |
 | Control logic worst hold slack, slow and fast with 5% derate (ns) | 0.2471 |  |  |  | tt | at least 0 ns | met | OpenROAD flow |
-| Tx-to-antenna IIP3, from the model (dBm) | 58.38 | 51.24 | 56.39 | 56.20 | ss_hot | at least 40 dBm (stretch) | met | model |
-| Isolation across 2.44 to 2.46 GHz, matched antenna (dB) | 56.62 | 53.70 | 53.51 | 48.21 | ss_cold antenna=match | at least 40 dB (stretch) | met | schematic, bridge extracted |
-| Detector offset before trim (mV) | -50.10 to 69.70 | -51.70 to 72.10 | -54.70 to 83.90 | -51.10 to 76.30 |  | reported (stretch) | reported | schematic, bridge extracted |
-| R bank node conductance with every leg off (mS) | 4.373 |  |  |  | tt | at most 5 mS (project) | met | schematic |
-| R bank node conductance with every leg on (mS) | 35.91 |  |  |  | tt | at least 29 mS (project) | met | schematic |
-| Balance node capacitance with every leg off (pF) | 0.3772 |  |  |  | tt | at most 0.25 pF (project) | missed, pending | schematic |
-| Balance node capacitance with every leg on (pF) | 2.144 |  |  |  | tt | at least 1.85 pF (project) | met | schematic |
-| Isolation after trim at k = 0.5 (KCODE 1), matched antenna (dB) | 58.76 | 56.42 | 56.79 | 56.06 | ss_cold antenna=match kcode=1 | at least 45 dB (project) | met | schematic, bridge extracted |
-| Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 55.66 | 56.27 | 60.70 | 54.58 | ss_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
-| Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 22 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
-| Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 16 |  |  |  | tt antenna=vswr_90 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
-| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) | 34.89 |  |  |  |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 26.73 | 27.28 | 25.01 | 27.38 |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 26.45 | 23.33 | 27.33 | 27.76 |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 23.86 | 19.48 | 26.60 | 25.06 |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge ratio C2/C1 of the series path at n2 = 1 (KCODE 1) | 0.5973 | 0.5851 | 0.6113 | 0.5830 |  | reported (stretch) | reported | schematic, bridge extracted |
-| Bridge ratio C2/C1 of the series path at n2 = 15 (KCODE 15) | 1.693 | 1.727 | 1.656 | 1.733 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Tx-to-antenna IIP3, from the model (dBm) | 53.68 | 48.68 | 53.44 | 52.18 | ss_hot | at least 40 dBm (stretch) | met | model |
+| Isolation across 2.44 to 2.46 GHz, matched antenna (dB) | 50.39 | 47.58 | 50.25 | 51.19 | ss_hot antenna=match | at least 40 dB (stretch) | met | schematic, bridge extracted |
+| Detector offset before trim (mV) | -61.20 to 43.20 | -63.60 to 43.70 | -68.70 to 52.60 | -64.50 to 48.70 |  | reported (stretch) | reported | schematic, bridge extracted |
+| R bank node conductance with every leg off (mS) | 2.471 |  |  |  | tt | at most 5 mS (project) | met | schematic |
+| R bank node conductance with every leg on (mS) | 33.20 |  |  |  | tt | at least 29 mS (project) | met | schematic |
+| Balance node capacitance with every leg off (pF) | 0.4770 |  |  |  | tt | at most 0.25 pF (project) | missed, pending | schematic |
+| Balance node capacitance with every leg on (pF) | 2.294 |  |  |  | tt | at least 1.85 pF (project) | met | schematic |
+| Isolation after trim at k = 0.5 (KCODE 1), matched antenna (dB) | 50.54 | 50.85 | 54.92 | 64.92 | tt antenna=match kcode=1 | at least 45 dB (project) | met | schematic, bridge extracted |
+| Isolation after trim at k = 2 (KCODE 15), matched antenna (dB) | 65.47 | 69.58 | 55.22 | 57.25 | ff_cold antenna=match kcode=15 | at least 45 dB (project) | met | schematic, bridge extracted |
+| Trimmed R code's distance to the nearer rail, k = 1 (LSB) | 19 |  |  |  | tt antenna=vswr_0 sample 1 | at least 4 LSB (project) | met | schematic, bridge extracted |
+| Trimmed C code's distance to the nearer rail, k = 1 (LSB) | 25 |  |  |  | tt antenna=vswr_90 sample 2 | at least 4 LSB (project) | met | schematic, bridge extracted |
+| Time until the isolation holds at least 45 dB after mazbal_ctrl loads the trimmed code, k = 1, matched antenna, +10 dBm (ns) | 48.41 |  |  |  |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 1, one-port at 2.45 GHz | 29.43 | 30.96 | 26.03 | 30.67 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 8, one-port at 2.45 GHz | 29.44 | 26.34 | 29.21 | 31.15 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge C1 bank Q at n = 15, one-port at 2.45 GHz | 27.14 | 22.24 | 29.48 | 28.61 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge ratio C2/C1 of the series path at n2 = 1 (KCODE 1) | 0.6031 | 0.5927 | 0.6151 | 0.5910 |  | reported (stretch) | reported | schematic, bridge extracted |
+| Bridge ratio C2/C1 of the series path at n2 = 15 (KCODE 15) | 1.656 | 1.685 | 1.623 | 1.690 |  | reported (stretch) | reported | schematic, bridge extracted |
 <!-- end results -->
 
 Isolation is the antenna-to-RXOUT gain over the TX-to-RXOUT gain, both from 50 ohm sources. Tx insertion
@@ -282,17 +282,17 @@ so the bridge does not null them. The antenna and RXOUT spectra of that case are
 <!-- begin area: written by doc/datasheet.py, do not edit -->
 | Block | Area (um2) | Source |
 |---|---|---|
-| mazbal_bridge | 217,950 | drawn, from the sign-off run's GDS |
+| mazbal_bridge | 108,378 | drawn, from the sign-off run's GDS |
 | mazbal_ctrl (cell area) | 1,271 | OpenROAD flow on sky130hd, 109 cell count |
 | mazbal_ctrl (core area) | 3,363 | OpenROAD flow on sky130hd, 109 cell count |
 | mazbal_ctrl (design area) | 4,900 | OpenROAD flow on sky130hd, 109 cell count |
-| mazbal_rbank | 44,181 | estimate, sum of device areas |
-| mazbal_cbank | 5,953 | estimate, sum of device areas |
+| mazbal_rbank | 22,257 | estimate, sum of device areas |
+| mazbal_cbank | 5,616 | estimate, sum of device areas |
 | mazbal_lna | 11,540 | estimate, sum of device areas |
 | mazbal_detector | 1,477 | estimate, sum of device areas |
 | mazbal_driver (x23) | 1,900 | estimate, sum of device areas |
 
-The drawn bridge is 10.9 times its own device sum (19,925 um2).
+The drawn bridge is 5.4 times its own device sum (20,214 um2).
 <!-- end area -->
 
 The estimate for a schematic block is the sum of its kit devices: MIM plate area, resistor body, and MOS
