@@ -204,6 +204,7 @@ model.
 |---|---|---|
 | `make ranges` | `doc/range_CORNER.csv` | Codes needed over 24 phases of the VSWR 1.5 circle at k = 1, and for the matched antenna at k = 0.5 and 2, at every corner, with the rail distances |
 | `make power` | `doc/level_CORNER.csv` | Isolation against Tx level (-10, 0, +5, +10 dBm) at the trimmed code, and a 5 x 3 transient neighbourhood at +10 dBm, at tt, ss_hot and ff_cold |
+| `make confirm` | design notes, Confirming transient of the mismatch samples | The matched trim at k = 1, nominal and two mismatch samples, each with its +10 dBm confirming transient, at every corner (not committed as a file; the figures are in the notes) |
 | `make junctions` | `doc/junctions.csv` | Every switch's most forward junction and peak gate, drain and source voltages at +10 dBm, k = 2 matched and k = 1 vswr_0, at ss_hot and ff_cold |
 | `make ratio` | `doc/ratio_tt.csv` | Balance codes, Tx insertion loss and Rx noise figure (estimate) at every KCODE, matched antenna, tt |
 | `make band` | `doc/band_tt.csv` | Isolation over 2.40 to 2.50 GHz at the trimmed codes of the five antenna cases, tt |
