@@ -43,7 +43,7 @@ column gives the worst over the antenna cases and mismatch samples that the row 
 (`doc/datasheet.md`) holds the pins, code map, trim procedure, area and plots.
 
 <!-- begin results: written by doc/datasheet.py, do not edit -->
-Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 1385f12).
+Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 05fe174).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -118,10 +118,10 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `bash .ci/run` runs what CI runs: install, build, tests, and `signoff run` on every configuration
-in `signoff/`, and prints its own wall time at the end. On this 8-core machine the clean-clone run at 1385f12
-took 22 min 0 s, within the 30 minutes it aims at. In that run a trim with the AC search and sweep took 74.5 reads
-and 36.9 s at the median (53 to 95 reads, 80 mismatch samples), and a nominal run with its polish and confirming
-transient 105 reads and 90.8 s (82 to 129 reads, 28 runs), each beside the +/-4-LSB sweep of 81 reads.
+in `signoff/`, and prints its own wall time at the end. On this 8-core machine the clean-clone run at 05fe174
+took 21 min 6 s, within the 30 minutes it aims at. In that run a trim with the AC search and sweep took 74.5 reads
+and 36.3 s at the median (53 to 95 reads, 80 mismatch samples), and a nominal run with its polish and confirming
+transient 105 reads and 90.0 s (82 to 129 reads, 28 runs), each beside the +/-4-LSB sweep of 81 reads.
 
 ## Layout of the repository
 

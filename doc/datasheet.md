@@ -199,7 +199,7 @@ capacitors at their high corner in ss and low in ff. A blank cell was not run at
 project are the design's own goals beyond the specification.
 
 <!-- begin results: written by doc/datasheet.py, do not edit -->
-Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 1385f12).
+Figures from the sign-off run of mazbal (signoff 1.6c, verdict OPEN, commit 05fe174).
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Worst at | Limit | Status | Source |
 |---|---|---|---|---|---|---|---|---|
