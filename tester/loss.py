@@ -47,24 +47,17 @@ def spice_number(text):
     return float(match.group(1)) * SCALES[match.group(2)]
 
 
-def core_coils(path=CORE):
-    """{coil: (inductance in H, loss resistor in ohm)} and the balun's coupling, from the core netlist."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle]
-
-    def value(name):
-        rows = [words for words in lines if words[:1] == [name]]
-        if len(rows) != 1 or len(rows[0]) < 4:
-            raise LossError(f"{path} holds {len(rows)} lines of {name}, expected one")
-        return spice_number(rows[0][3])
-
-    coils = {coil: (value(coil), value(resistor)) for coil, resistor in COILS.items()}
-    return coils, value("kbalun")
-
-
 def coil_resistances(path=CORE):
     """{coil: its loss resistor in ohm} from the core netlist."""
-    return {coil: ohms for coil, (_, ohms) in core_coils(path)[0].items()}
+    with open(path) as handle:
+        lines = [line.split() for line in handle]
+    found = {}
+    for coil, resistor in COILS.items():
+        rows = [words for words in lines if words[:1] == [resistor]]
+        if len(rows) != 1 or len(rows[0]) < 4:
+            raise LossError(f"{path} holds {len(rows)} lines of {resistor}, expected one")
+        found[coil] = spice_number(rows[0][3])
+    return found
 
 
 def _power(voltage, current):

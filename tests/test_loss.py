@@ -105,13 +105,6 @@ def test_coil_resistances_from_a_netlist(tmp_path):
         loss.coil_resistances(str(missing))
 
 
-def test_core_coils_read_inductance_and_coupling():
-    coils, coupling = loss.core_coils(os.path.join(CASES, "core_coils.sp"))
-    assert coils["ltx"] == pytest.approx((1.7e-9, 2.62))
-    assert coils["lprimary"] == pytest.approx((5e-9, 6.4))
-    assert coupling == pytest.approx(0.9)
-
-
 def test_spice_numbers():
     assert loss.spice_number("1.5n") == pytest.approx(1.5e-9)
     assert loss.spice_number("2.2MEG") == pytest.approx(2.2e6)

@@ -7,5 +7,4 @@ lprimary ant primary_loss 5n
 rprimary_loss primary_loss bal 6.4
 lsecondary lna_in secondary_loss 5n
 rsecondary_loss secondary_loss vss 6.4
-kbalun lprimary lsecondary 0.9
 .ends coils
