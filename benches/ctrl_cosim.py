@@ -29,7 +29,8 @@ PERIOD = 10e-9
 RESET_RELEASE = 3e-9
 
 # the register's outputs read 0 in the operating point and take the reset code 1 ns later, so the load waits
-# five 8.5 ns bias time constants of the banks
+# five of the feeds' 8.5 ns RC; the R bank's bit 7, which the reset code turns on, settles more slowly than
+# that when it turns on, so it has not fully settled at the load
 LOAD_EDGE = 45e-9
 AFTER_LOAD = 100e-9
 

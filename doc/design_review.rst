@@ -6,8 +6,8 @@ plan. Each finding below was shown by a concrete case and fixed in the plan befo
 were drawn up. The last column names the test or run in this project that covers it. Entries
 DR9 and DR10 come from a second review of the plan, DR11 to DR17 from a review of the first
 landed circuit, which read its netlists and drove the core at +10 dBm, DR18 to DR22 from a review
-of the drawn bridge and the finished macro, DR23 to DR26 from a review of the revised plan, and
-DR27 from a trial of the confirming transient.
+of the drawn bridge and the finished macro, DR23 to DR26 from a review of the revised plan,
+DR27 from a trial of the confirming transient, and DR28 from a reading of the datasheet.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +219,9 @@ DR27 from a trial of the confirming transient.
        fails at 250 ns.
      - The trim's printed transient reading and its length (tran_ns); the settling cases of
        ``tests/test_reading.py`` and ``tests/test_measure.py``.
+   * - DR28
+     - The datasheet gave a 55 ns read wait from the feeds' RC, +10 dBm at any code, 1 nH in VSS
+       for all figures.
+     - moderate
+     - Wait withdrawn; +10 dBm once trimmed; VSS grounding stated.
+     - None: no bench times a read.

@@ -58,8 +58,8 @@ TRAN_LIMIT_NS = float(os.environ.get("TRIM_TRAN_LIMIT_NS", "250"))
 TRAN_STEPS_PER_CYCLE = int(os.environ.get("TRIM_TRAN_STEPS", "32"))
 TRAN_CYCLES = 20
 
-# slowest settling of the rf path: the banks' 8 ns source-drain feeds (printed by sizing/size_banks.py),
-# with margin
+# the codes are held through the transient, so no leg turns on in it and the slowest settling of the rf path
+# is the RC of the banks' source-drain feeds, up to 8.5 ns (sizing/size_banks.py)
 SETTLE_TAU = 8.5e-9
 
 # the detector's output settles with its filter capacitor through the load and filter resistors, about

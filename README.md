@@ -95,6 +95,9 @@ negative channel noise of every fully-on nfet_g5v0d10v5 is replaced by 4kT times
 A 0.764 pF MIM from ANT to VSS (the antenna trim capacitor in mazbal_core) lifts every needed C code above the
 plated balance network's floor, so the whole k = 1 circle and the matched antenna at KCODE 1 and 15 keep at least
 4 LSB to both rails at every corner (`make ranges`, doc/range_CORNER.csv), except KCODE 1 at ff_cold, with 3 LSB.
+These margins hold with VSS on the paddle, as in every bench but the LNA stability bench. With a 1 nH wire in VSS
+every KCODE 15 R code moves down, and the matched antenna at KCODE 15 at ss_hot keeps fewer than 4 LSB to the R rail
+(RCODE 2 against RCODE 7 with VSS on the paddle, nominal devices, in a trim run outside the committed benches).
 The open items are listed in `signoff/pending` with their figures: the balance network's floor (0.477 pF against
 0.25 pF), the drawn bridge's ratio range (0.60 to 1.66 against 0.5 to 2), KCODE 1's C rail at ff_cold, and the
 common centroid of the bridge's b units and fixed MIMs.
@@ -161,7 +164,7 @@ At +10 dBm the balance network still compresses slightly. The tester therefore m
 shift in a transient at the AC-trimmed code, adds it to its reads in a last polish, and runs the
 confirming transient at the polished code. The bench prints the polish's move, the shift, and the
 AC-mapped and transient readings with their difference. The Tx turns on as a raised cosine over 10 ns,
-and the transient is at least 62 ns long: the turn-on, five times the banks' 8.5 ns source-drain settling and
+and the transient is at least 62 ns long: the turn-on, five times the feeds' 8.5 ns source-drain RC and
 20 cycles to measure. It then runs on in 10 ns steps until VDET - VDETREF moves less than 25 uV in the last
 10 ns, because the detector's output settles with about 10.7 ns, and fails at 250 ns. The search, the
 sweep and the polish share one AC run per code, and the trim prints its read count and seconds. In the

@@ -64,10 +64,11 @@ C2CODE[3:0], RCODE[7:0] and CCODE[6:0], which is how the testbenches drive it.
 | VDD | 1.71 to 1.89 V |
 | VDDH | 3.0 to 3.6 V |
 | Junction temperature | -40 to 85 C |
-| Tx level at the antenna | up to +10 dBm |
+| Tx level at the antenna | up to +10 dBm once a code trimmed for the present antenna and bridge ratio is loaded; before that, no more than the trim's starting level of -10 dBm, raised only as the leakage falls (Trim, step 3), because at the reset codes +10 dBm overstresses the LNA's 1.8 V cascode |
 | Antenna | 50 ohm, VSWR up to 1.5 at any phase |
 | Package | 250 fF pad, 0.8 nH bond wire, 450 fF board capacitance |
-| Supply bond wires | 1 nH in VDD, VDDH and VSS |
+| Supply bond wires | 1 nH (0.2 ohm, 250 fF pad) in VDD and VDDH |
+| VSS grounding for the figures | VSS on the paddle for every figure of the core here (isolation, trim, insertion loss, noise figure, ranges, power); 1 nH in VSS as well only for the LNA stability figure |
 | Channel | 2.45 GHz, with the stretch goal covering 2.44 to 2.46 GHz |
 
 ## Code register and code map
@@ -157,10 +158,13 @@ source behind 50 ohm.
    +10 dBm, add the shift to the reads, and repeat the neighbourhood polish.
 7. Confirm the final code at +10 dBm and store it.
 
-The banks' bias feeds settle with an 8 ns time constant and the detector output with about 10.7 ns, so a read
-must wait at least 55 ns after the codes change. The confirming transient of the trim bench turns the Tx on over
-10 ns, runs at least 62 ns and on until VDET - VDETREF moves less than 25 uV in 10 ns, and measures over its last
-20 RF cycles.
+The banks' source-drain feeds have an RC of up to 8.5 ns, but the R bank's most significant legs settle more slowly
+than that when they turn on, so a read 55 ns after an R major carry (RCODE 127 to 128) is not settled at tt or
+ss_hot (a transistor run of mazbal_rbank with its mazbal_driver cells, outside the committed benches). A read must
+wait until the banks have settled. No bench of the project times a read, because the trim's reads are AC points, so
+no wait is given here. The detector output settles with about 10.7 ns. The confirming transient of the trim bench
+turns the Tx on over 10 ns, runs at least 62 ns and on until VDET - VDETREF moves less than 25 uV in 10 ns, and
+measures over its last 20 RF cycles.
 
 A part trimmed at one temperature keeps its code only over a limited range. The table below gives the
 isolation at k = 1 with the codes found at 27 C, held at other temperatures, and in parentheses the isolation
