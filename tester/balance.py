@@ -7,6 +7,9 @@ FREQUENCY = 2.45e9
 R_BITS, C_BITS = 8, 7
 R_START, C_START = 128, 64
 POLISH_REACH = (4, 1)
+# RC of the banks' source-drain feeds, up to 8.5 ns (sizing/size_banks.py): the slowest settling of the rf path
+# while the codes are held, as they are through every transient of the tester
+FEED_RC = 8.5e-9
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 # bridge codes (n1 = C1CODE, n2 = C2CODE) of k = (13 + n2)/(13 + n1)

@@ -20,7 +20,6 @@ from tester.session import Session, SimulationError  # noqa: E402
 LEVEL_DBM = 10.0
 STEPS_PER_CYCLE = 32
 WINDOW_CYCLES = 20
-SETTLE_TAU = 8.5e-9
 
 # nfet_g5v0d10v5 ratings; a forward junction above 0.3 v starts to conduct at 85 c
 GATE_RATING = 5.5
@@ -150,7 +149,7 @@ def run_case(session, base, vdd, switches, label, gamma, k):
 
     period = 1 / balance.FREQUENCY
     step = period / STEPS_PER_CYCLE
-    stop = 5 * SETTLE_TAU + WINDOW_CYCLES * period
+    stop = 5 * balance.FEED_RC + WINDOW_CYCLES * period
     session.command(f"alter @vtx[sin] = [ 0 {amplitude:.9g} {balance.FREQUENCY:.9g} ]")
     session.command("destroy all")
     session.command("option method=trap")

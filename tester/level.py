@@ -19,7 +19,6 @@ LEVELS_DBM = (-10.0, 0.0, 5.0, 10.0)
 NEIGHBOURHOOD = (2, 1)
 STEPS_PER_CYCLE = 32
 WINDOW_CYCLES = 20
-SETTLE_TAU = 8.5e-9
 CORNERS = ("tt", "ss_hot", "ff_cold")
 COLUMNS = ("corner", "level_dbm", "r_code", "c_code", "dr", "dc", "iso_ac_db", "iso_tran_db")
 
@@ -51,7 +50,7 @@ class Levels:
         amplitude = source_amplitude(level_dbm, values["v(port)"] / values["v(txs)"])
         period = 1 / balance.FREQUENCY
         step = period / STEPS_PER_CYCLE
-        stop = 5 * SETTLE_TAU + WINDOW_CYCLES * period
+        stop = 5 * balance.FEED_RC + WINDOW_CYCLES * period
         drive = prewarped(balance.FREQUENCY, step)
         self.session.command(f"alter @vtx[sin] = [ 0 {amplitude:.9g} {drive:.9g} ]")
         try:

@@ -58,10 +58,6 @@ TRAN_LIMIT_NS = float(os.environ.get("TRIM_TRAN_LIMIT_NS", "250"))
 TRAN_STEPS_PER_CYCLE = int(os.environ.get("TRIM_TRAN_STEPS", "32"))
 TRAN_CYCLES = 20
 
-# the codes are held through the transient, so no leg turns on in it and the slowest settling of the rf path
-# is the RC of the banks' source-drain feeds, up to 8.5 ns (sizing/size_banks.py)
-SETTLE_TAU = 8.5e-9
-
 # the detector's output settles with its filter capacitor through the load and filter resistors, about
 # 10.7 ns, so the transient runs on in 10 ns steps until the reading moves less than a quarter of the
 # voltmeter's resolution over the last step
@@ -375,7 +371,7 @@ class Bench:
         step = period / TRAN_STEPS_PER_CYCLE
         stop = TRAN_NS * 1e-9
         limit = TRAN_LIMIT_NS * 1e-9
-        if stop < TURN_ON + TRAN_CYCLES * period + 5 * SETTLE_TAU:
+        if stop < TURN_ON + TRAN_CYCLES * period + 5 * balance.FEED_RC:
             raise TrimError(f"transient of {TRAN_NS} ns is shorter than the turn-on, five settling time constants "
                             "and the window")
         if limit < stop + SETTLE_CHECK:
