@@ -97,7 +97,8 @@ plated balance network's floor, so the whole k = 1 circle and the matched antenn
 4 LSB to both rails at every corner (`make ranges`, doc/range_CORNER.csv), except KCODE 1 at ff_cold, with 3 LSB.
 These margins hold with VSS on the paddle, as in every bench but the LNA stability bench. With a 1 nH wire in VSS
 every KCODE 15 R code moves down, and the matched antenna at KCODE 15 at ss_hot keeps fewer than 4 LSB to the R rail
-(RCODE 2 against RCODE 7 with VSS on the paddle, nominal devices, in a trim run outside the committed benches).
+(RCODE 2 against RCODE 7 with VSS on the paddle, nominal devices, schematic blocks, in a trim run outside the committed
+benches).
 The open items are listed in `signoff/pending` with their figures: the balance network's floor (0.477 pF against
 0.25 pF), the drawn bridge's ratio range (0.60 to 1.66 against 0.5 to 2), KCODE 1's C rail at ff_cold, and the
 common centroid of the bridge's b units and fixed MIMs.

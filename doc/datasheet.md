@@ -160,11 +160,11 @@ source behind 50 ohm.
 
 The banks' source-drain feeds have an RC of up to 8.5 ns, but the R bank's most significant legs settle more slowly
 than that when they turn on, so a read 55 ns after an R major carry (RCODE 127 to 128) is not settled at tt or
-ss_hot (a transistor run of mazbal_rbank with its mazbal_driver cells, outside the committed benches). A read must
-wait until the banks have settled. No bench of the project times a read, because the trim's reads are AC points, so
-no wait is given here. The detector output settles with about 10.7 ns. The confirming transient of the trim bench
-turns the Tx on over 10 ns, runs at least 62 ns and on until VDET - VDETREF moves less than 25 uV in 10 ns, and
-measures over its last 20 RF cycles.
+ss_hot (a transistor run of the mazbal_rbank and mazbal_driver schematics, outside the committed benches). A read
+must wait until the banks have settled. No bench of the project times a read, because the trim's reads are AC
+points, so no wait is given here. The detector output settles with about 10.7 ns. The confirming transient of the
+trim bench turns the Tx on over 10 ns, runs at least 62 ns and on until VDET - VDETREF moves less than 25 uV in
+10 ns, and measures over its last 20 RF cycles.
 
 A part trimmed at one temperature keeps its code only over a limited range. The table below gives the
 isolation at k = 1 with the codes found at 27 C, held at other temperatures, and in parentheses the isolation
