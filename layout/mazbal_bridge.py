@@ -185,7 +185,7 @@ class Drawing:
         """A contacted tap ring 0.45 um wide whose inner edge is the box given, with li over it."""
         width = 0.45
         self.ring("tap", x0, y0, x1, y1, width)
-        self.ring(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125, width + 0.25)
+        self.ring(implant, x0 + 0.125, y0 + 0.125, x1 - 0.125, y1 - 0.125, width + 0.25)  # 0.125 um past the tap on both edges
         self.ring("li", x0, y0, x1, y1, width)
         middle = width / 2
         for xa, ya, xb, yb in ((x0 - width, y0 - middle, x1 + width, y0 - middle), (x0 - width, y1 + middle, x1 + width, y1 + middle),

@@ -13,6 +13,8 @@ import mazbal_bridge as layout  # noqa: E402
 CAPM = (89, 44)
 POLY = (66, 20)
 DIFF = (65, 20)
+TAP = (65, 44)
+IMPLANTS = ((93, 44), (94, 20))  # nsdm, psdm
 
 
 @pytest.fixture
@@ -46,6 +48,39 @@ def edit(path, old, new):
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, 1))
+
+
+def unimplanted(flat):
+    """Area of diffusion and tap that lies under neither nsdm nor psdm, in um2."""
+    active = layer(flat, DIFF) + layer(flat, TAP)
+    implant = [polygon for key in IMPLANTS for polygon in layer(flat, key)]
+    return area(gdstk.boolean(active, implant, "not"))
+
+
+def test_every_diffusion_and_tap_is_implanted(cells):
+    assert unimplanted(drawn(cells)) == 0
+
+
+@pytest.mark.parametrize("implant, uncovered", [("psdm", 0.0), ("nsdm", 0.0), (None, 4 * 0.45 * 10.45)])
+def test_tap_ring_implant_covers_its_tap(implant, uncovered):
+    cell = gdstk.Cell("ring")
+    drawing = layout.Drawing(cell)
+    drawing.ring("tap", 0.0, 0.0, 10.0, 10.0, 0.45)
+    if implant:
+        drawing.ring(implant, 0.125, 0.125, 9.875, 9.875, 0.7)
+    assert unimplanted(cell) == pytest.approx(uncovered, abs=1e-6)
+
+
+def test_drawn_tap_ring_is_implanted_on_both_edges():
+    cell = gdstk.Cell("ring")
+    layout.Drawing(cell).tap_ring(0.0, 0.0, 10.0, 10.0, "psdm")
+    assert unimplanted(cell) == 0
+    # 0.125 um of implant past the tap on its inner and its outer edge, no more
+    psdm = layer(cell, IMPLANTS[1])
+    (x0, y0), (x1, y1) = gdstk.boolean(psdm, [], "or")[0].bounding_box()
+    assert (x0, y0, x1, y1) == pytest.approx((-0.575, -0.575, 10.575, 10.575))
+    inner = gdstk.boolean([gdstk.rectangle((0.0, 0.0), (10.0, 10.0))], psdm, "and")
+    assert area(inner) == pytest.approx(10.0 ** 2 - 9.75 ** 2)
 
 
 def test_mim_area_matches_netlist(cells):

@@ -89,8 +89,10 @@ two R LSB at ss_cold, and four R LSB and one C LSB at ss_hot, the largest at KCO
 the sign-off run). The confirming transient runs without device bypass, which had moved this figure by up to 8 dB at
 a deep null, and lasted 62 to 112 ns in that run. The drawn bridge alone passes its own configuration,
 `signoff/mazbal_bridge.toml`: DRC in KLayout and Magic, LVS (166 devices, 21 ports), and a bank Q at n = 8 of at
-least 20 at tt, ss_hot and ff_cold; it measures 108,378 um2. The noise figure is an estimate, because the kit's
-negative channel noise of every fully-on nfet_g5v0d10v5 is replaced by 4kT times its AC conductance.
+least 20 at tt, ss_hot and ff_cold; it measures 108,378 um2. That DRC does not catch a diffusion or tap that
+lies under neither nsdm nor psdm, so tests/test_layout.py checks the drawn shapes for it. The noise figure is an
+estimate, because the kit's negative channel noise of every fully-on nfet_g5v0d10v5 is replaced by 4kT times its
+AC conductance.
 
 A 0.764 pF MIM from ANT to VSS (the antenna trim capacitor in mazbal_core) lifts every needed C code above the
 plated balance network's floor, so the whole k = 1 circle and the matched antenna at KCODE 1 and 15 keep at least
