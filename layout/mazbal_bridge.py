@@ -31,6 +31,7 @@ STRIP = 0.58          # contacted strip between gates, as the schematic's juncti
 FINGERS_PER_ROW = 24  # every n diffusion within 15 um of the body ring
 FEED_PITCH = 2.6      # resistor pitch, over the rpm spacing
 STRAP = 4.0           # a and b straps of a switch, metal 3 under metal 4
+IMPLANT = 0.125       # nsdm or psdm past every edge of its diffusion or tap, the kit's least enclosure
 
 # unit mim columns
 MIM_SPACE = 1.8       # capm to capm, so a neighbour's plate keeps 1.34 um from capm
@@ -185,7 +186,7 @@ class Drawing:
         """A contacted tap ring 0.45 um wide whose inner edge is the box given, with li over it."""
         width = 0.45
         self.ring("tap", x0, y0, x1, y1, width)
-        self.ring(implant, x0 + 0.125, y0 + 0.125, x1 - 0.125, y1 - 0.125, width + 0.25)  # 0.125 um past the tap on both edges
+        self.ring(implant, x0 + IMPLANT, y0 + IMPLANT, x1 - IMPLANT, y1 - IMPLANT, width + 2 * IMPLANT)
         self.ring("li", x0, y0, x1, y1, width)
         middle = width / 2
         for xa, ya, xb, yb in ((x0 - width, y0 - middle, x1 + width, y0 - middle), (x0 - width, y1 + middle, x1 + width, y1 + middle),
@@ -424,7 +425,7 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
     rows_top = len(counts) * row_height - 0.45
     last_top = (len(counts) - 1) * row_height + 2.0 + finger_width
     for x0 in (0.0, second):
-        d.box("nsdm", x0 - 0.125, 1.875, x0 + block + 0.125, last_top + 0.125)
+        d.box("nsdm", x0 - IMPLANT, 2.0 - IMPLANT, x0 + block + IMPLANT, last_top + IMPLANT)
         d.box("hvntm", x0 - 0.185, 1.815, x0 + block + 0.185, last_top + 0.185)
 
     # rings: body tap with a tap strip between the devices, deep n-well with its n-tap, substrate guard
@@ -433,7 +434,7 @@ def draw_switch(lib, name, sizes, gate_length, wiring, taps=()):
     tap_x = (block + 0.6, block + 1.05)
     d.box("tap", tap_x[0], inner[1] - 0.45, tap_x[1], inner[3] + 0.45)
     d.box("li", tap_x[0], inner[1] - 0.45, tap_x[1], inner[3] + 0.45)
-    d.box("psdm", tap_x[0] - 0.125, inner[1] - 0.575, tap_x[1] + 0.125, inner[3] + 0.575)
+    d.box("psdm", tap_x[0] - IMPLANT, inner[1] - 0.45 - IMPLANT, tap_x[1] + IMPLANT, inner[3] + 0.45 + IMPLANT)
     for n in range(int((inner[3] - inner[1] - 0.6) / 0.5)):
         d.pad("licon", (tap_x[0] + tap_x[1]) / 2, inner[1] + 0.385 + n * 0.5, 0.085)
     body_ring = (inner[0] - 0.45, inner[1] - 0.45, inner[2] + 0.45, inner[3] + 0.45)

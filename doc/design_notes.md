@@ -1714,3 +1714,14 @@ with two mismatch samples at every corner, each with its own +10 dBm confirming 
 | ss_cold | 60.4 / 53.3 dB | 57.0 to 60.1 dB | 53.0 to 53.1 dB | 92 ns |
 
 The samples' detector offsets span -68.7 to 52.6 mV. Every sample holds at least 52.6 dB at +10 dBm.
+
+## Tap rings outside their implant
+
+Symptom: a strip 0.125 um wide along the inner edge of every body, n-tap and guard ring of the drawn bridge lay under
+neither nsdm nor psdm (32 strips, 764 um2, a KLayout boolean of diffusion and tap against both implants on
+build/gds/mazbal_bridge.gds), against the kit's rule that diffusion and tap lie under one of them. The sign-off's DRC
+in KLayout and Magic passed the drawing.
+Cause: the tap ring drew its implant ring from 0.125 um outside the tap's inner edge instead of 0.125 um inside it.
+Fix: one enclosure, IMPLANT in layout/mazbal_bridge.py, which the tap rings, the tap strip and the switches' nsdm all
+take, and a test in tests/test_layout.py that no drawn diffusion or tap is left outside both implants. Magic's
+extracted netlists of the bridge are unchanged by the fix.
